@@ -1,0 +1,75 @@
+* Capacitor bank of integrators 1 and 3
+.subckt bank_c13 top bottom b0 b1 b2 b3 vdd vss
+
+* Plate order
+* Every cap_cmim has its bottom plate (MINUS) at the op-amp output, which drives its
+* substrate capacitance, and its top plate toward the virtual ground and the switch.
+
+* Fixed part
+xfixed1 bottom top cap_cmim w=12.35u l=12.35u $ unit of 230.8 fF, 3.25% of the bank at code 7
+xfixed2 bottom top cap_cmim w=12.35u l=12.35u $ fixed unit 2 of 23
+xfixed3 bottom top cap_cmim w=12.35u l=12.35u $ fixed unit 3 of 23
+xfixed4 bottom top cap_cmim w=12.35u l=12.35u $ fixed unit 4 of 23
+xfixed5 bottom top cap_cmim w=12.35u l=12.35u $ fixed unit 5 of 23
+xfixed6 bottom top cap_cmim w=12.35u l=12.35u $ fixed unit 6 of 23
+xfixed7 bottom top cap_cmim w=12.35u l=12.35u $ fixed unit 7 of 23
+xfixed8 bottom top cap_cmim w=12.35u l=12.35u $ fixed unit 8 of 23
+xfixed9 bottom top cap_cmim w=12.35u l=12.35u $ fixed unit 9 of 23
+xfixed10 bottom top cap_cmim w=12.35u l=12.35u $ fixed unit 10 of 23
+xfixed11 bottom top cap_cmim w=12.35u l=12.35u $ fixed unit 11 of 23
+xfixed12 bottom top cap_cmim w=12.35u l=12.35u $ fixed unit 12 of 23
+xfixed13 bottom top cap_cmim w=12.35u l=12.35u $ fixed unit 13 of 23
+xfixed14 bottom top cap_cmim w=12.35u l=12.35u $ fixed unit 14 of 23
+xfixed15 bottom top cap_cmim w=12.35u l=12.35u $ fixed unit 15 of 23
+xfixed16 bottom top cap_cmim w=12.35u l=12.35u $ fixed unit 16 of 23
+xfixed17 bottom top cap_cmim w=12.35u l=12.35u $ fixed unit 17 of 23
+xfixed18 bottom top cap_cmim w=12.35u l=12.35u $ fixed unit 18 of 23
+xfixed19 bottom top cap_cmim w=12.35u l=12.35u $ fixed unit 19 of 23
+xfixed20 bottom top cap_cmim w=12.35u l=12.35u $ fixed unit 20 of 23
+xfixed21 bottom top cap_cmim w=12.35u l=12.35u $ fixed unit 21 of 23
+xfixed22 bottom top cap_cmim w=12.35u l=12.35u $ fixed unit 22 of 23
+xfixed23 bottom top cap_cmim w=12.35u l=12.35u $ fixed unit 23 of 23
+xtrim bottom top cap_cmim w=10.515u l=10.515u $ 167.5 fF, completes C0 = 5.475 pF, 0.772 of code 7
+
+* Switched bits
+* Each bit has a keeper, a weak PMOS on while its switch is off, so that an off bit's
+* node rests at the virtual-ground level. Without it the node is held only by junction
+* and subthreshold leakage, and the operating point of the filter fails to converge.
+* The keeper's 1.6 to 27 Mohm over corners is far above the bit's reactance at 4 MHz.
+
+* Bit 0
+xdrive0 gate0 b0 vdd vss sg13g2_buf_1 $ smallest kit buffer, the gates are a static load; a local gate net lets a bench read this bank's level
+xbit0_1 node0 top cap_cmim w=12.35u l=12.35u $ unit 1 of 1
+xswitch0 node0 gate0 bottom vss sg13_lv_nmos w=10u l=0.5u ng=1 $ 10 um for each unit capacitor, Ron*C 0.13 ns at ss -40 C; l=0.5u gives the least Ron*w
+xkeeper0 node0 gate0 bottom bottom sg13_lv_pmos w=0.15u l=10u $ narrowest and long, 1.6 Mohm or more when on
+
+* Bit 1
+xdrive1 gate1 b1 vdd vss sg13g2_buf_1 $ smallest kit buffer, the gates are a static load; a local gate net lets a bench read this bank's level
+xbit1_1 node1 top cap_cmim w=12.35u l=12.35u $ unit 1 of 2
+xbit1_2 node1 top cap_cmim w=12.35u l=12.35u $ unit 2 of 2
+xswitch1 node1 gate1 bottom vss sg13_lv_nmos w=20u l=0.5u ng=2 $ 10 um for each unit capacitor, Ron*C 0.13 ns at ss -40 C; l=0.5u gives the least Ron*w
+xkeeper1 node1 gate1 bottom bottom sg13_lv_pmos w=0.15u l=10u $ narrowest and long, 1.6 Mohm or more when on
+
+* Bit 2
+xdrive2 gate2 b2 vdd vss sg13g2_buf_1 $ smallest kit buffer, the gates are a static load; a local gate net lets a bench read this bank's level
+xbit2_1 node2 top cap_cmim w=12.35u l=12.35u $ unit 1 of 4
+xbit2_2 node2 top cap_cmim w=12.35u l=12.35u $ unit 2 of 4
+xbit2_3 node2 top cap_cmim w=12.35u l=12.35u $ unit 3 of 4
+xbit2_4 node2 top cap_cmim w=12.35u l=12.35u $ unit 4 of 4
+xswitch2 node2 gate2 bottom vss sg13_lv_nmos w=40u l=0.5u ng=4 $ 10 um for each unit capacitor, Ron*C 0.13 ns at ss -40 C; l=0.5u gives the least Ron*w
+xkeeper2 node2 gate2 bottom bottom sg13_lv_pmos w=0.15u l=10u $ narrowest and long, 1.6 Mohm or more when on
+
+* Bit 3
+xdrive3 gate3 b3 vdd vss sg13g2_buf_1 $ smallest kit buffer, the gates are a static load; a local gate net lets a bench read this bank's level
+xbit3_1 node3 top cap_cmim w=12.35u l=12.35u $ unit 1 of 8
+xbit3_2 node3 top cap_cmim w=12.35u l=12.35u $ unit 2 of 8
+xbit3_3 node3 top cap_cmim w=12.35u l=12.35u $ unit 3 of 8
+xbit3_4 node3 top cap_cmim w=12.35u l=12.35u $ unit 4 of 8
+xbit3_5 node3 top cap_cmim w=12.35u l=12.35u $ unit 5 of 8
+xbit3_6 node3 top cap_cmim w=12.35u l=12.35u $ unit 6 of 8
+xbit3_7 node3 top cap_cmim w=12.35u l=12.35u $ unit 7 of 8
+xbit3_8 node3 top cap_cmim w=12.35u l=12.35u $ unit 8 of 8
+xswitch3 node3 gate3 bottom vss sg13_lv_nmos w=80u l=0.5u ng=8 $ 10 um for each unit capacitor, Ron*C 0.13 ns at ss -40 C; l=0.5u gives the least Ron*w
+xkeeper3 node3 gate3 bottom bottom sg13_lv_pmos w=0.15u l=10u $ narrowest and long, 1.6 Mohm or more when on
+
+.ends bank_c13

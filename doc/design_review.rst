@@ -1,0 +1,54 @@
+Design review
+=============
+
+The plan was reviewed by reading and arithmetic before any design work, and again for the path from the held code to the banks. Each finding below is a failing case with its fix and the test or run that covers it. The column "Covered by" names what runs now. A finding whose test is still to be built says so and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The SAR keeps a bit while the replica's RC is below target, so a replica of C0 + (n + 1/2) dC truncates one code low (code 6 at typical, +3.4% cutoff).
+     - serious
+     - The replica's fixed part is C0 - dC/2, less the comparator's input capacitance, so the search rounds.
+     - ``tests/sar/tune_sar_bench.sv`` (loop model at ideal codes k - 0.4 and k + 0.4 for every k, from both sides), the ``tune`` bench at tt (code 7).
+   * - R2
+     - A fixed C2 keeps the RC spread after tuning (cutoff -2% slow, +2.4% fast, stopband 27 dB at slow).
+     - serious
+     - The C2 coupling capacitors are banks driven by the same code.
+     - ``cells/bank_c2.spice``, the ``tune`` and ``ac`` benches. The run at wcs rppd and cap_cmim at 70 C is still to be made.
+   * - R3
+     - An anti-pole-split op-amp's gain at 4 MHz is past -90 degrees, so 1/A has a negative real part that raises the cutoff unseen by the loop.
+     - serious
+     - The op-amp holds -Re(1/A) at 4 MHz within 0.33%, and the typical shift is pre-distorted in the capacitors.
+     - ``benches/opamp.sp`` prints abs(A), its phase and -Re(1/A) at 4 MHz.
+   * - R4
+     - The comparator's input and the off bits' switch junctions add capacitance on the replica node that the filter banks do not have.
+     - serious
+     - A PMOS-input comparator, its input capacitance taken out of the replica's fixed part, replica switches at the ground end.
+     - The ``tune`` bench prints the replica node's capacitance at codes 0, 7 and 15 beside a filter bank's.
+   * - R5
+     - At ss, -40 C and 1.08 V a bank switch sized at the slow corner has too little overdrive.
+     - moderate
+     - vcm is 0.40 vdd, and the switches are long-channel and sized at the slow-cold crossing.
+     - ``benches/bank_switch.sp`` at the crossing. The tune and ac benches at the crossing are later work.
+   * - R6
+     - A bench that reads the code at a fixed time passes with a loop that never ran.
+     - moderate
+     - The held code resets to 0, and every bench waits for done within 60 reference periods and fails on a time-out or an unknown code bit.
+     - ``benches/include/tuning.control``, and the planted fault ``comparator_stuck_low``, which must fail ``function_typical``.
+   * - R7
+     - The passive area was short of the banks, the C2 banks, the replica and the rule overhead.
+     - moderate
+     - The area budget is 0.06 mm2.
+     - An area sum from the netlist in the datasheet, later work.
+   * - P1
+     - Benches that set the banks themselves hide a code path that is reversed, inverted or cut between the SAR and the banks.
+     - serious
+     - The banks stay wired to the code buffers during the search. After done, every bank's switch-gate levels are read and compared with the held code, at the end of the search and at the operating point of the analysis that follows.
+     - ``benches/include/tuning.control`` in every filter bench, and the planted fault ``code_reversed``, which must fail ``function_typical``.
