@@ -4,18 +4,28 @@ Stability bench
 .include $ROOT/benches/include/fixture.inc
 .include $ROOT/benches/include/tuning.control
 .control
-* loop gain of each op-amp by Tian's double injection at its outputs
-* (vloop from the network side x to the op-amp side y, iloop into x)
+* loop gain of each op-amp by Tian's double injection, differential at its outputs
+* (vloop from the network side x to the op-amp side y, iloop into x) and common mode
+* between its sensing node and its CMFB amplifier
 alter vsignal acmag=0
 setplot const
 let worst_dm = 360
 let worst_cm = 360
+save v(outp) v(outn)
 foreach amp 1 2 3
-  foreach mode dm cm
-    if $mode eq dm
-      set sign_n = 180
+  save v(xdut.xlpf.amp{$amp}p) v(xdut.xlpf.amp{$amp}n)
+  save v.xdut.xlpf.vloop{$amp}p#branch v.xdut.xlpf.vloop{$amp}n#branch
+  save v(xdut.xlpf.xopamp{$amp}.cms) v(xdut.xlpf.xopamp{$amp}.cmg) v.xdut.xlpf.xopamp{$amp}.vcmloop#branch
+end
+save v(xdut.xlpf.out1p) v(xdut.xlpf.out1n) v(xdut.xlpf.out2p) v(xdut.xlpf.out2n)
+
+* mode 0 is differential, 1 common
+foreach amp 1 2 3
+  foreach mode 0 1
+    if $mode eq 0
+      set mode_name = differential
     else
-      set sign_n = 0
+      set mode_name = common
     end
 
     * network side of the break; op-amp 3 drives the outputs
@@ -28,32 +38,38 @@ foreach amp 1 2 3
     end
 
     * voltage injection
-    alter @v.xdut.xlpf.vloop{$amp}p[acmag] = 1
-    alter @v.xdut.xlpf.vloop{$amp}n[acmag] = 1
-    alter @v.xdut.xlpf.vloop{$amp}n[acphase] = $sign_n
-    ac dec 40 100k 3g
-    if $mode eq dm
+    if $mode eq 0
+      alter @v.xdut.xlpf.vloop{$amp}p[acmag] = 1
+      alter @v.xdut.xlpf.vloop{$amp}n[acmag] = 1
+      alter @v.xdut.xlpf.vloop{$amp}n[acphase] = 180
+      ac dec 40 100k 3g
       let loop_v = -(v(xdut.xlpf.amp{$amp}p) - v(xdut.xlpf.amp{$amp}n)) / (v($network_p) - v($network_n))
+      alter @v.xdut.xlpf.vloop{$amp}p[acmag] = 0
+      alter @v.xdut.xlpf.vloop{$amp}n[acmag] = 0
     else
-      let loop_v = -(v(xdut.xlpf.amp{$amp}p) + v(xdut.xlpf.amp{$amp}n)) / (v($network_p) + v($network_n))
+      alter @v.xdut.xlpf.xopamp{$amp}.vcmloop[acmag] = 1
+      ac dec 40 100k 3g
+      let loop_v = -v(xdut.xlpf.xopamp{$amp}.cms) / v(xdut.xlpf.xopamp{$amp}.cmg)
+      alter @v.xdut.xlpf.xopamp{$amp}.vcmloop[acmag] = 0
     end
     set voltage_plot = $curplot
-    alter @v.xdut.xlpf.vloop{$amp}p[acmag] = 0
-    alter @v.xdut.xlpf.vloop{$amp}n[acmag] = 0
 
     * current injection
-    alter @i.xdut.xlpf.iloop{$amp}p[acmag] = 1
-    alter @i.xdut.xlpf.iloop{$amp}n[acmag] = 1
-    alter @i.xdut.xlpf.iloop{$amp}n[acphase] = $sign_n
-    ac dec 40 100k 3g
-    if $mode eq dm
-      let current_y = i(v.xdut.xlpf.vloop{$amp}p) - i(v.xdut.xlpf.vloop{$amp}n)
+    if $mode eq 0
+      alter @i.xdut.xlpf.iloop{$amp}p[acmag] = 1
+      alter @i.xdut.xlpf.iloop{$amp}n[acmag] = 1
+      alter @i.xdut.xlpf.iloop{$amp}n[acphase] = 180
+      ac dec 40 100k 3g
+      let current_y = (i(v.xdut.xlpf.vloop{$amp}p) - i(v.xdut.xlpf.vloop{$amp}n)) / 2
+      alter @i.xdut.xlpf.iloop{$amp}p[acmag] = 0
+      alter @i.xdut.xlpf.iloop{$amp}n[acmag] = 0
     else
-      let current_y = i(v.xdut.xlpf.vloop{$amp}p) + i(v.xdut.xlpf.vloop{$amp}n)
+      alter @i.xdut.xlpf.xopamp{$amp}.icmloop[acmag] = 1
+      ac dec 40 100k 3g
+      let current_y = i(v.xdut.xlpf.xopamp{$amp}.vcmloop)
+      alter @i.xdut.xlpf.xopamp{$amp}.icmloop[acmag] = 0
     end
-    let loop_i = current_y / (2 - current_y)
-    alter @i.xdut.xlpf.iloop{$amp}p[acmag] = 0
-    alter @i.xdut.xlpf.iloop{$amp}n[acmag] = 0
+    let loop_i = current_y / (1 - current_y)
 
     * combine and read the margin at the first and last crossings
     let loop_v = {$voltage_plot}.loop_v
@@ -65,7 +81,7 @@ foreach amp 1 2 3
     meas ac crossing_first when gain_db=0 cross=1
     meas ac crossing_last when gain_db=0 cross=last
     if crossing_first lt 0
-      echo "error: op-amp $amp $mode loop gain never crosses 0 dB"
+      echo "error: op-amp $amp $mode_name loop gain never crosses 0 dB"
       quit 1
     end
     meas ac phase_first find phase_deg at=$&crossing_first
@@ -76,18 +92,20 @@ foreach amp 1 2 3
     end
     let dc_db = gain_db[0]
     let crossing_mhz = crossing_last / 1e6
-    echo "op-amp $amp $mode: dc loop gain $&dc_db dB, last crossing $&crossing_mhz MHz, margin $&margin deg"
+    echo "op-amp $amp $mode_name: dc loop gain $&dc_db dB, last crossing $&crossing_mhz MHz, margin $&margin deg"
 
     * keep the worst of each mode
+    set margin_value = "$&margin"
     set result_plot = $curplot
     setplot const
-    if $mode eq dm
-      if {$result_plot}.margin lt worst_dm
-        let worst_dm = {$result_plot}.margin
+    let candidate = $margin_value
+    if $mode eq 0
+      if candidate lt worst_dm
+        let worst_dm = candidate
       end
     else
-      if {$result_plot}.margin lt worst_cm
-        let worst_cm = {$result_plot}.margin
+      if candidate lt worst_cm
+        let worst_cm = candidate
       end
     end
     setplot $result_plot

@@ -1,5 +1,5 @@
 * Capacitor bank of integrators 1 and 3
-.subckt bank_c13 top bottom b0 b1 b2 b3 vdd vss
+.subckt bank_c13 top bottom b0 b1 b2 b3 vss
 
 * Plate order
 * Every cap_cmim has its bottom plate (MINUS) at the op-amp output, which drives its
@@ -38,20 +38,20 @@ xtrim bottom top cap_cmim w=10.515u l=10.515u $ 167.5 fF, completes C0 = 5.475 p
 * The keeper's 1.6 to 27 Mohm over corners is far above the bit's reactance at 4 MHz.
 
 * Bit 0
-xdrive0 gate0 b0 vdd vss sg13g2_buf_1 $ smallest kit buffer, the gates are a static load; a local gate net lets a bench read this bank's level
+xgate0 b0 gate0 vss rppd w=0.5u l=5u $ about 2.6 kohm, gives this bank its own gate net and softens the edge on the virtual ground
 xbit0_1 node0 top cap_cmim w=12.35u l=12.35u $ unit 1 of 1
 xswitch0 node0 gate0 bottom vss sg13_lv_nmos w=10u l=0.5u ng=1 $ 10 um for each unit capacitor, Ron*C 0.13 ns at ss -40 C; l=0.5u gives the least Ron*w
 xkeeper0 node0 gate0 bottom bottom sg13_lv_pmos w=0.15u l=10u $ narrowest and long, 1.6 Mohm or more when on
 
 * Bit 1
-xdrive1 gate1 b1 vdd vss sg13g2_buf_1 $ smallest kit buffer, the gates are a static load; a local gate net lets a bench read this bank's level
+xgate1 b1 gate1 vss rppd w=0.5u l=5u $ about 2.6 kohm, gives this bank its own gate net and softens the edge on the virtual ground
 xbit1_1 node1 top cap_cmim w=12.35u l=12.35u $ unit 1 of 2
 xbit1_2 node1 top cap_cmim w=12.35u l=12.35u $ unit 2 of 2
 xswitch1 node1 gate1 bottom vss sg13_lv_nmos w=20u l=0.5u ng=2 $ 10 um for each unit capacitor, Ron*C 0.13 ns at ss -40 C; l=0.5u gives the least Ron*w
 xkeeper1 node1 gate1 bottom bottom sg13_lv_pmos w=0.15u l=10u $ narrowest and long, 1.6 Mohm or more when on
 
 * Bit 2
-xdrive2 gate2 b2 vdd vss sg13g2_buf_1 $ smallest kit buffer, the gates are a static load; a local gate net lets a bench read this bank's level
+xgate2 b2 gate2 vss rppd w=0.5u l=5u $ about 2.6 kohm, gives this bank its own gate net and softens the edge on the virtual ground
 xbit2_1 node2 top cap_cmim w=12.35u l=12.35u $ unit 1 of 4
 xbit2_2 node2 top cap_cmim w=12.35u l=12.35u $ unit 2 of 4
 xbit2_3 node2 top cap_cmim w=12.35u l=12.35u $ unit 3 of 4
@@ -60,7 +60,7 @@ xswitch2 node2 gate2 bottom vss sg13_lv_nmos w=40u l=0.5u ng=4 $ 10 um for each 
 xkeeper2 node2 gate2 bottom bottom sg13_lv_pmos w=0.15u l=10u $ narrowest and long, 1.6 Mohm or more when on
 
 * Bit 3
-xdrive3 gate3 b3 vdd vss sg13g2_buf_1 $ smallest kit buffer, the gates are a static load; a local gate net lets a bench read this bank's level
+xgate3 b3 gate3 vss rppd w=0.5u l=5u $ about 2.6 kohm, gives this bank its own gate net and softens the edge on the virtual ground
 xbit3_1 node3 top cap_cmim w=12.35u l=12.35u $ unit 1 of 8
 xbit3_2 node3 top cap_cmim w=12.35u l=12.35u $ unit 2 of 8
 xbit3_3 node3 top cap_cmim w=12.35u l=12.35u $ unit 3 of 8

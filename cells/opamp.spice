@@ -68,9 +68,15 @@ xrsn4 sn3 cms vss unit_res
 xcsp outp cms cap_cmim w=8.2u l=8.2u
 xcsn outn cms cap_cmim w=8.2u l=8.2u
 
+* Common-mode loop-break point
+* Zero-valued sources between the sensing node and the error amplifier's gate, where the
+* stability bench injects its test voltage and current. They carry no function.
+vcmloop cmg cms dc 0
+icmloop vss cmg dc 0
+
 * CMFB error amplifier
 * PMOS pair, 20 uA a side, inputs sit at vcm like the main pair
-xmc1 cmc cms ctail ctail sg13_lv_pmos w=8u l=0.5u
+xmc1 cmc cmg ctail ctail sg13_lv_pmos w=8u l=0.5u
 xmc2 cmd vcm ctail ctail sg13_lv_pmos w=8u l=0.5u
 * diodes of 4 load fingers
 xmd1 cmc cmc vss vss sg13_lv_nmos w=4u l=1u ng=4

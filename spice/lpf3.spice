@@ -52,12 +52,12 @@ xfeed21p out2p inp1 vss unit_res $ R, -V2 into node 1
 xfeed21n out2n inn1 vss unit_res $ R, -V2 into node 1
 
 * Integrator 1, capacitor C1 + C2
-xbank1p out1p inn1 code0 code1 code2 code3 vdd vss bank_c13
-xbank1n out1n inp1 code0 code1 code2 code3 vdd vss bank_c13
+xbank1p out1p inn1 code0 code1 code2 code3 vss bank_c13
+xbank1n out1n inp1 code0 code1 code2 code3 vss bank_c13
 
 * Integrator 1, coupling C2 from integrator 3
-xcouple31p outp inn1 code0 code1 code2 code3 vdd vss bank_c2
-xcouple31n outn inp1 code0 code1 code2 code3 vdd vss bank_c2
+xcouple31p outp inn1 code0 code1 code2 code3 vss bank_c2
+xcouple31n outn inp1 code0 code1 code2 code3 vss bank_c2
 
 * Integrator 2, inputs from integrators 1 and 3
 xfeed12p out1p inn2 vss unit_res $ R, V1 into the inductor current
@@ -66,8 +66,8 @@ xfeed32p outp inn2 vss unit_res $ R, -V3 into the inductor current
 xfeed32n outn inp2 vss unit_res $ R, -V3 into the inductor current
 
 * Integrator 2, capacitor L2
-xbank2p out2p inn2 code0 code1 code2 code3 vdd vss bank_l2
-xbank2n out2n inp2 code0 code1 code2 code3 vdd vss bank_l2
+xbank2p out2p inn2 code0 code1 code2 code3 vss bank_l2
+xbank2n out2n inp2 code0 code1 code2 code3 vss bank_l2
 
 * Integrator 3, feedback from integrator 2, crossed
 xfeed23p out2p inp3 vss unit_res $ R, V2 into node 3
@@ -78,12 +78,12 @@ xdamp3p outp inn3 vss unit_res $ R, load termination of the ladder
 xdamp3n outn inp3 vss unit_res $ R, load termination of the ladder
 
 * Integrator 3, capacitor C3 + C2
-xbank3p outp inn3 code0 code1 code2 code3 vdd vss bank_c13
-xbank3n outn inp3 code0 code1 code2 code3 vdd vss bank_c13
+xbank3p outp inn3 code0 code1 code2 code3 vss bank_c13
+xbank3n outn inp3 code0 code1 code2 code3 vss bank_c13
 
 * Integrator 3, coupling C2 from integrator 1
-xcouple13p out1p inn3 code0 code1 code2 code3 vdd vss bank_c2
-xcouple13n out1n inp3 code0 code1 code2 code3 vdd vss bank_c2
+xcouple13p out1p inn3 code0 code1 code2 code3 vss bank_c2
+xcouple13n out1n inp3 code0 code1 code2 code3 vss bank_c2
 
 * Wire estimates, virtual grounds
 cwire_inp1 inp1 vss 15f
