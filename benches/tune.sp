@@ -4,4 +4,12 @@ Tune bench
 .include $ROOT/benches/include/fixture.inc
 .include $ROOT/benches/include/tuning.control
 .include $ROOT/benches/include/response.control
+
+* unit cell of the bank of integrators 1 and 3, for the nominal bank capacitance
+vunit unit_top 0 dc 0 ac 1
+xunit unit_top 0 cap_cmim w=12.35u l=12.35u
+.control
+save v(xdut.xtuner.vc) i(vunit)
+.endc
+.include $ROOT/benches/include/replica.control
 .end

@@ -6,6 +6,11 @@ xreplica vref vc gate0 gate1 gate2 gate3 dis_gate integrate_gate vdd vss replica
 xthreshold vref vth vss threshold
 xcomparator vc vth latch_gate decision ib vdd vss comparator
 
+* Replica probe point
+* A zero-valued source where the tune bench injects a test current to read the replica
+* node's capacitance. It carries no function.
+iprobe_replica vss vc dc 0
+
 * Inputs to the search logic
 * Sample at half supply with 10 ps edges, well inside a reference period
 aclock [clk rst_n start decision] [clk_d rst_n_d start_d decision_d] sar_input
