@@ -56,8 +56,16 @@ check: test signoff
 
 # Tuned filter at typical
 tune: deps sar
-	$(SIGNOFF) sim signoff/lpf.toml tune --corner tt
-	$(PYTHON) -m measure.plot_response build/signoff/lpf.sim.tune/spec/tune/tt/response.txt build/response_tt.png
+	$(SIGNOFF) sim signoff/lpf.toml tune --corner tt --samples 0 --out build/tune
+	$(PYTHON) -m measure.plot_response build/response_tt.png tt=build/tune/spec/tune/tt/response.txt
+
+# Datasheet plots, committed with this target as their generator
+plots: deps sar
+	for corner in tt slow fast; do \
+		$(SIGNOFF) sim signoff/lpf.toml tune --corner $$corner --samples 0 --out build/plots/$$corner || exit 1; \
+	done
+	$(PYTHON) -m measure.plot_response doc/plots/response_corners.png --title "Tuned response at three corners (schematic)" \
+		$(foreach corner,tt slow fast,$(corner)=build/plots/$(corner)/spec/tune/$(corner)/response.txt)
 
 clean:
 	rm -rf build

@@ -27,6 +27,7 @@ ccode3 code3 0 200f
 cdone done 0 20f
 
 .model tune_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar/tune_sar"]
+.param sar_cosim=1
 .include $ROOT/spice/tuner.spice
 
 .control

@@ -17,6 +17,10 @@ PERIMETER_FF = 0.04
 
 # Bank of integrators 1 and 3, as the replica copies it
 UNIT_C13_UM = 12.35
+
+# Pre-distortion of every filter bank against the replica, for the op-amps' and the
+# parasitics' typical cutoff shift (+0.90% at code 7, tune bench at tt)
+PREDISTORTION = 1.009
 C0_C13_PF = 5.475
 FIXED_UNITS = 23
 TYPICAL_CODE = 7
@@ -67,9 +71,10 @@ def main():
     ratio = c13_code7 / ((C1 + C2) * scale_pf)
     print(f"c13 bank at code 7: {c13_code7:.4f} pF, {ratio:.5f} of C1 + C2")
 
-    bank("bank_c13", c13_code7, UNIT_C13_UM)
-    bank("bank_l2", L2 * scale_pf * ratio)
-    bank("bank_c2", C2 * scale_pf * ratio)
+    print(f"replica copy of the c13 bank: unit {UNIT_C13_UM:.3f} um")
+    bank("bank_c13", c13_code7 * PREDISTORTION)
+    bank("bank_l2", L2 * scale_pf * ratio * PREDISTORTION)
+    bank("bank_c2", C2 * scale_pf * ratio * PREDISTORTION)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,72 @@
+# Self-tuned channel-select filter
+
+This IP is a fully differential third-order elliptic active-RC low-pass section for the baseband of a digital-broadcast receiver, on IHP SG13G2. It has a 4 MHz -3 dB cutoff and 0.1 dB of passband ripple. An on-chip passive-integrator loop measures an RC replica against the reference clock and sets a 4-bit capacitor code, so that the cutoff holds within ±5% over process, 1.08 to 1.32 V and -40 to 125 C.
+
+The section simulates a doubly terminated LC ladder with three leapfrog integrators (the CMMB elliptic filter paper, Section 2). Each integrator uses a two-stage Miller op-amp whose compensation capacitor is split in two, with a resistor from the midpoint to ground, which extends the gain-bandwidth at the same current (the same paper, Section 3.1). The tuning search is a SystemVerilog SAR that runs with the transistors through ngspice's d_cosim.
+
+```
+      vref  clk  rst_n  start                         ibias
+        |    |     |      |                             |
+   +----v----v-----v------v---------------+      +------v------+
+   | tuner                                |      | bias mirror |--> 10 uA to each op-amp
+   |  replica R_int, C_int bank, threshold|      | vcm divider |--> vcm = 0.40 vdd
+   |  clocked comparator, tune_sar (SV)   |      +-------------+
+   |  std-cell drivers                    |
+   +------------------+-------------------+
+                      | code<3:0> (held), done
+   inp/inn  +---------v-------------------------------------------+  outp/outn
+   -------->| lpf3: three op-amps, rppd unit resistors,           |---------->
+            | cap_cmim banks in every integrator and in C2        |
+            +-----------------------------------------------------+
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
+| inp, inn | input | differential input, common mode at vcm, driven through 100 ohm a side |
+| outp, outn | output | differential output, for a load of 10 kohm between them and 1 pF a side |
+| vcm | output | 0.40 vdd from an rppd divider, for the stage that drives the filter |
+| ibias | input | 10 uA bench current into the bias mirror |
+| vref | input | 0.80 V reference for the tuning loop |
+| clk | input | 24 MHz reference clock |
+| rst_n, start | input | asynchronous reset (active low) and start of a tuning search |
+| code<3:0>, done | output | held bank code and end of search |
+
+## Use
+
+You need the tools of this machine (ngspice 45 with d_cosim, Icarus Verilog 13, Python 3 with NumPy) and the project's sign-off command `signoff`, which judges every figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in `signoff/pending`.
+
+To tune the filter at the typical corner, print the code and the cutoff, and draw the response to `build/response_tt.png`, run:
+
+```
+make tune
+```
+
+To run the tests and the whole sign-off, run:
+
+```
+make check
+```
+
+`make check` installs the Python packages it needs, builds the SAR for co-simulation, runs the measurement tests and the SAR tests in Icarus, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It fails on SIGNOFF FAIL or SIGNOFF ERROR. While you work on one bench, run it at one corner without mismatch, for example `signoff sim signoff/lpf.toml tune --corner tt --samples 0`.
+
+Every filter bench first runs the tuning search with the SAR in co-simulation, waits for done (at most 60 reference periods), fails on a time-out or an unknown code bit, and checks that the switch gates of every bank carry the held code. It then applies the code through series sources in the tuner and runs its own analysis in the same ngspice run, so the mismatch sample is kept.
+
+## Results
+
+RESULTS_TABLE
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `cells/` | leaf blocks, one subcircuit a file |
+| `spice/` | the filter section, the tuner and the top level |
+| `rtl/` | the tuning search and its co-simulation wrapper |
+| `benches/` | ngspice decks; `benches/include/` holds the fixture and the tuning run that every filter bench shares |
+| `measure/` | response and IM3 measurements, with their tests in `tests/` |
+| `sizing/` | gm/ID tables (`make gmid`) and the op-amp and bank sizing (`make sizing`) |
+| `signoff/` | the configuration, the copy of the specification's limits and the pending list |
+| `doc/` | datasheet, design review table and design notes |
