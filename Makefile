@@ -52,7 +52,7 @@ signoff: sar
 	echo "open items in signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-check: test signoff
+check: test sizing signoff
 
 # Tuned filter at typical
 tune: deps sar
