@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps sar gmid sizing test check signoff tune plots clean
+.PHONY: all deps sar gmid sizing test check signoff tune plots crossing clean
 
 all: sar
 
@@ -66,6 +66,14 @@ plots: deps sar
 	done
 	$(PYTHON) -m measure.plot_response doc/plots/response_corners.png --title "Tuned response at three corners (schematic)" \
 		$(foreach corner,tt slow fast,$(corner)=build/plots/$(corner)/spec/tune/$(corner)/response.txt)
+
+# Crossing runs outside sign-off, recorded in the datasheet
+CROSSINGS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives slow_passives_70c
+crossing: sar
+	$(SIGNOFF) sim benches/crossing.toml bank_switch --corner slow_cold --out build/crossing/bank_switch
+	for corner in $(CROSSINGS); do \
+		$(SIGNOFF) sim benches/crossing.toml tune --corner $$corner --samples 0 --out build/crossing/$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build
