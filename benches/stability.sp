@@ -86,6 +86,19 @@ foreach amp 1 2 3
     end
     meas ac phase_first find phase_deg at=$&crossing_first
     meas ac phase_last find phase_deg at=$&crossing_last
+    * wrap both phases into (-360, 0], because cph may start a turn away at low frequency
+    while phase_first gt 0
+      let phase_first = phase_first - 360
+    end
+    while phase_first le -360
+      let phase_first = phase_first + 360
+    end
+    while phase_last gt 0
+      let phase_last = phase_last - 360
+    end
+    while phase_last le -360
+      let phase_last = phase_last + 360
+    end
     let margin = 180 + phase_first
     if phase_last lt phase_first
       let margin = 180 + phase_last

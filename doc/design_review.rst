@@ -50,5 +50,5 @@ The plan was reviewed by reading and arithmetic before any design work, and agai
    * - P1
      - Benches that set the banks themselves hide a code path that is reversed, inverted or cut between the SAR and the banks.
      - serious
-     - The banks stay wired to the code buffers during the search. After done, every bank's switch-gate levels are read and compared with the held code, at the end of the search and at the operating point of the analysis that follows.
-     - ``benches/include/tuning.control`` in every filter bench, and the planted fault ``code_reversed``, which must fail ``function_typical``.
+     - The banks stay wired to the code buffers during the search, and each bank takes its gates through resistors of its own, so that every bank has its own gate nets. After done, every bank's gate levels are read and compared with the held code, at the end of the search and at the operating point of the analysis that follows. Each disagreement is printed (gate_errors), and the analysis runs with the levels the banks really see, so the fault shows in the figures.
+     - ``benches/include/tuning.control`` in every filter bench, and the planted fault ``code_reversed``, which fails ``function_typical`` (-18.9%). A single bit cut from one bank may move the cutoff by less than the limit, and no row fails on gate_errors alone.

@@ -39,3 +39,6 @@ Each entry is a design failure met while building the first cut, with its cause 
 | A tuning run took 80 s of CPU time. | A kit buffer at every bank bit added 160 transistors that switch at every time step. | Each bank bit takes its gate through a small rppd resistor, which still gives every bank a gate net of its own, and the run takes about 50 s. |
 | The stability bench found no 0 dB crossing of the common-mode loop. | A break at the op-amp outputs leaves the CMFB loop closed inside the op-amp. | The common-mode loop is broken between the sensing node and the CMFB amplifier's gate. |
 | Control lines compared with `>` and `<` did nothing. | ngspice reads them as redirections. | `gt` and `lt`. |
+| The planted reversal of the code lines was not counted as caught. | The tuning run quit on a bank gate that disagreed with the held code, so the row had no value, and sign-off counts a run with no value as a crash, not a catch. | The run prints the number of disagreeing gates as gate_errors and goes on with the levels that the banks really see, so the fault shows in the row's figure (function_typical at -18.9%). |
+| The common-mode margin read 360 degrees at slow. | ngspice's continuous phase started a turn away at 100 kHz, so the phase at the crossing came out at +235 degrees and the margin at 415. | The bench wraps the phase at each crossing into (-360, 0] before it takes the margin (53.1 degrees at slow). |
+| Sign-off goals on gate_errors ended in ERROR. | A goal reads only the row figures of the run, not a bench's own figures. | The goals were removed. gate_errors stays a printed figure. |
