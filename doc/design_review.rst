@@ -21,12 +21,12 @@ The plan was reviewed by reading and arithmetic before any design work, and agai
      - A fixed C2 keeps the RC spread after tuning (cutoff -2% slow, +2.4% fast, stopband 27 dB at slow).
      - serious
      - The C2 coupling capacitors are banks driven by the same code.
-     - ``cells/bank_c2.spice``, the ``tune`` and ``ac`` benches. The run at wcs rppd and cap_cmim at 70 C is still to be made.
+     - ``cells/bank_c2.spice``, the ``tune`` and ``ac`` benches at every corner, and ``make crossing`` at wcs rppd and cap_cmim at 70 C (code 1, cutoff +2.06%, commit 758f803, schematic).
    * - R3
      - An anti-pole-split op-amp's gain at 4 MHz is past -90 degrees, so 1/A has a negative real part that raises the cutoff unseen by the loop.
      - serious
      - The op-amp holds -Re(1/A) at 4 MHz within 0.33%, and the typical shift is pre-distorted in the capacitors.
-     - ``benches/opamp.sp`` prints abs(A), its phase and -Re(1/A) at 4 MHz.
+     - ``benches/opamp.sp`` prints abs(A), its phase and -Re(1/A) at 4 MHz (40.7 dB, -100.7 degrees, 0.17% at tt, commit 758f803, schematic). The filter banks carry a 0.9% pre-distortion against the replica.
    * - R4
      - The comparator's input and the off bits' switch junctions add capacitance on the replica node that the filter banks do not have.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed by reading and arithmetic before any design work, and agai
      - At ss, -40 C and 1.08 V a bank switch sized at the slow corner has too little overdrive.
      - moderate
      - vcm is 0.40 vdd, and the switches are long-channel and sized at the slow-cold crossing.
-     - ``benches/bank_switch.sp`` at the crossing. The tune and ac benches at the crossing are later work.
+     - ``make crossing``: the bank switch bench at ss, -40 C, 1.08 V (238 mV of overdrive, at most 0.135 ns) and the tune bench there (code 2, cutoff -0.06%), commit 758f803, schematic.
    * - R6
      - A bench that reads the code at a fixed time passes with a loop that never ran.
      - moderate
@@ -46,7 +46,7 @@ The plan was reviewed by reading and arithmetic before any design work, and agai
      - The passive area was short of the banks, the C2 banks, the replica and the rule overhead.
      - moderate
      - The area budget is 0.06 mm2.
-     - An area sum from the netlist in the datasheet, later work.
+     - An area sum from the netlist in the datasheet, still to be made and listed in ``signoff/pending``.
    * - P1
      - Benches that set the banks themselves hide a code path that is reversed, inverted or cut between the SAR and the banks.
      - serious

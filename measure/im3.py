@@ -2,12 +2,11 @@
 
 import argparse
 import math
-import os
 import sys
 
 import numpy
 
-from measure.table import TableError, read_columns
+from measure.table import TableError, read_columns, run_table
 
 TONE_LOW_HZ = 1.0e6
 TONE_HIGH_HZ = 1.2e6
@@ -69,17 +68,9 @@ def main(argv=None):
     parser.add_argument("table", nargs="?", help="wrdata file of time and differential output")
     arguments = parser.parse_args(argv)
 
-    # Find the table
-    path = arguments.table
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("error: no table given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        path = os.path.join(folder, "im3.txt")
-
     # Print the figures
     try:
+        path = run_table(arguments.table, "im3.txt")
         time, signal = read_columns(path, ["time", "vout"])
         time, signal = last_window(time, signal)
         worst, tone_low, tone_high = im3_dbc(time, signal)

@@ -2,10 +2,9 @@
 
 import argparse
 import math
-import os
 import sys
 
-from measure.table import TableError, read_columns
+from measure.table import TableError, read_columns, run_table
 
 TARGET_HZ = 4e6
 PASSBAND_EDGE_HZ = 3.6e6
@@ -71,18 +70,9 @@ def main(argv=None):
     parser.add_argument("table", nargs="?", help="wrdata file of frequency and gain in dB")
     arguments = parser.parse_args(argv)
 
-    # Find the table
-    path = arguments.table
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("error: no table given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        path = os.path.join(folder, "response.txt")
-
     # Print the figures
     try:
-        result = figures(path)
+        result = figures(run_table(arguments.table, "response.txt"))
     except TableError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

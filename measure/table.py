@@ -1,6 +1,7 @@
 """ngspice table reader"""
 
 import math
+import os
 
 
 class TableError(ValueError):
@@ -39,3 +40,13 @@ def read_columns(path, names):
     if len(columns[0]) < 2:
         raise TableError(f"{path}: fewer than two rows")
     return columns
+
+
+def run_table(path, default_name):
+    """Return the table given, or the bench's own in SIGNOFF_DIR."""
+    if path is not None:
+        return path
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise TableError("no table given and SIGNOFF_DIR is not set")
+    return os.path.join(folder, default_name)

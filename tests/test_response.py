@@ -90,3 +90,18 @@ def test_flat_response_has_no_cutoff():
     freq = log_sweep(1e5, 4e7)
     with pytest.raises(TableError):
         cutoff_hz(freq, [0.0] * len(freq))
+
+
+def test_no_table_and_no_run_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert main([]) == 1
+
+
+def test_run_folder_table_is_read(tmp_path, monkeypatch, capsys):
+    # Read response.txt from the bench's run folder when no table is named
+    freq = log_sweep(1e5, 4e7)
+    write_table(tmp_path / "response.txt", freq, first_order(freq, 4e6))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert main([]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["fc_error_pct"]) == pytest.approx(0.0, abs=0.2)

@@ -56,7 +56,29 @@ Every filter bench first runs the tuning search with the SAR in co-simulation, w
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (kit junction areas and estimated wire loads, no extracted layout), from `signoff run signoff/lpf.toml` at commit 1abe373. Rows with mismatch ran 10 fixed seeds at each corner listed. The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, 125 C, rppd and cap_cmim wcs) and fast (ff, 1.32 V, -40 C, bcs).
+
+| Row | Limit | Bench | tt | Worst, corner | Status |
+|---|---|---|---|---|---|
+| function_typical, cutoff error | within ±5% | tune | -0.01% (code 7) | | met |
+| function, cutoff error | within ±5% | tune | -0.01% | +1.28%, slow (code 1) | met |
+| cutoff, with mismatch | within ±5% | tune | -0.15 to -0.02% | +1.27%, slow | met |
+| stopband, 8 to 20 MHz | at least 24 dB | ac | 29.4 dB | 29.15 dB, slow | met on the schematic, extracted op-amp pending |
+| peaking below 3.6 MHz | at most 0.6 dB | ac | 0.13 dB | 0.22 dB, slow | met |
+| im3, two 100 mV tones | at most -60 dBc | im3 | -87.0 to -82.4 dBc | -78.3 dBc, slow | met |
+| noise at 1 MHz | at most 60 nV/rtHz | noise | 33.2 nV/rtHz | | met |
+| phase_margin, differential | at least 50 deg | stability | 64.6 deg | 60.8 deg, fast | met on the schematic, extracted op-amp pending |
+| cm_phase_margin | at least 50 deg | stability | 55.5 deg | 52.5 deg, slow | met |
+| power, tuning loop running | at most 4.5 mW | power | 3.41 mW | | met |
+| startup, output common-mode error | at most 50 mV | startup | 10.5 mV | 31.4 mV, slow | met |
+| logic_bench, failed checks | 0 | sar_bench | 0 of 32 cases | | met |
+| logic_reset, unknown outputs | 0 | sar_reset | 0 of 420 checks | | met |
+| cutoff_stretch | within ±3% | tune | -0.15 to -0.02% | +1.27%, slow | met (stretch) |
+| im3_stretch | at most -70 dBc | im3 | -84.8 dBc | | met (stretch) |
+| model_agreement | within 3% | model | | | not built |
+| route_violations, setup_slack, hold_slack | 0, 0 ns, 0 ns | sar_flow | | | not built |
+
+The last verdict of that run is SIGNOFF OPEN: every row that fails is listed in `signoff/pending`, with the parts not built yet (the Verilog-A model, the SAR's OpenROAD flow, the op-amp layout and the faults that go with them). The datasheet in `doc/datasheet.md` has the corner and crossing runs, and `doc/design_review.rst` the design review with the test that covers each case.
 
 ## Files
 

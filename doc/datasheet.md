@@ -18,17 +18,48 @@ Every figure on this page comes from the schematic, with the kit's junction area
 
 ## Normal operation
 
-After power-up, hold rst_n low until the supply and ibias are settled, then release it. The held code is 0 while rst_n is low, which puts the cutoff near 5.2 MHz at typical. A rising edge of start, sampled by clk, begins a search. Each of the four bits takes 12 reference periods: 2 to discharge the replica capacitor, 8 to charge it through the replica resistor from vref, 1 to compare the replica voltage with a fixed fraction of vref, and 1 to update the trial code. done rises 48 periods (2.0 us) after start, and the held code on code<3:0> then drives every bank. The code stays until the next start or reset.
+After power-up, hold rst_n low until the supply and ibias are settled, then release it. The held code is 0 while rst_n is low, which puts the cutoff at 5.19 MHz at typical (ladder bench at code 0, tt, commit 758f803, schematic). A rising edge of start, sampled by clk, begins a search. Each of the four bits takes 12 reference periods: 2 to discharge the replica capacitor, 8 to charge it through the replica resistor from vref, 1 to compare the replica voltage with a fixed fraction of vref, and 1 to update the trial code. done rises 48 periods (2.0 us) after start, and the held code on code<3:0> then drives every bank. The code stays until the next start or reset.
 
 The comparator decides whether the replica's RC is below the target t/RC near 1 at the end of the 333 ns window. The replica's fixed capacitance is C0 - dC/2, less the comparator's input, so that the search rounds to the nearest code. The filter banks are 0.9% larger than the replica's copy, which centres the tuned cutoff at typical against the op-amps' gain at 4 MHz and the parasitics.
 
 ## Performance
 
-RESULTS_TABLE
+All rows below come from `signoff run signoff/lpf.toml` at commit 1abe373, on the schematic. Rows with mismatch ran 10 fixed seeds at each of tt, slow (ss, 1.08 V, 125 C, passives wcs) and fast (ff, 1.32 V, -40 C, passives bcs).
+
+| Quantity | Limit | tt | Worst | Bench |
+|---|---|---|---|---|
+| -3 dB cutoff error after tuning | within ±5% | -0.01% | +1.28% at slow | tune |
+| Stopband, least attenuation 8 to 20 MHz | at least 24 dB | 29.4 dB | 29.15 dB at slow | ac |
+| Passband peaking below 3.6 MHz | at most 0.6 dB | 0.13 dB | 0.22 dB at slow | ac |
+| DC gain | | -0.27 dB | | tune |
+| IM3, tones of 100 mV peak at 1 and 1.2 MHz | at most -60 dBc | -84.8 dBc | -78.3 dBc at slow | im3 |
+| Input-referred noise at 1 MHz | at most 60 nV/rtHz | 33.2 nV/rtHz | | noise |
+| Differential loop phase margin, each op-amp in the filter | at least 50 deg | 64.6 deg | 60.8 deg at fast | stability |
+| Common-mode loop phase margin, each op-amp in the filter | at least 50 deg | 55.5 deg | 52.5 deg at slow | stability |
+| Supply power, tuning loop running | at most 4.5 mW | 3.41 mW | | power |
+| Output common-mode error after a 5 us supply ramp | at most 50 mV | 10.5 mV | 31.4 mV at slow | startup |
+| Search time, start to done | 60 periods | 48.6 periods (2.03 us) | | tune |
+
+The noise figure is an estimate from .noise, because the tuning loop is clocked and ngspice has no periodic noise analysis. The loop is idle after done, so its clock does not reach the filter in use.
 
 ## Tuning over corners and crossings
 
-CROSSINGS_TABLE
+Each run below is the tune bench without mismatch. The first three come from the sign-off run at commit 1abe373. The crossings come from `make crossing` (`benches/crossing.toml`) at commit 758f803, whose circuits are those of 1abe373.
+
+| Corner | Process, vdd, temperature, passives | Code | Cutoff error | Stopband | Peaking |
+|---|---|---|---|---|---|
+| tt | tt, 1.2 V, 25 C, typical | 7 | -0.01% | 29.4 dB | 0.13 dB |
+| slow | ss, 1.08 V, 125 C, wcs | 1 | +1.28% | 29.2 dB | 0.22 dB |
+| fast | ff, 1.32 V, -40 C, bcs | 14 | +0.59% | 29.5 dB | 0.03 dB |
+| slow_cold | ss, 1.08 V, -40 C, wcs | 2 | -0.06% | 29.5 dB | 0.14 dB |
+| fast_hot_low | ff, 1.08 V, 125 C, bcs | 13 | +0.03% | 29.1 dB | 0.13 dB |
+| slow_fast_passives | ss, 1.08 V, 125 C, bcs | 13 | +1.17% | 29.1 dB | 0.19 dB |
+| fast_slow_passives | ff, 1.32 V, -40 C, wcs | 2 | -1.63% | 29.5 dB | 0.00 dB |
+| slow_passives_70c | tt, 1.2 V, 70 C, wcs | 1 | +2.06% | 29.3 dB | 0.14 dB |
+
+The slow_passives_70c run is the case of design review R2 (RC factor near 1.22). At slow_cold the bank switches keep 238 mV of overdrive, and R_on C of each bit is at most 0.135 ns against 0.2 ns (bank_switch bench, same run).
+
+The tune bench also reads the replica node's capacitance at codes 0, 7 and 15 beside a filter bank's (design review R4). At tt the replica is 5299, 6909 and 8750 fF against 5524, 7154 and 9016 fF for the bank, a nearly constant offset of -225 to -266 fF: dC/2, the 0.9% pre-distortion and the comparator's input. The node sits at its rest level in this reading, not at the threshold.
 
 ![Tuned response at three corners](plots/response_corners.png)
 
@@ -36,12 +67,11 @@ The plot is made by `make plots` (tune bench at tt, slow and fast, no mismatch, 
 
 ## Current budget
 
-| Block | Current at tt |
-|---|---|
-| Three op-amps | 2.52 mA (0.84 mA each, opamp bench at tt) |
-| Bias mirror and vcm divider | 0.08 mA |
-| Tuning loop, analog part | 0.03 mA |
-| Whole filter, tuning loop running | see the power row above |
+| Block | Current at tt | Run |
+|---|---|---|
+| Each op-amp | 0.84 mA | opamp bench, tt, commit 758f803 |
+| Tuning loop, analog part, during the search | 31.6 uA | tuner bench, tt, commit 758f803 |
+| Whole filter, tuning loop running | 2.84 mA (3.41 mW) | power bench, tt, commit 1abe373 |
 
 The SAR logic's switching power is not seen in co-simulation and is not included.
 
