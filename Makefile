@@ -29,6 +29,8 @@ build/gmid/.done: sizing/gmid_tables.py
 
 sizing: gmid
 	$(PYTHON) sizing/size_opamp.py
+	$(PYTHON) sizing/ladder_banks.py
+	$(PYTHON) sizing/area.py
 
 # Own tests
 test: deps sar

@@ -46,7 +46,7 @@ The plan was reviewed by reading and arithmetic before any design work, and agai
      - The passive area was short of the banks, the C2 banks, the replica and the rule overhead.
      - moderate
      - The area budget is 0.06 mm2.
-     - An area sum from the netlist in the datasheet, still to be made and listed in ``signoff/pending``.
+     - ``sizing/area.py`` sums the netlists' passives with the rule overheads: 0.064 mm2 outside the op-amps, over the budget and listed in ``signoff/pending``.
    * - P1
      - Benches that set the banks themselves hide a code path that is reversed, inverted or cut between the SAR and the banks.
      - serious

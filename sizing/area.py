@@ -1,0 +1,95 @@
+"""Passive area of the filter"""
+
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = "lpf_top"
+
+# MIM enclosure and spacing on top of the plate area (design review R7)
+MIM_OVERHEAD = 0.24
+# rppd heads and spacing, as a share of the body area
+RPPD_OVERHEAD = 0.5
+
+SIZE = re.compile(r"\b(w|l)=([0-9.]+)u\b")
+
+
+def read_subcircuits(paths):
+    """Return each subcircuit's instance lines, by name."""
+    subcircuits = {}
+    for path in paths:
+        name = None
+        for line in path.read_text().splitlines():
+            words = line.split("$")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                name = words[1]
+                subcircuits[name] = []
+            elif words[0].lower() == ".ends":
+                name = None
+            elif name and words[0][0].lower() == "x":
+                subcircuits[name].append(words)
+    return subcircuits
+
+
+def device_area(words):
+    """Return the kind and area in um2 of a kit device line, or None."""
+    sizes = dict(SIZE.findall(" ".join(words)))
+    for kind in ("cap_cmim", "rppd"):
+        if kind in words and "w" in sizes and "l" in sizes:
+            return kind, float(sizes["w"]) * float(sizes["l"])
+    return None
+
+
+def add_areas(subcircuits, name, totals, counts):
+    """Add the areas below one subcircuit instance into totals."""
+    for words in subcircuits[name]:
+        found = device_area(words)
+        if found:
+            kind, area = found
+            totals[kind] = totals.get(kind, 0.0) + area
+            continue
+        child = next((word for word in reversed(words) if word in subcircuits), None)
+        if child:
+            counts[child] = counts.get(child, 0) + 1
+            add_areas(subcircuits, child, totals, counts)
+
+
+def main():
+    paths = sorted((ROOT / "cells").glob("*.spice")) + sorted((ROOT / "spice").glob("*.spice"))
+    subcircuits = read_subcircuits(paths)
+    if TOP not in subcircuits:
+        print(f"error: no subcircuit {TOP}", file=sys.stderr)
+        return 1
+
+    # Walk the hierarchy from the top
+    print(f"reading {len(paths)} netlists")
+    totals, counts = {}, {}
+    add_areas(subcircuits, TOP, totals, counts)
+    if "cap_cmim" not in totals or "rppd" not in totals:
+        print("error: no cap_cmim or rppd found below the top", file=sys.stderr)
+        return 1
+    for child in sorted(counts):
+        print(f"  {child}: {counts[child]} instances")
+
+    # Separate the op-amps' own passives, which the op-amp core budget holds
+    opamp_totals = {}
+    add_areas(subcircuits, "opamp", opamp_totals, {})
+    for kind in totals:
+        opamp_totals[kind] = opamp_totals.get(kind, 0.0) * counts.get("opamp", 0)
+
+    # Add the rule overheads
+    for label, share in (("whole filter", totals), ("op-amps", opamp_totals)):
+        mim = share.get("cap_cmim", 0.0) * (1 + MIM_OVERHEAD)
+        rppd = share.get("rppd", 0.0) * (1 + RPPD_OVERHEAD)
+        print(f"{label}: cap_cmim {mim:.0f} um2 and rppd {rppd:.0f} um2 with overheads, {(mim + rppd) / 1e6:.4f} mm2")
+    outside = sum(totals[kind] * (1 + overhead) - opamp_totals.get(kind, 0.0) * (1 + overhead)
+                  for kind, overhead in (("cap_cmim", MIM_OVERHEAD), ("rppd", RPPD_OVERHEAD)))
+    print(f"passive area outside the op-amps {outside / 1e6:.4f} mm2")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -75,6 +75,17 @@ The plot is made by `make plots` (tune bench at tt, slow and fast, no mismatch, 
 
 The SAR logic's switching power is not seen in co-simulation and is not included.
 
+## Area
+
+The passive area is summed from the netlists by `sizing/area.py` (run by `make sizing` on the netlists of commit 79878b1), with 24% for MIM enclosure and spacing and an estimated 50% for rppd heads and spacing. No layout is drawn yet.
+
+| Part | Area |
+|---|---|
+| Banks, C2 banks, replica, threshold, vcm divider and unit resistors | 0.064 mm2 |
+| Passives inside the three op-amps | 0.020 mm2 |
+
+The first row is 6% over the plan's 0.06 mm2. The unit resistor is 2 um wide for matching, which doubles the plan's resistor area, and the threshold decoupling and the vcm bypass add about 3 pF that the plan did not hold.
+
 ## Special cases
 
 | Case | Behaviour |
