@@ -1,4 +1,4 @@
-# Self-tuned 4 MHz elliptic low-pass filter: datasheet
+# Datasheet of the self-tuned 4 MHz elliptic low-pass filter
 
 The filter is a fully differential third-order elliptic active-RC section on IHP SG13G2, with 0.1 dB of passband ripple, a transmission zero near 8.4 MHz and a -3 dB cutoff of 4 MHz. It simulates a doubly terminated LC ladder with three leapfrog integrators (the CMMB elliptic filter paper, Section 2). Every integrator capacitor and both C2 coupling capacitors are 4-bit binary cap_cmim banks, C = C0 + n dC, with dC at 3.25% and C0 at 0.772 of the value at code 7. A tuning loop sets the code from an RC replica and the 24 MHz reference clock after each start.
 
@@ -63,7 +63,7 @@ The tune bench also reads the replica node's capacitance at codes 0, 7 and 15 be
 
 ![Tuned response at three corners](plots/response_corners.png)
 
-The plot is made by `make plots` (tune bench at tt, slow and fast, no mismatch, schematic), which also writes it.
+The plot is made and written by `make plots` (tune bench at tt, slow and fast, no mismatch, schematic, commit 1abe373).
 
 ## Current budget
 
@@ -93,4 +93,4 @@ The first row is 6% over the plan's 0.06 mm2. The unit resistor is 2 um wide for
 | start while a search runs | ignored until done |
 | done does not rise | every bench fails after 60 reference periods |
 | an unknown code bit | the logic outputs drive it at vdd/2, and every bench fails |
-| a bank gate that disagrees with the held code | the bench prints the count as gate_errors, analyses with the levels the banks really see, and a sign-off goal requires 0 |
+| a bank gate that disagrees with the held code | the bench prints the count as gate_errors and analyses with the levels the banks really see, so the figures show the fault; no row fails on the count alone |
