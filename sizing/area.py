@@ -81,12 +81,13 @@ def main():
         opamp_totals[kind] = opamp_totals.get(kind, 0.0) * counts.get("opamp", 0)
 
     # Add the rule overheads
+    areas = {}
     for label, share in (("whole filter", totals), ("op-amps", opamp_totals)):
         mim = share.get("cap_cmim", 0.0) * (1 + MIM_OVERHEAD)
         rppd = share.get("rppd", 0.0) * (1 + RPPD_OVERHEAD)
+        areas[label] = mim + rppd
         print(f"{label}: cap_cmim {mim:.0f} um2 and rppd {rppd:.0f} um2 with overheads, {(mim + rppd) / 1e6:.4f} mm2")
-    outside = sum(totals[kind] * (1 + overhead) - opamp_totals.get(kind, 0.0) * (1 + overhead)
-                  for kind, overhead in (("cap_cmim", MIM_OVERHEAD), ("rppd", RPPD_OVERHEAD)))
+    outside = areas["whole filter"] - areas["op-amps"]
     print(f"passive area outside the op-amps {outside / 1e6:.4f} mm2")
     return 0
 
