@@ -9,7 +9,7 @@ vref vref 0 {vcm}
 vground vground 0 {vcm}
 
 * Device under test
-xdut inp inn oap oan vref ib vdda vss opamp
+xdut inp inn oap oan vref sense sense ib vdda vss opamp
 
 * Integrator sources at vcm
 vsa sa 0 {vcm}
@@ -51,7 +51,7 @@ cwireib inp 0 20f
 * Op-amp alone for noise, DC feedback through large inductors
 vddn vddn 0 {vdd}
 ibiasn ibn vss 10u
-xnoise np nn onp onn vref ibn vddn vss opamp
+xnoise np nn onp onn vref nsense nsense ibn vddn vss opamp
 lfbp onp nn 1
 lfbn onn np 1
 vnoise nsrc 0 0
@@ -147,7 +147,7 @@ alter iprobeb acmag=0
 * The error pair sees vcm - cms, so with AC on vcm alone the loop gain is cms/(vcm - cms).
 alter vref acmag=1
 ac dec 40 100 3g
-let sense = v(xdut.cms)
+let sense = v(sense)
 let cm_loop = sense/(v(vref)-sense)
 let cm_mag = mag(cm_loop)
 let cm_ph = cph(cm_loop)*180/pi

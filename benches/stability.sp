@@ -15,7 +15,7 @@ save v(outp) v(outn)
 foreach amp 1 2 3
   save v(xdut.xlpf.amp{$amp}p) v(xdut.xlpf.amp{$amp}n)
   save v.xdut.xlpf.vloop{$amp}p#branch v.xdut.xlpf.vloop{$amp}n#branch
-  save v(xdut.xlpf.xopamp{$amp}.cms) v(xdut.xlpf.xopamp{$amp}.cmg) v.xdut.xlpf.xopamp{$amp}.vcmloop#branch
+  save v(xdut.xlpf.sense{$amp}) v(xdut.xlpf.cmfb{$amp}) v.xdut.xlpf.vcmloop{$amp}#branch
 end
 save v(xdut.xlpf.out1p) v(xdut.xlpf.out1n) v(xdut.xlpf.out2p) v(xdut.xlpf.out2n)
 
@@ -47,10 +47,10 @@ foreach amp 1 2 3
       alter @v.xdut.xlpf.vloop{$amp}p[acmag] = 0
       alter @v.xdut.xlpf.vloop{$amp}n[acmag] = 0
     else
-      alter @v.xdut.xlpf.xopamp{$amp}.vcmloop[acmag] = 1
+      alter @v.xdut.xlpf.vcmloop{$amp}[acmag] = 1
       ac dec 40 100k 3g
-      let loop_v = -v(xdut.xlpf.xopamp{$amp}.cms) / v(xdut.xlpf.xopamp{$amp}.cmg)
-      alter @v.xdut.xlpf.xopamp{$amp}.vcmloop[acmag] = 0
+      let loop_v = -v(xdut.xlpf.sense{$amp}) / v(xdut.xlpf.cmfb{$amp})
+      alter @v.xdut.xlpf.vcmloop{$amp}[acmag] = 0
     end
     set voltage_plot = $curplot
 
@@ -64,10 +64,10 @@ foreach amp 1 2 3
       alter @i.xdut.xlpf.iloop{$amp}p[acmag] = 0
       alter @i.xdut.xlpf.iloop{$amp}n[acmag] = 0
     else
-      alter @i.xdut.xlpf.xopamp{$amp}.icmloop[acmag] = 1
+      alter @i.xdut.xlpf.icmloop{$amp}[acmag] = 1
       ac dec 40 100k 3g
-      let current_y = i(v.xdut.xlpf.xopamp{$amp}.vcmloop)
-      alter @i.xdut.xlpf.xopamp{$amp}.icmloop[acmag] = 0
+      let current_y = i(v.xdut.xlpf.vcmloop{$amp})
+      alter @i.xdut.xlpf.icmloop{$amp}[acmag] = 0
     end
     let loop_i = current_y / (1 - current_y)
 

@@ -1,5 +1,5 @@
 * Filter op-amp
-.subckt opamp inp inn outp outn vcm ib vdd vss
+.subckt opamp inp inn outp outn vcm cms cmg ib vdd vss
 
 * Bias mirror from ib
 * 2 fingers of 3u/0.5u carry 10 uA at gm/ID 12
@@ -55,6 +55,8 @@ xr12 m2 mid vss rppd w=1u l=5u
 xr2 mid vss vss rppd w=1u l=77u
 
 * Common-mode sensing
+* The sensing node cms and the error amplifier's gate cmg are two pins, joined outside
+* through the stability bench's loop-break point.
 * 4 unit resistors a side, 32 kohm, light against the 1.7 kohm load
 xrsp1 outp sp1 vss unit_res
 xrsp2 sp1 sp2 vss unit_res
@@ -68,12 +70,6 @@ xrsn4 sn3 cms vss unit_res
 xcsp outp cms cap_cmim w=8.2u l=8.2u
 xcsn outn cms cap_cmim w=8.2u l=8.2u
 
-* Common-mode loop-break point
-* Zero-valued sources between the sensing node and the error amplifier's gate, where the
-* stability bench injects its test voltage and current. They carry no function.
-vcmloop cmg cms dc 0
-icmloop vss cmg dc 0
-
 * CMFB error amplifier
 * PMOS pair, 20 uA a side, inputs sit at vcm like the main pair
 xmc1 cmc cmg ctail ctail sg13_lv_pmos w=8u l=0.5u
@@ -81,11 +77,4 @@ xmc2 cmd vcm ctail ctail sg13_lv_pmos w=8u l=0.5u
 * diodes of 4 load fingers
 xmd1 cmc cmc vss vss sg13_lv_nmos w=4u l=1u ng=4
 xmd2 cmd cmd vss vss sg13_lv_nmos w=4u l=1u ng=4
-
-* Wire estimates
-cw1 x1 vss 10f
-cw2 x2 vss 10f
-cwop outp vss 20f
-cwon outn vss 20f
-cwcm cmc vss 5f
 .ends opamp

@@ -18,9 +18,9 @@
 .subckt lpf3 inp inn outp outn vcm ib1 ib2 ib3 code0 code1 code2 code3 vdd vss
 
 * Op-amps
-xopamp1 inp1 inn1 amp1p amp1n vcm ib1 vdd vss opamp
-xopamp2 inp2 inn2 amp2p amp2n vcm ib2 vdd vss opamp
-xopamp3 inp3 inn3 amp3p amp3n vcm ib3 vdd vss opamp
+xopamp1 inp1 inn1 amp1p amp1n vcm sense1 cmfb1 ib1 vdd vss opamp
+xopamp2 inp2 inn2 amp2p amp2n vcm sense2 cmfb2 ib2 vdd vss opamp
+xopamp3 inp3 inn3 amp3p amp3n vcm sense3 cmfb3 ib3 vdd vss opamp
 
 * Loop-break points
 * Zero-valued sources at each op-amp output, from the network side to the op-amp side,
@@ -37,6 +37,16 @@ vloop3p outp amp3p dc 0
 vloop3n outn amp3n dc 0
 iloop3p vss outp dc 0
 iloop3n vss outn dc 0
+
+* Common-mode loop-break points
+* Zero-valued sources between each op-amp's sensing node and its CMFB amplifier's gate,
+* where the stability bench injects its test voltage and current.
+vcmloop1 cmfb1 sense1 dc 0
+icmloop1 vss cmfb1 dc 0
+vcmloop2 cmfb2 sense2 dc 0
+icmloop2 vss cmfb2 dc 0
+vcmloop3 cmfb3 sense3 dc 0
+icmloop3 vss cmfb3 dc 0
 
 * Integrator 1, input through R/2
 xinput1p inp inn1 vss unit_res $ two units in parallel make R/2 for 0 dB
@@ -95,12 +105,13 @@ cwire_inp3 inp3 vss 15f
 cwire_inn3 inn3 vss 15f
 
 * Wire estimates, op-amp outputs across the banks
-cwire_out1p out1p vss 40f
-cwire_out1n out1n vss 40f
-cwire_out2p out2p vss 30f
-cwire_out2n out2n vss 30f
-cwire_outp outp vss 40f
-cwire_outn outn vss 40f
+* Each takes 20 fF more for the op-amp's own output wiring while it is not drawn.
+cwire_out1p out1p vss 60f
+cwire_out1n out1n vss 60f
+cwire_out2p out2p vss 50f
+cwire_out2n out2n vss 50f
+cwire_outp outp vss 60f
+cwire_outn outn vss 60f
 
 * Wire estimates, code lines to ten banks
 cwire_code0 code0 vss 100f
