@@ -2,8 +2,8 @@ Bank switch check at the slow-cold crossing
 
 * Bank between an output at vcm and a virtual ground at vcm + 25 mV
 vsupply vdd 0 {vdd}
-vtop top 0 dc {0.4*vdd} ac 1
-vground ground 0 {0.4*vdd + 0.025}
+vtop top 0 dc {0.3*vdd} ac 1
+vground ground 0 {0.3*vdd + 0.025}
 vmeter bottom ground 0
 vcode0 code0 0 0
 vcode1 code1 0 0

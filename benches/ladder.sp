@@ -28,9 +28,9 @@ xfilter inp inn outp outn vcm ib1 ib2 ib3 code0 code1 code2 code3 vdd 0 lpf3
 * Start the operating point at vcm
 * With every node at vdd the op-amps' PMOS pairs are off and the filter holds its outputs
 * high, which is also a solution of the operating point.
-.nodeset v(vcm)={0.4*vdd} v(outp)={0.4*vdd} v(outn)={0.4*vdd}
-.nodeset v(xfilter.out1p)={0.4*vdd} v(xfilter.out1n)={0.4*vdd}
-.nodeset v(xfilter.out2p)={0.4*vdd} v(xfilter.out2n)={0.4*vdd}
+.nodeset v(vcm)={0.3*vdd} v(outp)={0.3*vdd} v(outn)={0.3*vdd}
+.nodeset v(xfilter.out1p)={0.3*vdd} v(xfilter.out1n)={0.3*vdd}
+.nodeset v(xfilter.out2p)={0.3*vdd} v(xfilter.out2n)={0.3*vdd}
 
 * Bench load
 rload outp outn 10k

@@ -1,7 +1,7 @@
 Filter op-amp in the heaviest lossy integrator
 
 * Supplies and bias
-.param vcm = {0.4*vdd}
+.param vcm = {0.3*vdd}
 vdda vdda 0 {vdd}
 vss vss 0 0
 ibias ib vss 10u
@@ -9,7 +9,11 @@ vref vref 0 {vcm}
 vground vground 0 {vcm}
 
 * Device under test
-xdut inp inn oap oan vref sense sense ib vdda vss opamp
+xdut inp inn oap oan vref sense cmfb ib vdda vss opamp
+
+* Common-mode loop-break point, from the sensing node to the CMFB gate
+vcmprobe cmfb sense 0
+icmprobe 0 cmfb 0
 
 * Integrator sources at vcm
 vsa sa 0 {vcm}
@@ -72,23 +76,50 @@ setplot noise1
 let noise_nv = inoise_spectrum[0]*1e9
 echo "noise_nv = $&noise_nv"
 
-* Operating point
+* Headroom of every stacked device, input common mode at vcm and vcm +-50 mV
+* The integrator sources move the input common mode, and the virtual grounds follow by half.
 op
-let vout_cm = (v(oap)+v(oan))/2 - v(vref)
-let vout_cm_mv = vout_cm*1000
-echo "vout_cm_mv = $&vout_cm_mv"
-let vin_cm = (v(inp)+v(inn))/2
-echo "vin_cm_v = $&vin_cm"
+set common_mode = "$&v(vref)"
+setplot const
+let headroom_least = 1e3
+let vout_cm_worst = 0
+foreach offset -0.05 0 0.05
+  let source_level = $common_mode + $offset
+  alter vsa dc = $&source_level
+  alter vsb dc = $&source_level
+  op
 
-* Headroom of the stacked devices
-let tail_mv = (abs(@n.xdut.xmpt.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmpt.nsg13_lv_pmos[vdss]))*1000
-let pair_mv = (abs(@n.xdut.xmp1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmp1.nsg13_lv_pmos[vdss]))*1000
-let driver_mv = (abs(@n.xdut.xmn1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xmn1.nsg13_lv_nmos[vdss]))*1000
-let source_mv = (abs(@n.xdut.xmpl1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmpl1.nsg13_lv_pmos[vdss]))*1000
-echo "tail_headroom_mv = $&tail_mv"
-echo "pair_headroom_mv = $&pair_mv"
-echo "driver_headroom_mv = $&driver_mv"
-echo "source_headroom_mv = $&source_mv"
+  * offset of the output common mode from vcm
+  let vout_cm = ((v(oap) + v(oan)) / 2 - v(vref)) * 1000
+  let vin_cm = (v(inp) + v(inn)) / 2
+  echo "input offset $offset V: virtual ground $&vin_cm V, output common mode $&vout_cm mV from vcm"
+  if abs(vout_cm) gt abs(const.vout_cm_worst)
+    let const.vout_cm_worst = vout_cm
+  end
+
+  * Vds above Vdsat, in mV
+  foreach device xmpt xmpc xmp1 xmp2 xmc1 xmc2 xmpl1 xmpl2
+    let headroom = (abs(@n.xdut.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xdut.{$device}.nsg13_lv_pmos[vdss])) * 1000
+    echo "  $device headroom $&headroom mV"
+    if headroom lt const.headroom_least
+      let const.headroom_least = headroom
+    end
+  end
+  foreach device xml1 xml2 xmx1 xmx2 xmd1 xmd2 xmn1 xmn2
+    let headroom = (abs(@n.xdut.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xdut.{$device}.nsg13_lv_nmos[vdss])) * 1000
+    echo "  $device headroom $&headroom mV"
+    if headroom lt const.headroom_least
+      let const.headroom_least = headroom
+    end
+  end
+  setplot const
+end
+echo "vout_cm_mv = $&vout_cm_worst"
+echo "headroom_mv = $&headroom_least"
+
+* Restore the sources to vcm
+alter vsa dc = $common_mode
+alter vsb dc = $common_mode
 
 * Supply current after settling
 tran 1n 300n
@@ -134,28 +165,31 @@ let idm = (i(vprobea)-i(vprobeb))/2
 let tv = -{$dm_voltage_plot}.vxa/{$dm_voltage_plot}.vya
 let ti = (1+idm)/(-idm)
 let loop = (tv*ti-1)/(tv+ti+2)
-let loop_mag = mag(loop)
-let loop_ph = cph(loop)*180/pi
-meas ac dm_ugf_hz when loop_mag=1 fall=1
-meas ac dm_ph find loop_ph at=dm_ugf_hz
-let pm_deg = 180 + dm_ph
-echo "pm_deg = $&pm_deg"
+let loop_real = real(loop)
+let loop_imag = imag(loop)
+set wr_singlescale
+set wr_vecnames
+wrdata loop_differential_integrator.txt loop_real loop_imag
 alter iprobea acmag=0
 alter iprobeb acmag=0
 
-* Common-mode loop gain from the CMFB reference
-* The error pair sees vcm - cms, so with AC on vcm alone the loop gain is cms/(vcm - cms).
-alter vref acmag=1
+* Common-mode loop gain, voltage then current injection
+* measure.loop_gain reads the margins of both tables.
+alter vcmprobe acmag=1
 ac dec 40 100 3g
-let sense = v(sense)
-let cm_loop = sense/(v(vref)-sense)
-let cm_mag = mag(cm_loop)
-let cm_ph = cph(cm_loop)*180/pi
-meas ac cm_ugf_hz when cm_mag=1 fall=1
-meas ac cm_ph_ugf find cm_ph at=cm_ugf_hz
-let cm_pm_deg = 180 + cm_ph_ugf
-echo "cm_pm_deg = $&cm_pm_deg"
-alter vref acmag=0
+let cm_voltage = -v(sense) / v(cmfb)
+set cm_voltage_plot = $curplot
+alter vcmprobe acmag=0
+alter icmprobe acmag=1
+ac dec 40 100 3g
+let cm_current = i(vcmprobe)
+let cm_voltage = {$cm_voltage_plot}.cm_voltage
+let cm_current = cm_current / (1 - cm_current)
+let loop = (cm_voltage * cm_current - 1) / (cm_voltage + cm_current + 2)
+let loop_real = real(loop)
+let loop_imag = imag(loop)
+wrdata loop_common_integrator.txt loop_real loop_imag
+alter icmprobe acmag=0
 
 .endc
 

@@ -66,14 +66,18 @@ xrsn1 outn sn1 vss unit_res
 xrsn2 sn1 sn2 vss unit_res
 xrsn3 sn2 sn3 vss unit_res
 xrsn4 sn3 cms vss unit_res
-* 0.1 pF across each side, a zero at 50 MHz in the common-mode loop
-xcsp outp cms cap_cmim w=8.2u l=8.2u
-xcsn outn cms cap_cmim w=8.2u l=8.2u
+* 0.3 pF across each side, a zero at 16.5 MHz, below the common-mode loop's crossing
+* of 40 to 75 MHz, where it buys the 55 degrees that 0.1 pF missed at slow
+xcsp outp cms cap_cmim w=14.2u l=14.2u
+xcsn outn cms cap_cmim w=14.2u l=14.2u
 
 * CMFB error amplifier
 * PMOS pair, 20 uA a side, inputs sit at vcm like the main pair
-xmc1 cmc cmg ctail ctail sg13_lv_pmos w=8u l=0.5u
-xmc2 cmd vcm ctail ctail sg13_lv_pmos w=8u l=0.5u
+* 8 um fingers, twice the first cut's width, for headroom on the CMFB tail; wider still
+* raised the loop's crossing and cost common-mode margin. A single 40 um finger read
+* 140 mV more threshold.
+xmc1 cmc cmg ctail ctail sg13_lv_pmos w=16u l=0.5u ng=2
+xmc2 cmd vcm ctail ctail sg13_lv_pmos w=16u l=0.5u ng=2
 * diodes of 4 load fingers
 xmd1 cmc cmc vss vss sg13_lv_nmos w=4u l=1u ng=4
 xmd2 cmd cmd vss vss sg13_lv_nmos w=4u l=1u ng=4

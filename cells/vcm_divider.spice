@@ -1,19 +1,26 @@
 * Common-mode reference divider
 .subckt vcm_divider vcm vdd vss
 
-* Upper leg, three units
-* Five units give 0.40 of vdd with 40 kohm in all, so the divider draws 30 uA and
-* leaves 9.6 kohm at vcm, which only gates of the common-mode loops load.
-xupper1 vdd upper1 vss unit_res $ unit 1 of 3 above vcm
-xupper2 upper1 upper2 vss unit_res $ unit 2 of 3 above vcm
-xupper3 upper2 vcm vss unit_res $ unit 3 of 3 above vcm
+* Upper leg, seven units
+* Ten units give 0.30 of vdd with 80 kohm in all, so the divider draws 15 uA and
+* leaves 16.8 kohm at vcm, which only gates of the common-mode loops load.
+* 0.30 rather than 0.40 keeps 50 mV on the PMOS tails at ss, -40 C, 1.08 V with the
+* input common mode 50 mV high.
+xupper1 vdd upper1 vss unit_res $ unit 1 of 7 above vcm
+xupper2 upper1 upper2 vss unit_res $ unit 2 of 7 above vcm
+xupper3 upper2 upper3 vss unit_res $ unit 3 of 7 above vcm
+xupper4 upper3 upper4 vss unit_res $ unit 4 of 7 above vcm
+xupper5 upper4 upper5 vss unit_res $ unit 5 of 7 above vcm
+xupper6 upper5 upper6 vss unit_res $ unit 6 of 7 above vcm
+xupper7 upper6 vcm vss unit_res $ unit 7 of 7 above vcm
 
-* Lower leg, two units
-xlower1 vcm lower1 vss unit_res $ unit 1 of 2 below vcm
-xlower2 lower1 vss vss unit_res $ unit 2 of 2 below vcm
+* Lower leg, three units
+xlower1 vcm lower1 vss unit_res $ unit 1 of 3 below vcm
+xlower2 lower1 lower2 vss unit_res $ unit 2 of 3 below vcm
+xlower3 lower2 vss vss unit_res $ unit 3 of 3 below vcm
 
 * Bypass
-* Place the corner at 8 MHz to keep the 24 MHz clock of the tuning loop and the
+* The corner sits at 4.7 MHz, which keeps the 24 MHz clock of the tuning loop and the
 * comparator's kickback off the common-mode references.
-xbypass vcm vss cap_cmim w=36.5u l=36.5u $ 2.0 pF, with 9.6 kohm a corner at 8 MHz
+xbypass vcm vss cap_cmim w=36.5u l=36.5u $ 2.0 pF, with 16.8 kohm a corner at 4.7 MHz
 .ends vcm_divider

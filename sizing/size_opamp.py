@@ -17,7 +17,9 @@ SUPPLY_MAX_A = 0.9e-3
 CUTOFF_HZ = 4e6
 CROSSING_RATIO = 20.0
 BIAS_A = 10e-6
-VCM = 0.48
+VCM_RATIO = 0.30
+VCM = VCM_RATIO * 1.2
+SENSE_ZERO_HZ = 16.5e6
 
 # Integrator around one side, heaviest case
 FEEDBACK_C = 7.1e-12
@@ -140,7 +142,7 @@ def main():
     show("xmp1,2", f"w={12 * round(pair_w / 12)}u l=1u ng={round(pair_w / 12)}",
          f"gm1 {gm1 * 1e3:.2f} mS at gm/ID {pair_gm_id}, VSG {pair['vgs']:.3f} V, "
          f"Cgg {pair_c * 1e15:.0f} fF")
-    tail_vds = 1.08 - 0.4 * 1.08 - pair["vgs"]
+    tail_vds = 1.08 - VCM_RATIO * 1.08 - pair["vgs"]
     show("headroom", f"{(tail_vds - mirror['vdsat']) * 1e3:.0f} mV", "tail Vds above Vdsat at 1.08 V, tt")
 
     # Loads and gain enhancement
@@ -195,12 +197,12 @@ def main():
 
     # Common-mode loop
     print("Common-mode loop")
-    sense_c = 1 / (2 * math.pi * 50e6 * SENSE_R)
+    sense_c = 1 / (2 * math.pi * SENSE_ZERO_HZ * SENSE_R)
     show("xrs", "4 unit_res a side", f"{SENSE_R / 1e3:.0f} kohm, light against {LOAD_R:.0f} ohm")
     show("xcs", f"w={cmim_side(sense_c):.1f}u l={cmim_side(sense_c):.1f}u",
-         f"{sense_c * 1e15:.0f} fF, zero at 50 MHz")
+         f"{sense_c * 1e15:.0f} fF, zero at {SENSE_ZERO_HZ / 1e6:.1f} MHz")
     show("xmpc", "w=24u l=0.5u ng=8", f"{8 * unit_a * 1e6:.0f} uA CMFB tail")
-    show("xmc1,2", "w=8u l=0.5u", f"{4 * unit_a * 1e6:.0f} uA a side, gates at vcm = {VCM} V")
+    show("xmc1,2", "w=16u l=0.5u ng=2", f"{4 * unit_a * 1e6:.0f} uA a side, gates at vcm = {VCM:.2f} V")
 
     # Figures to check in the bench
     print("Estimates for the bench")
