@@ -39,8 +39,15 @@ def margins(freq, loop):
         raise TableError("frequencies are not strictly ascending")
     if numpy.any(loop == 0):
         raise TableError("the loop gain is zero at some frequency")
+    # Read a loop that is positive at DC on its negative
+    # Such a loop holds a positive inner loop of more than unity gain (the op-amp's input
+    # common mode through its tail), so it is stable only if its phase turns up from 180
+    # degrees, and its margin is how far it has turned at the crossing.
+    positive_at_dc = loop[0].real < 0
     gain_db = 20.0 * numpy.log10(numpy.abs(loop))
-    phase = unwrapped_phase_deg(loop)
+    phase = unwrapped_phase_deg(-loop if positive_at_dc else loop)
+    if positive_at_dc:
+        phase = phase - 180.0
     log_freq = numpy.log(freq)
 
     # Every 0 dB crossing
@@ -57,9 +64,12 @@ def margins(freq, loop):
         raise TableError("the loop gain never crosses 0 dB")
 
     # Every phase crossing of -180, -540 and so on
+    # A loop positive at DC starts on such a crossing, so only those above its first 0 dB
+    # crossing count.
     phase_crossings = []
     shifted = (phase + 180.0) / 360.0
-    for index in range(1, freq.size):
+    first = numpy.searchsorted(freq, crossings[0][0]) if positive_at_dc else 1
+    for index in range(max(first, 1), freq.size):
         low_turn, high_turn = math.floor(shifted[index - 1]), math.floor(shifted[index])
         if low_turn == high_turn:
             continue
@@ -76,6 +86,7 @@ def margins(freq, loop):
         "gain_margin_db": gain_margin,
         "gain_margin_beyond_sweep": beyond_sweep,
         "dc_gain_db": gain_db[0],
+        "positive_at_dc": positive_at_dc,
     }
 
 
@@ -107,8 +118,9 @@ def worst_figures(folder):
         result = margins(*read_loop(path))
         crossings = ", ".join(f"{hz / 1e6:.4g} MHz at {margin:.2f} deg" for hz, margin in result["crossings"])
         bound = " (no -180 degree crossing, lower bound at the sweep's end)" if result["gain_margin_beyond_sweep"] else ""
+        sign = " positive" if result["positive_at_dc"] else ""
         lines.append(
-            f"{mode} loop {name}: dc {result['dc_gain_db']:.1f} dB, crossings {crossings}, "
+            f"{mode} loop {name}: dc{sign} {result['dc_gain_db']:.1f} dB, crossings {crossings}, "
             f"gain margin {result['gain_margin_db']:.2f} dB{bound}"
         )
         best = worst.setdefault(mode, {"pm": math.inf, "gm": math.inf})

@@ -126,3 +126,31 @@ def test_unknown_mode_fails(tmp_path):
     freq = log_sweep()
     write_loop(tmp_path / "loop_sideways_one.txt", freq, two_pole(freq, 1000, 1e5, 1e8))
     assert main([str(tmp_path)]) == 1
+
+
+def test_loop_positive_at_dc_reads_the_phase_turned_from_180():
+    # -K / ((1 - s/p0)(1 + s/p2)) has one open-loop right-half-plane pole and is stable
+    # closed for K > 1 and p2 > p0, with the margin atan(wc/p0) - atan(wc/p2)
+    freq = log_sweep()
+    s = 1j * freq
+    loop = -100 / ((1 - s / 1e5) * (1 + s / 1e8))
+    low, high = math.log(1e5), math.log(1e9)
+    for _ in range(200):
+        middle = math.exp((low + high) / 2)
+        if 100 / math.hypot(1, middle / 1e5) / math.hypot(1, middle / 1e8) > 1:
+            low = math.log(middle)
+        else:
+            high = math.log(middle)
+    crossing = math.exp(low)
+    expected = math.degrees(math.atan(crossing / 1e5) - math.atan(crossing / 1e8))
+    result = margins(freq, loop)
+    assert result["positive_at_dc"]
+    assert result["phase_margin_deg"] == pytest.approx(expected, abs=0.1)
+
+
+def test_loop_positive_at_dc_turning_the_wrong_way_has_no_margin():
+    # The same loop with its pole in the left half plane turns down from 180 degrees
+    freq = log_sweep()
+    s = 1j * freq
+    result = margins(freq, -100 / ((1 + s / 1e5) * (1 + s / 1e8)))
+    assert result["phase_margin_deg"] < 0
