@@ -12,7 +12,7 @@ Each entry is a design failure met while building the first cut, with its cause 
 | DC gain was only 46 dB. | The sg13_lv NMOS has an Early voltage of about 2.4 V at 0.35 V of Vds, so the first stage gives about 30 dB. | A cross-coupled NMOS pair cancels about 65% of the first-stage output conductance. At L = 1 um its current did not track the output stage and the gain swung from 57 to 72 dB over corners, so it shares L = 0.25 um and Vgs with the output transistor (52 to 61 dB). |
 | Phase margin was 37 degrees with Cc = 0.3 pF. | The second pole sat near 300 MHz, because the output carries about 3 pF. | Cc = 0.75 pF (CC1 = CC2 = 1.5 pF), Rz places the zero at the loop crossing. A larger Rz lowered the margin through the pole it makes with the first-stage node. |
 | Input noise was 10.9 nV/rtHz with a 100 uA tail. | Too little input gm. | A 140 uA tail with a 144 um pair, 9.3 nV/rtHz. |
-| The main tail kept 16 mV of Vds above Vdsat and the CMFB tail -48.7 mV at ss, -40 C, 1.08 V, and -9.0 mV and -50.4 mV with the input common mode 50 mV high (opamp bench, slow_cold crossing). | With vcm at 0.40 vdd, 0.65 V remain for the pair's VSG and the tail, and the CMFB pair ran at 2.5 times the main pair's current per square. | Attempts, each at slow_cold with the input 50 mV high: a 32 um CMFB pair at L = 0.5 um, CMFB tail -82 mV; a single 40 um finger at L = 1 um, -88 mV, because that finger reads 0.58 V of threshold against 0.44 V; vcm at vdd/3 with the CMFB pair in 8 um fingers, 49.1 mV; the same with a 192 um input pair, 64.2 mV but 49.0 degrees of margin at slow_cold; with a 120 uA tail as well, 64.6 mV but 49.3 degrees at fast. Taken: vcm at 0.30 vdd and the CMFB pair in 8 um fingers, 83.9 mV at slow_cold (commit 35aadbe, schematic). |
+| The main tail kept 16 mV of Vds above Vdsat and the CMFB tail -48.7 mV at ss, -40 C, 1.08 V, and -9.0 mV and -50.4 mV with the input common mode 50 mV high (opamp bench, slow_cold crossing). | With vcm at 0.40 vdd, 0.65 V remain for the pair's VSG and the tail, and the CMFB pair ran at 2.5 times the main pair's current per square. | Attempts, each at slow_cold with the input 50 mV high: a 32 um CMFB pair at L = 0.5 um, CMFB tail -82 mV; a single 40 um finger at L = 1 um, -88 mV, because that finger reads 0.58 V of threshold against 0.44 V; vcm at vdd/3 with the CMFB pair in 8 um fingers, 49.1 mV; the same with a 192 um input pair, 64.2 mV but 49.0 degrees of margin at slow_cold; with a 120 uA tail as well, 64.6 mV but 49.3 degrees at fast. vcm at 0.30 vdd with the 32 um CMFB pair, 83.9 mV. Taken: vcm at 0.30 vdd and a 16 um CMFB pair in 8 um fingers (below), 81.6 mV at slow_cold and 89.8 mV at slow (opamp bench, commit 35aadbe, schematic). |
 | The common-mode margin in the filter fell from 52.5 to 48.5 degrees at slow with the 32 um CMFB pair. | The wider pair raised the common-mode loop's crossing. | A 16 um CMFB pair and 0.3 pF across each sensing side, a zero at 16.5 MHz: 62.5 degrees at slow, 57.7 at fast, 59.6 at tt (stability bench, schematic). 0.2 pF gave 55.8 degrees with the 32 um pair and 60.9 with the 16 um pair at slow. |
 | The first-stage NMOS loads keep -8.9 mV of Vds above Vdsat at ff, 125 C, 1.08 V (fast_hot_low crossing), and the DC gain falls to 41 dB there. | The first-stage outputs sit at the output driver's VGS, 0.233 V, and a load near weak inversion needs about 4 kT/q (137 mV at 125 C) plus its overdrive. The cross-coupled pair carries only 1.5 uA there, so the gain enhancement is lost. | Not mended. Attempts at fast_hot_low: loads twice as wide with the CMFB diodes, 31.1 mV; loads at L = 0.5 um, 29.7 mV; twice as wide with the output driver and cross-coupled pair at L = 0.3 um, 23.2 mV; four times as wide, 55.9 mV on the loads but 39.8 mV on another device and 39.5 degrees of common-mode margin. Listed in the pending list with its best figure. |
 
