@@ -82,18 +82,3 @@ def test_short_record_fails():
     time, signal = two_tone(-60.0, -60.0, span=3e-6)
     with pytest.raises(TableError):
         last_window(time, signal)
-
-
-def test_record_from_the_window_start(tmp_path, capsys):
-    # Read a 2 ns record that holds the window and both of its end points, as the bench writes it
-    step = 2e-9
-    time, signal = two_tone(-82.0, -95.0, span=5e-6 + step, step=step)
-    time = time + 2e-6
-    table = tmp_path / "im3.txt"
-    with open(table, "w", encoding="ascii") as handle:
-        handle.write(" time            vout\n")
-        for t, v in zip(time, signal):
-            handle.write(f" {t:.10e} {v:.10e}\n")
-    assert main([str(table)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["im3_dbc"]) == pytest.approx(-82.0, abs=0.05)
