@@ -86,6 +86,52 @@ The passive area is summed from the netlists by `sizing/area.py` (run by `make s
 
 The first row is 6% over the plan's 0.06 mm2. The unit resistor is 2 um wide for matching, which doubles the plan's resistor area, and the threshold decoupling and the vcm bypass add about 3 pF that the plan did not hold.
 
+## Run time
+
+Every filter bench spends almost all of its time in the tuning transient. In the tune bench at tt (commit bea894e, schematic, ngspice's own count) the transient took 98.2 s of 102 s of CPU time, with 10801 accepted time points. The operating point took 0.9 s, the 1041-point response sweep 2.6 s and the replica reading 1 s, so the sweep keeps its 400 points a decade.
+
+The tuning transient now stops at 2.65 us instead of 2.9 us, which still holds the 60 reference periods after start, and takes a maximum step of 2 ns instead of 0.5 ns. The clock edges and the logic still force fine steps where the search decides. Its checks are unchanged. The table gives each figure before (commit bea894e) and after (commit 3474c1f for tune, 20ee618 for the others, with the same tuning run), from `signoff sim signoff/lpf.toml BENCH --corner CORNER --samples 0` on the schematic.
+
+| Figure | Bench | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|---|
+| code | tune | 7 | 7 | 1 | 1 | 14 | 14 |
+| fc_error_pct | tune | -0.0140 | -0.0140 | +1.2752 | +1.2752 | +0.5875 | +0.5875 |
+| stopband_db | tune | 29.384 | 29.384 | 29.171 | 29.171 | 29.526 | 29.526 |
+| peaking_db | tune | 0.1291 | 0.1291 | 0.2208 | 0.2208 | 0.0270 | 0.0270 |
+| t_done_ns | tune | 2025.7 | 2026.0 | 2025.7 | 2025.9 | 2025.9 | 2025.8 |
+| total_mw | power | 3.3443 | 3.3444 | | | | |
+| input_nv | noise | 33.141 | 33.141 | | | | |
+| stopband_db | ac | 29.384 | 29.384 | | | | |
+| im3_dbc | im3 | -86.93 | unchanged deck | -78.26 | unchanged deck | -81.59 | unchanged deck |
+
+The power, noise and ac benches ran at tt only after the change, because their rows are at tt or their figures are those of the tune bench. Stability and startup were not rerun.
+
+The IM3 bench keeps its own transient of 9.7 us with a 0.25 ns step (-86.93 dBc at tt, -78.26 dBc at slow, commit bea894e). A second transient with the held code, started from its operating point with a 2 us settling and the 5 us window, read -94.04 dBc at tt with a 2 ns step and -94.45 dBc with 0.5 ns. The step is not what moves it: the figure depends on how long after the search's last code change the window starts, so that bench was not changed.
+
+CPU time of one run at tt on this machine, `/usr/bin/time` around `signoff sim`, schematic. The machine was shared, so the same run varies by about 20%.
+
+| Bench | Before, bea894e | After | Transient stop and step after |
+|---|---|---|---|
+| tune | 112.9 s | 76.6 s | 2.65 us, 2 ns |
+| ac | 74.0 s | 63.4 s | 2.65 us, 2 ns |
+| noise | 99.6 s | 58.6 s | 2.65 us, 2 ns |
+| power | 105.7 s | 67.2 s | 2.65 us, 2 ns |
+| im3 | 369.1 s | unchanged | 9.7 us, 0.25 ns |
+| stability | 105.2 s | not run | 2.65 us, 2 ns |
+
+The same tune run without sign-off's wrapper (ngspice alone on the run's deck) took 102 s before and 79.5 s after, with 10801 and 6653 accepted time points. The runs here are about 2.55 times slower than in CI (tune 44 s and im3 145 s there).
+
+### Sign-off time in CI
+
+`signoff run` uses every core it may run on unless you give `-j`, and one ngspice run takes one core, so CI runs 8 at once. Rows that share a bench and corner share their runs, which gives 149 filter runs: tune 33 plus 2 for the planted faults, ac 30, im3 31, noise 10, stability 30, power 10 and startup 3.
+
+| Estimate, CI seconds | Before | After |
+|---|---|---|
+| CPU time of the filter runs | 9140 | 7820 |
+| Over 8 cores | 1140 (19 min) | 980 (16 min) |
+
+The per-run times are this machine's divided by 2.55. Startup is counted at 67 s, a run cut off at that point, and stability after the change is estimated at 12 s less, as the other benches. The spec group took 22 min in CI against 19 min estimated here, because the last im3 runs end alone. With that tail, CI should go from 28 to about 25 min. The im3 runs now hold 57% of the CPU time, so its transient is the next thing to size.
+
 ## Special cases
 
 | Case | Behaviour |

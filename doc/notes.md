@@ -42,3 +42,4 @@ Each entry is a design failure met while building the first cut, with its cause 
 | The planted reversal of the code lines was not counted as caught. | The tuning run quit on a bank gate that disagreed with the held code, so the row had no value, and sign-off counts a run with no value as a crash, not a catch. | The run prints the number of disagreeing gates as gate_errors and goes on with the levels that the banks really see, so the fault shows in the row's figure (function_typical at -18.9%). |
 | The common-mode margin read 360 degrees at slow. | ngspice's continuous phase started a turn away at 100 kHz, so the phase at the crossing came out at +235 degrees and the margin at 415. | The bench wraps the phase at each crossing into (-360, 0] before it takes the margin (53.1 degrees at slow). |
 | Sign-off goals on gate_errors ended in ERROR. | A goal reads only the row figures of the run, not a bench's own figures. | The goals were removed. gate_errors stays a printed figure. |
+| The IM3 bench read -94.0 dBc at tt with the tones in a second transient from the held code's operating point, against -86.9 dBc in the search's own transient. | The figure depends on how long after the search's last code change the window starts, not on the step (-94.5 dBc at 0.5 ns). | The bench keeps its single 9.7 us transient. Which of the two states the row should judge is open. |
