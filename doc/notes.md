@@ -46,3 +46,4 @@ Each entry is a design failure met while building the first cut, with its cause 
 | The common-mode margin read 360 degrees at slow. | ngspice's continuous phase started a turn away at 100 kHz, so the phase at the crossing came out at +235 degrees and the margin at 415. | The bench wraps the phase at each crossing into (-360, 0] before it takes the margin (53.1 degrees at slow). |
 | Sign-off goals on gate_errors ended in ERROR. | A goal reads only the row figures of the run, not a bench's own figures. | The goals were removed. gate_errors stays a printed figure. |
 | The op-amp bench's common-mode margin read 428.7 degrees at slow_cold. | Tian's loop gain at the common-mode break is negative at DC there: the input common mode, through the tail's output resistance, closes a positive inner loop of more than unity gain, and the phase starts at 180 degrees. | measure.loop_gain reads such a loop by the phase it has turned up from 180 degrees at each crossing (68.7 degrees at slow_cold), with a test on a loop of known margin with one right-half-plane pole. |
+| The IM3 bench read -94.0 dBc at tt with the tones in a second transient from the held code's operating point, against -86.9 dBc in the search's own transient. | The figure depends on how long after the search's last code change the window starts, not on the step (-94.5 dBc at 0.5 ns). | The bench keeps its single 9.7 us transient. Which of the two states the row should judge is open. |
