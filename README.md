@@ -9,7 +9,7 @@ The section simulates a doubly terminated LC ladder with three leapfrog integrat
         |    |     |      |                             |
    +----v----v-----v------v---------------+      +------v------+
    | tuner                                |      | bias mirror |--> 10 uA to each op-amp
-   |  replica R_int, C_int bank, threshold|      | vcm divider |--> vcm = 0.40 vdd
+   |  replica R_int, C_int bank, threshold|      | vcm divider |--> vcm = 0.30 vdd
    |  clocked comparator, tune_sar (SV)   |      +-------------+
    |  std-cell drivers                    |
    +------------------+-------------------+
@@ -27,7 +27,7 @@ The section simulates a doubly terminated LC ladder with three leapfrog integrat
 | vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
 | inp, inn | input | differential input, common mode at vcm, driven through 100 ohm a side |
 | outp, outn | output | differential output, for a load of 10 kohm between them and 1 pF a side |
-| vcm | output | 0.40 vdd from an rppd divider, for the stage that drives the filter |
+| vcm | output | 0.30 vdd from an rppd divider, for the stage that drives the filter |
 | ibias | input | 10 uA bench current into the bias mirror |
 | vref | input | 0.80 V reference for the tuning loop |
 | clk | input | 24 MHz reference clock |
