@@ -1,0 +1,551 @@
+# Filter op-amp layout
+#
+# Device sizes come from cells/opamp.spice and cells/unit_res.spice, so a
+# resize there is a rerun of `make layout`. Devices are the kit's PCells,
+# drawn one at a time by layout/pcell.py under KLayout's Python.
+import os
+import re
+import subprocess
+import sys
+
+import gdstk
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+BUILD = os.path.join(ROOT, "build", "gds")
+PCELLS = os.path.join(BUILD, "pcells")
+
+# Layers as (layer, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+PSD = (14, 0)
+NWELL = (31, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+TEXT = {1: (8, 25), 2: (10, 25), 3: (30, 25), 4: (50, 25), 5: (67, 25), 6: (126, 25)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+
+# Rule values in um, from the kit's layout rules
+GRID = 0.005
+CONTACT = 0.16
+CONTACT_PITCH = 0.36
+VIA_SIZE = 0.19
+TOPVIA_SIZE = 0.42
+STRIP_GAP = 0.38          # diffusion strip between two gates
+GATE_REACH = 0.18         # gate poly past the diffusion
+POLY_SPACE = 0.18
+METAL1_SPACE = 0.18
+WIRE = 0.22               # Metal2 stub width
+RAIL = 0.30               # Metal3 rail width
+RAIL_PITCH = 0.65
+UPPER_RAIL = 0.40         # Metal5 rail width
+UPPER_PITCH = 0.90
+SPINE = 0.30              # Metal4 spine width
+SPINE_PITCH = 0.70
+RING = 0.50               # tap ring width
+RING_GAP = 1.00           # device diffusion to tap ring
+WELL_OVER_RING = 0.40
+TOPMETAL_WIDTH = 1.64
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+# Schematic
+
+def read_subcircuit(path, name):
+    """Return the instance lines of one subcircuit as dictionaries."""
+    devices = {}
+    inside = False
+    for line in open(path):
+        words = line.split("*", 1)[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and words[1] == name:
+            inside = True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0].lower() == "x":
+            params = dict(word.split("=", 1) for word in words if "=" in word)
+            nodes = [word for word in words[1:] if "=" not in word]
+            devices[words[0].lower()] = {"nodes": nodes[:-1], "model": nodes[-1], **params}
+    return devices
+
+
+def microns(text):
+    match = re.fullmatch(r"([0-9.eE+-]+)(u|n)?", text)
+    scale = {"u": 1.0, "n": 1e-3, None: 1e6}[match.group(2)]
+    return float(match.group(1)) * scale
+
+
+SCHEMATIC_PORTS = next(line.split()[2:] for line in open(os.path.join(ROOT, "cells", "opamp.spice"))
+                       if line.startswith(".subckt opamp"))
+SCHEMATIC = read_subcircuit(os.path.join(ROOT, "cells", "opamp.spice"), "opamp")
+UNIT = read_subcircuit(os.path.join(ROOT, "cells", "unit_res.spice"), "unit_res")["xr"]
+
+
+def finger(name):
+    """Finger width, length and count of one transistor of the schematic."""
+    device = SCHEMATIC[name]
+    count = int(device.get("ng", "1"))
+    return microns(device["w"]) / count, microns(device["l"]), count
+
+
+# Kit devices
+
+def pcell(device, **params):
+    """Draw one kit device once, and return its gdstk cell."""
+    text = "_".join(f"{key}{value}" for key, value in sorted(params.items()))
+    name = re.sub(r"[^A-Za-z0-9_]", "p", f"{device}_{text}")
+    path = os.path.join(PCELLS, name + ".gds")
+    if not os.path.exists(path):
+        os.makedirs(PCELLS, exist_ok=True)
+        python = os.environ.get("PYTHON_EXE", "python3")
+        arguments = [f"{key}={value}" for key, value in params.items()]
+        subprocess.run([python, os.path.join(ROOT, "layout", "pcell.py"), path, device, name]
+                       + arguments, check=True)
+    if name not in LIBRARY_CELLS:
+        cell = gdstk.read_gds(path).cells[0]
+        LIBRARY.add(cell)
+        LIBRARY_CELLS[name] = cell
+    return LIBRARY_CELLS[name]
+
+
+def boxes(cell, layer):
+    found = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == layer:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.append((snap(x0), snap(y0), snap(x1), snap(y1)))
+    return sorted(set(found))
+
+
+# Drawing
+
+class Drawing:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def metal(self, level, x0, y0, x1, y1):
+        self.box(METAL[level], x0, y0, x1, y1)
+
+    def cut(self, level, x, y):
+        """One via between metal level and the next, with landing pads."""
+        size = TOPVIA_SIZE if level == 5 else VIA_SIZE
+        half = size / 2
+        self.box(VIA[level], x - half, y - half, x + half, y + half)
+        below = 0.1 if level == 5 else 0.1
+        above = 0.42 if level == 5 else 0.1
+        self.metal(level, x - half - below, y - half - below, x + half + below, y + half + below)
+        if level == 5:
+            width = TOPMETAL_WIDTH / 2
+            self.metal(6, x - width, y - width, x + width, y + width)
+        else:
+            self.metal(level + 1, x - half - above, y - half - above, x + half + above, y + half + above)
+
+    def stack(self, x, y, low, high):
+        for level in range(low, high):
+            self.cut(level, x, y)
+
+    def contacts(self, x0, y0, x1, y1):
+        """Fill a box with a row or grid of contacts."""
+        columns = max(1, int((x1 - x0 - CONTACT) / CONTACT_PITCH) + 1)
+        rows = max(1, int((y1 - y0 - CONTACT) / CONTACT_PITCH) + 1)
+        left = (x0 + x1) / 2 - ((columns - 1) * CONTACT_PITCH) / 2
+        bottom = (y0 + y1) / 2 - ((rows - 1) * CONTACT_PITCH) / 2
+        for column in range(columns):
+            for row in range(rows):
+                x = left + column * CONTACT_PITCH
+                y = bottom + row * CONTACT_PITCH
+                self.box(CONT, x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
+
+    def place(self, child, x, y, rotation=0):
+        self.cell.add(gdstk.Reference(child, (snap(x), snap(y)), rotation=rotation))
+
+    def ring(self, x0, y0, x1, y1, kind):
+        """Tap ring, ptap on the substrate or ntap in the well, inner box given."""
+        sides = [(x0 - RING, y0 - RING, x1 + RING, y0), (x0 - RING, y1, x1 + RING, y1 + RING),
+                 (x0 - RING, y0, x0, y1), (x1, y0, x1 + RING, y1)]
+        for side in sides:
+            self.box(ACTIV, *side)
+            self.metal(1, *side)
+        for side in sides[:2]:
+            self.contacts(side[0] + 0.1, side[1], side[2] - 0.1, side[3])
+        for side in sides[2:]:
+            self.contacts(side[0], side[1] + 0.1, side[2], side[3] - 0.1)
+        if kind == "ptap":
+            for a, b, c, d in sides:
+                self.box(PSD, a - 0.1, b - 0.1, c + 0.1, d + 0.1)
+        else:
+            over = WELL_OVER_RING
+            self.box(NWELL, x0 - RING - over, y0 - RING - over, x1 + RING + over, y1 + RING + over)
+
+
+LIBRARY = gdstk.Library("opamp", unit=1e-6, precision=1e-9)
+LIBRARY_CELLS = {}
+TOP = gdstk.Cell("opamp")
+LIBRARY.add(TOP)
+DRAW = Drawing(TOP)
+
+# Rails and spines, filled as modules are placed
+LOWER_RAILS = []   # (net, y, x_start) on Metal3, running right to the spine
+UPPER_RAILS = []   # (net, y, x_start) on Metal5, running left to the spine
+EDGES = []         # right edges of the transistor rows
+
+
+# Transistor rows
+
+def segment(kind, width, length, gates, strips):
+    """One PCell of len(gates) fingers with the net of each gate and strip."""
+    assert len(strips) == len(gates) + 1
+    cell = pcell(kind, w=f"{snap(width * len(gates)):g}u", l=f"{length:g}u", ng=str(len(gates)))
+    return {"cell": cell, "width": width, "length": length, "gates": gates, "strips": strips,
+            "kind": kind}
+
+
+def units(order, gate_of, drain_of, source):
+    """Gate and strip nets for pairs of fingers that share a drain."""
+    gates, strips = [], [source]
+    for device in order:
+        gates += [gate_of[device]] * 2
+        strips += [drain_of[device], source]
+    return gates, strips
+
+
+def with_dummies(gates, strips, source, count=2):
+    return [source] * count + gates + [source] * count, [source] * count + strips + [source] * count
+
+
+def transistor_row(x, y, segments, source, kind, gap=1.2):
+    """Place segments side by side, strap gates and strips, and return the row's box."""
+    placed = []
+    cursor = x
+    for item in segments:
+        activ = boxes(item["cell"], ACTIV)
+        left = min(box[0] for box in activ)
+        DRAW.place(item["cell"], cursor - left, y)
+        placed.append((cursor - left, item))
+        cursor += max(box[2] for box in activ) - left + gap
+    top_width = max(item["width"] for item in segments)
+    bar_bottom = -0.9
+    nets = []
+
+    for origin, item in placed:
+        width = item["width"]
+        metal_strips = [box for box in boxes(item["cell"], METAL[1]) if box[3] - box[1] > width - 0.01]
+        centres = sorted({snap((box[0] + box[2]) / 2) for box in metal_strips})
+        poly = [box for box in boxes(item["cell"], GATPOLY)]
+        fingers = sorted({(box[0], box[2]) for box in poly})
+        assert len(centres) == len(item["strips"]), (len(centres), item["strips"])
+        assert len(fingers) == len(item["gates"])
+        centres = [origin + value for value in centres]
+        fingers = [(origin + a, origin + b) for a, b in fingers]
+
+        # Strips
+        for centre, net in zip(centres, item["strips"]):
+            if net == source:
+                DRAW.metal(1, centre - 0.08, y + bar_bottom, centre + 0.08, y + 0.01)
+            else:
+                via_y = y + width - 0.25
+                DRAW.metal(1, centre - 0.105, via_y - 0.15, centre + 0.105, via_y + 0.15)
+                DRAW.box(VIA[1], centre - VIA_SIZE / 2, via_y - VIA_SIZE / 2,
+                         centre + VIA_SIZE / 2, via_y + VIA_SIZE / 2)
+                nets.append((net, centre, via_y - 0.15))
+
+        # Gate runs
+        runs = []
+        for index, net in enumerate(item["gates"]):
+            if runs and runs[-1][0] == net:
+                runs[-1][2] = index
+            else:
+                runs.append([net, index, index])
+        taken = set()
+        pads = []
+        for net, first, last in runs:
+            choices = [first, last + 1]
+            for strip in choices:
+                if item["strips"][strip] == source and strip not in taken:
+                    taken.add(strip)
+                    pads.append(strip)
+                    break
+            else:
+                raise SystemExit(f"opamp.py: no strip for the gate run {net} at finger {first}")
+        bar_y0, bar_y1 = y + width + 0.30, y + width + 0.60
+        for (net, first, last), pad in zip(runs, pads):
+            poly_left = fingers[first][0] - (0.09 if item["length"] < 0.3 else 0)
+            poly_right = fingers[last][1] + (0.09 if item["length"] < 0.3 else 0)
+            for a, b in fingers[first:last + 1]:
+                DRAW.box(GATPOLY, a, y + width, b, bar_y1)
+            DRAW.box(GATPOLY, poly_left, bar_y0, poly_right, bar_y1)
+            pad_x = centres[pad]
+            left = min(pad_x - 0.105, poly_left)
+            right = max(pad_x + 0.105, poly_right)
+            for other in pads:
+                if other == pad:
+                    continue
+                other_x = centres[other]
+                if other_x < pad_x:
+                    left = max(left, other_x + 0.105 + METAL1_SPACE)
+                else:
+                    right = min(right, other_x - 0.105 - METAL1_SPACE)
+            DRAW.metal(1, left, bar_y0, right, bar_y1)
+            inner_left = max(left, poly_left + 0.07)
+            inner_right = min(right, poly_right - 0.07)
+            if inner_right - inner_left < CONTACT:
+                raise SystemExit(f"opamp.py: no room for a gate contact on {net}")
+            DRAW.contacts(inner_left, bar_y0, inner_right, bar_y1)
+            via_y = (bar_y0 + bar_y1) / 2
+            DRAW.box(VIA[1], pad_x - VIA_SIZE / 2, via_y - VIA_SIZE / 2,
+                     pad_x + VIA_SIZE / 2, via_y + VIA_SIZE / 2)
+            nets.append((net, pad_x, via_y - 0.15))
+
+    left_edge = placed[0][0]
+    right_edge = cursor - gap
+    return nets, (left_edge, y, right_edge, y + top_width), bar_bottom
+
+
+def module(x, floor, segments, source, kind, rails_first=()):
+    """A transistor row with its stubs, Metal3 rails and tap ring; returns its outer top."""
+    y = floor + RING + 0.6 + 0.9
+    nets, (x0, y0, x1, y1), bar_bottom = transistor_row(x, y, segments, source, kind)
+    order = list(rails_first) + sorted({net for net, _, _ in nets} - set(rails_first) - {source})
+    order.append(source)
+    rail_y = {net: y1 + 1.2 + index * RAIL_PITCH for index, net in enumerate(order)}
+
+    # Stubs to the rails
+    for net, stub_x, stub_y in nets:
+        top = rail_y[net]
+        DRAW.metal(2, stub_x - WIRE / 2, stub_y, stub_x + WIRE / 2, top + 0.15)
+        DRAW.box(VIA[2], stub_x - VIA_SIZE / 2, top - VIA_SIZE / 2, stub_x + VIA_SIZE / 2, top + VIA_SIZE / 2)
+
+    # Ring and source bar
+    inner = (x0 - RING_GAP, y0 + bar_bottom - 0.6, x1 + RING_GAP, y1 + 1.2 + len(order) * RAIL_PITCH)
+    DRAW.ring(*inner, "ntap" if kind == "pmos" else "ptap")
+    DRAW.metal(1, inner[0] - 0.1, y0 + bar_bottom, inner[2] + 0.1, y0 - 0.3)
+    EDGES.append(inner[2] + RING)
+    ring_x = inner[2] + RING / 2
+    DRAW.stack(ring_x, rail_y[source], 1, 3)
+
+    # Rails
+    for net, value in rail_y.items():
+        stubs = [stub_x for other, stub_x, _ in nets if other == net]
+        start = min(stubs + [ring_x]) - 0.2
+        LOWER_RAILS.append((net, value, start))
+    return inner[3] + RING
+
+
+# Passive blocks
+
+def resistor_row(x, y, items):
+    """Vertical rppd resistors side by side; items are (cell, bottom net, top net, link)."""
+    cursor = x
+    top = y
+    heads = []
+    for cell, bottom_net, top_net in items:
+        metal = boxes(cell, METAL[1])
+        left = min(box[0] for box in boxes(cell, (14, 0)))
+        DRAW.place(cell, cursor - left, y)
+        low, high = metal[0], metal[-1]
+        for box, net in ((low, bottom_net), (high, top_net)):
+            heads.append((net, cursor - left + (box[0] + box[2]) / 2, y + (box[1] + box[3]) / 2,
+                          cursor - left + box[0], cursor - left + box[2], box is low))
+        right = max(box[2] for box in boxes(cell, (14, 0)))
+        top = max(top, y + high[3])
+        cursor += right - left + 1.0
+    return heads, cursor - 1.0, top
+
+
+def main():
+    print("layout: reading sizes from cells/opamp.spice", flush=True)
+
+    # Bias mirror and output sources, three rows in the vdd well
+    width, length, _ = finger("xmpl1")
+    drain = {"xmpb": "ib", "xmpt": "tail", "xmpc": "ctail", "xmpl1": "outp", "xmpl2": "outn"}
+    gate = {name: "ib" for name in drain}
+    count = {name: finger(name)[2] // 2 for name in drain}
+    for name in drain:
+        assert finger(name)[:2] == (width, length), f"{name} differs from the output sources"
+    side = count["xmpl1"]
+    per_row = side // 2 - side // 2 % 2 if side > 8 else side
+    rows = [["xmpl1", "xmpl2"] * (per_row // 2) + ["xmpl2", "xmpl1"] * (per_row // 2)] * 2
+    left_over = count["xmpl1"] - per_row * 2
+    middle = ["xmpc"] * (count["xmpc"] // 2) + ["xmpt"] * (count["xmpt"] // 2)
+    middle += ["xmpl1", "xmpl2"] * (left_over // 2)
+    rows.append(middle + ["xmpb"] * count["xmpb"] + middle[::-1])
+    for row in rows:
+        assert row.count("xmpl1") == row.count("xmpl2")
+    all_rows = sum(rows, [])
+    for name in drain:
+        assert all_rows.count(name) == count[name], name
+    print(f"layout: mirror rows of {[len(row) * 2 for row in rows]} fingers", flush=True)
+
+    y = 0.0
+    for row in reversed(rows):
+        gates, strips = with_dummies(*units(row, gate, drain, "vdd"), "vdd")
+        y = module(0, y, [segment("pmos", width, length, gates, strips)], "vdd", "pmos") + 3.0
+
+    # Input pair in two rows, common centroid, and the start-up clamp
+    width, length, count = finger("xmp1")
+    half = count // 2
+    pattern = ["xmp1", "xmp2", "xmp2", "xmp1"] * (half // 2) + ["xmp1", "xmp2"] * (half % 2)
+    pattern = pattern[:half]
+    mirrored = ["xmp2" if name == "xmp1" else "xmp1" for name in pattern]
+    gate = {"xmp1": "inp", "xmp2": "inn"}
+    drain = {"xmp1": "x1", "xmp2": "x2"}
+    clamp_width, clamp_length, _ = finger("xmk1")
+    for index, row in enumerate([mirrored, pattern]):
+        gates, strips = with_dummies(*units(row, gate, drain, "tail"), "tail")
+        segments = [segment("pmos", width, length, gates, strips)]
+        if index == 1:
+            segments.append(segment("pmos", clamp_width, clamp_length, ["tail", "tail", "ib"],
+                                    ["tail", "tail", "tail", "x1"]))
+            segments.append(segment("pmos", clamp_width, clamp_length, ["ib", "tail", "tail"],
+                                    ["x2", "tail", "tail", "tail"]))
+        y = module(0, y, segments, "tail", "pmos") + 3.0
+
+    # CMFB error pair
+    width, length, _ = finger("xmc1")
+    segments = [segment("pmos", width, length, ["ctail", "ctail", "cmg"], ["ctail", "ctail", "ctail", "cmc"]),
+                segment("pmos", width, length, ["vcm", "ctail", "ctail"], ["cmd", "ctail", "ctail", "ctail"])]
+    y = module(0, y, segments, "ctail", "pmos") + 3.0
+
+    # First-stage loads and CMFB diodes, one row
+    width, length, _ = finger("xml1")
+    assert finger("xmd1")[:2] == (width, length)
+    gate = {"xml1": "cmc", "xml2": "cmc", "xmd1": "cmc", "xmd2": "cmd"}
+    drain = {"xml1": "x1", "xml2": "x2", "xmd1": "cmc", "xmd2": "cmd"}
+    loads = finger("xml1")[2] // 2
+    diodes = finger("xmd1")[2] // 2
+    core = (["xml1", "xml2", "xml2", "xml1"] * loads)[:loads * 2]
+    order = ["xmd2"] * (diodes // 2) + ["xmd1"] * (diodes // 2) + core + ["xmd1"] * (diodes - diodes // 2) \
+        + ["xmd2"] * (diodes - diodes // 2)
+    gates, strips = with_dummies(*units(order, gate, drain, "vss"), "vss")
+    y = module(0, y, [segment("nmos", width, length, gates, strips)], "vss", "nmos") + 3.0
+
+    # Output drivers interdigitated, and the cross-coupled pair
+    width, length, count = finger("xmn1")
+    gate = {"xmn1": "x1", "xmn2": "x2"}
+    drain = {"xmn1": "outp", "xmn2": "outn"}
+    order = (["xmn1", "xmn2", "xmn2", "xmn1"] * count)[:count]
+    gates, strips = with_dummies(*units(order, gate, drain, "vss"), "vss")
+    cross_width, cross_length, _ = finger("xmx1")
+    segments = [segment("nmos", cross_width, cross_length, ["vss", "vss", "x2"], ["vss", "vss", "vss", "x1"]),
+                segment("nmos", width, length, gates, strips),
+                segment("nmos", cross_width, cross_length, ["x1", "vss", "vss"], ["x2", "vss", "vss", "vss"])]
+    y = module(0, y, segments, "vss", "nmos") + 3.0
+    transistor_top = y
+
+    print(f"layout: transistor column {max(EDGES):.1f} um wide, {transistor_top:.1f} um tall", flush=True)
+
+    # Spine channel
+    nets = sorted({net for net, _, _ in LOWER_RAILS} | {"z1", "z2", "m1", "m2", "mid", "cms"})
+    nets = ["vdd"] + [net for net in nets if net not in ("vdd", "vss")] + ["vss"]
+    channel = max(EDGES) + 1.5
+    spine_x = {net: channel + index * SPINE_PITCH for index, net in enumerate(nets)}
+    passive_x = channel + len(nets) * SPINE_PITCH + 1.5
+
+    # Miller network and sensing resistors, one row alike for both sides
+    unit = pcell("rppd", w=f"{microns(UNIT['w']):g}u", l=f"{microns(UNIT['l']):g}u", b="0")
+
+    def resistor(name):
+        device = SCHEMATIC[name]
+        return pcell("rppd", w=f"{microns(device['w']):g}u", l=f"{microns(device['l']):g}u", b="0")
+
+    items = [(unit, "outp", "sp1"), (unit, "sp2", "sp1"), (unit, "sp2", "sp3"), (unit, "cms", "sp3"),
+             (resistor("xrz1"), "x1", "z1"), (resistor("xr11"), "m1", "mid"), (resistor("xr2"), "vss", "mid"),
+             (resistor("xr12"), "m2", "mid"), (resistor("xrz2"), "x2", "z2"),
+             (unit, "cms", "sn3"), (unit, "sn2", "sn3"), (unit, "sn2", "sn1"), (unit, "outn", "sn1")]
+    below = ["outp", "cms", "x1", "m1", "vss", "m2", "x2", "outn"]
+    above = ["z1", "mid", "z2"]
+    floor = 0.0
+    row_y = floor + RING + 1.5 + len(below) * UPPER_PITCH
+    heads, row_right, row_top = resistor_row(passive_x + RING + 1.0, row_y, items)
+    rail_y = {net: row_y - 1.5 - index * UPPER_PITCH for index, net in enumerate(below)}
+    top_y = {net: row_top + 1.5 + index * UPPER_PITCH for index, net in enumerate(above)}
+
+    # Join the unit resistors in series
+    for net in ("sp1", "sp2", "sp3", "sn1", "sn2", "sn3"):
+        joined = [head for head in heads if head[0] == net]
+        DRAW.metal(1, min(head[3] for head in joined), joined[0][2] - 0.15,
+                   max(head[4] for head in joined), joined[0][2] + 0.15)
+
+    # Heads to Metal5 rails
+    for net, head_x, head_y, _, _, low in heads:
+        if net in rail_y or net in top_y:
+            target = rail_y[net] if low else top_y[net]
+            DRAW.stack(head_x, head_y, 1, 2)
+            DRAW.metal(2, head_x - WIRE / 2, min(head_y, target), head_x + WIRE / 2, max(head_y, target))
+            DRAW.stack(head_x, target, 2, 5)
+            UPPER_RAILS.append((net, target, head_x))
+    inner = (passive_x, floor + RING, row_right + 1.0, max(top_y.values()) + 1.0)
+    DRAW.ring(*inner, "ptap")
+    DRAW.stack(inner[0] - RING / 2, rail_y["vss"], 1, 5)
+    UPPER_RAILS.append(("vss", rail_y["vss"], inner[0] - RING / 2))
+    print(f"layout: resistor row {inner[2] - inner[0]:.1f} um wide, {inner[3] - inner[1]:.1f} um tall",
+          flush=True)
+
+    # Capacitors in rows above, each row with its rails in the gap below
+    def capacitor(name):
+        device = SCHEMATIC[name]
+        return pcell("cmim", w=f"{microns(device['w']):g}u", l=f"{microns(device['l']):g}u"), device["nodes"]
+
+    cap_rows = [["xcsp", "xcsn"], ["xcc21", "xcc22"], ["xcc11", "xcc12"]]
+    floor = inner[3] + RING + 1.0
+    for row in cap_rows:
+        tabs = []
+        x = passive_x + 1.0
+        placed = []
+        for name in row:
+            cell, (top_net, bottom_net) = capacitor(name)
+            plate = boxes(cell, METAL[5])[0]
+            placed.append((cell, x - plate[0], top_net, bottom_net, plate))
+            tabs += [(x + 1.0, bottom_net, "bottom"), (x + 4.0, top_net, "top")]
+            x += plate[2] - plate[0] + 4.0
+        gap = 1.5 + len(tabs) * UPPER_PITCH
+        cap_y = floor + gap
+        for cell, origin, top_net, bottom_net, plate in placed:
+            DRAW.place(cell, origin, cap_y - plate[1])
+        for index, (tab_x, net, plate_side) in enumerate(sorted(tabs)):
+            y = cap_y - 1.0 - index * UPPER_PITCH
+            if plate_side == "bottom":
+                DRAW.metal(5, tab_x - UPPER_RAIL / 2, y - UPPER_RAIL / 2, tab_x + UPPER_RAIL / 2, cap_y + 0.5)
+            else:
+                DRAW.metal(6, tab_x - TOPMETAL_WIDTH / 2, y - TOPMETAL_WIDTH / 2, tab_x + TOPMETAL_WIDTH / 2,
+                           cap_y + 0.6 + TOPMETAL_WIDTH)
+                DRAW.cut(5, tab_x, y)
+            UPPER_RAILS.append((net, y, tab_x))
+        floor = cap_y + max(plate[3] - plate[1] for _, _, _, _, plate in placed) + 1.0
+
+    # Rails and spines
+    for net, y, start in LOWER_RAILS:
+        DRAW.metal(3, start, y - RAIL / 2, spine_x[net] + 0.25, y + RAIL / 2)
+        DRAW.cut(3, spine_x[net], y)
+    for net, y, start in UPPER_RAILS:
+        DRAW.metal(5, spine_x[net] - 0.25, y - UPPER_RAIL / 2, start, y + UPPER_RAIL / 2)
+        DRAW.cut(4, spine_x[net], y)
+    for net in nets:
+        ys = [y for other, y, _ in LOWER_RAILS + UPPER_RAILS if other == net]
+        x = spine_x[net]
+        DRAW.metal(4, x - SPINE / 2, min(ys) - 0.3, x + SPINE / 2, max(ys) + 0.3)
+
+    # Port labels on the spines
+    ports = SCHEMATIC_PORTS
+    for net in ports:
+        ys = [y for other, y, _ in LOWER_RAILS + UPPER_RAILS if other == net]
+        TOP.add(gdstk.Label(net, (spine_x[net], snap(max(ys))), layer=TEXT[4][0], texttype=TEXT[4][1]))
+
+    (x0, y0), (x1, y1) = TOP.bounding_box()
+    print(f"layout: {x1 - x0:.1f} um by {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2", flush=True)
+    os.makedirs(BUILD, exist_ok=True)
+    path = os.path.join(BUILD, "opamp.gds")
+    LIBRARY.write_gds(path)
+    print(f"layout: wrote {os.path.relpath(path, ROOT)}", flush=True)
+
+
+if __name__ == "__main__":
+    main()
