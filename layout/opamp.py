@@ -131,6 +131,11 @@ class Drawing:
         y0, y1 = sorted((snap(y0), snap(y1)))
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
+    def square(self, layer, x, y, size):
+        """A cut centred on the grid, so that it stays square."""
+        x, y = snap(x), snap(y)
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
     def metal(self, level, x0, y0, x1, y1):
         self.box(METAL[level], x0, y0, x1, y1)
 
@@ -138,7 +143,8 @@ class Drawing:
         """One via between metal level and the next, with landing pads."""
         size = TOPVIA_SIZE if level == 5 else VIA_SIZE
         half = size / 2
-        self.box(VIA[level], x - half, y - half, x + half, y + half)
+        x, y = snap(x), snap(y)
+        self.square(VIA[level], x, y, size)
         below = 0.1 if level == 5 else 0.1
         above = 0.42 if level == 5 else 0.1
         self.metal(level, x - half - below, y - half - below, x + half + below, y + half + below)
@@ -160,9 +166,9 @@ class Drawing:
         bottom = (y0 + y1) / 2 - ((rows - 1) * CONTACT_PITCH) / 2
         for column in range(columns):
             for row in range(rows):
-                x = left + column * CONTACT_PITCH
-                y = bottom + row * CONTACT_PITCH
-                self.box(CONT, x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
+                x = snap(left + column * CONTACT_PITCH)
+                y = snap(bottom + row * CONTACT_PITCH)
+                self.square(CONT, x, y, CONTACT)
 
     def place(self, child, x, y, rotation=0):
         self.cell.add(gdstk.Reference(child, (snap(x), snap(y)), rotation=rotation))
@@ -253,8 +259,7 @@ def transistor_row(x, y, segments, source, kind, gap=1.2):
             else:
                 via_y = y + width - 0.25
                 DRAW.metal(1, centre - 0.105, via_y - 0.15, centre + 0.105, via_y + 0.15)
-                DRAW.box(VIA[1], centre - VIA_SIZE / 2, via_y - VIA_SIZE / 2,
-                         centre + VIA_SIZE / 2, via_y + VIA_SIZE / 2)
+                DRAW.square(VIA[1], centre, via_y, VIA_SIZE)
                 nets.append((net, centre, via_y - 0.15))
 
         # Gate runs
@@ -300,8 +305,7 @@ def transistor_row(x, y, segments, source, kind, gap=1.2):
                 raise SystemExit(f"opamp.py: no room for a gate contact on {net}")
             DRAW.contacts(inner_left, bar_y0, inner_right, bar_y1)
             via_y = (bar_y0 + bar_y1) / 2
-            DRAW.box(VIA[1], pad_x - VIA_SIZE / 2, via_y - VIA_SIZE / 2,
-                     pad_x + VIA_SIZE / 2, via_y + VIA_SIZE / 2)
+            DRAW.square(VIA[1], pad_x, via_y, VIA_SIZE)
             nets.append((net, pad_x, via_y - 0.15))
 
     left_edge = placed[0][0]
@@ -321,7 +325,7 @@ def module(x, floor, segments, source, kind, rails_first=()):
     for net, stub_x, stub_y in nets:
         top = rail_y[net]
         DRAW.metal(2, stub_x - WIRE / 2, stub_y, stub_x + WIRE / 2, top + 0.15)
-        DRAW.box(VIA[2], stub_x - VIA_SIZE / 2, top - VIA_SIZE / 2, stub_x + VIA_SIZE / 2, top + VIA_SIZE / 2)
+        DRAW.square(VIA[2], stub_x, top, VIA_SIZE)
 
     # Ring and source bar
     inner = (x0 - RING_GAP, y0 + bar_bottom - 0.6, x1 + RING_GAP, y1 + 1.2 + len(order) * RAIL_PITCH)
