@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps sar gmid sizing test check signoff tune plots crossing clean
+.PHONY: all deps sar gmid sizing test check signoff tune plots crossing layout clean
 
 all: sar
 
@@ -39,8 +39,18 @@ test: deps sar
 	@echo "running SAR tests"
 	bash tests/sar/run.sh
 
+# Op-amp layout from the kit's PCells, and its picture doc/plots/opamp_layout.png
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+LAYOUT_SOURCES := layout/opamp.py layout/pcell.py cells/opamp.spice cells/unit_res.spice
+layout: deps
+	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTHON) layout/opamp.py
+	@mkdir -p doc/plots
+	$(KLAYOUT_PYTHON) layout/picture.py build/gds/opamp.gds doc/plots/opamp_layout.png
+build/gds/opamp.gds: $(LAYOUT_SOURCES) | deps
+	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTHON) layout/opamp.py
+
 # Sign-off of every configuration
-signoff: sar
+signoff: sar build/gds/opamp.gds
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "signing off $$config"; \
