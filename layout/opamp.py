@@ -39,7 +39,7 @@ RAIL = 0.30               # Metal3 rail width
 RAIL_PITCH = 0.65
 UPPER_RAIL = 0.40         # Metal5 rail width
 UPPER_PITCH = 0.90
-SPINE = 0.30              # Metal4 spine width
+SPINE = 0.40              # Metal4 spine width, covers the via pads
 SPINE_PITCH = 0.70
 RING = 0.50               # tap ring width
 RING_GAP = 1.00           # device diffusion to tap ring
@@ -431,19 +431,19 @@ def main():
     gates, strips = with_dummies(*units(order, gate, drain, "vss"), "vss")
     y = module(0, y, [segment("nmos", width, length, gates, strips)], "vss", "nmos") + 3.0
 
-    # Output drivers interdigitated, and the cross-coupled pair
+    # Output drivers interdigitated, with the cross-coupled pair side by side in the middle
     width, length, count = finger("xmn1")
     gate = {"xmn1": "x1", "xmn2": "x2"}
     drain = {"xmn1": "outp", "xmn2": "outn"}
-    order = (["xmn1", "xmn2", "xmn2", "xmn1"] * count)[:count]
-    gates, strips = with_dummies(*units(order, gate, drain, "vss"), "vss")
+    half = (["xmn1", "xmn2", "xmn2", "xmn1"] * count)[:count // 2]
+    other = ["xmn2" if name == "xmn1" else "xmn1" for name in half[::-1]]
     cross_width, cross_length, _ = finger("xmx1")
-    segments = [segment("nmos", cross_width, cross_length, ["vss", "vss", "x2"], ["vss", "vss", "vss", "x1"]),
-                segment("nmos", width, length, gates, strips),
-                segment("nmos", cross_width, cross_length, ["x1", "vss", "vss"], ["x2", "vss", "vss", "vss"])]
-    y = module(0, y, segments, "vss", "nmos") + 3.0
+    segments = [segment("nmos", width, length, *with_dummies(*units(half, gate, drain, "vss"), "vss")),
+                segment("nmos", cross_width, cross_length, ["vss", "vss", "x2"], ["vss", "vss", "vss", "x1"]),
+                segment("nmos", cross_width, cross_length, ["x1", "vss", "vss"], ["x2", "vss", "vss", "vss"]),
+                segment("nmos", width, length, *with_dummies(*units(other, gate, drain, "vss"), "vss"))]
+    y = module(0, y, segments, "vss", "nmos")
     transistor_top = y
-
     print(f"layout: transistor column {max(EDGES):.1f} um wide, {transistor_top:.1f} um tall", flush=True)
 
     # Spine channel
@@ -452,6 +452,44 @@ def main():
     channel = max(EDGES) + 1.5
     spine_x = {net: channel + index * SPINE_PITCH for index, net in enumerate(nets)}
     passive_x = channel + len(nets) * SPINE_PITCH + 1.5
+
+    # Capacitors above the transistors, the p side left and the n side right
+    # Each row takes its rails in the gap below it, on Metal5 to the spines.
+    def capacitor(name):
+        device = SCHEMATIC[name]
+        return pcell("cmim", w=f"{microns(device['w']):g}u", l=f"{microns(device['l']):g}u"), device["nodes"]
+
+    cap_rows = [["xcsp", "xcsn"], ["xcc21", "xcc22"], ["xcc11", "xcc12"]]
+    bands = []
+    floor = 0.0
+    for row in cap_rows:
+        cells = [capacitor(name) for name in row]
+        plates = [boxes(cell, METAL[5])[0] for cell, _ in cells]
+        span = sum(plate[2] - plate[0] for plate in plates) + 4.0 * (len(row) - 1)
+        x = channel - 1.0 - span
+        tabs = []
+        placed = []
+        for (cell, (top_net, bottom_net)), plate in zip(cells, plates):
+            placed.append((cell, x - plate[0], plate))
+            right = x + plate[2] - plate[0]
+            tabs += [(right - 1.0, bottom_net, "bottom"), (right - 4.0, top_net, "top")]
+            x = right + 4.0
+        gap = 1.5 + len(tabs) * UPPER_PITCH
+        cap_y = floor + gap
+        for cell, origin, plate in placed:
+            DRAW.place(cell, origin, cap_y - plate[1])
+        for index, (tab_x, net, plate_side) in enumerate(sorted(tabs, reverse=True)):
+            y = cap_y - 1.0 - index * UPPER_PITCH
+            if plate_side == "bottom":
+                DRAW.metal(5, tab_x - UPPER_RAIL / 2, y - UPPER_RAIL / 2, tab_x + UPPER_RAIL / 2, cap_y + 0.5)
+            else:
+                DRAW.metal(6, tab_x - TOPMETAL_WIDTH / 2, y - TOPMETAL_WIDTH / 2, tab_x + TOPMETAL_WIDTH / 2,
+                           cap_y + 0.6 + TOPMETAL_WIDTH)
+                DRAW.cut(5, tab_x, y)
+            UPPER_RAILS.append((net, y, tab_x))
+        bands.append((floor, cap_y))
+        floor = cap_y + max(plate[3] - plate[1] for _, _, plate in placed) + 1.0
+    print(f"layout: capacitors {floor:.1f} um tall over the transistors", flush=True)
 
     # Miller network and sensing resistors, one row alike for both sides
     unit = pcell("rppd", w=f"{microns(UNIT['w']):g}u", l=f"{microns(UNIT['l']):g}u", b="0")
@@ -466,7 +504,17 @@ def main():
              (unit, "cms", "sn3"), (unit, "sn2", "sn3"), (unit, "sn2", "sn1"), (unit, "outn", "sn1")]
     below = ["outp", "cms", "x1", "m1", "vss", "m2", "x2", "outn"]
     above = ["z1", "mid", "z2"]
+    tallest = max(max(box[3] for box in boxes(cell, METAL[1])) for cell, _, _ in items)
+
+    # Slide the resistor row up until its rails clear the capacitor rails
+    def clear(base):
+        low = (base, base + RING + 2.0 + len(below) * UPPER_PITCH)
+        high = (low[1] + tallest, low[1] + tallest + 2.0 + len(above) * UPPER_PITCH + 1.0)
+        return all(a[1] + 1.0 < b[0] or b[1] + 1.0 < a[0] for a in (low, high) for b in bands)
+
     floor = 0.0
+    while not clear(floor):
+        floor += 0.5
     row_y = floor + RING + 1.5 + len(below) * UPPER_PITCH
     heads, row_right, row_top = resistor_row(passive_x + RING + 1.0, row_y, items)
     rail_y = {net: row_y - 1.5 - index * UPPER_PITCH for index, net in enumerate(below)}
@@ -493,44 +541,13 @@ def main():
     print(f"layout: resistor row {inner[2] - inner[0]:.1f} um wide, {inner[3] - inner[1]:.1f} um tall",
           flush=True)
 
-    # Capacitors in rows above, each row with its rails in the gap below
-    def capacitor(name):
-        device = SCHEMATIC[name]
-        return pcell("cmim", w=f"{microns(device['w']):g}u", l=f"{microns(device['l']):g}u"), device["nodes"]
-
-    cap_rows = [["xcsp", "xcsn"], ["xcc21", "xcc22"], ["xcc11", "xcc12"]]
-    floor = inner[3] + RING + 1.0
-    for row in cap_rows:
-        tabs = []
-        x = passive_x + 1.0
-        placed = []
-        for name in row:
-            cell, (top_net, bottom_net) = capacitor(name)
-            plate = boxes(cell, METAL[5])[0]
-            placed.append((cell, x - plate[0], top_net, bottom_net, plate))
-            tabs += [(x + 1.0, bottom_net, "bottom"), (x + 4.0, top_net, "top")]
-            x += plate[2] - plate[0] + 4.0
-        gap = 1.5 + len(tabs) * UPPER_PITCH
-        cap_y = floor + gap
-        for cell, origin, top_net, bottom_net, plate in placed:
-            DRAW.place(cell, origin, cap_y - plate[1])
-        for index, (tab_x, net, plate_side) in enumerate(sorted(tabs)):
-            y = cap_y - 1.0 - index * UPPER_PITCH
-            if plate_side == "bottom":
-                DRAW.metal(5, tab_x - UPPER_RAIL / 2, y - UPPER_RAIL / 2, tab_x + UPPER_RAIL / 2, cap_y + 0.5)
-            else:
-                DRAW.metal(6, tab_x - TOPMETAL_WIDTH / 2, y - TOPMETAL_WIDTH / 2, tab_x + TOPMETAL_WIDTH / 2,
-                           cap_y + 0.6 + TOPMETAL_WIDTH)
-                DRAW.cut(5, tab_x, y)
-            UPPER_RAILS.append((net, y, tab_x))
-        floor = cap_y + max(plate[3] - plate[1] for _, _, _, _, plate in placed) + 1.0
-
     # Rails and spines
     for net, y, start in LOWER_RAILS:
         DRAW.metal(3, start, y - RAIL / 2, spine_x[net] + 0.25, y + RAIL / 2)
         DRAW.cut(3, spine_x[net], y)
     for net, y, start in UPPER_RAILS:
-        DRAW.metal(5, spine_x[net] - 0.25, y - UPPER_RAIL / 2, start, y + UPPER_RAIL / 2)
+        end = spine_x[net] + (0.25 if start < spine_x[net] else -0.25)
+        DRAW.metal(5, end, y - UPPER_RAIL / 2, start, y + UPPER_RAIL / 2)
         DRAW.cut(4, spine_x[net], y)
     for net in nets:
         ys = [y for other, y, _ in LOWER_RAILS + UPPER_RAILS if other == net]
