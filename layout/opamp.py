@@ -313,34 +313,39 @@ def transistor_row(x, y, segments, source, kind, gap=1.2):
     return nets, (left_edge, y, right_edge, y + top_width), bar_bottom
 
 
-def module(x, floor, segments, source, kind, rails_first=()):
-    """A transistor row with its stubs, Metal3 rails and tap ring; returns its outer top."""
+def module(x, floor, rows, source, kind):
+    """Rows of transistors with their stubs and Metal3 rails inside one tap ring; returns its outer top."""
     y = floor + RING + 0.6 + 0.9
-    nets, (x0, y0, x1, y1), bar_bottom = transistor_row(x, y, segments, source, kind)
-    order = list(rails_first) + sorted({net for net, _, _ in nets} - set(rails_first) - {source})
-    order.append(source)
-    rail_y = {net: y1 + 1.2 + index * RAIL_PITCH for index, net in enumerate(order)}
+    placed = []
+    for segments in rows:
+        nets, (x0, y0, x1, y1), bar_bottom = transistor_row(x, y, segments, source, kind)
+        order = sorted({net for net, _, _ in nets} - {source}) + [source]
+        rail_y = {net: y1 + 1.2 + index * RAIL_PITCH for index, net in enumerate(order)}
 
-    # Stubs to the rails
-    for net, stub_x, stub_y in nets:
-        top = rail_y[net]
-        DRAW.metal(2, stub_x - WIRE / 2, stub_y, stub_x + WIRE / 2, top + 0.15)
-        DRAW.square(VIA[2], stub_x, top, VIA_SIZE)
+        # Stubs to the rails
+        for net, stub_x, stub_y in nets:
+            top = rail_y[net]
+            DRAW.metal(2, stub_x - WIRE / 2, stub_y, stub_x + WIRE / 2, top + 0.15)
+            DRAW.square(VIA[2], stub_x, top, VIA_SIZE)
+        placed.append((nets, x0, x1, (y0 + bar_bottom, y0 - 0.3), rail_y))
+        y = max(rail_y.values()) + RAIL / 2 + 0.6 - bar_bottom
 
-    # Ring and source bar
-    inner = (x0 - RING_GAP, y0 + bar_bottom - 0.6, x1 + RING_GAP, y1 + 1.2 + len(order) * RAIL_PITCH)
-    DRAW.ring(*inner, "ntap" if kind == "pmos" else "ptap")
-    DRAW.metal(1, inner[0] - 0.1, y0 + bar_bottom, inner[2] + 0.1, y0 - 0.3)
-    EDGES.append(inner[2] + RING)
-    ring_x = inner[2] + RING / 2
-    DRAW.stack(ring_x, rail_y[source], 1, 3)
+    # Ring and source bars
+    left = min(item[1] for item in placed) - RING_GAP
+    right = max(item[2] for item in placed) + RING_GAP
+    top = max(max(item[4].values()) for item in placed) + 0.9
+    DRAW.ring(left, floor + RING, right, top, "ntap" if kind == "pmos" else "ptap")
+    EDGES.append(right + RING)
+    ring_x = right + RING / 2
+    for nets, _, _, (bar_low, bar_high), rail_y in placed:
+        DRAW.metal(1, left - 0.1, bar_low, right + 0.1, bar_high)
+        DRAW.stack(ring_x, rail_y[source], 1, 3)
 
-    # Rails
-    for net, value in rail_y.items():
-        stubs = [stub_x for other, stub_x, _ in nets if other == net]
-        start = min(stubs + [ring_x]) - 0.2
-        LOWER_RAILS.append((net, value, start))
-    return inner[3] + RING
+        # Rails
+        for net, value in rail_y.items():
+            stubs = [stub_x for other, stub_x, _ in nets if other == net]
+            LOWER_RAILS.append((net, value, min(stubs + [ring_x]) - 0.2))
+    return top + RING
 
 
 # Passive blocks
@@ -388,10 +393,9 @@ def main():
         assert all_rows.count(name) == count[name], name
     print(f"layout: mirror rows of {[len(row) * 2 for row in rows]} fingers", flush=True)
 
-    y = 0.0
-    for row in reversed(rows):
-        gates, strips = with_dummies(*units(row, gate, drain, "vdd"), "vdd")
-        y = module(0, y, [segment("pmos", width, length, gates, strips)], "vdd", "pmos") + 3.0
+    mirror = [[segment("pmos", width, length, *with_dummies(*units(row, gate, drain, "vdd"), "vdd"))]
+              for row in reversed(rows)]
+    y = module(0, 0.0, mirror, "vdd", "pmos") + 3.0
 
     # Input pair in two rows, common centroid, and the start-up clamp
     width, length, count = finger("xmp1")
@@ -402,6 +406,7 @@ def main():
     gate = {"xmp1": "inp", "xmp2": "inn"}
     drain = {"xmp1": "x1", "xmp2": "x2"}
     clamp_width, clamp_length, _ = finger("xmk1")
+    pair = []
     for index, row in enumerate([mirrored, pattern]):
         gates, strips = with_dummies(*units(row, gate, drain, "tail"), "tail")
         segments = [segment("pmos", width, length, gates, strips)]
@@ -410,13 +415,14 @@ def main():
                                     ["tail", "tail", "tail", "x1"]))
             segments.append(segment("pmos", clamp_width, clamp_length, ["ib", "tail", "tail"],
                                     ["x2", "tail", "tail", "tail"]))
-        y = module(0, y, segments, "tail", "pmos") + 3.0
+        pair.append(segments)
+    y = module(0, y, pair, "tail", "pmos") + 3.0
 
     # CMFB error pair
     width, length, _ = finger("xmc1")
     segments = [segment("pmos", width, length, ["ctail", "ctail", "cmg"], ["ctail", "ctail", "ctail", "cmc"]),
                 segment("pmos", width, length, ["vcm", "ctail", "ctail"], ["cmd", "ctail", "ctail", "ctail"])]
-    y = module(0, y, segments, "ctail", "pmos") + 3.0
+    y = module(0, y, [segments], "ctail", "pmos") + 3.0
 
     # First-stage loads and CMFB diodes, one row
     width, length, _ = finger("xml1")
@@ -428,8 +434,7 @@ def main():
     core = (["xml1", "xml2", "xml2", "xml1"] * loads)[:loads * 2]
     order = ["xmd2"] * (diodes // 2) + ["xmd1"] * (diodes // 2) + core + ["xmd1"] * (diodes - diodes // 2) \
         + ["xmd2"] * (diodes - diodes // 2)
-    gates, strips = with_dummies(*units(order, gate, drain, "vss"), "vss")
-    y = module(0, y, [segment("nmos", width, length, gates, strips)], "vss", "nmos") + 3.0
+    loads = [segment("nmos", width, length, *with_dummies(*units(order, gate, drain, "vss"), "vss"))]
 
     # Output drivers interdigitated, with the cross-coupled pair side by side in the middle
     width, length, count = finger("xmn1")
@@ -442,7 +447,7 @@ def main():
                 segment("nmos", cross_width, cross_length, ["vss", "vss", "x2"], ["vss", "vss", "vss", "x1"]),
                 segment("nmos", cross_width, cross_length, ["x1", "vss", "vss"], ["x2", "vss", "vss", "vss"]),
                 segment("nmos", width, length, *with_dummies(*units(other, gate, drain, "vss"), "vss"))]
-    y = module(0, y, segments, "vss", "nmos")
+    y = module(0, y, [loads, segments], "vss", "nmos")
     transistor_top = y
     print(f"layout: transistor column {max(EDGES):.1f} um wide, {transistor_top:.1f} um tall", flush=True)
 
@@ -452,44 +457,6 @@ def main():
     channel = max(EDGES) + 1.5
     spine_x = {net: channel + index * SPINE_PITCH for index, net in enumerate(nets)}
     passive_x = channel + len(nets) * SPINE_PITCH + 1.5
-
-    # Capacitors above the transistors, the p side left and the n side right
-    # Each row takes its rails in the gap below it, on Metal5 to the spines.
-    def capacitor(name):
-        device = SCHEMATIC[name]
-        return pcell("cmim", w=f"{microns(device['w']):g}u", l=f"{microns(device['l']):g}u"), device["nodes"]
-
-    cap_rows = [["xcsp", "xcsn"], ["xcc21", "xcc22"], ["xcc11", "xcc12"]]
-    bands = []
-    floor = 0.0
-    for row in cap_rows:
-        cells = [capacitor(name) for name in row]
-        plates = [boxes(cell, METAL[5])[0] for cell, _ in cells]
-        span = sum(plate[2] - plate[0] for plate in plates) + 4.0 * (len(row) - 1)
-        x = channel - 1.0 - span
-        tabs = []
-        placed = []
-        for (cell, (top_net, bottom_net)), plate in zip(cells, plates):
-            placed.append((cell, x - plate[0], plate))
-            right = x + plate[2] - plate[0]
-            tabs += [(right - 1.0, bottom_net, "bottom"), (right - 4.0, top_net, "top")]
-            x = right + 4.0
-        gap = 1.5 + len(tabs) * UPPER_PITCH
-        cap_y = floor + gap
-        for cell, origin, plate in placed:
-            DRAW.place(cell, origin, cap_y - plate[1])
-        for index, (tab_x, net, plate_side) in enumerate(sorted(tabs, reverse=True)):
-            y = cap_y - 1.0 - index * UPPER_PITCH
-            if plate_side == "bottom":
-                DRAW.metal(5, tab_x - UPPER_RAIL / 2, y - UPPER_RAIL / 2, tab_x + UPPER_RAIL / 2, cap_y + 0.5)
-            else:
-                DRAW.metal(6, tab_x - TOPMETAL_WIDTH / 2, y - TOPMETAL_WIDTH / 2, tab_x + TOPMETAL_WIDTH / 2,
-                           cap_y + 0.6 + TOPMETAL_WIDTH)
-                DRAW.cut(5, tab_x, y)
-            UPPER_RAILS.append((net, y, tab_x))
-        bands.append((floor, cap_y))
-        floor = cap_y + max(plate[3] - plate[1] for _, _, plate in placed) + 1.0
-    print(f"layout: capacitors {floor:.1f} um tall over the transistors", flush=True)
 
     # Miller network and sensing resistors, one row alike for both sides
     unit = pcell("rppd", w=f"{microns(UNIT['w']):g}u", l=f"{microns(UNIT['l']):g}u", b="0")
@@ -504,17 +471,7 @@ def main():
              (unit, "cms", "sn3"), (unit, "sn2", "sn3"), (unit, "sn2", "sn1"), (unit, "outn", "sn1")]
     below = ["outp", "cms", "x1", "m1", "vss", "m2", "x2", "outn"]
     above = ["z1", "mid", "z2"]
-    tallest = max(max(box[3] for box in boxes(cell, METAL[1])) for cell, _, _ in items)
-
-    # Slide the resistor row up until its rails clear the capacitor rails
-    def clear(base):
-        low = (base, base + RING + 2.0 + len(below) * UPPER_PITCH)
-        high = (low[1] + tallest, low[1] + tallest + 2.0 + len(above) * UPPER_PITCH + 1.0)
-        return all(a[1] + 1.0 < b[0] or b[1] + 1.0 < a[0] for a in (low, high) for b in bands)
-
     floor = 0.0
-    while not clear(floor):
-        floor += 0.5
     row_y = floor + RING + 1.5 + len(below) * UPPER_PITCH
     heads, row_right, row_top = resistor_row(passive_x + RING + 1.0, row_y, items)
     rail_y = {net: row_y - 1.5 - index * UPPER_PITCH for index, net in enumerate(below)}
@@ -540,6 +497,56 @@ def main():
     UPPER_RAILS.append(("vss", rail_y["vss"], inner[0] - RING / 2))
     print(f"layout: resistor row {inner[2] - inner[0]:.1f} um wide, {inner[3] - inner[1]:.1f} um tall",
           flush=True)
+    resistor_bands = [(min(rail_y.values()) - 0.5, max(rail_y.values()) + 0.5),
+                      (min(top_y.values()) - 0.5, max(top_y.values()) + 0.5)]
+
+    # Capacitors above the transistors, the p side left and the n side right
+    # Each row takes its rails in the gap below it, on Metal5 to the spines.
+    def capacitor(name):
+        device = SCHEMATIC[name]
+        return pcell("cmim", w=f"{microns(device['w']):g}u", l=f"{microns(device['l']):g}u"), device["nodes"]
+
+    cap_rows = [["xcsp", "xcsn"], ["xcc21", "xcc22"], ["xcc11", "xcc12"]]
+    cap_cells = [[capacitor(name) for name in row] for row in cap_rows]
+    cap_plates = [[boxes(cell, METAL[5])[0] for cell, _ in cells] for cells in cap_cells]
+
+    # Lift the capacitors until their rails clear the resistor rails
+    def bands(base):
+        found = []
+        for plates in cap_plates:
+            gap = 1.5 + 2 * len(plates) * UPPER_PITCH
+            found.append((base, base + gap))
+            base += gap + max(plate[3] - plate[1] for plate in plates) + 1.0
+        return found
+
+    floor = 0.0
+    while not all(a[1] + 1.0 < b[0] or b[1] + 1.0 < a[0] for a in bands(floor) for b in resistor_bands):
+        floor += 0.5
+    for row, cells, plates in zip(cap_rows, cap_cells, cap_plates):
+        span = sum(plate[2] - plate[0] for plate in plates) + 4.0 * (len(row) - 1)
+        x = channel - 1.0 - span
+        tabs = []
+        placed = []
+        for (cell, (top_net, bottom_net)), plate in zip(cells, plates):
+            placed.append((cell, x - plate[0], plate))
+            right = x + plate[2] - plate[0]
+            tabs += [(right - 1.0, bottom_net, "bottom"), (right - 4.0, top_net, "top")]
+            x = right + 4.0
+        gap = 1.5 + len(tabs) * UPPER_PITCH
+        cap_y = floor + gap
+        for cell, origin, plate in placed:
+            DRAW.place(cell, origin, cap_y - plate[1])
+        for index, (tab_x, net, plate_side) in enumerate(sorted(tabs, reverse=True)):
+            y = cap_y - 1.0 - index * UPPER_PITCH
+            if plate_side == "bottom":
+                DRAW.metal(5, tab_x - UPPER_RAIL / 2, y - UPPER_RAIL / 2, tab_x + UPPER_RAIL / 2, cap_y + 0.5)
+            else:
+                DRAW.metal(6, tab_x - TOPMETAL_WIDTH / 2, y - TOPMETAL_WIDTH / 2, tab_x + TOPMETAL_WIDTH / 2,
+                           cap_y + 0.6 + TOPMETAL_WIDTH)
+                DRAW.cut(5, tab_x, y)
+            UPPER_RAILS.append((net, y, tab_x))
+        floor = cap_y + max(plate[3] - plate[1] for _, _, plate in placed) + 1.0
+    print(f"layout: capacitors {floor:.1f} um tall over the transistors", flush=True)
 
     # Rails and spines
     for net, y, start in LOWER_RAILS:
