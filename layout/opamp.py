@@ -313,13 +313,25 @@ def transistor_row(x, y, segments, source, kind, gap=1.2):
     return nets, (left_edge, y, right_edge, y + top_width), bar_bottom
 
 
+# Nets of each side, kept apart so that the two first-stage outputs do not couple
+P_SIDE = ["x1", "outp", "inp", "z1", "m1"]
+N_SIDE = ["x2", "outn", "inn", "z2", "m2"]
+
+
+def rail_order(nets, middle):
+    """The p side's nets, then the others and the middle net, then the n side's."""
+    first = [net for net in P_SIDE if net in nets]
+    last = [net for net in N_SIDE[::-1] if net in nets]
+    return first + sorted(set(nets) - set(first) - set(last)) + [middle] + last
+
+
 def module(x, floor, rows, source, kind):
     """Rows of transistors with their stubs and Metal3 rails inside one tap ring; returns its outer top."""
     y = floor + RING + 0.6 + 0.9
     placed = []
     for segments in rows:
         nets, (x0, y0, x1, y1), bar_bottom = transistor_row(x, y, segments, source, kind)
-        order = sorted({net for net, _, _ in nets} - {source}) + [source]
+        order = rail_order({net for net, _, _ in nets} - {source}, source)
         rail_y = {net: y1 + 1.2 + index * RAIL_PITCH for index, net in enumerate(order)}
 
         # Stubs to the rails
@@ -452,8 +464,8 @@ def main():
     print(f"layout: transistor column {max(EDGES):.1f} um wide, {transistor_top:.1f} um tall", flush=True)
 
     # Spine channel
-    nets = sorted({net for net, _, _ in LOWER_RAILS} | {"z1", "z2", "m1", "m2", "mid", "cms"})
-    nets = ["vdd"] + [net for net in nets if net not in ("vdd", "vss")] + ["vss"]
+    nets = {net for net, _, _ in LOWER_RAILS} | {"z1", "z2", "m1", "m2", "mid", "cms"}
+    nets = ["vdd"] + rail_order(nets - {"vdd", "vss"}, "vss")[::-1]
     channel = max(EDGES) + 1.5
     spine_x = {net: channel + index * SPINE_PITCH for index, net in enumerate(nets)}
     passive_x = channel + len(nets) * SPINE_PITCH + 1.5
