@@ -2,7 +2,7 @@
 
 The filter is a fully differential third-order elliptic active-RC section on IHP SG13G2, with 0.1 dB of passband ripple, a transmission zero near 8.4 MHz and a -3 dB cutoff of 4 MHz. It simulates a doubly terminated LC ladder with three leapfrog integrators (the CMMB elliptic filter paper, Section 2). Every integrator capacitor and both C2 coupling capacitors are 4-bit binary cap_cmim banks, C = C0 + n dC, with dC at 3.25% and C0 at 0.772 of the value at code 7. A tuning loop sets the code from an RC replica and the 24 MHz reference clock after each start.
 
-Every figure on this page comes from the schematic, with the kit's junction areas and estimated wire loads, and names the bench, corner and commit that made it. No figure comes from an extracted layout or from a model yet.
+Every figure on this page names the bench, corner and commit that made it. The figures come from the schematic, with the kit's junction areas and estimated wire loads, except in the section Op-amp layout, whose figures come from the extracted op-amp alone. No figure comes from a model yet.
 
 ## Operating conditions
 
@@ -77,7 +77,7 @@ The SAR logic's switching power is not seen in co-simulation and is not included
 
 ## Area
 
-The passive area is summed from the netlists by `sizing/area.py` (run by `make sizing` on the netlists of commit 79878b1), with 24% for MIM enclosure and spacing and an estimated 50% for rppd heads and spacing. No layout is drawn yet.
+The passive area is summed from the netlists by `sizing/area.py` (run by `make sizing` on the netlists of commit 79878b1), with 24% for MIM enclosure and spacing and an estimated 50% for rppd heads and spacing. Only the op-amp is drawn (see Op-amp layout).
 
 | Part | Area |
 |---|---|
@@ -85,6 +85,47 @@ The passive area is summed from the netlists by `sizing/area.py` (run by `make s
 | Passives inside the three op-amps | 0.020 mm2 |
 
 The first row is 6% over the plan's 0.06 mm2. The unit resistor is 2 um wide for matching, which doubles the plan's resistor area, and the threshold decoupling and the vcm bypass add about 3 pF that the plan did not hold.
+
+## Op-amp layout
+
+The op-amp is drawn by `layout/opamp.py`, which reads every device size from `cells/opamp.spice` and `cells/unit_res.spice`, draws each device with the kit's PCells, and places and wires them from those sizes. You rebuild it with `make layout`, which writes `build/gds/opamp.gds` and the picture below. After a resize in the schematic, rerun `make layout` and `signoff run signoff/opamp.toml`.
+
+The transistors stand in one column on the left, from the bottom up:
+
+| Rows | Well and ring | Arrangement |
+|---|---|---|
+| Bias mirror, main and CMFB tails, output current sources | NWell on vdd, ntap ring | three rows of 3 um fingers on one gate line, outp and outn sources alternating |
+| Input pair and start-up clamp | NWell on tail, ntap ring | two rows in common centroid (ABBAAB over BAABBA), the clamp pair beside |
+| CMFB error pair | NWell on ctail, ntap ring | mirrored side by side |
+| First-stage loads with the CMFB diodes, output drivers with the cross-coupled pair | substrate, ptap ring on vss | loads interdigitated with the diodes at the ends, drivers in ABBA order with the cross-coupled pair side by side in the middle |
+
+Every row ends in two dummy fingers on its source net. The Miller and sensing capacitors lie over the transistor column, the p side on the left and the n side on the right: CC11 and CC12 at the top, CC21 and CC22 below, the two sensing capacitors at the bottom. The resistors stand in one row on the right inside a ptap ring, mirrored about the shared R2: the p side's four unit resistors, Rz1 and R11, then R2, then R12, Rz2 and the n side's unit resistors. A channel of Metal4 spines, one for each net, joins the Metal3 rails over the transistor rows and the Metal5 rails of the capacitors and resistors. The two sides' nets sit at the two ends of the channel and of each row's rails, which keeps the extracted coupling between x1 and x2 at 4.7 fF (opamp bench netlist, fast, commit 1110b5b) against 54.7 fF with the rails in name order (commit bec5711). Every port is labelled on its spine in the top cell, and the substrate has one ground, vss.
+
+| Port | Label |
+|---|---|
+| inp, inn, outp, outn, vcm, cms, cmg, ib, vdd, vss | Metal4 (50/25), at the top of the net's spine |
+
+All results below come from `signoff run signoff/opamp.toml` at commit 5f55f83, whose row is simulated on the netlist that Magic extracted (capacitance only). The schematic column is the same bench with `--schematic` at the same commit.
+
+| Item | Result |
+|---|---|
+| Drawn area | 127.6 by 108.8 um, 13,881 um2 |
+| DRC, the kit's KLayout deck | 0 errors (density and antenna rules not run) |
+| LVS, Magic and netgen | match |
+| Extracted wiring capacitance | 997 fF |
+| Planted fault, CC11 with its plates reversed | caught by LVS |
+
+| Corner | Phase margin, extracted | Phase margin, schematic |
+|---|---|---|
+| tt | 59.6 deg | 62.3 deg |
+| slow | 64.4 deg | 67.4 deg |
+| fast | 53.3 deg | 55.3 deg |
+
+The limit is 50 degrees at every corner (opamp bench, op-amp alone in the heaviest lossy integrator with its next stage as load).
+
+![Op-amp layout](plots/opamp_layout.png)
+
+The picture is drawn from the GDS by KLayout and written by `make layout` (commit 5f55f83).
 
 ## Special cases
 

@@ -42,3 +42,14 @@ Each entry is a design failure met while building the first cut, with its cause 
 | The planted reversal of the code lines was not counted as caught. | The tuning run quit on a bank gate that disagreed with the held code, so the row had no value, and sign-off counts a run with no value as a crash, not a catch. | The run prints the number of disagreeing gates as gate_errors and goes on with the levels that the banks really see, so the fault shows in the row's figure (function_typical at -18.9%). |
 | The common-mode margin read 360 degrees at slow. | ngspice's continuous phase started a turn away at 100 kHz, so the phase at the crossing came out at +235 degrees and the margin at 415. | The bench wraps the phase at each crossing into (-360, 0] before it takes the margin (53.1 degrees at slow). |
 | Sign-off goals on gate_errors ended in ERROR. | A goal reads only the row figures of the run, not a bench's own figures. | The goals were removed. gate_errors stays a printed figure. |
+
+## Layout
+
+| Failure | Cause | Fix |
+|---|---|---|
+| DRC found 13 CntB.a1 and 21 CntB.b2 errors on the first drawn op-amp. | Contact centres off the 5 nm grid became 0.165 um cuts, which the kit's deck reads as short contact bars. | Every cut is placed by its centre, snapped to the grid. |
+| The opamp bench ended in "no such device" on the extracted netlist. | Its headroom lines probe devices by schematic name, and an extracted netlist renumbers its devices. | The headroom lines are a bench of their own, opamp_headroom, run on the schematic. |
+| The opamp bench ended in "unknown subckt unit_res" under the op-amp's configuration. | The bench's integrator and load are unit resistors, and that configuration lists the op-amp alone. Listing unit_res without a layout made the row "met on the schematic". | The configuration includes cells/unit_res.spice in every simulation, and LVS reads it beside the op-amp's schematic. |
+| With the capacitors moved over the transistors, LVS left every capacitor open and DRC found 13 M5.b errors. | The Metal5 rails that come from the left stopped short of their spine's via, and the capacitor row reached into the spine channel. | Each rail ends across its spine whichever side it comes from, and the capacitor rows end 1 um before the channel. |
+| DRC found M4.b notches on a spine. | Two via pads 0.39 um wide sat 0.06 um apart on a 0.3 um spine. | Spines are 0.4 um wide and cover their pads. |
+| The extracted phase margin at fast was 50.7 deg against 55.3 on the schematic (commit bec5711). | x1 and x2 coupled by 54.7 fF through neighbouring rails in every row and neighbouring spines. Without that coupling the margin read 56.0 deg. | The p side's nets sit at one end of each row's rails and of the channel, and the n side's at the other: 4.7 fF and 53.3 deg (commit 5f55f83). |
