@@ -52,4 +52,4 @@ Each entry is a design failure met while building the first cut, with its cause 
 | The opamp bench ended in "unknown subckt unit_res" under the op-amp's configuration. | The bench's integrator and load are unit resistors, and that configuration lists the op-amp alone. Listing unit_res without a layout made the row "met on the schematic". | The configuration includes cells/unit_res.spice in every simulation, and LVS reads it beside the op-amp's schematic. |
 | With the capacitors moved over the transistors, LVS left every capacitor open and DRC found 13 M5.b errors. | The Metal5 rails that come from the left stopped short of their spine's via, and the capacitor row reached into the spine channel. | Each rail ends across its spine whichever side it comes from, and the capacitor rows end 1 um before the channel. |
 | DRC found M4.b notches on a spine. | Two via pads 0.39 um wide sat 0.06 um apart on a 0.3 um spine. | Spines are 0.4 um wide and cover their pads. |
-| The extracted phase margin at fast was 50.7 deg against 55.3 on the schematic (commit bec5711). | x1 and x2 coupled by 54.7 fF through neighbouring rails in every row and neighbouring spines. Without that coupling the margin read 56.0 deg. | The p side's nets sit at one end of each row's rails and of the channel, and the n side's at the other: 4.7 fF and 53.3 deg (commit 5f55f83). |
+| The extracted phase margin at fast was 50.7 deg against 55.3 on the schematic (commit bec5711). | x1 and x2 coupled by 54.7 fF through neighbouring rails in every row and neighbouring spines. With every extracted capacitor on x1 and x2 taken out of a copy of that netlist, ngspice gave 56.0 deg. | The p side's nets sit at one end of each row's rails and of the channel, and the n side's at the other: 4.7 fF and 53.3 deg (commit 5f55f83). |
