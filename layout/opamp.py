@@ -84,11 +84,20 @@ SCHEMATIC = read_subcircuit(os.path.join(ROOT, "cells", "opamp.spice"), "opamp")
 UNIT = read_subcircuit(os.path.join(ROOT, "cells", "unit_res.spice"), "unit_res")["xr"]
 
 
-def finger(name):
+def finger(name, paired=True):
     """Finger width, length and count of one transistor of the schematic."""
     device = SCHEMATIC[name]
     count = int(device.get("ng", "1"))
+    if paired and count % 2:
+        raise SystemExit(f"opamp.py: {name} needs an even finger count, to share drains in pairs")
     return microns(device["w"]) / count, microns(device["l"]), count
+
+
+def single(gate, drain, source, count, mirrored=False):
+    """Gate and strip nets of a device drawn alone, after two dummies."""
+    gates = [source] * 2 + [gate] * count
+    strips = [source] * 3 + [drain if index % 2 == 0 else source for index in range(count)]
+    return (gates[::-1], strips[::-1]) if mirrored else (gates, strips)
 
 
 # Kit devices
@@ -392,14 +401,13 @@ def main():
     for name in drain:
         assert finger(name)[:2] == (width, length), f"{name} differs from the output sources"
     side = count["xmpl1"]
-    per_row = side // 2 - side // 2 % 2 if side > 8 else side
+    per_row = 2 * (side // 4)
     rows = [["xmpl1", "xmpl2"] * (per_row // 2) + ["xmpl2", "xmpl1"] * (per_row // 2)] * 2
-    left_over = count["xmpl1"] - per_row * 2
-    middle = ["xmpc"] * (count["xmpc"] // 2) + ["xmpt"] * (count["xmpt"] // 2)
-    middle += ["xmpl1", "xmpl2"] * (left_over // 2)
-    rows.append(middle + ["xmpb"] * count["xmpb"] + middle[::-1])
-    for row in rows:
-        assert row.count("xmpl1") == row.count("xmpl2")
+    left_over = side - 2 * per_row
+    left = ["xmpc"] * (count["xmpc"] // 2) + ["xmpt"] * (count["xmpt"] // 2) + ["xmpl1", "xmpl2"] * (left_over // 2)
+    right = ["xmpc"] * (count["xmpc"] - count["xmpc"] // 2) + ["xmpt"] * (count["xmpt"] - count["xmpt"] // 2) \
+        + ["xmpl1", "xmpl2"] * (left_over - left_over // 2)
+    rows.append(left + ["xmpb"] * count["xmpb"] + right[::-1])
     all_rows = sum(rows, [])
     for name in drain:
         assert all_rows.count(name) == count[name], name
@@ -417,23 +425,23 @@ def main():
     mirrored = ["xmp2" if name == "xmp1" else "xmp1" for name in pattern]
     gate = {"xmp1": "inp", "xmp2": "inn"}
     drain = {"xmp1": "x1", "xmp2": "x2"}
-    clamp_width, clamp_length, _ = finger("xmk1")
+    clamp_width, clamp_length, clamp_count = finger("xmk1", paired=False)
     pair = []
     for index, row in enumerate([mirrored, pattern]):
         gates, strips = with_dummies(*units(row, gate, drain, "tail"), "tail")
         segments = [segment("pmos", width, length, gates, strips)]
         if index == 1:
-            segments.append(segment("pmos", clamp_width, clamp_length, ["tail", "tail", "ib"],
-                                    ["tail", "tail", "tail", "x1"]))
-            segments.append(segment("pmos", clamp_width, clamp_length, ["ib", "tail", "tail"],
-                                    ["x2", "tail", "tail", "tail"]))
+            segments.append(segment("pmos", clamp_width, clamp_length,
+                                    *single("ib", "x1", "tail", clamp_count)))
+            segments.append(segment("pmos", clamp_width, clamp_length,
+                                    *single("ib", "x2", "tail", clamp_count, mirrored=True)))
         pair.append(segments)
     y = module(0, y, pair, "tail", "pmos") + 3.0
 
     # CMFB error pair
-    width, length, _ = finger("xmc1")
-    segments = [segment("pmos", width, length, ["ctail", "ctail", "cmg"], ["ctail", "ctail", "ctail", "cmc"]),
-                segment("pmos", width, length, ["vcm", "ctail", "ctail"], ["cmd", "ctail", "ctail", "ctail"])]
+    width, length, count = finger("xmc1", paired=False)
+    segments = [segment("pmos", width, length, *single("cmg", "cmc", "ctail", count)),
+                segment("pmos", width, length, *single("vcm", "cmd", "ctail", count, mirrored=True))]
     y = module(0, y, [segments], "ctail", "pmos") + 3.0
 
     # First-stage loads and CMFB diodes, one row
@@ -454,10 +462,10 @@ def main():
     drain = {"xmn1": "outp", "xmn2": "outn"}
     half = (["xmn1", "xmn2", "xmn2", "xmn1"] * count)[:count // 2]
     other = ["xmn2" if name == "xmn1" else "xmn1" for name in half[::-1]]
-    cross_width, cross_length, _ = finger("xmx1")
+    cross_width, cross_length, cross_count = finger("xmx1", paired=False)
     segments = [segment("nmos", width, length, *with_dummies(*units(half, gate, drain, "vss"), "vss")),
-                segment("nmos", cross_width, cross_length, ["vss", "vss", "x2"], ["vss", "vss", "vss", "x1"]),
-                segment("nmos", cross_width, cross_length, ["x1", "vss", "vss"], ["x2", "vss", "vss", "vss"]),
+                segment("nmos", cross_width, cross_length, *single("x2", "x1", "vss", cross_count)),
+                segment("nmos", cross_width, cross_length, *single("x1", "x2", "vss", cross_count, mirrored=True)),
                 segment("nmos", width, length, *with_dummies(*units(other, gate, drain, "vss"), "vss"))]
     y = module(0, y, [loads, segments], "vss", "nmos")
     transistor_top = y
