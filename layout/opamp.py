@@ -154,14 +154,13 @@ class Drawing:
         half = size / 2
         x, y = snap(x), snap(y)
         self.square(VIA[level], x, y, size)
-        below = 0.1 if level == 5 else 0.1
-        above = 0.42 if level == 5 else 0.1
-        self.metal(level, x - half - below, y - half - below, x + half + below, y + half + below)
+        pad = half + 0.1
+        self.metal(level, x - pad, y - pad, x + pad, y + pad)
+
+        # TopMetal1 is 1.64 um at the least
         if level == 5:
-            width = TOPMETAL_WIDTH / 2
-            self.metal(6, x - width, y - width, x + width, y + width)
-        else:
-            self.metal(level + 1, x - half - above, y - half - above, x + half + above, y + half + above)
+            pad = TOPMETAL_WIDTH / 2
+        self.metal(level + 1, x - pad, y - pad, x + pad, y + pad)
 
     def stack(self, x, y, low, high):
         for level in range(low, high):
@@ -236,7 +235,7 @@ def with_dummies(gates, strips, source, count=2):
     return [source] * count + gates + [source] * count, [source] * count + strips + [source] * count
 
 
-def transistor_row(x, y, segments, source, kind, gap=1.2):
+def transistor_row(x, y, segments, source, gap=1.2):
     """Place segments side by side, strap gates and strips, and return the row's box."""
     placed = []
     cursor = x
@@ -339,7 +338,7 @@ def module(x, floor, rows, source, kind):
     y = floor + RING + 0.6 + 0.9
     placed = []
     for segments in rows:
-        nets, (x0, y0, x1, y1), bar_bottom = transistor_row(x, y, segments, source, kind)
+        nets, (x0, y0, x1, y1), bar_bottom = transistor_row(x, y, segments, source)
         order = rail_order({net for net, _, _ in nets} - {source}, source)
         rail_y = {net: y1 + 1.2 + index * RAIL_PITCH for index, net in enumerate(order)}
 
@@ -372,7 +371,7 @@ def module(x, floor, rows, source, kind):
 # Passive blocks
 
 def resistor_row(x, y, items):
-    """Vertical rppd resistors side by side; items are (cell, bottom net, top net, link)."""
+    """Vertical rppd resistors side by side; items are (cell, bottom net, top net)."""
     cursor = x
     top = y
     heads = []
