@@ -105,13 +105,13 @@ cwire_inp3 inp3 vss 15f
 cwire_inn3 inn3 vss 15f
 
 * Wire estimates, op-amp outputs across the banks
-* Each takes 20 fF more for the op-amp's own output wiring while it is not drawn.
-cwire_out1p out1p vss 60f
-cwire_out1n out1n vss 60f
-cwire_out2p out2p vss 50f
-cwire_out2n out2n vss 50f
-cwire_outp outp vss 60f
-cwire_outn outn vss 60f
+* The op-amp's own wiring comes with its extracted layout.
+cwire_out1p out1p vss 40f
+cwire_out1n out1n vss 40f
+cwire_out2p out2p vss 30f
+cwire_out2n out2n vss 30f
+cwire_outp outp vss 40f
+cwire_outn outn vss 40f
 
 * Wire estimates, code lines to ten banks
 cwire_code0 code0 vss 100f
