@@ -27,7 +27,7 @@ build/gmid/.done: sizing/gmid_tables.py
 	$(PYTHON) sizing/gmid_tables.py
 	@touch $@
 
-sizing: gmid
+sizing: gmid build/gds/opamp.gds
 	$(PYTHON) sizing/size_opamp.py
 	$(PYTHON) sizing/ladder_banks.py
 	$(PYTHON) sizing/area.py

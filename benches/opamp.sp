@@ -12,15 +12,13 @@ setplot noise1
 let noise_nv = inoise_spectrum[0]*1e9
 echo "noise_nv = $&noise_nv"
 
-* Operating point
+* Operating point and supply current
+* The current comes from the operating point: a transient here crawls at femtosecond
+* steps with the extracted op-amp, from the noise fixture's 1 H and 1 F elements.
 op
 let vout_cm_mv = ((v(oap) + v(oan)) / 2 - v(vref)) * 1000
 echo "vout_cm_mv = $&vout_cm_mv"
-
-* Supply current after settling
-tran 1n 300n
-meas tran idd_a avg i(vdda) from=200n to=300n
-let idd_ma = -idd_a*1000
+let idd_ma = -i(vdda) * 1000
 echo "idd_ma = $&idd_ma"
 
 * Loaded open-loop gain in place

@@ -4,8 +4,11 @@ import re
 import sys
 from pathlib import Path
 
+import gdstk
+
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "lpf_top"
+OPAMP_GDS = ROOT / "build" / "gds" / "opamp.gds"
 
 # MIM enclosure and spacing on top of the plate area (design review R7)
 MIM_OVERHEAD = 0.24
@@ -57,6 +60,18 @@ def add_areas(subcircuits, name, totals, counts):
             add_areas(subcircuits, child, totals, counts)
 
 
+def drawn_area(path, cell):
+    """Return the bounding-box area in um2 of a drawn cell."""
+    if not path.exists():
+        raise FileNotFoundError(f"{path} is missing; run make layout")
+    library = gdstk.read_gds(str(path))
+    found = [top for top in library.top_level() if top.name == cell]
+    if not found:
+        raise ValueError(f"{path} has no top cell {cell}")
+    (low_x, low_y), (high_x, high_y) = found[0].bounding_box()
+    return (high_x - low_x) * (high_y - low_y)
+
+
 def main():
     paths = sorted((ROOT / "cells").glob("*.spice")) + sorted((ROOT / "spice").glob("*.spice"))
     subcircuits = read_subcircuits(paths)
@@ -89,6 +104,16 @@ def main():
         print(f"{label}: cap_cmim {mim:.0f} um2 and rppd {rppd:.0f} um2 with overheads, {(mim + rppd) / 1e6:.4f} mm2")
     outside = areas["whole filter"] - areas["op-amps"]
     print(f"passive area outside the op-amps {outside / 1e6:.4f} mm2")
+
+    # Add the drawn op-amps
+    try:
+        opamp = drawn_area(OPAMP_GDS, "opamp")
+    except (OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    opamps = opamp * counts.get("opamp", 0)
+    print(f"drawn op-amp {opamp:.0f} um2, {counts.get('opamp', 0)} op-amps {opamps / 1e6:.4f} mm2")
+    print(f"passives outside the op-amps and the drawn op-amps {(outside + opamps) / 1e6:.4f} mm2")
     return 0
 
 
