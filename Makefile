@@ -49,8 +49,13 @@ layout: deps
 build/gds/opamp.gds: $(LAYOUT_SOURCES) | deps
 	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTHON) layout/opamp.py
 
+# Extracted op-amp with its parallel fingers merged, for the filter benches
+build/extracted/opamp_merged.spice: build/gds/opamp.gds layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/opamp.toml opamp
+	$(PYTHON) layout/merge_fingers.py build/extracted/opamp.spice $@
+
 # Sign-off of every configuration
-signoff: sar build/gds/opamp.gds
+signoff: sar build/gds/opamp.gds build/extracted/opamp_merged.spice
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "signing off $$config"; \
@@ -67,12 +72,12 @@ signoff: sar build/gds/opamp.gds
 check: test sizing signoff
 
 # Tuned filter at typical
-tune: deps sar
+tune: deps sar build/extracted/opamp_merged.spice
 	$(SIGNOFF) sim signoff/lpf.toml tune --corner tt --samples 0 --out build/tune
 	$(PYTHON) -m measure.plot_response build/response_tt.png tt=build/tune/spec/tune/tt/response.txt
 
 # Datasheet plots, committed with this target as their generator
-plots: deps sar
+plots: deps sar build/extracted/opamp_merged.spice
 	for corner in tt slow fast; do \
 		$(SIGNOFF) sim signoff/lpf.toml tune --corner $$corner --samples 0 --out build/plots/$$corner || exit 1; \
 	done
