@@ -58,3 +58,5 @@ Each entry is a design failure met while building the first cut, with its cause 
 | With the capacitors moved over the transistors, LVS left every capacitor open and DRC found 13 M5.b errors. | The Metal5 rails that come from the left stopped short of their spine's via, and the capacitor row reached into the spine channel. | Each rail ends across its spine whichever side it comes from, and the capacitor rows end 1 um before the channel. |
 | DRC found M4.b notches on a spine. | Two via pads 0.39 um wide sat 0.06 um apart on a 0.3 um spine. | Spines are 0.4 um wide and cover their pads. |
 | The extracted phase margin at fast was 50.7 deg against 55.3 on the schematic (commit bec5711). | x1 and x2 coupled by 54.7 fF through neighbouring rails in every row and neighbouring spines. With every extracted capacitor on x1 and x2 taken out of a copy of that netlist, ngspice gave 56.0 deg. | The p side's nets sit at one end of each row's rails and of the channel, and the n side's at the other: 4.7 fF and 53.3 deg (commit 5f55f83). |
+| A tune run took 330 s of CPU time with the extracted op-amp, against 77 s with its schematic (tt, this machine). | Magic extracts every finger as a device of its own: 310 MOS devices in each op-amp against 25. | layout/merge_fingers.py merges fingers that share all four nets, model and length into one device with ng fingers and keeps every extracted capacitor, and the filter configuration simulates that netlist: 101 s. The stability bench at fast read 60.0 and 54.1 degrees (differential, common mode) on it against 58.4 and 52.8 on Magic's netlist (commit f0a1077). |
+| The opamp bench's transient crawled at femtosecond steps at tt and slow on the extracted op-amp. | The noise fixture's 1 H and 1 F elements with the extracted capacitances. | The bench takes the supply current from the operating point. |
