@@ -4,7 +4,10 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps sar gmid sizing test check signoff tune plots crossing clean
+.PHONY: all deps sar gmid sizing test check signoff tune plots crossing montecarlo clean
+
+comma := ,
+space := $(subst ,, )
 
 all: sar
 
@@ -70,12 +73,31 @@ plots: deps sar
 		$(foreach corner,tt slow fast,$(corner)=build/plots/$(corner)/spec/tune/$(corner)/response.txt)
 
 # Crossing runs outside sign-off, recorded in the datasheet
-CROSSINGS := slow_cold fast_hot_low slow_fast_passives fast_slow_passives slow_passives_70c
-crossing: sar
-	$(SIGNOFF) sim benches/crossing.toml bank_switch --corner slow_cold --out build/crossing/bank_switch
-	for corner in $(CROSSINGS); do \
-		$(SIGNOFF) sim benches/crossing.toml tune --corner $$corner --samples 0 --out build/crossing/$$corner || exit 1; \
-	done
+# Each bench runs once at each crossing, two runs at a time
+CROSSING_BENCHES := opamp,comparator_offset,bank_switch,replica_capacitance,ladder,tuner,tune,stability,startup,startup_latched
+CROSSINGS := slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives,slow_passives_70c,slow_cold_cm_low,slow_cold_cm_high
+crossing: deps sar
+	@echo "running $(CROSSING_BENCHES) at $(CROSSINGS)"
+	@status=0; \
+	$(SIGNOFF) sim benches/crossing.toml $(subst $(comma),$(space),$(CROSSING_BENCHES)) \
+		--corner $(CROSSINGS) --samples 0 -j 2 --out build/crossing || status=$$?; \
+	echo "figures of each bench at each crossing"; \
+	$(PYTHON) benches/figures.py crossing build/crossing/spec --benches $(CROSSING_BENCHES) --corners $(CROSSINGS) || status=1; \
+	exit $$status
+
+# Monte Carlo outside CI, fixed seeds
+# Give MONTECARLO_SAMPLES=3 MONTECARLO_CORNERS=tt for a short run
+MONTECARLO_BENCHES := tune,stability
+MONTECARLO_SAMPLES ?= 30
+MONTECARLO_CORNERS ?= tt,slow,fast
+montecarlo: deps sar
+	@echo "running $(MONTECARLO_BENCHES) with $(MONTECARLO_SAMPLES) seeds at $(MONTECARLO_CORNERS)"
+	@status=0; \
+	$(SIGNOFF) sim signoff/lpf.toml $(subst $(comma),$(space),$(MONTECARLO_BENCHES)) \
+		--corner $(MONTECARLO_CORNERS) --samples $(MONTECARLO_SAMPLES) -j 2 --out build/montecarlo || status=$$?; \
+	echo "statistics of each figure over the seeds"; \
+	$(PYTHON) benches/figures.py statistics build/montecarlo/spec --benches $(MONTECARLO_BENCHES) --corners $(MONTECARLO_CORNERS) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -16,9 +16,13 @@ vcode1 code1 0 {vdd}
 vcode2 code2 0 {vdd}
 vcode3 code3 0 0
 
-* Differential source at vcm, 100 ohm a side
-vsourcep sourcep vcm dc 0 ac 0.5
-vsourcen sourcen vcm dc 0 ac 0.5 180
+* Input common mode of the bench's own, 0.40 of the supply plus a corner's offset
+.param input_common_offset=0
+vcommon input_common 0 {0.4*vdd + input_common_offset}
+
+* Differential source, 100 ohm a side
+vsourcep sourcep input_common dc 0 ac 0.5
+vsourcen sourcen input_common dc 0 ac 0.5 180
 rsourcep sourcep inp 100
 rsourcen sourcen inn 100
 
@@ -59,7 +63,7 @@ let fc_mhz = fc/1e6
 let dc_gain_db = dc_gain
 let peaking_db = peak - dc_gain
 let stopband_db = dc_gain - stop
-if fc > 0
+if fc gt 0
   echo "fc_mhz = $&fc_mhz"
 end
 echo "dc_gain_db = $&dc_gain_db"
@@ -78,7 +82,7 @@ let fc0 = 0
 let target0 = dc_gain0 - 3
 meas ac fc0 when gain_db=target0 fall=1
 let fc0_mhz = fc0/1e6
-if fc0 > 0
+if fc0 gt 0
   echo "fc_code0_mhz = $&fc0_mhz"
 end
 
@@ -94,7 +98,7 @@ let fc15 = 0
 let target15 = dc_gain15 - 3
 meas ac fc15 when gain_db=target15 fall=1
 let fc15_mhz = fc15/1e6
-if fc15 > 0
+if fc15 gt 0
   echo "fc_code15_mhz = $&fc15_mhz"
 end
 .endc

@@ -1,7 +1,10 @@
 Tuning loop alone
 * Supplies and references
+* vref comes through the port's 100 ohm, which a run may change to read its effect
+.param reference_resistance=100
 vsupply vdd 0 {vdd}
-vreference vref 0 0.8
+vreference vref_source 0 0.8
+rreference vref_source vref {reference_resistance}
 
 * Reference clock, 24 MHz through 50 ohm with 1 ns edges
 vclock clock_source 0 pulse(0 {vdd} 20n 1n 1n 19.83n 41.667n)
@@ -67,7 +70,7 @@ let bits[2] = bit2
 let bits[3] = bit3
 let railed = 0
 let k = 0
-while k < 4
+while k lt 4
   if bits[k] lt low
     let railed = railed + 1
   end
