@@ -37,7 +37,7 @@ def number(value):
     return f"{value:.4g}"
 
 
-def crossing_table(spec, benches, corners):
+def crossing_table(spec, benches, corners, keep=None):
     # print one row for each bench and crossing
     failed = 0
     print("| Bench | Crossing | Figures |")
@@ -45,6 +45,8 @@ def crossing_table(spec, benches, corners):
     for bench in benches:
         for corner in corners:
             figures, error = read_run(spec / bench / corner)
+            if keep:
+                figures = {name: value for name, value in figures.items() if name in keep}
             text = ", ".join(f"{name} {number(value)}" for name, value in figures.items())
             if error:
                 failed += 1
@@ -55,8 +57,9 @@ def crossing_table(spec, benches, corners):
 
 def sample_folders(spec, bench, corner):
     # take every run folder of the bench at the corner that holds a sample
+    # signoff names a sample's folder CORNER_sample_SEED
     base = spec / bench
-    return sorted(p for p in base.glob(f"{corner}*") if p.is_dir() and p.name != corner)
+    return sorted(p for p in base.glob(f"{corner}_sample_*") if p.is_dir())
 
 
 def statistics_table(spec, benches, corners):
@@ -94,11 +97,13 @@ def main():
     parser.add_argument("spec", type=pathlib.Path, help="spec folder of a signoff sim run")
     parser.add_argument("--benches", required=True)
     parser.add_argument("--corners", required=True)
+    parser.add_argument("--keep", default="", help="print only these figures, with commas between them")
     args = parser.parse_args()
     benches = args.benches.split(",")
     corners = args.corners.split(",")
     if args.mode == "crossing":
-        failed = crossing_table(args.spec, benches, corners)
+        keep = set(args.keep.split(",")) if args.keep else None
+        failed = crossing_table(args.spec, benches, corners, keep)
     else:
         failed = statistics_table(args.spec, benches, corners)
     if failed:
