@@ -52,3 +52,23 @@ The plan was reviewed by reading and arithmetic before any design work, and agai
      - serious
      - The banks stay wired to the code buffers during the search, and each bank takes its gates through resistors of its own, so that every bank has its own gate nets. After done, every bank's gate levels are read and compared with the held code, at the end of the search and at the operating point of the analysis that follows. Each disagreement is printed (gate_errors), and the analysis runs with the levels the banks really see, so the fault shows in the figures.
      - ``benches/include/tuning.control`` in every filter bench, and the planted fault ``code_reversed``, which fails ``function_typical`` (-18.9%). A single bit cut from one bank may move the cutoff by less than the limit, and no row fails on gate_errors alone.
+   * - F2
+     - An ideal amplifier that reads the chip's own vcm drives the input, so the input common mode is exactly 0.40 vdd at every corner, seed and instant of the supply ramp, while the port allows vcm ±50 mV.
+     - serious
+     - Every filter bench drives the input from a common mode of its own, 0.40 of the bench supply, through 100 ohm a side. The parameter ``input_common_offset`` (0 by default) moves it, and a corner sets it.
+     - ``benches/include/fixture.inc``, and ``make crossing`` at the crossings ``slow_cold_cm_low`` and ``slow_cold_cm_high`` (ss, -40 C, 1.08 V, wcs passives, -50 and +50 mV) with the tune, stability and startup benches (commit 5549cf9, schematic): code 2 and cutoff -0.06% at both, differential margin 41.2 and 38.0 deg (op-amp 2, against 39.7 at slow_cold, below 50 and listed in ``signoff/pending``). The opamp bench takes no input common mode yet, so its tail headroom with +50 mV is not read there.
+   * - F5
+     - A bank gate that disagrees with the held code gates nothing. Bit 3 of one C2 bank cut at fast moves the cutoff from +0.59% to +0.43%, and every row is met.
+     - serious
+     - A row of the project's own, ``gate_levels``, holds ``tune.gate_errors`` at 0 at every corner.
+     - The ``tune`` bench prints gate_errors = 0 at tt, slow and fast (commit ed17681, schematic). The planted fault ``c2_bit_cut`` ties the gate line of bit 3 of ``xcouple31p`` to vss, prints gate_errors = 2 at fast and fails ``gate_levels`` (``signoff sim`` on a patched copy, same commit).
+   * - F6
+     - vref is an ideal source, and the replica charges from it through 48 kohm, so every 480 ohm of reference impedance adds 1% to the replica's RC.
+     - moderate
+     - Every filter bench and the tuner bench drive vref through 100 ohm (``reference_resistance``), and the datasheet states the cutoff error per 100 ohm.
+     - ``benches/include/fixture.inc`` and ``benches/tuner.sp``. The tuner bench at tt with 100 and 580 ohm (commit 5549cf9, schematic) gives about +0.15% of cutoff for each 100 ohm, code 7 in both.
+   * - F8
+     - The start-up bench fed bias and reference before the supply, and never started from the latched state.
+     - moderate
+     - ibias and vref ramp with the supply in the fixture. The ``startup_latched`` bench starts with every op-amp output at vdd - 70 mV and the inputs at 0.68 vdd, holds the input common mode at the supply for 1 us, then searches. Its row of the project's own, ``startup_latched``, holds cm_error_mv at 50 mV at every corner.
+     - ``startup`` and ``startup_latched`` at tt, slow and fast (commit ed17681, schematic): done rises with codes 7, 1 and 14, gate_errors = 0, cm_error_mv 10.5, 31.4 and 5.8 for both.

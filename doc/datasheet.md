@@ -10,10 +10,10 @@ Every figure on this page comes from the schematic, with the kit's junction area
 |---|---|
 | Supply vdd | 1.08 to 1.32 V, 1.2 V nominal |
 | Temperature | -40 to 125 C |
-| Input common mode | vcm (0.40 vdd), driven through 100 ohm a side |
+| Input common mode | 0.40 vdd ±50 mV from the driving stage, through 100 ohm a side |
 | Load | 10 kohm between outp and outn, 1 pF a side |
 | Bias current ibias | 10 uA into the pin |
-| Tuning reference vref | 0.80 V |
+| Tuning reference vref | 0.80 V, through 100 ohm |
 | Reference clock clk | 24 MHz |
 
 ## Normal operation
@@ -65,6 +65,115 @@ The tune bench also reads the replica node's capacitance at codes 0, 7 and 15 be
 
 The plot is made and written by `make plots` (tune bench at tt, slow and fast, no mismatch, schematic, commit 1abe373).
 
+## Start-up
+
+You can ramp the supply, ibias and vref together from 0 V. The startup bench ramps all three over 5 us, with the input common mode at 0.40 of the ramping supply, then releases rst_n and starts a search. The startup_latched bench starts from the state in which the first cut latched, with every op-amp output at vdd - 70 mV and the op-amp inputs at 0.68 vdd, and holds the input common mode at the supply for the first microsecond. In both, done rises and the filter returns to its common mode. The runs below are `signoff sim signoff/lpf.toml startup startup_latched` at commit ed17681, on the schematic.
+
+| Bench | Corner | Code | Output common mode at start | Output common mode with the input at the supply | Output common-mode error at the end |
+|---|---|---|---|---|---|
+| startup | tt | 7 | | | 10.5 mV |
+| startup | slow | 1 | | | 31.4 mV |
+| startup | fast | 14 | | | 5.8 mV |
+| startup_latched | tt | 7 | 1130 mV | 696 mV | 10.5 mV |
+| startup_latched | slow | 1 | 1010 mV | 645 mV | 31.4 mV |
+| startup_latched | fast | 14 | 1250 mV | 684 mV | 5.8 mV |
+
+The limit on the error is 50 mV, in the row startup and in the row startup_latched of the project's own configuration.
+
+## Reference impedance
+
+You drive vref through the port's 100 ohm. Each further 100 ohm of reference impedance raises the tuned cutoff by about 0.15%. From 100 to 580 ohm the replica's margin at the last decision falls from 3.00 to 0.84 mV at tt (tuner bench, `signoff sim signoff/lpf.toml tuner --corner tt --at reference_resistance=100,580`, commit 5549cf9, schematic), which is 0.73% of RC at the planned slope of 2.94 mV for each 1%. The threshold divider loads vref too, so the error is below the 0.21% for each 100 ohm that the replica's 48 kohm alone would give. The code stays 7 at tt in both runs, so the tuned cutoff there moves only where a code boundary is crossed.
+
+## Crossings
+
+`make crossing` runs every block bench and the tune, stability, startup and startup_latched benches once at each crossing of `benches/crossing.toml`, two runs at a time, and prints one table of every figure. The crossings slow_cold_cm_low and slow_cold_cm_high are slow_cold with the input common mode 50 mV below and above 0.40 vdd. The table below keeps the main figures of that run, made by `python3 benches/figures.py crossing build/crossing/spec --keep ...` from the run at commit 5549cf9, on the schematic. The ladder bench holds code 7, so its cutoff and stopband are those of an untuned filter.
+
+| Bench | Crossing | Figures |
+|---|---|---|
+| opamp | slow_cold | tail_headroom_mv 16.16, dc_gain_db 60.92, inv_a_real_pct 0.2595, gbw_mhz 574.7, pm_deg 61.46, cm_pm_deg 93.29 |
+| opamp | fast_hot_low | tail_headroom_mv 122.5, dc_gain_db 40.57, inv_a_real_pct -0.5764, gbw_mhz 243.8, pm_deg 58.97, cm_pm_deg 62.12 |
+| opamp | slow_fast_passives | tail_headroom_mv 29.92, dc_gain_db 51.5, inv_a_real_pct 0.1082, gbw_mhz 236.4, pm_deg 58.8, cm_pm_deg 74.43 |
+| opamp | fast_slow_passives | tail_headroom_mv 239.6, dc_gain_db 58.63, inv_a_real_pct 0.2035, gbw_mhz 615.6, pm_deg 55.44, cm_pm_deg 72.38 |
+| opamp | slow_passives_70c | tail_headroom_mv 127.3, dc_gain_db 53.51, inv_a_real_pct 0.2584, gbw_mhz 395.6, pm_deg 66.68, cm_pm_deg 69.91 |
+| opamp | slow_cold_cm_low | tail_headroom_mv 16.16, dc_gain_db 60.92, inv_a_real_pct 0.2595, gbw_mhz 574.7, pm_deg 61.46, cm_pm_deg 93.29 |
+| opamp | slow_cold_cm_high | tail_headroom_mv 16.16, dc_gain_db 60.92, inv_a_real_pct 0.2595, gbw_mhz 574.7, pm_deg 61.46, cm_pm_deg 93.29 |
+| comparator_offset | slow_cold | offset_mv -0.0937 |
+| comparator_offset | fast_hot_low | offset_mv -0.2689 |
+| comparator_offset | slow_fast_passives | offset_mv -0.172 |
+| comparator_offset | fast_slow_passives | offset_mv -0.2246 |
+| comparator_offset | slow_passives_70c | offset_mv -0.2015 |
+| comparator_offset | slow_cold_cm_low | offset_mv -0.0937 |
+| comparator_offset | slow_cold_cm_high | offset_mv -0.0937 |
+| bank_switch | slow_cold | overdrive_bit0_mv 237.7, ron_c_bit0_ns 0.1348 |
+| bank_switch | fast_hot_low | overdrive_bit0_mv 436.3, ron_c_bit0_ns 0.1272 |
+| bank_switch | slow_fast_passives | overdrive_bit0_mv 344.9, ron_c_bit0_ns 0.1741 |
+| bank_switch | fast_slow_passives | overdrive_bit0_mv 463.8, ron_c_bit0_ns 0.05629 |
+| bank_switch | slow_passives_70c | overdrive_bit0_mv 418.6, ron_c_bit0_ns 0.1227 |
+| bank_switch | slow_cold_cm_low | overdrive_bit0_mv 237.7, ron_c_bit0_ns 0.1348 |
+| bank_switch | slow_cold_cm_high | overdrive_bit0_mv 237.7, ron_c_bit0_ns 0.1348 |
+| replica_capacitance | slow_cold | difference_code7_ff -180.2 |
+| replica_capacitance | fast_hot_low | difference_code7_ff 93.25 |
+| replica_capacitance | slow_fast_passives | difference_code7_ff -172.1 |
+| replica_capacitance | fast_slow_passives | difference_code7_ff -166.5 |
+| replica_capacitance | slow_passives_70c | difference_code7_ff -81.23 |
+| replica_capacitance | slow_cold_cm_low | difference_code7_ff -180.2 |
+| replica_capacitance | slow_cold_cm_high | difference_code7_ff -180.2 |
+| ladder | slow_cold | fc_mhz 3.337, dc_gain_db -0.2213, peaking_db 0.1034, stopband_db 29.57 |
+| ladder | fast_hot_low | fc_mhz 4.8, dc_gain_db -0.4651, peaking_db 0.1672, stopband_db 23.45 |
+| ladder | slow_fast_passives | fc_mhz 4.857, dc_gain_db -0.3015, peaking_db 0.2448, stopband_db 23.2 |
+| ladder | fast_slow_passives | fc_mhz 3.313, dc_gain_db -0.223, peaking_db 0, stopband_db 29.65 |
+| ladder | slow_passives_70c | fc_mhz 3.274, dc_gain_db -0.2437, peaking_db 0.09842, stopband_db 29.47 |
+| ladder | slow_cold_cm_low | fc_mhz 3.337, dc_gain_db -0.2229, peaking_db 0.104, stopband_db 29.57 |
+| ladder | slow_cold_cm_high | fc_mhz 3.337, dc_gain_db -0.2196, peaking_db 0.1025, stopband_db 29.57 |
+| tuner | slow_cold | code 2, margin_last_mv -6.424 |
+| tuner | fast_hot_low | code 13, margin_last_mv 3.77 |
+| tuner | slow_fast_passives | code 13, margin_last_mv 5.492 |
+| tuner | fast_slow_passives | code 2, margin_last_mv -10.19 |
+| tuner | slow_passives_70c | code 1, margin_last_mv 9.943 |
+| tuner | slow_cold_cm_low | code 2, margin_last_mv -6.424 |
+| tuner | slow_cold_cm_high | code 2, margin_last_mv -6.424 |
+| tune | slow_cold | code 2, gate_errors 0, difference_code7_ff -351.1, fc_mhz 3.998, fc_error_pct -0.06221, dc_gain_db -0.2243, peaking_db 0.136, stopband_db 29.47 |
+| tune | fast_hot_low | code 13, gate_errors 0, difference_code7_ff 35.59, fc_mhz 4.001, fc_error_pct 0.02489, dc_gain_db -0.4781, peaking_db 0.1284, stopband_db 29.15 |
+| tune | slow_fast_passives | code 13, gate_errors 0, difference_code7_ff -254.2, fc_mhz 4.047, fc_error_pct 1.163, dc_gain_db -0.3085, peaking_db 0.1903, stopband_db 29.09 |
+| tune | fast_slow_passives | code 2, gate_errors 0, difference_code7_ff -319.2, fc_mhz 3.935, fc_error_pct -1.632, dc_gain_db -0.3163, peaking_db 0, stopband_db 29.51 |
+| tune | slow_passives_70c | code 1, gate_errors 0, difference_code7_ff -93.63, fc_mhz 4.082, fc_error_pct 2.061, dc_gain_db -0.3024, peaking_db 0.1405, stopband_db 29.31 |
+| tune | slow_cold_cm_low | code 2, gate_errors 0, difference_code7_ff -351.1, fc_mhz 3.998, fc_error_pct -0.06072, dc_gain_db -0.2251, peaking_db 0.1372, stopband_db 29.48 |
+| tune | slow_cold_cm_high | code 2, gate_errors 0, difference_code7_ff -83.95, fc_mhz 3.998, fc_error_pct -0.05892, dc_gain_db -0.2209, peaking_db 0.1372, stopband_db 29.47 |
+| stability | slow_cold | code 2, gate_errors 0, pm_deg 39.67, cm_pm_deg 55.83 |
+| stability | fast_hot_low | code 13, gate_errors 0, pm_deg 60.7, cm_pm_deg 50.15 |
+| stability | slow_fast_passives | code 13, gate_errors 0, pm_deg 59.39, cm_pm_deg 44.23 |
+| stability | fast_slow_passives | code 2, gate_errors 0, pm_deg 9.738, cm_pm_deg 65.51 |
+| stability | slow_passives_70c | code 1, gate_errors 0, pm_deg 69.09, cm_pm_deg 60.31 |
+| stability | slow_cold_cm_low | code 2, gate_errors 0, pm_deg 41.22, cm_pm_deg 55.84 |
+| stability | slow_cold_cm_high | code 2, gate_errors 0, pm_deg 37.97, cm_pm_deg 53.31 |
+| startup | slow_cold | code 2, gate_errors 0, cm_error_mv 26.02 |
+| startup | fast_hot_low | code 13, gate_errors 0, cm_error_mv 19.6 |
+| startup | slow_fast_passives | code 13, gate_errors 0, cm_error_mv 31.37 |
+| startup | fast_slow_passives | code 2, gate_errors 0, cm_error_mv 5.785 |
+| startup | slow_passives_70c | code 1, gate_errors 0, cm_error_mv 12.39 |
+| startup | slow_cold_cm_low | code 2, gate_errors 0, cm_error_mv 27.32 |
+| startup | slow_cold_cm_high | code 2, gate_errors 10, cm_error_mv 26 |
+| startup_latched | slow_cold | code 2, gate_errors 0, held_cm_mv 591.2, cm_error_mv 26.02 |
+| startup_latched | fast_hot_low | code 13, gate_errors 0, held_cm_mv 582.8, cm_error_mv 19.6 |
+| startup_latched | slow_fast_passives | code 13, gate_errors 0, held_cm_mv 645.3, cm_error_mv 31.37 |
+| startup_latched | fast_slow_passives | code 2, gate_errors 0, held_cm_mv 683.6, cm_error_mv 5.803 |
+| startup_latched | slow_passives_70c | code 1, gate_errors 0, held_cm_mv 687.4, cm_error_mv 12.41 |
+| startup_latched | slow_cold_cm_low | code 2, gate_errors 0, held_cm_mv 590.6, cm_error_mv 27.32 |
+| startup_latched | slow_cold_cm_high | code 2, gate_errors 0, held_cm_mv 591.4, cm_error_mv 26 |
+
+The figures below miss a limit or a budget at a crossing.
+
+| Bench | Crossing | Figure | Limit |
+|---|---|---|---|
+| stability | slow_cold, slow_cold_cm_low, slow_cold_cm_high | pm_deg 39.7, 41.2 and 38.0 deg, op-amp 2 | phase_margin, at least 50 deg |
+| stability | fast_slow_passives | pm_deg 9.7 deg, op-amp 2 | phase_margin, at least 50 deg |
+| stability | slow_fast_passives | cm_pm_deg 44.2 deg, op-amp 3 | cm_phase_margin, at least 50 deg |
+| opamp | slow_cold and its two cases | tail_headroom_mv 16.2 mV | the plan's 50 mV |
+| opamp | fast_hot_low | inv_a_real_pct -0.58%, gbw_mhz 244 | the plan's 0.33% and 300 MHz |
+| startup | slow_cold_cm_high | gate_errors 10, at the operating point after the search | no row reads it on this bench |
+
+The opamp, comparator_offset, bank_switch, replica_capacitance and tuner benches take no input common mode, so their slow_cold_cm_low and slow_cold_cm_high figures equal slow_cold's. Every filter bench reaches done, and the tuned cutoff, stopband and peaking meet their limits at every crossing. At slow_cold_cm_high the startup bench's operating point after the search fell back to a transient operating point with the code lines low, while the search itself held code 2.
+
 ## Current budget
 
 | Block | Current at tt | Run |
@@ -93,4 +202,5 @@ The first row is 6% over the plan's 0.06 mm2. The unit resistor is 2 um wide for
 | start while a search runs | ignored until done |
 | done does not rise | every bench fails after 60 reference periods |
 | an unknown code bit | the logic outputs drive it at vdd/2, and every bench fails |
-| a bank gate that disagrees with the held code | the bench prints the count as gate_errors and analyses with the levels the banks really see, so the figures show the fault; no row fails on the count alone |
+| a bank gate that disagrees with the held code | the bench prints the count as gate_errors and analyses with the levels the banks really see, and the row gate_levels fails at any count above 0 |
+| power-up with the op-amp outputs latched near vdd | the filter returns to its common mode, and the search runs as usual (startup_latched bench) |

@@ -12,6 +12,8 @@ Each entry is a design failure met while building the first cut, with its cause 
 | DC gain was only 46 dB. | The sg13_lv NMOS has an Early voltage of about 2.4 V at 0.35 V of Vds, so the first stage gives about 30 dB. | A cross-coupled NMOS pair cancels about 65% of the first-stage output conductance. At L = 1 um its current did not track the output stage and the gain swung from 57 to 72 dB over corners, so it shares L = 0.25 um and Vgs with the output transistor (52 to 61 dB). |
 | Phase margin was 37 degrees with Cc = 0.3 pF. | The second pole sat near 300 MHz, because the output carries about 3 pF. | Cc = 0.75 pF (CC1 = CC2 = 1.5 pF), Rz places the zero at the loop crossing. A larger Rz lowered the margin through the pole it makes with the first-stage node. |
 | Input noise was 10.9 nV/rtHz with a 100 uA tail. | Too little input gm. | A 140 uA tail with a 144 um pair, 9.3 nV/rtHz. |
+| Op-amp 2's differential loop margin inside the filter is 39.7 deg at slow_cold and 9.7 deg at fast_slow_passives (stability bench, make crossing). | Its loop crosses 0 dB at 520 to 770 MHz at cold with slow passives, three to four times higher than the other two op-amps'. | Open, with the op-amp's compensation, and listed in the pending list. |
+| The common-mode loop margin of op-amp 3 is 44.2 deg at slow_fast_passives. | Not analysed yet. | Open, with the op-amp's compensation, and listed in the pending list. |
 
 ## Banks and ladder
 
@@ -42,3 +44,6 @@ Each entry is a design failure met while building the first cut, with its cause 
 | The planted reversal of the code lines was not counted as caught. | The tuning run quit on a bank gate that disagreed with the held code, so the row had no value, and sign-off counts a run with no value as a crash, not a catch. | The run prints the number of disagreeing gates as gate_errors and goes on with the levels that the banks really see, so the fault shows in the row's figure (function_typical at -18.9%). |
 | The common-mode margin read 360 degrees at slow. | ngspice's continuous phase started a turn away at 100 kHz, so the phase at the crossing came out at +235 degrees and the margin at 415. | The bench wraps the phase at each crossing into (-360, 0] before it takes the margin (53.1 degrees at slow). |
 | Sign-off goals on gate_errors ended in ERROR. | A goal reads only the row figures of the run, not a bench's own figures. | The goals were removed. gate_errors stays a printed figure. |
+| A cut bit 3 in one C2 bank at fast moved the cutoff from +0.59% to +0.43% and met every row. | gate_errors was only printed, and a goal cannot read it. | A row of the project's own, gate_levels, holds tune.gate_errors at 0 at every corner. The planted fault c2_bit_cut prints 2 at fast and fails it. |
+| A supply ramp with the input common mode at the supply did not reach the latched state. | The op-amp's clamp lifts the first stage, so op-amp 1's outputs stayed at 0.68 V at tt. | The startup_latched bench sets the latched state by initial conditions and holds the input at the supply for 1 us. |
+| The startup bench printed gate_errors = 10 at slow_cold_cm_high, every set bit low at the operating point after the search. | The operating point after the search failed gmin and source stepping and fell back to a transient operating point, which left the code lines low. The search itself held code 2, and the tune bench there reads 0. | Open. The operating point after the search needs a start from the state at the end of the search. |
