@@ -169,7 +169,7 @@ The figures below miss a limit or a budget at a crossing.
 | stability | fast_slow_passives | pm_deg 9.7 deg, op-amp 2 | phase_margin, at least 50 deg |
 | stability | slow_fast_passives | cm_pm_deg 44.2 deg, op-amp 3 | cm_phase_margin, at least 50 deg |
 | opamp | slow_cold and its two cases | tail_headroom_mv 16.2 mV | the plan's 50 mV |
-| opamp | fast_hot_low | inv_a_real_pct -0.58%, gbw_mhz 244 | the plan's 0.33% and 300 MHz |
+| opamp | fast_hot_low, slow_fast_passives | gbw_mhz 244 and 236, inv_a_real_pct -0.58% at fast_hot_low | the plan's 300 MHz and 0.33% |
 | startup | slow_cold_cm_high | gate_errors 10, at the operating point after the search | no row reads it on this bench |
 
 The opamp, comparator_offset, bank_switch, replica_capacitance and tuner benches take no input common mode, so their slow_cold_cm_low and slow_cold_cm_high figures equal slow_cold's. Every filter bench reaches done, and the tuned cutoff, stopband and peaking meet their limits at every crossing. At slow_cold_cm_high the startup bench's operating point after the search fell back to a transient operating point with the code lines low, while the search itself held code 2.
