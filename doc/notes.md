@@ -15,6 +15,8 @@ Each entry is a design failure met while building the first cut, with its cause 
 | The main tail kept 16 mV of Vds above Vdsat and the CMFB tail -48.7 mV at ss, -40 C, 1.08 V, and -9.0 mV and -50.4 mV with the input common mode 50 mV high (opamp bench, slow_cold crossing). | With vcm at 0.40 vdd, 0.65 V remain for the pair's VSG and the tail, and the CMFB pair ran at 2.5 times the main pair's current per square. | Attempts, each at slow_cold with the input 50 mV high: a 32 um CMFB pair at L = 0.5 um, CMFB tail -82 mV; a single 40 um finger at L = 1 um, -88 mV, because that finger reads 0.58 V of threshold against 0.44 V; vcm at vdd/3 with the CMFB pair in 8 um fingers, 49.1 mV; the same with a 192 um input pair, 64.2 mV but 49.0 degrees of margin at slow_cold; with a 120 uA tail as well, 64.6 mV but 49.3 degrees at fast. vcm at 0.30 vdd with the 32 um CMFB pair, 83.9 mV. Taken: vcm at 0.30 vdd and a 16 um CMFB pair in 8 um fingers (below), 81.6 mV at slow_cold and 89.8 mV at slow (opamp bench, commit 35aadbe, schematic). |
 | The common-mode margin in the filter fell from 52.5 to 48.5 degrees at slow with the 32 um CMFB pair. | The wider pair raised the common-mode loop's crossing. | A 16 um CMFB pair and 0.3 pF across each sensing side, a zero at 16.5 MHz: 62.5 degrees at slow, 57.7 at fast, 59.6 at tt (stability bench, schematic). 0.2 pF gave 55.8 degrees with the 32 um pair and 60.9 with the 16 um pair at slow. |
 | The first-stage NMOS loads keep -8.9 mV of Vds above Vdsat at ff, 125 C, 1.08 V (fast_hot_low crossing), and the DC gain falls to 41 dB there. | The first-stage outputs sit at the output driver's VGS, 0.233 V, and a load near weak inversion needs about 4 kT/q (137 mV at 125 C) plus its overdrive. The cross-coupled pair carries only 1.5 uA there, so the gain enhancement is lost. | Not mended. Attempts at fast_hot_low: loads twice as wide with the CMFB diodes, 31.1 mV; loads at L = 0.5 um, 29.7 mV; twice as wide with the output driver and cross-coupled pair at L = 0.3 um, 23.2 mV; four times as wide, 55.9 mV on the loads but 39.8 mV on another device and 39.5 degrees of common-mode margin. Listed in the pending list with its best figure. |
+| Op-amp 2's differential loop margin inside the filter is 39.7 deg at slow_cold and 9.7 deg at fast_slow_passives (stability bench, make crossing). | Its loop crosses 0 dB at 520 to 770 MHz at cold with slow passives, three to four times higher than the other two op-amps'. | Open, with the op-amp's compensation, and listed in the pending list. |
+| The common-mode loop margin of op-amp 3 is 44.2 deg at slow_fast_passives. | Not analysed yet. | Open, with the op-amp's compensation, and listed in the pending list. |
 
 ## Banks and ladder
 
@@ -47,6 +49,10 @@ Each entry is a design failure met while building the first cut, with its cause 
 | Sign-off goals on gate_errors ended in ERROR. | A goal reads only the row figures of the run, not a bench's own figures. | The goals were removed. gate_errors stays a printed figure. |
 | The op-amp bench's common-mode margin read 428.7 degrees at slow_cold. | Tian's loop gain at the common-mode break is negative at DC there: the input common mode, through the tail's output resistance, closes a positive inner loop of more than unity gain, and the phase starts at 180 degrees. | measure.loop_gain reads such a loop by the phase it has turned up from 180 degrees at each crossing (68.7 degrees at slow_cold), with a test on a loop of known margin with one right-half-plane pole. |
 | The IM3 bench read -94.0 dBc at tt with the tones in a second transient from the held code's operating point, against -86.9 dBc in the search's own transient. | The figure depends on how long after the search's last code change the window starts, not on the step (-94.5 dBc at 0.5 ns). | The bench keeps its single 9.7 us transient. Which of the two states the row should judge is open. |
+
+| A cut bit 3 in one C2 bank at fast moved the cutoff from +0.59% to +0.43% and met every row. | gate_errors was only printed, and a goal cannot read it. | A row of the project's own, gate_levels, holds tune.gate_errors at 0 at every corner. The planted fault c2_bit_cut prints 2 at fast and fails it. |
+| A supply ramp with the input common mode at the supply did not reach the latched state. | The op-amp's clamp lifts the first stage, so op-amp 1's outputs stayed at 0.68 V at tt. | The startup_latched bench sets the latched state by initial conditions and holds the input at the supply for 1 us. |
+| The startup bench printed gate_errors = 10 at slow_cold_cm_high, every set bit low at the operating point after the search. | The operating point after the search failed gmin and source stepping and fell back to a transient operating point, which left the code lines low. The search itself held code 2, and the tune bench there reads 0. | Open. The operating point after the search needs a start from the state at the end of the search. |
 
 ## Layout
 
