@@ -89,9 +89,9 @@ plots: deps sar build/extracted/opamp_merged.spice
 
 # Crossing runs outside sign-off, recorded in the datasheet
 # Each bench runs once at each crossing, two runs at a time
-CROSSING_BENCHES := opamp,comparator_offset,bank_switch,replica_capacitance,ladder,tuner,tune,stability,startup,startup_latched
+CROSSING_BENCHES := opamp,opamp_headroom,comparator_offset,bank_switch,replica_capacitance,ladder,tuner,tune,stability,startup,startup_latched
 CROSSINGS := slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives,slow_passives_70c,slow_cold_cm_low,slow_cold_cm_high
-crossing: deps sar
+crossing: deps sar build/extracted/opamp_merged.spice
 	@echo "running $(CROSSING_BENCHES) at $(CROSSINGS)"
 	@status=0; \
 	$(SIGNOFF) sim benches/crossing.toml $(subst $(comma),$(space),$(CROSSING_BENCHES)) \

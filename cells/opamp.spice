@@ -73,11 +73,12 @@ xcsn outn cms cap_cmim w=14.2u l=14.2u
 
 * CMFB error amplifier
 * PMOS pair, 20 uA a side, inputs sit at vcm like the main pair
-* 8 um fingers, twice the first cut's width, for headroom on the CMFB tail; wider still
-* raised the loop's crossing and cost common-mode margin. A single 40 um finger read
-* 140 mV more threshold.
-xmc1 cmc cmg ctail ctail sg13_lv_pmos w=16u l=0.5u ng=2
-xmc2 cmd vcm ctail ctail sg13_lv_pmos w=16u l=0.5u ng=2
+* Three 4 um fingers, as the first cut's single 8 um finger read 0.44 V of threshold where
+* a single 40 um finger read 0.58 V. A wider pair keeps more headroom on the CMFB tail but
+* raises the loop's crossing: 16 um kept 48.4 degrees extracted at ss, 125 C with fast
+* passives, and 8 um left the CMFB tail 27.7 mV at slow.
+xmc1 cmc cmg ctail ctail sg13_lv_pmos w=12u l=0.5u ng=3
+xmc2 cmd vcm ctail ctail sg13_lv_pmos w=12u l=0.5u ng=3
 * diodes of 4 load fingers
 xmd1 cmc cmc vss vss sg13_lv_nmos w=4u l=1u ng=4
 xmd2 cmd cmd vss vss sg13_lv_nmos w=4u l=1u ng=4

@@ -202,7 +202,7 @@ def main():
     show("xcs", f"w={cmim_side(sense_c):.1f}u l={cmim_side(sense_c):.1f}u",
          f"{sense_c * 1e15:.0f} fF, zero at {SENSE_ZERO_HZ / 1e6:.1f} MHz")
     show("xmpc", "w=24u l=0.5u ng=8", f"{8 * unit_a * 1e6:.0f} uA CMFB tail")
-    show("xmc1,2", "w=16u l=0.5u ng=2", f"{4 * unit_a * 1e6:.0f} uA a side, gates at vcm = {VCM:.2f} V")
+    show("xmc1,2", "w=12u l=0.5u ng=3", f"{4 * unit_a * 1e6:.0f} uA a side, gates at vcm = {VCM:.2f} V")
 
     # Figures to check in the bench
     print("Estimates for the bench")

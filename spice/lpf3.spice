@@ -22,6 +22,14 @@ xopamp1 inp1 inn1 amp1p amp1n vcm sense1 cmfb1 ib1 vdd vss opamp
 xopamp2 inp2 inn2 amp2p amp2n vcm sense2 cmfb2 ib2 vdd vss opamp
 xopamp3 inp3 inn3 amp3p amp3n vcm sense3 cmfb3 ib3 vdd vss opamp
 
+* Loop gain of integrator 2
+* Its only feedback is the L2 bank, so its loop gain reaches the op-amp's full bandwidth and
+* kept 19.6 degrees at ff, -40 C, 1.32 V with slow passives. Two 1 pF capacitors across its
+* virtual grounds, one each way round for equal plate parasitics, take the feedback factor
+* down to that of integrators 1 and 3, which their C2 banks load.
+xbeta2a inp2 inn2 cap_cmim w=25.8u l=25.8u $ 1.0 pF
+xbeta2b inn2 inp2 cap_cmim w=25.8u l=25.8u $ 1.0 pF
+
 * Loop-break points
 * Zero-valued sources at each op-amp output, from the network side to the op-amp side,
 * where the stability bench injects its test voltage and current. They carry no function.
