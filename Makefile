@@ -90,12 +90,13 @@ plots: deps sar build/extracted/opamp_merged.spice
 # Crossing runs outside sign-off, recorded in the datasheet
 # Each bench runs once at each crossing, two runs at a time
 CROSSING_BENCHES := opamp,opamp_headroom,comparator_offset,bank_switch,replica_capacitance,ladder,tuner,tune,stability,startup,startup_latched
+CROSSING_JOBS ?= 2
 CROSSINGS := slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives,slow_passives_70c,slow_cold_cm_low,slow_cold_cm_high
 crossing: deps sar build/extracted/opamp_merged.spice
 	@echo "running $(CROSSING_BENCHES) at $(CROSSINGS)"
 	@status=0; \
 	$(SIGNOFF) sim benches/crossing.toml $(subst $(comma),$(space),$(CROSSING_BENCHES)) \
-		--corner $(CROSSINGS) --samples 0 -j 2 --out build/crossing || status=$$?; \
+		--corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) --out build/crossing || status=$$?; \
 	echo "figures of each bench at each crossing"; \
 	$(PYTHON) benches/figures.py crossing build/crossing/spec --benches $(CROSSING_BENCHES) --corners $(CROSSINGS) || status=1; \
 	exit $$status

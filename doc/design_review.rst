@@ -51,12 +51,27 @@ The plan was reviewed by reading and arithmetic before any design work, and agai
      - Benches that set the banks themselves hide a code path that is reversed, inverted or cut between the SAR and the banks.
      - serious
      - The banks stay wired to the code buffers during the search, and each bank takes its gates through resistors of its own, so that every bank has its own gate nets. After done, every bank's gate levels are read and compared with the held code, at the end of the search and at the operating point of the analysis that follows. Each disagreement is printed (gate_errors), and the analysis runs with the levels the banks really see, so the fault shows in the figures.
-     - ``benches/include/tuning.control`` in every filter bench, and the planted fault ``code_reversed``, which fails ``function_typical`` (-18.9%). A single bit cut from one bank may move the cutoff by less than the limit, and no row fails on gate_errors alone.
+     - ``benches/include/tuning.control`` in every filter bench, and the planted fault ``code_reversed``, which fails ``function_typical`` (-18.9%). A single bit cut from one bank may move the cutoff by less than the limit, so the row ``gate_levels`` holds gate_errors at 0 (see F5).
+   * - F1
+     - The op-amp cell held the common-mode probe sources and five wire estimates, so the drawn op-amp could not match it in LVS, and the stability bench could not reach the probe in an extracted netlist.
+     - serious
+     - The sensing node (cms) and the CMFB gate (cmg) are two pins of the op-amp, joined in ``lpf3`` through the probe pair beside the differential probes. The op-amp cell holds kit devices only, and the output wire estimates moved to ``lpf3`` until the op-amp was drawn.
+     - ``signoff run signoff/opamp.toml`` (DRC, LVS match, SIGNOFF PASS), and the stability bench with the extracted op-amp in ``signoff run signoff/lpf.toml``.
    * - F2
      - An ideal amplifier that reads the chip's own vcm drives the input, so the input common mode is exactly 0.40 vdd at every corner, seed and instant of the supply ramp, while the port allows vcm ±50 mV.
      - serious
      - Every filter bench drives the input from a common mode of its own, 0.40 of the bench supply, through 100 ohm a side. The parameter ``input_common_offset`` (0 by default) moves it, and a corner sets it.
      - ``benches/include/fixture.inc``, and ``make crossing`` at the crossings ``slow_cold_cm_low`` and ``slow_cold_cm_high`` (ss, -40 C, 1.08 V, wcs passives, -50 and +50 mV) with the tune, stability and startup benches (commit 5549cf9, schematic): code 2 and cutoff -0.06% at both, differential margin 41.2 and 38.0 deg (op-amp 2, against 39.7 at slow_cold, below 50 and listed in ``signoff/pending``). The opamp bench takes no input common mode yet, so its tail headroom with +50 mV is not read there.
+   * - F3
+     - The CMFB tail and other stacked devices were never checked for headroom. At ss, -40 C, 1.08 V the CMFB tail was in triode.
+     - serious
+     - The headroom bench prints the Vds above Vdsat of every stacked device with the input common mode at vcm and vcm +-50 mV, and its least as ``headroom_mv``, a row of the project's own (``opamp_headroom``, at least 50 mV). vcm moved from 0.40 to 0.30 vdd, and the CMFB pair runs in 4 um fingers. The attempts are in the design notes.
+     - ``opamp_headroom`` at tt, slow and fast in sign-off, and at every crossing in ``make crossing``. The first-stage loads at ff, 125 C, 1.08 V stay short and are listed in ``signoff/pending``.
+   * - F4
+     - The SAR takes an asynchronous start into four groups of flops, so a start inside a clock edge's window leaves the search stalled with code 0.
+     - serious
+     - Not built yet: the synchronizers on start and rst_n belong to the SAR's next revision.
+     - Listed in ``signoff/pending`` (``sar_synchronizers``).
    * - F5
      - A bank gate that disagrees with the held code gates nothing. Bit 3 of one C2 bank cut at fast moves the cutoff from +0.59% to +0.43%, and every row is met.
      - serious
@@ -67,8 +82,28 @@ The plan was reviewed by reading and arithmetic before any design work, and agai
      - moderate
      - Every filter bench and the tuner bench drive vref through 100 ohm (``reference_resistance``), and the datasheet states the cutoff error per 100 ohm.
      - ``benches/include/fixture.inc`` and ``benches/tuner.sp``. The tuner bench at tt with 100 and 580 ohm (commit 5549cf9, schematic) gives about +0.15% of cutoff for each 100 ohm, code 7 in both.
+   * - F7
+     - The comparator output reaches the result and the trial code through two flops in parallel.
+     - moderate
+     - Not built yet, with F4.
+     - Listed in ``signoff/pending`` (``sar_synchronizers``).
    * - F8
      - The start-up bench fed bias and reference before the supply, and never started from the latched state.
      - moderate
      - ibias and vref ramp with the supply in the fixture. The ``startup_latched`` bench starts with every op-amp output at vdd - 70 mV and the inputs at 0.68 vdd, holds the input common mode at the supply for 1 us, then searches. Its row of the project's own, ``startup_latched``, holds cm_error_mv at 50 mV at every corner.
      - ``startup`` and ``startup_latched`` at tt, slow and fast (commit ed17681, schematic): done rises with codes 7, 1 and 14, gate_errors = 0, cm_error_mv 10.5, 31.4 and 5.8 for both.
+   * - F9
+     - The stability bench read the margin at the first and last 0 dB crossings only, and printed no gain margin.
+     - moderate
+     - The stability and opamp benches write each loop gain as a table, and ``measure.loop_gain`` reads every 0 dB crossing and the gain at every -180 degree crossing, for both benches. A common-mode loop that is positive at DC (a positive inner loop through the input common mode) is read by the phase it has turned up from 180 degrees.
+     - ``tests/test_loop_gain.py`` (known two-pole and three-pole margins, three crossings, a loop with one right-half-plane pole, missing and garbled tables), and both benches in every sign-off run.
+   * - F10
+     - The cutoff drift after a tune at 25 C is not stated.
+     - moderate
+     - Not built yet: it runs on the filter's model, which is not built.
+     - Listed in ``signoff/pending`` (``lpf:spec:model_agreement`` and ``cutoff_drift``).
+   * - F11
+     - The sign-off run left little room for the extracted op-amp and what is still to come.
+     - moderate
+     - The tuning transient stops at 2.65 us with a 2 ns maximum step, shown by runs not to move a figure (datasheet, Run time). The filter benches simulate the extracted op-amp with its parallel fingers merged, which took a tune run from 330 s back to 101 s of CPU time.
+     - The CI time in the datasheet's Run time section.
