@@ -35,7 +35,7 @@ The plan was reviewed by reading and arithmetic before any design work, and agai
    * - R5
      - At ss, -40 C and 1.08 V a bank switch sized at the slow corner has too little overdrive.
      - moderate
-     - vcm is 0.40 vdd, and the switches are long-channel and sized at the slow-cold crossing.
+     - vcm is 0.30 vdd (0.40 in the first cut), and the switches are long-channel and sized at the slow-cold crossing.
      - ``make crossing``: the bank switch bench at ss, -40 C, 1.08 V (238 mV of overdrive, at most 0.135 ns) and the tune bench there (code 2, cutoff -0.06%), commit 758f803, schematic.
    * - R6
      - A bench that reads the code at a fixed time passes with a loop that never ran.
@@ -60,7 +60,7 @@ The plan was reviewed by reading and arithmetic before any design work, and agai
    * - F2
      - An ideal amplifier that reads the chip's own vcm drives the input, so the input common mode is exactly 0.40 vdd at every corner, seed and instant of the supply ramp, while the port allows vcm ±50 mV.
      - serious
-     - Every filter bench drives the input from a common mode of its own, 0.40 of the bench supply, through 100 ohm a side. The parameter ``input_common_offset`` (0 by default) moves it, and a corner sets it.
+     - Every filter bench drives the input from a common mode of its own, 0.30 of the bench supply, through 100 ohm a side. The parameter ``input_common_offset`` (0 by default) moves it, and a corner sets it.
      - ``benches/include/fixture.inc``, and ``make crossing`` at the crossings ``slow_cold_cm_low`` and ``slow_cold_cm_high`` (ss, -40 C, 1.08 V, wcs passives, -50 and +50 mV) with the tune, stability and startup benches (commit 5549cf9, schematic): code 2 and cutoff -0.06% at both, differential margin 41.2 and 38.0 deg (op-amp 2, against 39.7 at slow_cold, below 50 and listed in ``signoff/pending``). The opamp bench takes no input common mode yet, so its tail headroom with +50 mV is not read there.
    * - F3
      - The CMFB tail and other stacked devices were never checked for headroom. At ss, -40 C, 1.08 V the CMFB tail was in triode.

@@ -56,6 +56,8 @@ Every filter bench first runs the tuning search with the SAR in co-simulation, w
 
 ## Results
 
+Since that run the op-amp is drawn and every filter bench simulates it extracted (capacitance only, parallel fingers merged), vcm moved to 0.30 vdd, integrator 2 has capacitors across its virtual grounds and the CMFB pair was resized. Single runs of the changed design are recorded in `doc/notes.md` and the datasheet, each with its bench, corner and commit; a whole sign-off run of it is not recorded here yet, so the table below is that of the first cut.
+
 Every figure below comes from the schematic (kit junction areas and estimated wire loads, no extracted layout), from `signoff run signoff/lpf.toml` at commit 1abe373. Rows with mismatch ran 10 fixed seeds at each corner listed. The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, 125 C, rppd and cap_cmim wcs) and fast (ff, 1.32 V, -40 C, bcs).
 
 | Row | Limit | Bench | tt | Worst, corner | Status |

@@ -10,7 +10,7 @@ Every figure on this page names the bench, corner and commit that made it. The f
 |---|---|
 | Supply vdd | 1.08 to 1.32 V, 1.2 V nominal |
 | Temperature | -40 to 125 C |
-| Input common mode | 0.40 vdd ±50 mV from the driving stage, through 100 ohm a side |
+| Input common mode | 0.30 vdd ±50 mV from the driving stage, through 100 ohm a side |
 | Load | 10 kohm between outp and outn, 1 pF a side |
 | Bias current ibias | 10 uA into the pin |
 | Tuning reference vref | 0.80 V, through 100 ohm |
@@ -67,7 +67,7 @@ The plot is made and written by `make plots` (tune bench at tt, slow and fast, n
 
 ## Start-up
 
-You can ramp the supply, ibias and vref together from 0 V. The startup bench ramps all three over 5 us, with the input common mode at 0.40 of the ramping supply, then releases rst_n and starts a search. The startup_latched bench starts from the state in which the first cut latched, with every op-amp output at vdd - 70 mV and the op-amp inputs at 0.68 vdd, and holds the input common mode at the supply for the first microsecond. In both, done rises and the filter returns to its common mode. The runs below are `signoff sim signoff/lpf.toml startup startup_latched` at commit ed17681, on the schematic.
+You can ramp the supply, ibias and vref together from 0 V. The startup bench ramps all three over 5 us, with the input common mode at 0.30 of the ramping supply, then releases rst_n and starts a search. The startup_latched bench starts from the state in which the first cut latched, with every op-amp output at vdd - 70 mV and the op-amp inputs at 0.68 vdd, and holds the input common mode at the supply for the first microsecond. In both, done rises and the filter returns to its common mode. The runs below are `signoff sim signoff/lpf.toml startup startup_latched` at commit ed17681, on the schematic.
 
 | Bench | Corner | Code | Output common mode at start | Output common mode with the input at the supply | Output common-mode error at the end |
 |---|---|---|---|---|---|
