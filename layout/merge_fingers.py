@@ -13,7 +13,7 @@ SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 NUMBER = re.compile(r"^([-+0-9.eE]+?)([fpnumk]?)$")
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUMMED = ("w",)
-JUNCTION = {"ad": "as", "pd": "ps"}
+JUNCTION_SIDE = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
 def value(text):
@@ -59,10 +59,9 @@ def merge(lines):
         for parameter, text in parameters.items():
             if parameter in SUMMED:
                 group["sums"][parameter] = group["sums"].get(parameter, 0.0) + value(text)
-            elif parameter in JUNCTION or parameter in JUNCTION.values():
+            elif parameter in JUNCTION_SIDE:
                 # Swap drain and source sides for a finger drawn the other way round
-                pairs = {**JUNCTION, **{b: a for a, b in JUNCTION.items()}}
-                target = pairs[parameter] if swapped else parameter
+                target = JUNCTION_SIDE[parameter] if swapped else parameter
                 group["sums"][target] = group["sums"].get(target, 0.0) + value(text)
             elif parameter != "l":
                 group["rest"][parameter] = text
