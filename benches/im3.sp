@@ -2,15 +2,17 @@ IM3 bench
 .model tune_sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar/tune_sar"]
 .param supply_initial={vdd} supply_ramp=1n reset_release=40n start_time=100n tone_amplitude=0.1
 .include $ROOT/benches/include/fixture.inc
-.control
-set num_threads=1
-* tones run through the search, then 2 us settling and a 5 us window
-set tune_stop = 9.7e-6
-set tune_step = 0.25e-9
-.endc
+* KLU solver and the usual truncation tolerance
+* KLU factors the filter's 2,200 equations in a third of Sparse's time. ngspice drops trtol
+* from 7 to 1 where XSPICE devices are present, which gives the search 45% more time points
+* and changed no code or cutoff in 33 runs; xtrtol keeps 7.
+.options klu xtrtol=7
 .include $ROOT/benches/include/tuning.control
 .control
-setplot tran1
+* tones with the code held
+* 2 us settling and a 5 us window, whole periods of both tones and of their 200 kHz spacing.
+* A 1 ns step read the same IM3 as 0.25 ns, within 0.03 dB at tt.
+tran 1n 7u 2u 1n
 linearize v(outp) v(outn)
 let vout = v(outp) - v(outn)
 set wr_singlescale
