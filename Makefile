@@ -117,3 +117,14 @@ montecarlo: deps sar
 
 clean:
 	rm -rf build
+
+# SAR through the kit's stock OpenROAD flow, in build/flow
+.PHONY: flow logic_power
+FLOW_SOURCES := rtl/tune_sar.sv flow/run.sh flow/config.mk flow/tune_sar.sdc flow/make_tracks.tcl flow/fastroute.tcl flow/slack_report.tcl
+flow: build/flow/finished
+build/flow/finished: $(FLOW_SOURCES)
+	bash flow/run.sh
+
+# SAR power at 24 MHz from the routed netlist, typical corner
+logic_power: build/flow/finished
+	bash flow/power.sh

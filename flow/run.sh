@@ -89,3 +89,6 @@ hold_slack=$(read_worst hold)
 echo "route_violations = $((route_count + antenna_count + drc_count))"
 echo "setup_slack_ns = $setup_slack"
 echo "hold_slack_ns = $hold_slack"
+
+# Mark the finished run for make
+touch "$work/finished"
