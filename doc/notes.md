@@ -66,3 +66,13 @@ Each entry is a design failure met while building the first cut, with its cause 
 | The extracted phase margin at fast was 50.7 deg against 55.3 on the schematic (commit bec5711). | x1 and x2 coupled by 54.7 fF through neighbouring rails in every row and neighbouring spines. With every extracted capacitor on x1 and x2 taken out of a copy of that netlist, ngspice gave 56.0 deg. | The p side's nets sit at one end of each row's rails and of the channel, and the n side's at the other: 4.7 fF and 53.3 deg (commit 5f55f83). |
 | A tune run took 330 s of CPU time with the extracted op-amp, against 77 s with its schematic (tt, this machine). | Magic extracts every finger as a device of its own: 310 MOS devices in each op-amp against 25. | layout/merge_fingers.py merges fingers that share all four nets, model and length into one device with ng fingers and keeps every extracted capacitor, and the filter configuration simulates that netlist: 101 s. The stability bench at fast read 60.0 and 54.1 degrees (differential, common mode) on it against 58.4 and 52.8 on Magic's netlist (commit f0a1077). |
 | The opamp bench's transient crawled at femtosecond steps at tt and slow on the extracted op-amp. | The noise fixture's 1 H and 1 F elements with the extracted capacitances. | The bench takes the supply current from the operating point. |
+
+## Logic
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A start inside the setup and hold window of a clock edge could load trial with 1000 and clear done while the search stayed stopped, leaving code 0 (design review F4). | start reached four groups of flops, which could each take it on a different edge. | Two flops synchronize start and its edge is taken after them, and a reset synchronizer releases every register two edges after rst_n rises. The search now ends 50 or 51 periods after start, 50.6 in the tune bench (tt, commit 4bba5b7, schematic with the extracted op-amp). |
+| A slow decision at a code boundary could be taken differently by result and trial (design review F7). | The comparator's output reached both flops at once. | One register takes the decision at the end of the compare period, and result, trial and code read it one period later. |
+| The SAR bench counted one edge too many in every case. | The edge counter and the case's own wait both woke on the same rising edge, in either order. | The case reads the count on a falling edge. |
+| The power bench read code 0 from the routed netlist at done, while the RTL gave 7. | In a zero-delay netlist, done's output buffer settled a step before the code's, and the bench read code in that step. | The bench reads the outputs 1 ps after done. |
+| The kit's DRC deck found 15 violations on the routed SAR, all of them density rules (AFil, GFil, M1Fil to M5Fil, M1.j to M5.j, TM1.c, TM2.c). | A 113 um block without fill cannot reach the minimum densities alone; those rules hold for the chip after its fill. | flow/run.sh runs the deck with density rules off, and counts every other rule (0 violations). |
