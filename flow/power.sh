@@ -1,9 +1,6 @@
 #!/bin/bash
 # SAR power at 24 MHz from the routed netlist
-# Simulates the routed netlist of build/flow in Icarus with the kit's cell
-# models, records a search and an idle stretch after it, and has OpenROAD
-# report the power of each at the typical corner with the extracted
-# parasitics. Run flow/run.sh first.
+# Needs the routed design of flow/run.sh in build/flow.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 project=$(pwd)

@@ -1,7 +1,4 @@
 # SAR power from the routed netlist
-# Reads the routed design with its extracted parasitics and the typical
-# Liberty, takes each recorded stretch's activity from its VCD file, and
-# writes one JSON power report a stretch for flow/power.sh.
 foreach name {POWER_LIB POWER_ODB POWER_SPEF POWER_SDC POWER_DIR} {
   if { ![info exists ::env($name)] } {
     error "flow/power.tcl needs $name"

@@ -1,8 +1,6 @@
 // Routed tuning search for power
 `timescale 1ns / 1ps
 
-// Runs one search of the routed netlist against the loop model and records
-// its activity for OpenROAD's power report.
 module power_bench;
 
   // Loop model constants, as in the SAR bench

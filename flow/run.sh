@@ -1,8 +1,6 @@
 #!/bin/bash
 # Tuning search through the stock OpenROAD flow
-# Runs the flow of $FLOW_HOME on rtl/tune_sar.sv in build/flow, then prints
-# the routing violations and the worst setup and hold slack of the slow and
-# fast corners. A failed step or a report that is missing or unread fails.
+# A failed step, or a report that is missing or unread, fails the run.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 project=$(pwd)

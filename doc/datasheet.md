@@ -184,6 +184,38 @@ The opamp, comparator_offset, bank_switch, replica_capacitance and tuner benches
 
 The SAR logic's switching power is not seen in co-simulation and is not included.
 
+## Logic
+
+The tuning search in `rtl/tune_sar.sv` runs on the 24 MHz reference clock. start passes through two flops and the search begins on its synchronized rising edge, so you hold start high for at least two reference periods. rst_n clears every register at once, and its release reaches them two clock edges later. The comparator's decision is registered once at the end of each compare period, and the result, the trial code and the held code read that register. done rises 50 or 51 periods after start (50.6 periods, 2.109 us, in the tune bench at tt, commit 4bba5b7, schematic with the extracted op-amp).
+
+The tests run in Icarus on the RTL, from `signoff sim signoff/lpf.toml sar_bench sar_reset` at commit 3e0bcdb.
+
+| Test | What it does | Result |
+|---|---|---|
+| sar_bench | searches every code against a loop model, then steps start across a whole period in 16 steps and across a rising edge from -1.5 to +1.5 ns in 0.1 ns steps; within 1 ns of the edge the synchronizer's first stage settles each way in turn | 0 failures in 102 searches |
+| sar_reset | drives random inputs before and during reset, then releases reset from -1.5 to +1.5 ns around a rising edge in 0.25 ns steps, both ways within 1 ns, each followed by 40 periods of random searches | 0 unknown outputs in 1968 checks |
+
+The search goes through the kit's stock OpenROAD flow with `make flow` (or the sar_flow bench), which works in `build/flow`. The flow times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty together with a 5% derate, early and late. The constraints in `flow/tune_sar.sdc` time the comparator's half period: latch leaves on the falling edge with 4 ns to its pin, the comparator and its buffers are given 10 ns, and cmp's path to the decision register has the rest. start and rst_n are asynchronous, with a 5 ns bound to their first flop and no hold check. The figures below come from the routed layout with its extracted parasitics, from `signoff sim signoff/lpf.toml sar_flow` at commit 3e0bcdb.
+
+| Item | Result | Limit |
+|---|---|---|
+| Cells | 168 cells of 2976 um2, 28 of them flops | |
+| Die | 113.5 by 113.5 um, with the power ring's margin | |
+| Routing, antenna and DRC violations | 0 | 0 |
+| Worst setup slack | 3.03 ns at slow, latch to its pin | at least 0 ns |
+| Worst hold slack | 0.19 ns at fast | at least 0 ns |
+
+The DRC count uses the kit's minimal deck without its density rules, which a chip meets after its fill.
+
+`make logic_power` simulates the routed netlist in Icarus with the kit's cell models against the loop model, records a search and as long an idle stretch after done, and has OpenROAD report the power of each with the typical Liberty (1.2 V, 25 C) and the extracted parasitics. The run below is at commit 3e0bcdb, on the routed layout.
+
+| Stretch | SAR power at 24 MHz |
+|---|---|
+| Search, start to done, 50 periods | 55.9 uW |
+| Idle after done, clock running | 48.5 uW |
+
+The power row under Performance and the whole-filter row of the current budget come from the power bench, which simulates the analog part and the tuner's kit-cell drivers at transistor level while the search logic runs in co-simulation and draws no supply current. They do not hold the figures above. Added to the power row's 3.41 mW (power bench, tt, commit 1abe373), the search's 55.9 uW gives 3.47 mW against the 4.5 mW limit. Most of the idle power is the clock at the flops, which keeps running after done.
+
 ## Area
 
 The passive area is summed from the netlists by `sizing/area.py` (run by `make sizing` on the netlists of commit 79878b1), with 24% for MIM enclosure and spacing and an estimated 50% for rppd heads and spacing. Only the op-amp is drawn (see Op-amp layout).
