@@ -70,8 +70,8 @@ The plan was reviewed by reading and arithmetic before any design work, and agai
    * - F4
      - The SAR takes an asynchronous start into four groups of flops, so a start inside a clock edge's window leaves the search stalled with code 0.
      - serious
-     - Not built yet: the synchronizers on start and rst_n belong to the SAR's next revision.
-     - Listed in ``signoff/pending`` (``sar_synchronizers``).
+     - start passes two flops and its edge is taken after them. Reset asserts at once and releases two clock edges later. A search now ends 50 or 51 reference periods after start, under the time-out of 60.
+     - ``sar_bench`` steps start across a whole period and across the edge in 0.1 ns steps (102 cases, 0 failures) and ``sar_reset`` steps the release of reset across an edge in 0.25 ns steps (1968 checks, 0 unknown outputs), both in Icarus at commit 3e0bcdb. The flow's SDC in ``flow/`` declares start and rst_n asynchronous. The co-simulated tune bench at tt returns code 7 after 50.6 periods (commit 4bba5b7, extracted op-amp).
    * - F5
      - A bank gate that disagrees with the held code gates nothing. Bit 3 of one C2 bank cut at fast moves the cutoff from +0.59% to +0.43%, and every row is met.
      - serious
@@ -85,8 +85,8 @@ The plan was reviewed by reading and arithmetic before any design work, and agai
    * - F7
      - The comparator output reaches the result and the trial code through two flops in parallel.
      - moderate
-     - Not built yet, with F4.
-     - Listed in ``signoff/pending`` (``sar_synchronizers``).
+     - The comparator's decision is registered once, and the result, the trial code and the held code all read that register.
+     - ``sar_bench`` (every code) and the planted fault ``sar_inverted_decision``, which now inverts that register and fails ``logic_bench`` with 102 failures (patched copy, commit 3e0bcdb).
    * - F8
      - The start-up bench fed bias and reference before the supply, and never started from the latched state.
      - moderate
@@ -105,5 +105,5 @@ The plan was reviewed by reading and arithmetic before any design work, and agai
    * - F11
      - The sign-off run left little room for the extracted op-amp and what is still to come.
      - moderate
-     - The tuning transient stops at 2.65 us with a 2 ns maximum step, shown by runs not to move a figure (datasheet, Run time). The filter benches simulate the extracted op-amp with its parallel fingers merged, which took a tune run from 330 s back to 101 s of CPU time.
+     - The tuning transient takes a 2 ns maximum step and ends 60 ns after done (at 2.65 us at the latest, which holds the time-out). The filter benches run on KLU with ngspice's usual truncation tolerance (xtrtol = 7), and the IM3 bench reads its tones in a second transient with the held code, 2 us of settling and a 5 us window at a 1 ns step. The filter benches simulate the extracted op-amp with its parallel fingers merged, which took a tune run from 330 s back to 101 s of CPU time. Runs that show the figures did not move are in the datasheet's Run time section.
      - The CI time in the datasheet's Run time section.
