@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps sar gmid sizing test check signoff tune plots crossing montecarlo layout clean
+.PHONY: all deps sar gmid sizing test check signoff tune plots merit crossing montecarlo layout clean
 
 comma := ,
 space := $(subst ,, )
@@ -80,12 +80,46 @@ tune: deps sar build/extracted/opamp_merged.spice
 	$(PYTHON) -m measure.plot_response build/response_tt.png tt=build/tune/spec/tune/tt/response.txt
 
 # Datasheet plots, committed with this target as their generator
-plots: deps sar build/extracted/opamp_merged.spice
-	for corner in tt slow fast; do \
-		$(SIGNOFF) sim signoff/lpf.toml tune --corner $$corner --samples 0 --out build/plots/$$corner || exit 1; \
-	done
-	$(PYTHON) -m measure.plot_response doc/plots/response_corners.png --title "Tuned response at three corners (schematic)" \
-		$(foreach corner,tt slow fast,$(corner)=build/plots/$(corner)/spec/tune/$(corner)/response.txt)
+# The tune bench runs at each corner and temperature, and the response plot takes each
+# corner's run at its own temperature. Search and noise come from benches/datasheet.toml.
+PLOT_CORNERS := tt slow fast
+PLOT_TEMPS := -40 25 125
+PLOT_JOBS ?= 2
+PLOT_RUNS := build/plots
+RESPONSE_RUNS := tt=$(PLOT_RUNS)/codes/spec/tune/tt_temp_25.0/response.txt \
+	slow=$(PLOT_RUNS)/codes/spec/tune/slow_temp_125.0/response.txt \
+	fast=$(PLOT_RUNS)/codes/spec/tune/fast_temp_-40.0/response.txt
+plots: layout deps sar build/extracted/opamp_merged.spice
+	@echo "running the tune bench at $(PLOT_CORNERS), each at $(PLOT_TEMPS) C"
+	$(SIGNOFF) sim signoff/lpf.toml tune --corner $(subst $(space),$(comma),$(PLOT_CORNERS)) --samples 0 \
+		--at temp=$(subst $(space),$(comma),$(PLOT_TEMPS)) -j $(PLOT_JOBS) --out $(PLOT_RUNS)/codes
+	$(PYTHON) -m measure.plot_response doc/plots/response_corners.png \
+		--title "Tuned response at three corners (extracted op-amp)" $(RESPONSE_RUNS)
+	$(PYTHON) -m measure.plot_codes doc/plots/codes.png --title "Tuned code at three corners (extracted op-amp)" \
+		$(foreach corner,$(PLOT_CORNERS),$(foreach temp,$(PLOT_TEMPS),$(corner),$(temp)=$(PLOT_RUNS)/codes/spec/tune/$(corner)_temp_$(temp).0))
+	@echo "running the search and noise sweep at tt"
+	$(SIGNOFF) sim benches/datasheet.toml search noise_sweep --corner tt --samples 0 -j $(PLOT_JOBS) \
+		--out $(PLOT_RUNS)/datasheet
+	$(PYTHON) -m measure.plot_search doc/plots/search.png $(PLOT_RUNS)/datasheet/spec/search/tt/search.txt \
+		--title "Tuning search at tt (extracted op-amp)"
+	$(PYTHON) -m measure.plot_noise doc/plots/noise.png $(PLOT_RUNS)/datasheet/spec/noise_sweep/tt/noise.txt \
+		--title "Input-referred noise after tuning at tt (extracted op-amp)"
+
+# Figures of merit at tt, recorded in the datasheet
+# The im3 bench runs at each tone amplitude (peak, each tone), and the level of -60 dBc is
+# interpolated between the two runs that bracket it.
+MERIT_AMPLITUDES ?= 0.2,0.3,0.4
+MERIT_RUNS := build/merit
+merit: deps sar build/extracted/opamp_merged.spice
+	@echo "running tune, power and the noise sweep at tt"
+	$(SIGNOFF) sim signoff/lpf.toml tune power --corner tt --samples 0 -j 2 --out $(MERIT_RUNS)/tt
+	$(SIGNOFF) sim benches/datasheet.toml noise_sweep --corner tt --samples 0 --out $(MERIT_RUNS)/noise
+	@echo "running im3 at tt with tones of $(MERIT_AMPLITUDES) V"
+	$(SIGNOFF) sim signoff/lpf.toml im3 --corner tt --samples 0 --at tone_amplitude=$(MERIT_AMPLITUDES) -j 2 \
+		--out $(MERIT_RUNS)/im3
+	$(PYTHON) -m measure.merit --power $(MERIT_RUNS)/tt/spec/power/tt --tune $(MERIT_RUNS)/tt/spec/tune/tt \
+		--noise $(MERIT_RUNS)/noise/spec/noise_sweep/tt \
+		$(foreach amplitude,$(subst $(comma),$(space),$(MERIT_AMPLITUDES)),$(amplitude)=$(MERIT_RUNS)/im3/spec/im3/tt_tone_amplitude_$(amplitude))
 
 # Crossing runs outside sign-off, recorded in the datasheet
 # Each bench runs once at each crossing, two runs at a time
