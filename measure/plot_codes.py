@@ -54,13 +54,14 @@ def main(argv=None):
                           xytext=(6, 4), fontsize=7, color=line.get_color())
 
     # Finish the axes
+    axis.text(0.01, 0.97, "labels: cutoff error\nfrom 4 MHz", transform=axis.transAxes, va="top", fontsize=7)
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("held code")
-    axis.set_ylim(-0.5, 15.5)
+    axis.set_ylim(-0.5, 18.5)
     axis.set_yticks(range(0, 16, 3))
     axis.set_xlim(-60, 150)
     axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8, title="corner", title_fontsize=8, loc="center right")
+    axis.legend(fontsize=8, loc="upper center", ncol=len(series))
     axis.set_title(arguments.title, fontsize=10)
     figure_.tight_layout()
     figure_.savefig(arguments.image)

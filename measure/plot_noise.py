@@ -34,16 +34,17 @@ def main(argv=None):
     density_nv = numpy.asarray(input_density) * 1e9
     keep = (freq >= PLOT_HZ[0] * 0.999) & (freq <= PLOT_HZ[1] * 1.001)
     print(f"input noise: {result['input_nv_1000khz']:.2f} nV/rtHz at 1 MHz, "
-          f"{result['input_rms_uv']:.2f} uV rms from {result['band_low_hz']:g} Hz to {PASSBAND_HZ:g} Hz", flush=True)
+          f"{result['input_rms_uv']:.2f} uV rms from {result['band_low_hz'] / 1e3:g} kHz to {PASSBAND_HZ / 1e6:g} MHz",
+          flush=True)
 
     # Draw the density with the passband and the limit at 1 MHz
     figure_, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     axis.loglog(freq[keep] / 1e6, density_nv[keep], label="input-referred density")
-    axis.axvspan(PLOT_HZ[0] / 1e6, PASSBAND_HZ / 1e6, color="tab:blue", alpha=0.06)
+    axis.axvspan(PLOT_HZ[0] / 1e6, PASSBAND_HZ / 1e6, color="tab:blue", alpha=0.06, label="passband")
     axis.plot([1.0], [LIMIT_NV], marker="v", color="tab:red", linestyle="none", label="limit at 1 MHz, 60 nV/rtHz")
     axis.annotate(f"{result['input_rms_uv']:.1f} uV rms, {result['band_low_hz'] / 1e3:g} kHz to 4 MHz\n"
                   f"{result['input_rms_from_100khz_uv']:.1f} uV rms, 100 kHz to 4 MHz",
-                  (0.03, 0.06), xycoords="axes fraction", fontsize=8)
+                  (0.02, 0.72), xycoords="axes fraction", va="top", fontsize=8)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("density (nV/rtHz)")
     axis.set_xlim(PLOT_HZ[0] / 1e6, PLOT_HZ[1] / 1e6)

@@ -51,13 +51,14 @@ def main(argv=None):
         margin_mv = 1e3 * (record["replica_v"] - record["threshold_v"])
         verdict = "kept" if record["kept"] else "cleared"
         upper.axvline(moment, color="tab:gray", linestyle=":", linewidth=0.8)
-        upper.annotate(f"bit {record['bit']}, trial {record['trial']}\n{margin_mv:+.1f} mV, {verdict}",
-                       (moment, record["replica_v"]), textcoords="offset points", xytext=(-78, 14), fontsize=7)
+        upper.text(moment - 0.01, 0.56, f"bit {record['bit']}, trial {record['trial']}\n{margin_mv:+.1f} mV, {verdict}",
+                   ha="right", va="bottom", fontsize=7)
         print(f"bit {record['bit']}: trial {record['trial']}, replica {record['replica_v']:.4f} V, "
               f"threshold {record['threshold_v']:.4f} V, {verdict}", flush=True)
     upper.set_ylabel("voltage (V)")
+    upper.set_ylim(-0.02, 0.85)
     upper.grid(True, alpha=0.3)
-    upper.legend(fontsize=7, loc="lower right")
+    upper.legend(fontsize=7, loc="upper left", ncol=2)
     upper.set_title(arguments.title, fontsize=10)
 
     # Draw the trial code
@@ -67,8 +68,7 @@ def main(argv=None):
     lower.set_yticks([0, 4, 8, 12])
     lower.set_xlabel("time (us)")
     lower.grid(True, alpha=0.3)
-    lower.annotate(f"held code {search_code(records)}", (0.99, 0.1), xycoords="axes fraction",
-                   ha="right", fontsize=7)
+    lower.text(0.99, 0.1, f"held code {search_code(records)}", transform=lower.transAxes, ha="right", fontsize=7)
     figure_.tight_layout()
     figure_.savefig(arguments.image)
     print(f"wrote {arguments.image}")
