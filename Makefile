@@ -107,8 +107,9 @@ plots: layout deps sar build/extracted/opamp_merged.spice
 
 # Figures of merit at tt, recorded in the datasheet
 # The im3 bench runs at each tone amplitude (peak, each tone), and the level of -60 dBc is
-# interpolated between the two runs that bracket it.
-MERIT_AMPLITUDES ?= 0.2,0.3,0.4
+# interpolated between the two runs that bracket it. IM3 rises steeply once the outputs
+# clip near ground, so the amplitudes sit close together around that onset.
+MERIT_AMPLITUDES ?= 0.3,0.33,0.36
 MERIT_RUNS := build/merit
 merit: deps sar build/extracted/opamp_merged.spice
 	@echo "running tune, power and the noise sweep at tt"
