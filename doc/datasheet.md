@@ -22,6 +22,10 @@ After power-up, hold rst_n low until the supply and ibias are settled, then rele
 
 The comparator decides whether the replica's RC is below the target t/RC near 1 at the end of the 333 ns window. The replica's fixed capacitance is C0 - dC/2, less the comparator's input, so that the search rounds to the nearest code. The filter banks are 0.9% larger than the replica's copy, which centres the tuned cutoff at typical against the op-amps' gain at 4 MHz and the parasitics.
 
+![Tuning search at tt](plots/search.png)
+
+The plot shows one search at tt: the replica node against the comparator threshold, and the trial code below. Each label gives the bit under test, the trial code, the replica node less the threshold at the latch edge, and whether the bit was kept. Bit 3 is cleared at -7.3 mV, and bits 2, 1 and 0 are kept at +34.1, +13.3 and +3.1 mV, which holds code 7. The plot is made by `make plots` (search bench of `benches/datasheet.toml`, tt, no mismatch, commit dacd9c7, extracted op-amp).
+
 ## Performance
 
 All rows below come from `signoff run signoff/lpf.toml` at commit 1abe373, on the schematic. Rows with mismatch ran 10 fixed seeds at each of tt, slow (ss, 1.08 V, 125 C, passives wcs) and fast (ff, 1.32 V, -40 C, passives bcs).
@@ -41,6 +45,10 @@ All rows below come from `signoff run signoff/lpf.toml` at commit 1abe373, on th
 | Search time, start to done | 60 periods | 48.6 periods (2.03 us) | | tune |
 
 The noise figure is an estimate from .noise, because the tuning loop is clocked and ngspice has no periodic noise analysis. The loop is idle after done, so its clock does not reach the filter in use.
+
+![Input-referred noise after tuning at tt](plots/noise.png)
+
+The density comes from the noise_sweep bench of `benches/datasheet.toml`, a .noise run from 1 kHz to 10 MHz at 40 points a decade after a tuning search (tt, no mismatch, commit dacd9c7, extracted op-amp), and is drawn by `make plots`. It includes the two 100 ohm source resistors. It reads 49.6 nV/rtHz at 100 kHz and 33.2 nV/rtHz at 1 MHz. Over the passband it integrates to 81.8 uV rms from 1 kHz to 4 MHz, and to 76.7 uV rms from 100 kHz to 4 MHz. Above the passband the input-referred density rises, because the gain falls towards the transmission zero near 8.4 MHz.
 
 ## Tuning over corners and crossings
 
@@ -63,7 +71,19 @@ The tune bench also reads the replica node's capacitance at codes 0, 7 and 15 be
 
 ![Tuned response at three corners](plots/response_corners.png)
 
-The plot is made and written by `make plots` (tune bench at tt, slow and fast, no mismatch, schematic, commit 1abe373).
+The plot is made and written by `make plots` (tune bench at tt, 25 C, slow, 125 C, and fast, -40 C, no mismatch, commit dacd9c7, extracted op-amp). The tuned cutoffs are 4.018, 4.079 and 4.047 MHz, with 29.43, 29.23 and 29.55 dB of stopband.
+
+`make plots` also runs the tune bench at each of tt, slow and fast with the temperature set to -40, 25 and 125 C (`--at temp=-40,25,125`). Process, supply and passives stay those of the corner. The table gives the held code and the cutoff error of each run (no mismatch, commit dacd9c7, extracted op-amp).
+
+| Corner | -40 C | 25 C | 125 C |
+|---|---|---|---|
+| tt | 7, +1.20% | 7, +0.44% | 6, +1.77% |
+| slow | 2, +0.33% | 2, -0.35% | 1, +1.98% |
+| fast | 14, +1.17% | 14, +0.40% | 13, +0.32% |
+
+![Tuned code against corner and temperature](plots/codes.png)
+
+The code falls by one step from 25 to 125 C at every corner. rppd's resistance rises by about 1.7% over that range (170 ppm/K), and the loop takes capacitance out to hold RC.
 
 ## Start-up
 
@@ -183,6 +203,28 @@ The opamp, comparator_offset, bank_switch, replica_capacitance and tuner benches
 | Whole filter, tuning loop running | 2.84 mA (3.41 mW) | power bench, tt, commit 1abe373 |
 
 The SAR logic's switching power is not seen in co-simulation and is not included.
+
+## Figures of merit
+
+The figures below hold at tt, with the extracted op-amp and every other block on the schematic. N = 3 is the filter's order, fc the tuned -3 dB cutoff and P the supply power after done, with the tuning loop idle but biased. The dynamic range DR is the rms of one tone at the level that gives -60 dBc IM3, against the integrated input noise from 1 kHz to 4 MHz, as a power ratio. You can rerun every figure with `make merit`.
+
+| Figure | Value | Run |
+|---|---|---|
+| P, supply power after done | 3.380 mW | power bench (idle_mw), tt, commit dacd9c7, extracted op-amp |
+| fc, tuned cutoff | 4.018 MHz, code 7 | tune bench, tt, commit dacd9c7, extracted op-amp |
+| Input noise, 1 kHz to 4 MHz | 81.8 uV rms | noise_sweep bench, tt, commit dacd9c7, extracted op-amp |
+| Tone level for -60 dBc IM3, each tone | 332 mV peak | im3 bench, tt, commits 98b1a31 and f286699, extracted op-amp |
+| Energy per pole, P/(N fc) | 280 pJ | from the rows above |
+| Dynamic range, DR | 69.2 dB | from the rows above |
+| Figure of merit, P/(N fc DR) | 34.0 aJ | from the rows above |
+
+The im3 bench ran at tt with tones of 200, 300, 330, 360 and 400 mV peak each (`signoff sim signoff/lpf.toml im3 --corner tt --samples 0 --at tone_amplitude=...`), the first three at commit 98b1a31 and the last two at commit f286699. Both commits hold the circuits of c78ac89.
+
+| Tone, peak each | 200 mV | 300 mV | 330 mV | 360 mV | 400 mV |
+|---|---|---|---|---|---|
+| IM3 | -81.0 dBc | -73.3 dBc | -61.2 dBc | -44.4 dBc | -31.7 dBc |
+
+IM3 rises about 2 dB for each dB of tone up to 300 mV, then steeply, as the filter begins to clip. At 400 mV the output holds third-order products of 10 to 22 mV near 3 MHz. The level of -60 dBc is interpolated in dB between 330 and 360 mV, so it lies at the onset of clipping and not on the third-order slope. With the power of the sign-off row (3.376 mW, tuning loop running, same run) the energy per pole is 280 pJ and the figure of merit 34.0 aJ as well. The SAR's switching power is not included.
 
 ## Area
 
