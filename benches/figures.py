@@ -16,9 +16,12 @@ def read_run(folder):
     """Return the figures of one run folder in the order printed, and its first error line."""
     figures = {}
     error = None
+    # A deck writes run.log, a command bench command.log
     logs = [folder / "run.log", folder / "post.log"]
     if not logs[0].is_file():
-        return figures, "no run.log"
+        logs[0] = folder / "command.log"
+    if not logs[0].is_file():
+        return figures, "no run.log or command.log"
     for log in logs:
         if not log.is_file():
             continue

@@ -106,17 +106,24 @@ You drive vref through the port's 100 ohm. Each further 100 ohm of reference imp
 
 ## Crossings
 
-`make crossing` runs every block bench and the tune, stability, startup and startup_latched benches once at each crossing of `benches/crossing.toml`, two runs at a time, and prints one table of every figure. The crossings slow_cold_cm_low and slow_cold_cm_high are slow_cold with the input common mode 50 mV below and above 0.40 vdd. The table below keeps the main figures of that run, made by `python3 benches/figures.py crossing build/crossing/spec --keep ...` from the run at commit 5549cf9, on the schematic. The ladder bench holds code 7, so its cutoff and stopband are those of an untuned filter.
+`make crossing` runs every block bench, the headroom bench and the tune, stability, startup and startup_latched benches once at each crossing of `benches/crossing.toml`, and prints one table of every figure. The crossings slow_cold_cm_low and slow_cold_cm_high are slow_cold with the input common mode 50 mV below and above 0.30 vdd. The table below holds the main figures of `make crossing CROSSING_JOBS=6` at commit a9e7569, with the op-amp extracted (capacitance only, parallel fingers merged) and every other block on the schematic, without mismatch.
 
 | Bench | Crossing | Figures |
 |---|---|---|
-| opamp | slow_cold | tail_headroom_mv 16.16, dc_gain_db 60.92, inv_a_real_pct 0.2595, gbw_mhz 574.7, pm_deg 61.46, cm_pm_deg 93.29 |
-| opamp | fast_hot_low | tail_headroom_mv 122.5, dc_gain_db 40.57, inv_a_real_pct -0.5764, gbw_mhz 243.8, pm_deg 58.97, cm_pm_deg 62.12 |
-| opamp | slow_fast_passives | tail_headroom_mv 29.92, dc_gain_db 51.5, inv_a_real_pct 0.1082, gbw_mhz 236.4, pm_deg 58.8, cm_pm_deg 74.43 |
-| opamp | fast_slow_passives | tail_headroom_mv 239.6, dc_gain_db 58.63, inv_a_real_pct 0.2035, gbw_mhz 615.6, pm_deg 55.44, cm_pm_deg 72.38 |
-| opamp | slow_passives_70c | tail_headroom_mv 127.3, dc_gain_db 53.51, inv_a_real_pct 0.2584, gbw_mhz 395.6, pm_deg 66.68, cm_pm_deg 69.91 |
-| opamp | slow_cold_cm_low | tail_headroom_mv 16.16, dc_gain_db 60.92, inv_a_real_pct 0.2595, gbw_mhz 574.7, pm_deg 61.46, cm_pm_deg 93.29 |
-| opamp | slow_cold_cm_high | tail_headroom_mv 16.16, dc_gain_db 60.92, inv_a_real_pct 0.2595, gbw_mhz 574.7, pm_deg 61.46, cm_pm_deg 93.29 |
+| opamp | slow_cold | noise_nv 7.977, dc_gain_db 59.72, inv_a_real_pct 0.2479, gbw_mhz 459.1 |
+| opamp | fast_hot_low | noise_nv 11.2, dc_gain_db 41.29, inv_a_real_pct -0.4869, gbw_mhz 205.9 |
+| opamp | slow_fast_passives | noise_nv 11.65, dc_gain_db 51.08, inv_a_real_pct 0.111, gbw_mhz 198.7 |
+| opamp | fast_slow_passives | noise_nv 7.634, dc_gain_db 59.3, inv_a_real_pct 0.2184, gbw_mhz 491.8 |
+| opamp | slow_passives_70c | noise_nv 10.23, dc_gain_db 53.94, inv_a_real_pct 0.2802, gbw_mhz 306.7 |
+| opamp | slow_cold_cm_low | noise_nv 7.977, dc_gain_db 59.72, inv_a_real_pct 0.2479, gbw_mhz 459.1 |
+| opamp | slow_cold_cm_high | noise_nv 7.977, dc_gain_db 59.72, inv_a_real_pct 0.2479, gbw_mhz 459.1 |
+| opamp_headroom | slow_cold | headroom_mv 65.44 |
+| opamp_headroom | fast_hot_low | headroom_mv -8.646 |
+| opamp_headroom | slow_fast_passives | headroom_mv 66.66 |
+| opamp_headroom | fast_slow_passives | headroom_mv 190.1 |
+| opamp_headroom | slow_passives_70c | headroom_mv 113.2 |
+| opamp_headroom | slow_cold_cm_low | headroom_mv 65.44 |
+| opamp_headroom | slow_cold_cm_high | headroom_mv 65.44 |
 | comparator_offset | slow_cold | offset_mv -0.0937 |
 | comparator_offset | fast_hot_low | offset_mv -0.2689 |
 | comparator_offset | slow_fast_passives | offset_mv -0.172 |
@@ -124,13 +131,13 @@ You drive vref through the port's 100 ohm. Each further 100 ohm of reference imp
 | comparator_offset | slow_passives_70c | offset_mv -0.2015 |
 | comparator_offset | slow_cold_cm_low | offset_mv -0.0937 |
 | comparator_offset | slow_cold_cm_high | offset_mv -0.0937 |
-| bank_switch | slow_cold | overdrive_bit0_mv 237.7, ron_c_bit0_ns 0.1348 |
-| bank_switch | fast_hot_low | overdrive_bit0_mv 436.3, ron_c_bit0_ns 0.1272 |
-| bank_switch | slow_fast_passives | overdrive_bit0_mv 344.9, ron_c_bit0_ns 0.1741 |
-| bank_switch | fast_slow_passives | overdrive_bit0_mv 463.8, ron_c_bit0_ns 0.05629 |
-| bank_switch | slow_passives_70c | overdrive_bit0_mv 418.6, ron_c_bit0_ns 0.1227 |
-| bank_switch | slow_cold_cm_low | overdrive_bit0_mv 237.7, ron_c_bit0_ns 0.1348 |
-| bank_switch | slow_cold_cm_high | overdrive_bit0_mv 237.7, ron_c_bit0_ns 0.1348 |
+| bank_switch | slow_cold | overdrive_bit0_mv 355.7, ron_c_bit0_ns 0.08315 |
+| bank_switch | fast_hot_low | overdrive_bit0_mv 554.9, ron_c_bit0_ns 0.1 |
+| bank_switch | slow_fast_passives | overdrive_bit0_mv 463.6, ron_c_bit0_ns 0.1262 |
+| bank_switch | fast_slow_passives | overdrive_bit0_mv 607.5, ron_c_bit0_ns 0.04566 |
+| bank_switch | slow_passives_70c | overdrive_bit0_mv 549.9, ron_c_bit0_ns 0.09309 |
+| bank_switch | slow_cold_cm_low | overdrive_bit0_mv 355.7, ron_c_bit0_ns 0.08315 |
+| bank_switch | slow_cold_cm_high | overdrive_bit0_mv 355.7, ron_c_bit0_ns 0.08315 |
 | replica_capacitance | slow_cold | difference_code7_ff -180.2 |
 | replica_capacitance | fast_hot_low | difference_code7_ff 93.25 |
 | replica_capacitance | slow_fast_passives | difference_code7_ff -172.1 |
@@ -138,61 +145,61 @@ You drive vref through the port's 100 ohm. Each further 100 ohm of reference imp
 | replica_capacitance | slow_passives_70c | difference_code7_ff -81.23 |
 | replica_capacitance | slow_cold_cm_low | difference_code7_ff -180.2 |
 | replica_capacitance | slow_cold_cm_high | difference_code7_ff -180.2 |
-| ladder | slow_cold | fc_mhz 3.337, dc_gain_db -0.2213, peaking_db 0.1034, stopband_db 29.57 |
-| ladder | fast_hot_low | fc_mhz 4.8, dc_gain_db -0.4651, peaking_db 0.1672, stopband_db 23.45 |
-| ladder | slow_fast_passives | fc_mhz 4.857, dc_gain_db -0.3015, peaking_db 0.2448, stopband_db 23.2 |
-| ladder | fast_slow_passives | fc_mhz 3.313, dc_gain_db -0.223, peaking_db 0, stopband_db 29.65 |
-| ladder | slow_passives_70c | fc_mhz 3.274, dc_gain_db -0.2437, peaking_db 0.09842, stopband_db 29.47 |
-| ladder | slow_cold_cm_low | fc_mhz 3.337, dc_gain_db -0.2229, peaking_db 0.104, stopband_db 29.57 |
-| ladder | slow_cold_cm_high | fc_mhz 3.337, dc_gain_db -0.2196, peaking_db 0.1025, stopband_db 29.57 |
-| tuner | slow_cold | code 2, margin_last_mv -6.424 |
-| tuner | fast_hot_low | code 13, margin_last_mv 3.77 |
-| tuner | slow_fast_passives | code 13, margin_last_mv 5.492 |
-| tuner | fast_slow_passives | code 2, margin_last_mv -10.19 |
-| tuner | slow_passives_70c | code 1, margin_last_mv 9.943 |
-| tuner | slow_cold_cm_low | code 2, margin_last_mv -6.424 |
-| tuner | slow_cold_cm_high | code 2, margin_last_mv -6.424 |
-| tune | slow_cold | code 2, gate_errors 0, difference_code7_ff -351.1, fc_mhz 3.998, fc_error_pct -0.06221, dc_gain_db -0.2243, peaking_db 0.136, stopband_db 29.47 |
-| tune | fast_hot_low | code 13, gate_errors 0, difference_code7_ff 35.59, fc_mhz 4.001, fc_error_pct 0.02489, dc_gain_db -0.4781, peaking_db 0.1284, stopband_db 29.15 |
-| tune | slow_fast_passives | code 13, gate_errors 0, difference_code7_ff -254.2, fc_mhz 4.047, fc_error_pct 1.163, dc_gain_db -0.3085, peaking_db 0.1903, stopband_db 29.09 |
-| tune | fast_slow_passives | code 2, gate_errors 0, difference_code7_ff -319.2, fc_mhz 3.935, fc_error_pct -1.632, dc_gain_db -0.3163, peaking_db 0, stopband_db 29.51 |
-| tune | slow_passives_70c | code 1, gate_errors 0, difference_code7_ff -93.63, fc_mhz 4.082, fc_error_pct 2.061, dc_gain_db -0.3024, peaking_db 0.1405, stopband_db 29.31 |
-| tune | slow_cold_cm_low | code 2, gate_errors 0, difference_code7_ff -351.1, fc_mhz 3.998, fc_error_pct -0.06072, dc_gain_db -0.2251, peaking_db 0.1372, stopband_db 29.48 |
-| tune | slow_cold_cm_high | code 2, gate_errors 0, difference_code7_ff -83.95, fc_mhz 3.998, fc_error_pct -0.05892, dc_gain_db -0.2209, peaking_db 0.1372, stopband_db 29.47 |
-| stability | slow_cold | code 2, gate_errors 0, pm_deg 39.67, cm_pm_deg 55.83 |
-| stability | fast_hot_low | code 13, gate_errors 0, pm_deg 60.7, cm_pm_deg 50.15 |
-| stability | slow_fast_passives | code 13, gate_errors 0, pm_deg 59.39, cm_pm_deg 44.23 |
-| stability | fast_slow_passives | code 2, gate_errors 0, pm_deg 9.738, cm_pm_deg 65.51 |
-| stability | slow_passives_70c | code 1, gate_errors 0, pm_deg 69.09, cm_pm_deg 60.31 |
-| stability | slow_cold_cm_low | code 2, gate_errors 0, pm_deg 41.22, cm_pm_deg 55.84 |
-| stability | slow_cold_cm_high | code 2, gate_errors 0, pm_deg 37.97, cm_pm_deg 53.31 |
-| startup | slow_cold | code 2, gate_errors 0, cm_error_mv 26.02 |
-| startup | fast_hot_low | code 13, gate_errors 0, cm_error_mv 19.6 |
-| startup | slow_fast_passives | code 13, gate_errors 0, cm_error_mv 31.37 |
-| startup | fast_slow_passives | code 2, gate_errors 0, cm_error_mv 5.785 |
-| startup | slow_passives_70c | code 1, gate_errors 0, cm_error_mv 12.39 |
-| startup | slow_cold_cm_low | code 2, gate_errors 0, cm_error_mv 27.32 |
-| startup | slow_cold_cm_high | code 2, gate_errors 10, cm_error_mv 26 |
-| startup_latched | slow_cold | code 2, gate_errors 0, held_cm_mv 591.2, cm_error_mv 26.02 |
-| startup_latched | fast_hot_low | code 13, gate_errors 0, held_cm_mv 582.8, cm_error_mv 19.6 |
-| startup_latched | slow_fast_passives | code 13, gate_errors 0, held_cm_mv 645.3, cm_error_mv 31.37 |
-| startup_latched | fast_slow_passives | code 2, gate_errors 0, held_cm_mv 683.6, cm_error_mv 5.803 |
-| startup_latched | slow_passives_70c | code 1, gate_errors 0, held_cm_mv 687.4, cm_error_mv 12.41 |
-| startup_latched | slow_cold_cm_low | code 2, gate_errors 0, held_cm_mv 590.6, cm_error_mv 27.32 |
-| startup_latched | slow_cold_cm_high | code 2, gate_errors 0, held_cm_mv 591.4, cm_error_mv 26 |
+| ladder | slow_cold | fc_mhz 3.346, dc_gain_db -0.2227, peaking_db 0.1319, stopband_db 29.61 |
+| ladder | fast_hot_low | fc_mhz 4.831, dc_gain_db -0.448, peaking_db 0.2562, stopband_db 23.31 |
+| ladder | slow_fast_passives | fc_mhz 4.888, dc_gain_db -0.3027, peaking_db 0.3327, stopband_db 23.02 |
+| ladder | fast_slow_passives | fc_mhz 3.334, dc_gain_db -0.2215, peaking_db 0.07183, stopband_db 29.68 |
+| ladder | slow_passives_70c | fc_mhz 3.291, dc_gain_db -0.242, peaking_db 0.1617, stopband_db 29.5 |
+| ladder | slow_cold_cm_low | fc_mhz 3.346, dc_gain_db -0.2246, peaking_db 0.132, stopband_db 29.61 |
+| ladder | slow_cold_cm_high | fc_mhz 3.346, dc_gain_db -0.221, peaking_db 0.1319, stopband_db 29.61 |
+| tuner | slow_cold | code 2, margin_last_mv -6.283 |
+| tuner | fast_hot_low | code 13, margin_last_mv 4.106 |
+| tuner | slow_fast_passives | code 13, margin_last_mv 5.455 |
+| tuner | fast_slow_passives | code 2, margin_last_mv -10.1 |
+| tuner | slow_passives_70c | code 1, margin_last_mv 9.82 |
+| tuner | slow_cold_cm_low | code 2, margin_last_mv -6.283 |
+| tuner | slow_cold_cm_high | code 2, margin_last_mv -6.283 |
+| tune | slow_cold | code 2, gate_errors 0, difference_code7_ff -84.04, fc_mhz 4.013, fc_error_pct 0.3313, dc_gain_db -0.2236, peaking_db 0.1777, stopband_db 29.52 |
+| tune | fast_hot_low | code 13, gate_errors 0, difference_code7_ff 35.59, fc_mhz 4.022, fc_error_pct 0.5396, dc_gain_db -0.459, peaking_db 0.1959, stopband_db 29.16 |
+| tune | slow_fast_passives | code 13, gate_errors 0, difference_code7_ff -254.3, fc_mhz 4.065, fc_error_pct 1.62, dc_gain_db -0.3044, peaking_db 0.2504, stopband_db 29.11 |
+| tune | fast_slow_passives | code 2, gate_errors 0, difference_code7_ff -319.9, fc_mhz 3.988, fc_error_pct -0.3049, dc_gain_db -0.2771, peaking_db 0.08497, stopband_db 29.61 |
+| tune | slow_passives_70c | code 1, gate_errors 0, difference_code7_ff -93.67, fc_mhz 4.115, fc_error_pct 2.872, dc_gain_db -0.2596, peaking_db 0.2285, stopband_db 29.39 |
+| tune | slow_cold_cm_low | code 2, gate_errors 0, difference_code7_ff -83.95, fc_mhz 4.013, fc_error_pct 0.3239, dc_gain_db -0.2254, peaking_db 0.1777, stopband_db 29.52 |
+| tune | slow_cold_cm_high | code 2, gate_errors 0, difference_code7_ff -353.1, fc_mhz 4.014, fc_error_pct 0.3377, dc_gain_db -0.2218, peaking_db 0.1775, stopband_db 29.52 |
+| stability | slow_cold | code 2, gate_errors 0, pm_deg 67.21, gm_db 5.192, cm_pm_deg 64.83, cm_gm_db 21.59 |
+| stability | fast_hot_low | code 13, gate_errors 0, pm_deg 59.66, gm_db 10.74, cm_pm_deg 52.56, cm_gm_db 23.64 |
+| stability | slow_fast_passives | code 13, gate_errors 0, pm_deg 58.43, gm_db 11.04, cm_pm_deg 50.59, cm_gm_db 23.2 |
+| stability | fast_slow_passives | code 2, gate_errors 0, pm_deg 64.77, gm_db 4.202, cm_pm_deg 67.67, cm_gm_db 20.76 |
+| stability | slow_passives_70c | code 1, gate_errors 0, pm_deg 67.22, gm_db 7.282, cm_pm_deg 63.24, cm_gm_db 23.21 |
+| stability | slow_cold_cm_low | code 2, gate_errors 0, pm_deg 67.21, gm_db 5.216, cm_pm_deg 64.83, cm_gm_db 21.59 |
+| stability | slow_cold_cm_high | code 2, gate_errors 0, pm_deg 67.2, gm_db 5.172, cm_pm_deg 64.83, cm_gm_db 21.58 |
+| startup | slow_cold | code 2, gate_errors 10, cm_error_mv 2.873 |
+| startup | fast_hot_low | code 13, gate_errors 0, cm_error_mv 9.949 |
+| startup | slow_fast_passives | code 13, gate_errors 0, cm_error_mv 7.274 |
+| startup | fast_slow_passives | code 2, gate_errors 0, cm_error_mv 1.947 |
+| startup | slow_passives_70c | code 1, gate_errors 0, cm_error_mv 4.956 |
+| startup | slow_cold_cm_low | code 2, gate_errors 10, cm_error_mv 4.226 |
+| startup | slow_cold_cm_high | code 2, gate_errors 0, cm_error_mv 2.868 |
+| startup_latched | slow_cold | code 2, gate_errors 0, held_cm_mv 491.1, cm_error_mv 2.873 |
+| startup_latched | fast_hot_low | code 13, gate_errors 0, held_cm_mv 362.4, cm_error_mv 9.95 |
+| startup_latched | slow_fast_passives | code 13, gate_errors 0, held_cm_mv 451.2, cm_error_mv 7.274 |
+| startup_latched | fast_slow_passives | code 2, gate_errors 0, held_cm_mv 420.9, cm_error_mv 1.951 |
+| startup_latched | slow_passives_70c | code 1, gate_errors 0, held_cm_mv 420.6, cm_error_mv 4.96 |
+| startup_latched | slow_cold_cm_low | code 2, gate_errors 0, held_cm_mv 474.2, cm_error_mv 4.226 |
+| startup_latched | slow_cold_cm_high | code 2, gate_errors 0, held_cm_mv 499.6, cm_error_mv 2.868 |
 
-The figures below miss a limit or a budget at a crossing.
+The opamp, opamp_headroom, comparator_offset, bank_switch, replica_capacitance and tuner benches take no input common mode, so their slow_cold_cm_low and slow_cold_cm_high figures equal slow_cold's. The ladder bench holds code 7 without tuning. Every filter bench reaches done, and the tuned cutoff, stopband, peaking and both loop margins meet their rows at every crossing.
+
+The figures below miss a limit or a budget of the plan at a crossing. Each stands in `signoff/pending`.
 
 | Bench | Crossing | Figure | Limit |
 |---|---|---|---|
-| stability | slow_cold, slow_cold_cm_low, slow_cold_cm_high | pm_deg 39.7, 41.2 and 38.0 deg, op-amp 2 | phase_margin, at least 50 deg |
-| stability | fast_slow_passives | pm_deg 9.7 deg, op-amp 2 | phase_margin, at least 50 deg |
-| stability | slow_fast_passives | cm_pm_deg 44.2 deg, op-amp 3 | cm_phase_margin, at least 50 deg |
-| opamp | slow_cold and its two cases | tail_headroom_mv 16.2 mV | the plan's 50 mV |
-| opamp | fast_hot_low, slow_fast_passives | gbw_mhz 244 and 236, inv_a_real_pct -0.58% at fast_hot_low | the plan's 300 MHz and 0.33% |
-| startup | slow_cold_cm_high | gate_errors 10, at the operating point after the search | no row reads it on this bench |
+| opamp_headroom | fast_hot_low | headroom_mv -8.6 mV, first-stage NMOS loads | the plan's 50 mV |
+| opamp | fast_hot_low, slow_fast_passives | gbw_mhz 206 and 199, dc_gain_db 41.3 at fast_hot_low, inv_a_real_pct -0.49% there | the plan's 300 MHz, 55 dB and 0.33% |
+| stability | slow_fast_passives | cm_pm_deg 50.6 deg | cm_phase_margin's 50 deg is met, the plan's 55 deg is not |
+| startup | slow_cold, slow_cold_cm_low | gate_errors 10, at the operating point after the search | no row reads it on this bench |
 
-The opamp, comparator_offset, bank_switch, replica_capacitance and tuner benches take no input common mode, so their slow_cold_cm_low and slow_cold_cm_high figures equal slow_cold's. Every filter bench reaches done, and the tuned cutoff, stopband and peaking meet their limits at every crossing. At slow_cold_cm_high the startup bench's operating point after the search fell back to a transient operating point with the code lines low, while the search itself held code 2.
+The differential loops keep a gain margin of 4.2 dB at fast_slow_passives and 5.2 dB at slow_cold (stability bench, op-amp 2). No row of the specification reads the gain margin, so it is stated here for your own loop budget.
 
 ## Current budget
 
