@@ -141,11 +141,12 @@ crossing: deps sar build/extracted/opamp_merged.spice
 MONTECARLO_BENCHES := tune,stability
 MONTECARLO_SAMPLES ?= 30
 MONTECARLO_CORNERS ?= tt,slow,fast
+MONTECARLO_JOBS ?= 2
 montecarlo: deps sar
 	@echo "running $(MONTECARLO_BENCHES) with $(MONTECARLO_SAMPLES) seeds at $(MONTECARLO_CORNERS)"
 	@status=0; \
 	$(SIGNOFF) sim signoff/lpf.toml $(subst $(comma),$(space),$(MONTECARLO_BENCHES)) \
-		--corner $(MONTECARLO_CORNERS) --samples $(MONTECARLO_SAMPLES) -j 2 --out build/montecarlo || status=$$?; \
+		--corner $(MONTECARLO_CORNERS) --samples $(MONTECARLO_SAMPLES) -j $(MONTECARLO_JOBS) --out build/montecarlo || status=$$?; \
 	echo "statistics of each figure over the seeds"; \
 	$(PYTHON) benches/figures.py statistics build/montecarlo/spec --benches $(MONTECARLO_BENCHES) --corners $(MONTECARLO_CORNERS) || status=1; \
 	exit $$status
