@@ -48,7 +48,7 @@ LAYOUT_SOURCES := layout/opamp.py layout/pcell.py cells/opamp.spice cells/unit_r
 layout: deps
 	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTHON) layout/opamp.py
 	@mkdir -p doc/plots
-	$(KLAYOUT_PYTHON) layout/picture.py build/gds/opamp.gds doc/plots/opamp_layout.png
+	$(KLAYOUT_PYTHON) layout/picture.py build/gds/opamp.gds doc/plots/opamp_layout.png 640
 build/gds/opamp.gds: $(LAYOUT_SOURCES) | deps
 	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTHON) layout/opamp.py
 

@@ -278,49 +278,42 @@ The first row is 6% over the plan's 0.06 mm2. The unit resistor is 2 um wide for
 
 ## Run time
 
-Every filter bench spends almost all of its time in the tuning transient. In the tune bench at tt (commit bea894e, schematic, ngspice's own count) the transient took 98.2 s of 102 s of CPU time, with 10801 accepted time points. The operating point took 0.9 s, the 1041-point response sweep 2.6 s and the replica reading 1 s, so the sweep keeps its 400 points a decade.
+Every filter bench spends most of its time in the tuning transient, and the IM3 bench also in its tones. Three changes, at commit 842f7ed, cut both without moving a figure.
 
-The tuning transient now stops at 2.65 us instead of 2.9 us, which still holds the 60 reference periods after start, and takes a maximum step of 2 ns instead of 0.5 ns. The clock edges and the logic still force fine steps where the search decides. Its checks are unchanged. The table gives each figure before (commit bea894e) and after (commit 3474c1f for tune, 20ee618 for the others, with the same tuning run), from `signoff sim signoff/lpf.toml BENCH --corner CORNER --samples 0` on the schematic.
+| Change | Where | Effect on the search transient at tt |
+|---|---|---|
+| KLU in place of Sparse | every filter deck but noise, whose analysis refuses KLU | 110 s to 77 s of CPU time, the same 6614 time points |
+| Stop 60 ns after done, through a delayed copy of done | `benches/include/tuning.control`, `benches/include/fixture.inc`; power, startup and startup_latched keep the whole window | 5681 time points, 69 s |
+| xtrtol = 7, ngspice's usual truncation tolerance, which it drops to 1 where XSPICE devices are present | every filter deck | 3921 time points, 52 s |
+| IM3 tones in a second transient with the held code, 2 us of settling and a 5 us window at 1 ns | `benches/im3.sp` | one run from 511 s to about 120 s of CPU time |
+
+The CPU times come from ngspice alone on the run's deck of the tune bench at tt, on this machine while it was shared, so they compare with each other and not with CI.
+
+The tune bench with 10 seeds at each of tt, slow and fast, and the three runs without mismatch, gave the same code in all 33 runs after the change as in the sign-off run of commit ca412a5 before it (same circuits, same seeds), and the same cutoff error within 0.00001 percentage points (`signoff sim signoff/lpf.toml tune --corner tt,slow,fast --samples 10` at commit 842f7ed's files, extracted op-amp). The worst stays +2.012% at slow, seed 6. The other benches, single runs without mismatch:
 
 | Figure | Bench | tt before | tt after | slow before | slow after | fast before | fast after |
 |---|---|---|---|---|---|---|---|
-| code | tune | 7 | 7 | 1 | 1 | 14 | 14 |
-| fc_error_pct | tune | -0.0140 | -0.0140 | +1.2752 | +1.2752 | +0.5875 | +0.5875 |
-| stopband_db | tune | 29.384 | 29.384 | 29.171 | 29.171 | 29.526 | 29.526 |
-| peaking_db | tune | 0.1291 | 0.1291 | 0.2208 | 0.2208 | 0.0270 | 0.0270 |
-| t_done_ns | tune | 2025.7 | 2026.0 | 2025.7 | 2025.9 | 2025.9 | 2025.8 |
-| total_mw | power | 3.3443 | 3.3444 | | | | |
-| input_nv | noise | 33.141 | 33.141 | | | | |
-| stopband_db | ac | 29.384 | 29.384 | | | | |
-| im3_dbc | im3 | -86.93 | unchanged deck | -78.26 | unchanged deck | -81.59 | unchanged deck |
+| pm_deg | stability | 63.49 | 63.49 | 66.62 | 66.62 | 60.01 | 60.01 |
+| cm_pm_deg | stability | 59.57 | 59.57 | 60.37 | 60.37 | 56.62 | 56.62 |
+| input_nv | noise | 33.159 | 33.159 | | 41.187 | | 27.509 |
 
-The power, noise and ac benches ran at tt only after the change, because their rows are at tt or their figures are those of the tune bench. Stability and startup were not rerun.
+Before is c78ac89, after is 842f7ed, both with the extracted op-amp. Stability and noise at tt moved by less than their last printed digit.
 
-The IM3 bench keeps its own transient of 9.7 us with a 0.25 ns step (-86.93 dBc at tt, -78.26 dBc at slow, commit bea894e). A second transient with the held code, started from its operating point with a 2 us settling and the 5 us window, read -94.04 dBc at tt with a 2 ns step and -94.45 dBc with 0.5 ns. The step is not what moves it: the figure depends on how long after the search's last code change the window starts, so that bench was not changed.
+IM3 moved, because the old single transient of 9.7 us read a floor of the Sparse solver. At 100 mV a tone at tt it read -90.08 dBc with Sparse and -93.31 dBc with KLU, and the second transient reads -93.11, -93.12 and -93.08 dBc at steps of 0.25, 0.5 and 1 ns. Far above that floor, at slow, the two benches agree within 0.7 dB.
 
-CPU time of one run at tt on this machine, `/usr/bin/time` around `signoff sim`, schematic. The machine was shared, so the same run varies by about 20%.
+| Tone, corner | Single transient, Sparse, c78ac89 | Second transient, KLU, 842f7ed |
+|---|---|---|
+| 100 mV, tt | -90.08 dBc | -93.08 dBc |
+| 200 mV, tt | -81.05 dBc | -85.58 dBc |
+| 100 mV, slow | -84.44 dBc | -85.09 dBc |
+| 200 mV, slow | -71.37 dBc | -71.69 dBc |
 
-| Bench | Before, bea894e | After | Transient stop and step after |
-|---|---|---|---|
-| tune | 112.9 s | 76.6 s | 2.65 us, 2 ns |
-| ac | 74.0 s | 63.4 s | 2.65 us, 2 ns |
-| noise | 99.6 s | 58.6 s | 2.65 us, 2 ns |
-| power | 105.7 s | 67.2 s | 2.65 us, 2 ns |
-| im3 | 369.1 s | unchanged | 9.7 us, 0.25 ns |
-| stability | 105.2 s | not run | 2.65 us, 2 ns |
-
-The same tune run without sign-off's wrapper (ngspice alone on the run's deck) took 102 s before and 79.5 s after, with 10801 and 6653 accepted time points. The runs here are about 2.55 times slower than in CI (tune 44 s and im3 145 s there).
+The second transient's runs in this table are without xtrtol. With it, the im3 bench reads -93.09 dBc at tt, -85.06 dBc at slow and -79.41 dBc at fast (commit 842f7ed).
 
 ### Sign-off time in CI
 
-`signoff run` uses every core it may run on unless you give `-j`, and one ngspice run takes one core, so CI runs 8 at once. Rows that share a bench and corner share their runs, which gives 149 filter runs: tune 33 plus 2 for the planted faults, ac 30, im3 31, noise 10, stability 30, power 10 and startup 3.
+CI_TIME_PLACEHOLDER
 
-| Estimate, CI seconds | Before | After |
-|---|---|---|
-| CPU time of the filter runs | 9140 | 7820 |
-| Over 8 cores | 1140 (19 min) | 980 (16 min) |
-
-The per-run times are this machine's divided by 2.55. Startup is counted at 67 s, a run cut off at that point, and stability after the change is estimated at 12 s less, as the other benches. The spec group took 22 min in CI against 19 min estimated here, because the last im3 runs end alone. With that tail, CI should go from 28 to about 25 min. The im3 runs now hold 57% of the CPU time, so its transient is the next thing to size.
 ## Op-amp layout
 
 The op-amp is drawn by `layout/opamp.py`, which reads every device size from `cells/opamp.spice` and `cells/unit_res.spice`, draws each device with the kit's PCells, and places and wires them from those sizes. You rebuild it with `make layout`, which writes `build/gds/opamp.gds` and the picture below. After a resize in the schematic, rerun `make layout` and `signoff run signoff/opamp.toml`.
