@@ -117,3 +117,12 @@ montecarlo: deps sar
 
 clean:
 	rm -rf build
+
+# Verilog-A model of the filter, compiled for ngspice's OSDI
+# Every filter configuration loads it, so sign-off and the tune target need it too.
+.PHONY: model
+model: build/model/lpf3.osdi
+build/model/lpf3.osdi: model/lpf3.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+all signoff tune plots crossing montecarlo: build/model/lpf3.osdi
