@@ -57,4 +57,38 @@ done
 
 # Compare
 echo "comparing the model with the transistors"
-python3 -m measure.model_fit compare .
+python3 -m measure.model_fit compare . | tee compare.log
+
+# Intermodulation on the model, for the records only
+# MODEL_IM3_AMPLITUDES lists tone amplitudes in volts. Each runs with the soft limit fitted
+# to the op-amp's transfer, and again without it for the transient's numerical floor.
+if [ -n "${MODEL_IM3_AMPLITUDES:-}" ]; then
+    code=$(sed -n 's/^nearest_code = //p' compare.log)
+    [ -n "$code" ] || { echo "error: no nearest code in the comparison" >&2; exit 1; }
+    write_deck distortion
+    run_deck distortion
+    python3 -m measure.model_fit distortion .
+    for amplitude in $MODEL_IM3_AMPLITUDES; do
+        millivolts=$(python3 -c "print(round($amplitude * 1e3))")
+        for kind in limit floor; do
+            # the floor run takes the limit far above any swing
+            parameters=$(cat parameters_distortion.txt)
+            [ "$kind" = floor ] && parameters="$(cat parameters.txt) v_limit=1e6"
+            write_deck im3 "$parameters"
+            sed -i -e "s#@amplitude@#$amplitude#" -e "s#@name@#${kind}_${millivolts}mv#" im3.sp
+            for bit in 0 1 2 3; do
+                level=$(python3 -c "print($SIGNOFF_VDD if ($code >> $bit) & 1 else 0)")
+                sed -i "s#@code$bit@#$level#" im3.sp
+            done
+            mv im3.sp "im3_${kind}_${millivolts}mv.sp"
+            run_deck "im3_${kind}_${millivolts}mv"
+            figure=$(python3 -m measure.im3 "im3_${kind}_${millivolts}mv.txt" | sed -n 's/^im3_dbc = //p')
+            [ -n "$figure" ] || { echo "error: no IM3 from im3_${kind}_${millivolts}mv.txt" >&2; exit 1; }
+            if [ "$kind" = limit ]; then
+                echo "im3_${millivolts}mv_dbc = $figure"
+            else
+                echo "im3_floor_${millivolts}mv_dbc = $figure"
+            fi
+        done
+    done
+fi

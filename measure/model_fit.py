@@ -94,6 +94,38 @@ def fit_opamp(freq, gain, low_hz=FIT_LOW_HZ, high_hz=FIT_HIGH_HZ):
     return gain_dc, pole_low, pole_high, error
 
 
+def read_transfer(path):
+    """Return the op-amp's differential input and output at each step of the transfer run."""
+    try:
+        with open(path, encoding="ascii", errors="replace") as handle:
+            lines = [line.split() for line in handle if line.startswith("transfer ")]
+    except OSError as error:
+        raise TableError(f"{path}: {error.strerror}") from error
+    points = []
+    for words in lines[1:]:
+        try:
+            points.append((float(words[1]), float(words[2])))
+        except (IndexError, ValueError) as error:
+            raise TableError(f"{path}: unparsed line {' '.join(words)!r}") from error
+    if len(points) < 5:
+        raise TableError(f"{path}: fewer than five transfer points")
+    return [point[0] for point in points], [point[1] for point in points]
+
+
+def fit_limit(inputs, outputs):
+    """Fit x = (u + u^3 / (3 vlimit^2)) / A0 to the transfer, the small-signal form of
+    u = vlimit tanh(A0 x / vlimit). Return A0 and vlimit."""
+    inputs = numpy.asarray(inputs, dtype=float)
+    outputs = numpy.asarray(outputs, dtype=float)
+    matrix = numpy.vstack([outputs, outputs ** 2, outputs ** 3, numpy.ones_like(outputs)]).T
+    (linear, _, cubic, _), *_ = numpy.linalg.lstsq(matrix, inputs, rcond=None)
+    if linear <= 0:
+        raise TableError(f"the transfer fit gave a gain of {1 / linear if linear else math.inf:g}")
+    if cubic <= 0:
+        raise TableError("the op-amp's gain rises with its output swing, which the soft limit cannot model")
+    return 1.0 / linear, math.sqrt(linear / (3.0 * cubic))
+
+
 def read_gain(path):
     """Read the op-amp's complex gain table."""
     freq, real, imag = read_columns(path, ["frequency", "gain_re", "gain_im"])
@@ -119,6 +151,19 @@ def fit(folder):
     with open(os.path.join(folder, "parameters.txt"), "w", encoding="ascii") as handle:
         handle.write(" ".join(f"{name}={value:.8g}" for name, value in parameters.items()) + "\n")
     return result
+
+
+def fit_distortion(folder):
+    """Add the soft output limit to the fitted parameters, as parameters_distortion.txt."""
+    gain_dc, limit = fit_limit(*read_transfer(os.path.join(folder, "distortion.log")))
+    try:
+        with open(os.path.join(folder, "parameters.txt"), encoding="ascii") as handle:
+            parameters = handle.read().strip()
+    except OSError as error:
+        raise TableError(f"parameters.txt: {error.strerror}") from error
+    with open(os.path.join(folder, "parameters_distortion.txt"), "w", encoding="ascii") as handle:
+        handle.write(f"{parameters} v_limit={limit:.8g}\n")
+    return {"transfer_gain_dc": gain_dc, "v_limit": limit}
 
 
 def compare(folder, codes=CODES):
@@ -164,7 +209,7 @@ def summary(rows, target_hz=TARGET_HZ):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fit the filter model to its blocks, or compare it with the transistors")
-    parser.add_argument("step", choices=("fit", "compare"))
+    parser.add_argument("step", choices=("fit", "distortion", "compare"))
     parser.add_argument("folder", nargs="?", help="run folder (default: SIGNOFF_DIR)")
     parser.add_argument("--codes", default="0-15", help="codes to compare, as 0-15 or 3,7")
     arguments = parser.parse_args(argv)
@@ -177,6 +222,8 @@ def main(argv=None):
     try:
         if arguments.step == "fit":
             result = fit(folder)
+        elif arguments.step == "distortion":
+            result = fit_distortion(folder)
         else:
             rows = compare(folder, parse_codes(arguments.codes))
             write_codes(os.path.join(folder, "codes.csv"), rows)
