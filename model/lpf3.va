@@ -4,14 +4,15 @@
 // is the virtual-ground voltage (inverting input less non-inverting input) and u_k the
 // op-amp's output, so that each op-amp gives u_k = -A(s) e_k. KCL at each virtual ground,
 // with R the unit resistor:
-//   integrator 1: (vin - e1)/(R/2) + (u1 - e1)/R + (-u2 - e1)/R + s C13 (u1 - e1) + s C2 (u3 - e1) = s Cv e1
-//   integrator 2: (u1 - e2)/R + (u3 - e2)/R + s CL2 (u2 - e2) = s (Cv + 2 Cx) e2
-//   integrator 3: (-u2 - e3)/R + (u3 - e3)/R + s C13 (u3 - e3) + s C2 (u1 - e3) = s Cv e3
+//   integrator 1: (vin - e1)/(R/2) + (u1 - e1)/R + (-u2 - e1)/R + s C13 (u1 - e1) + s C2 (u3 - e1) = 0
+//   integrator 2: (u1 - e2)/R + (u3 - e2)/R + s CL2 (u2 - e2) = s 2 Cx e2
+//   integrator 3: (-u2 - e3)/R + (u3 - e3)/R + s C13 (u3 - e3) + s C2 (u1 - e3) = 0
 // Cx lies across integrator 2's virtual grounds, so it counts twice in differential terms.
 // Each bank is C = C0 + n dC, with n read from the four code inputs. Each op-amp is its
 // fitted DC gain and two poles, with a soft output limit for intermodulation:
 //   (1 + s/w1) p = -A0 e,   (1 + s/w2) u = vlimit tanh(p / vlimit)
-// The common mode is ideal: every virtual ground and output sits at vcm.
+// The common mode is ideal: every virtual ground and output sits at vcm. Wire, junction
+// and op-amp input capacitance at the virtual grounds is left out.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -37,8 +38,7 @@ module lpf3_model(inp, inn, outp, outn, vcm, code0, code1, code2, code3, vdd, vs
     // coupling bank C2
     parameter real c2_fixed = 0.649e-12 from (0:inf);
     parameter real c2_unit = 27.4e-15 from [0:inf);
-    // virtual-ground capacitance of each integrator, and the cross capacitors of integrator 2
-    parameter real c_virtual = 0.0 from [0:inf);
+    // capacitance across integrator 2's virtual grounds
     parameter real c_cross2 = 2.0e-12 from [0:inf);
     // op-amp fit
     parameter real gain_dc = 1000.0 from (0:inf);
@@ -75,15 +75,15 @@ module lpf3_model(inp, inn, outp, outn, vcm, code0, code1, code2, code3, vdd, vs
 
         // Integrator 1
         I(e1) <+ -((vin - ve1) * 2.0 / r_unit + (vu1 - ve1) / r_unit + (-vu2 - ve1) / r_unit);
-        I(e1) <+ -ddt(c13 * (vu1 - ve1) + c2 * (vu3 - ve1) - c_virtual * ve1);
+        I(e1) <+ -ddt(c13 * (vu1 - ve1) + c2 * (vu3 - ve1));
 
         // Integrator 2
         I(e2) <+ -((vu1 - ve2) / r_unit + (vu3 - ve2) / r_unit);
-        I(e2) <+ -ddt(cl2 * (vu2 - ve2) - (c_virtual + c_cross2) * ve2);
+        I(e2) <+ -ddt(cl2 * (vu2 - ve2) - 2.0 * c_cross2 * ve2);
 
         // Integrator 3
         I(e3) <+ -((-vu2 - ve3) / r_unit + (vu3 - ve3) / r_unit);
-        I(e3) <+ -ddt(c13 * (vu3 - ve3) + c2 * (vu1 - ve3) - c_virtual * ve3);
+        I(e3) <+ -ddt(c13 * (vu3 - ve3) + c2 * (vu1 - ve3));
 
         // Op-amps, first pole
         w1 = `M_TWO_PI * pole1_hz;
