@@ -132,7 +132,7 @@ all signoff tune plots crossing montecarlo: build/model/lpf3.osdi
 # tune at 25 C, and IM3 against tone amplitude with its plot.
 MODEL_TEMPERATURES := -40,-15,0,25,50,75,100,125
 MODEL_IM3_AMPLITUDES := 0.025 0.05 0.1 0.2 0.4
-MODEL_TRANSISTOR_AMPLITUDES := 0.05,0.1,0.2,0.4
+MODEL_TRANSISTOR_AMPLITUDES := 0.05,0.1,0.2
 MODEL_JOBS ?= 2
 .PHONY: model-records model-im3
 model-records: deps sar build/model/lpf3.osdi build/extracted/opamp_merged.spice
@@ -145,11 +145,15 @@ model-records: deps sar build/model/lpf3.osdi build/extracted/opamp_merged.spice
 	$(MAKE) model-im3
 
 # IM3 against tone amplitude, model line and transistor points, doc/plots/model_im3.png
-model-im3: deps sar build/model/lpf3.osdi build/extracted/opamp_merged.spice
+# The transistor runs take about 6 CPU minutes each, so they are kept until you remove
+# build/model-records/im3-transistors.
+model-im3: deps sar build/model/lpf3.osdi build/extracted/opamp_merged.spice build/model-records/im3-transistors/.done
 	@echo "IM3 on the model at $(MODEL_IM3_AMPLITUDES) V"
 	MODEL_IM3_AMPLITUDES="$(MODEL_IM3_AMPLITUDES)" $(SIGNOFF) sim signoff/lpf.toml model --corner tt --samples 0 --out build/model-records/im3-model
-	@echo "IM3 on the transistors at $(MODEL_TRANSISTOR_AMPLITUDES) V"
-	$(SIGNOFF) sim signoff/lpf.toml im3 --corner tt --samples 0 --at tone_amplitude=$(MODEL_TRANSISTOR_AMPLITUDES) -j $(MODEL_JOBS) --out build/model-records/im3-transistors
 	@mkdir -p doc/plots
 	$(PYTHON) -m measure.model_records im3 build/model-records/im3-model/spec/model/tt/command.log build/model-records/im3-transistors \
 		--plot doc/plots/model_im3.png --title "IM3 at tt, model line and transistor points (extracted op-amp)"
+build/model-records/im3-transistors/.done: | deps sar build/extracted/opamp_merged.spice
+	@echo "IM3 on the transistors at $(MODEL_TRANSISTOR_AMPLITUDES) V"
+	$(SIGNOFF) sim signoff/lpf.toml im3 --corner tt --samples 0 --at tone_amplitude=$(MODEL_TRANSISTOR_AMPLITUDES) -j $(MODEL_JOBS) --out build/model-records/im3-transistors
+	@touch $@
