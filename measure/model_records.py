@@ -79,12 +79,16 @@ def drift_rows(folder, reference_temp=25.0):
 def drift_table(folder, reference_temp=25.0, target_hz=TARGET_HZ):
     """Return the drift table with the code held after a tune at the reference temperature."""
     held, rows = drift_rows(folder, reference_temp)
+    reference = next(row for row in rows if row[0] == reference_temp)
     lines = [f"Code held after a tune at {reference_temp:g} C: {held}", "",
-             "| Temperature | Model cutoff | Error from 4 MHz | Transistor cutoff | Code nearest 4 MHz there |",
-             "|---|---|---|---|---|"]
+             "| Temperature | Model cutoff | Error from 4 MHz | Drift from 25 C, model | Drift from 25 C, transistors "
+             "| Model code nearest 4 MHz there |",
+             "|---|---|---|---|---|---|"]
     for temp, model_mhz, transistor_mhz, code in rows:
         error = 100 * (model_mhz * 1e6 / target_hz - 1)
-        lines.append(f"| {temp:g} C | {model_mhz:.4f} MHz | {error:+.2f}% | {transistor_mhz:.4f} MHz | {code} |")
+        model_drift = 100 * (model_mhz / reference[1] - 1)
+        transistor_drift = 100 * (transistor_mhz / reference[2] - 1)
+        lines.append(f"| {temp:g} C | {model_mhz:.4f} MHz | {error:+.2f}% | {model_drift:+.2f}% | {transistor_drift:+.2f}% | {code} |")
     return "\n".join(lines)
 
 

@@ -66,3 +66,12 @@ Each entry is a design failure met while building the first cut, with its cause 
 | The extracted phase margin at fast was 50.7 deg against 55.3 on the schematic (commit bec5711). | x1 and x2 coupled by 54.7 fF through neighbouring rails in every row and neighbouring spines. With every extracted capacitor on x1 and x2 taken out of a copy of that netlist, ngspice gave 56.0 deg. | The p side's nets sit at one end of each row's rails and of the channel, and the n side's at the other: 4.7 fF and 53.3 deg (commit 5f55f83). |
 | A tune run took 330 s of CPU time with the extracted op-amp, against 77 s with its schematic (tt, this machine). | Magic extracts every finger as a device of its own: 310 MOS devices in each op-amp against 25. | layout/merge_fingers.py merges fingers that share all four nets, model and length into one device with ng fingers and keeps every extracted capacitor, and the filter configuration simulates that netlist: 101 s. The stability bench at fast read 60.0 and 54.1 degrees (differential, common mode) on it against 58.4 and 52.8 on Magic's netlist (commit f0a1077). |
 | The opamp bench's transient crawled at femtosecond steps at tt and slow on the extracted op-amp. | The noise fixture's 1 H and 1 F elements with the extracted capacitances. | The bench takes the supply current from the operating point. |
+
+## Model
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A first block deck, with the op-amp fixture, the resistor, the banks and 17 operating points of the op-amp's transfer in one ngspice run, took 62 s of CPU time at tt. | Every AC point of a bank recomputed the op-amp fixture's operating point, which fails gmin stepping each time. | The op-amp and the passives run in separate decks (under 1.5 s together), and the transfer runs only in the records. |
+| A transfer run that swept one input source gave a gain from 424 to 945 over the swing, and a soft limit of 0.77 V. | One source moves the input common mode by half its swing, which the op-amp reads as an even-order term. | Both sources step in opposite directions, one operating point each: 649 to 632 over 0.4 V and a limit of 1.39 V at tt. |
+| The model's worst cutoff disagreement at tt was 0.38%, and became 0.64% once corrected. | The capacitors across integrator 2's virtual grounds counted once in the differential equation, where the two sides' KCL make them count twice. The first figure agreed by chance. | The model has 2 Cx in integrator 2's equation (commit 06ff214). |
+| A planted slip in the unit resistor's length could not be judged. | The op-amp's schematic uses unit_res too, so the patch made the extracted op-amp differ from its schematic and signoff refused the netlist. | The planted fault drops fixed units of the bank of integrators 1 and 3, which no drawn block uses. |
