@@ -132,7 +132,7 @@ all signoff tune plots crossing montecarlo: build/model/lpf3.osdi
 # tune at 25 C, and IM3 against tone amplitude with its plot.
 MODEL_TEMPERATURES := -40,-15,0,25,50,75,100,125
 MODEL_IM3_AMPLITUDES := 0.025 0.05 0.1 0.2 0.4
-MODEL_TRANSISTOR_AMPLITUDES := 0.05,0.1,0.2
+MODEL_TRANSISTOR_AMPLITUDES := 0.025,0.05,0.1,0.2,0.4
 MODEL_JOBS ?= 2
 .PHONY: model-records model-im3
 model-records: deps sar build/model/lpf3.osdi build/extracted/opamp_merged.spice
