@@ -148,6 +148,7 @@ def im3_table(model, floor, transistor):
 def plot_im3(path, model, transistor, title):
     """Draw the model's IM3 line and the transistor points."""
     import matplotlib
+    import matplotlib.ticker
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
 
@@ -156,6 +157,11 @@ def plot_im3(path, model, transistor, title):
                   label="model")
     axes.semilogx([volts * 1e3 for volts, _ in transistor], [value for _, value in transistor], "o", color="tab:red",
                   label="transistors")
+    # label the run's amplitudes alone
+    ticks = sorted({volts * 1e3 for volts, _ in model + transistor})
+    axes.set_xticks(ticks)
+    axes.set_xticklabels([f"{tick:g}" for tick in ticks])
+    axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.set_xlabel("tone amplitude, mV peak differential")
     axes.set_ylabel("IM3, dBc")
     axes.set_title(title, fontsize=9)

@@ -281,6 +281,133 @@ The limit is 50 degrees at every corner (opamp bench, op-amp alone in the heavie
 
 The picture is drawn from the GDS by KLayout and written by `make layout` (commit 5f55f83).
 
+## Behavioural model
+
+`model/lpf3.va` is a Verilog-A model of the filter section for fast system runs. It writes the leapfrog section's three state equations with ddt(), in differential quantities, and reads the held code from four inputs through a smooth step around vdd/2. Each op-amp is its fitted DC gain and two poles, followed by a soft output limit (vlimit tanh) for intermodulation. The common mode is ideal, and the capacitance of wires, junctions and op-amp inputs at the virtual grounds is left out. You compile it with `make model`, which writes `build/model/lpf3.osdi`, and every run of `signoff/lpf.toml` loads it through `[spice] osdi`.
+
+| Port | Direction | Description |
+|---|---|---|
+| inp, inn | input | differential input, through R/2 into integrator 1 as on the chip |
+| outp, outn | output | vcm plus and minus half the output, ideal sources |
+| vcm | input | common mode of the virtual grounds and outputs; the input current returns here |
+| code0 to code3 | input | held code, each bit read as 1 above vdd/2 |
+| vdd, vss | input | supply, for the code threshold only |
+
+| Parameter | Meaning | Fitted from |
+|---|---|---|
+| r_unit | unit resistor | unit_res at its operating point, 100 mV across it |
+| c13_fixed, c13_unit, l2_fixed, l2_unit, c2_fixed, c2_unit | C0 and dC of each bank | each bank's capacitance at 4 MHz at all 16 codes, by a straight-line fit |
+| c_cross2 | capacitance across integrator 2's virtual grounds | the section's own cross capacitors at 4 MHz |
+| gain_dc, pole1_hz, pole2_hz | op-amp's DC gain and two poles | the extracted op-amp's output over input in the heaviest lossy integrator, gain at 10 kHz, poles fitted from 2 to 8 MHz |
+| v_limit | op-amp's soft output limit | the op-amp's transfer over 0.4 V of differential output (records only) |
+| v_smooth | width of the code inputs' step | fixed at 20 mV |
+
+An instance is a line such as `nfilter inp inn outp outn vcm code0 code1 code2 code3 vdd 0 fitted`, with `.model fitted lpf3_model` and the parameters. The model bench writes one at each corner in its run folder (`parameters.txt`).
+
+### Model bench
+
+The model bench (`benches/model.sh`, run by `signoff sim signoff/lpf.toml model`) simulates the blocks at the corner through the configured netlist, with the op-amp extracted, fits the parameters, and runs the model and the transistor filter at every code with the same port load. It prints fc_error_pct, the largest cutoff difference over the 16 codes, so that the code which the loop chooses is among them without a tuning search. It also prints the model's own cutoff, peaking and stopband at its code nearest 4 MHz, which the row model_cutoff of the project's own holds within the specification's ±5%. One corner takes about 16 s of CPU time on this machine.
+
+The runs below are `make model-records` (the corners part, `--out build/model-records/corners`) at commit e58a5c4. The model column comes from the model fitted at that corner, and the transistor column from the same bench's filter deck, with the extracted op-amp and the banks, resistors and bias from the schematic, at the same code.
+
+| Corner | fc_error_pct, worst code | Model's code nearest 4 MHz | Model cutoff | Transistor cutoff, same code | Model peaking, transistors | Model stopband, transistors |
+|---|---|---|---|---|---|---|
+| tt | 0.64% (code 1) | 7 | 3.994 MHz | 4.018 MHz | 0.18, 0.18 dB | 29.9, 29.4 dB |
+| slow | 0.87% (code 0) | 1 | 4.043 MHz | 4.078 MHz | 0.31, 0.31 dB | 29.9, 29.2 dB |
+| fast | 0.47% (code 15) | 14 | 4.034 MHz | 4.046 MHz | 0.12, 0.09 dB | 29.9, 29.6 dB |
+
+The limit of model_agreement is 3%. The model's code nearest 4 MHz is the code that the loop chose in the tune bench at each of the three corners (7, 1 and 14).
+
+| Fitted parameter | tt | slow | fast |
+|---|---|---|---|
+| r_unit | 7.999 kohm | 8.975 kohm | 7.138 kohm |
+| c13_fixed, c13_unit | 5.522 pF, 232.9 fF | 6.073 pF, 256.1 fF | 4.971 pF, 209.9 fF |
+| l2_fixed, l2_unit | 5.226 pF, 220.4 fF | 5.747 pF, 242.3 fF | 4.705 pF, 198.6 fF |
+| c2_fixed, c2_unit | 647.0 fF, 27.51 fF | 711.5 fF, 30.14 fF | 585.5 fF, 24.79 fF |
+| c_cross2 | 2.005 pF | 2.206 pF | 1.805 pF |
+| gain_dc | 650 | 387 | 852 |
+| pole1_hz, pole2_hz | 0.648, 11.3 MHz | 0.694, 10.4 MHz | 0.705, 12.8 MHz |
+| op-amp fit, worst magnitude error from 2 to 8 MHz | 5.4% | 6.2% | 4.3% |
+
+No bank strays more than 1.3 fF from its straight line at any code.
+
+### Response at every code
+
+Cutoff of the model and of the transistors at each code, from the same run.
+
+| Code | tt model | tt transistors | slow model | slow transistors | fast model | fast transistors |
+|---|---|---|---|---|---|---|
+| 0 | 5.211 MHz | 5.244 MHz | 4.220 MHz | 4.258 MHz | 6.483 MHz | 6.495 MHz |
+| 1 | 4.992 MHz | 5.024 MHz | 4.043 MHz | 4.078 MHz | 6.212 MHz | 6.232 MHz |
+| 2 | 4.792 MHz | 4.822 MHz | 3.880 MHz | 3.913 MHz | 5.964 MHz | 5.979 MHz |
+| 3 | 4.608 MHz | 4.636 MHz | 3.731 MHz | 3.762 MHz | 5.733 MHz | 5.756 MHz |
+| 4 | 4.437 MHz | 4.463 MHz | 3.593 MHz | 3.621 MHz | 5.521 MHz | 5.532 MHz |
+| 5 | 4.278 MHz | 4.304 MHz | 3.464 MHz | 3.491 MHz | 5.325 MHz | 5.342 MHz |
+| 6 | 4.131 MHz | 4.155 MHz | 3.345 MHz | 3.370 MHz | 5.141 MHz | 5.156 MHz |
+| 7 | 3.994 MHz | 4.018 MHz | 3.233 MHz | 3.258 MHz | 4.970 MHz | 4.992 MHz |
+| 8 | 3.865 MHz | 3.886 MHz | 3.129 MHz | 3.151 MHz | 4.810 MHz | 4.817 MHz |
+| 9 | 3.745 MHz | 3.766 MHz | 3.032 MHz | 3.053 MHz | 4.660 MHz | 4.674 MHz |
+| 10 | 3.632 MHz | 3.651 MHz | 2.940 MHz | 2.960 MHz | 4.521 MHz | 4.531 MHz |
+| 11 | 3.526 MHz | 3.544 MHz | 2.854 MHz | 2.873 MHz | 4.388 MHz | 4.406 MHz |
+| 12 | 3.426 MHz | 3.443 MHz | 2.773 MHz | 2.791 MHz | 4.262 MHz | 4.270 MHz |
+| 13 | 3.331 MHz | 3.349 MHz | 2.696 MHz | 2.714 MHz | 4.145 MHz | 4.159 MHz |
+| 14 | 3.241 MHz | 3.258 MHz | 2.623 MHz | 2.640 MHz | 4.034 MHz | 4.046 MHz |
+| 15 | 3.156 MHz | 3.173 MHz | 2.555 MHz | 2.571 MHz | 3.929 MHz | 3.947 MHz |
+
+### Cutoff drift after a tune at 25 C
+
+The search runs once, and rppd moves with temperature while cap_cmim does not (design review F10). The runs below hold code 7, the code nearest 4 MHz at 25 C, from -40 to 125 C at tt and 1.2 V: `make model-records` (the drift part, `--at temp=...`, `--out build/model-records/drift`) at commit e58a5c4. Both columns of drift come from the same bench, the model refitted to its blocks at each temperature and the transistor filter at code 7.
+
+| Temperature | Model cutoff | Error from 4 MHz | Drift from 25 C, model | Drift from 25 C, transistors | Model code nearest 4 MHz there |
+|---|---|---|---|---|---|
+| -40 C | 4.0281 MHz | +0.70% | +0.86% | +0.74% | 7 |
+| -15 C | 4.0169 MHz | +0.42% | +0.58% | +0.50% | 7 |
+| 0 C | 4.0088 MHz | +0.22% | +0.38% | +0.33% | 7 |
+| 25 C | 3.9937 MHz | -0.16% | +0.00% | +0.00% | 7 |
+| 50 C | 3.9763 MHz | -0.59% | -0.43% | -0.40% | 7 |
+| 75 C | 3.9565 MHz | -1.09% | -0.93% | -0.86% | 7 |
+| 100 C | 3.9335 MHz | -1.66% | -1.51% | -1.39% | 7 |
+| 125 C | 3.9017 MHz | -2.46% | -2.30% | -2.04% | 6 |
+
+From a tune at 25 C the cutoff moves +0.86% at -40 C and -2.30% at 125 C on the model (+0.74% and -2.04% on the transistors). The slope grows with temperature: the 50 C from 75 to 125 C move the model's cutoff 1.38%. So run a search after each power-up, and again whenever the die temperature has moved more than 50 C since the last search. Between searches the drift then stays within 1.4%, and with the worst tuned error recorded on this page (+2.06% at slow_passives_70c) the cutoff stays within 3.5% of 4 MHz. These runs cover tt alone; the drift at the slow and fast corners was not run.
+
+### IM3 against tone amplitude
+
+`make model-im3` (also the last step of `make model-records`) fits the op-amp's soft output limit to its transfer over 0.4 V of differential output at tt (1.39 V, with a DC gain of 649), runs the model with tones of 1 and 1.2 MHz at its code nearest 4 MHz (7), and runs the im3 bench on the transistors at the tone amplitudes listed. Both take the worse third-order product over the last 5 us of a 7 us transient (9.7 us with the search on the transistors), and the model runs again with its limit raised to 1 MV, which gives the numerical floor of its transient. The model line comes from commit 4b295f2. The transistor points come from the im3 bench with the extracted op-amp, at commit c78ac89 (50 to 400 mV) and c05450a (25 mV), whose circuits and im3 bench are the same.
+
+| Tone amplitude, each | Model | Model's floor | Transistors |
+|---|---|---|---|
+| 25 mV | -119.2 dBc | -177.6 dBc | -110.2 dBc |
+| 50 mV | -107.1 dBc | -177.7 dBc | -102.3 dBc |
+| 100 mV | -95.0 dBc | -177.6 dBc | -90.1 dBc |
+| 200 mV | -82.6 dBc | -177.6 dBc | -81.0 dBc |
+| 400 mV | -69.1 dBc | -177.7 dBc | -31.7 dBc |
+
+| Step | Model slope | Transistor slope |
+|---|---|---|
+| 25 to 50 mV | 2.00 dB per dB | 1.31 dB per dB |
+| 50 to 100 mV | 2.01 dB per dB | 2.03 dB per dB |
+| 100 to 200 mV | 2.06 dB per dB | 1.50 dB per dB |
+| 200 to 400 mV | 2.25 dB per dB | 8.20 dB per dB |
+
+![IM3 against tone amplitude, model line and transistor points](plots/model_im3.png)
+
+The plot is written by `make model-im3` from the runs above. The model's transient floor lies near -178 dBc, so every model figure is its limit's own. The transistors follow the model's slope of 2 from 50 to 100 mV. The step from 25 to 50 mV rises by 1.3 dB per dB, which a floor of the transistor transient near -112 dBc at 25 mV would give, and from 100 to 200 mV by 1.5 dB per dB. With 400 mV tones the outputs swing 0.8 V peak differential and clip, which the model's tanh limit does not.
+
+The first cut's sign-off (commit 1abe373, schematic, op-amp from its schematic and vcm at its earlier level) read -84.8 dBc at 100 mV. The transistor points here are of the present design with the extracted op-amp.
+
+### What the model misses
+
+| Miss | Size | Cause, as far as these runs show |
+|---|---|---|
+| Cutoff below the transistors' at every code | 0.3 to 0.9%, within the 3% of model_agreement | the capacitance at the virtual grounds and the op-amp's 4 to 6% fit error from 2 to 8 MHz, both left out or approximate |
+| Stopband deeper than the transistors' | 0.3 to 0.6 dB at the nearest code | not traced |
+| IM3 below the transistors' | 4.8 to 4.9 dB at 50 and 100 mV, 1.6 dB at 200 mV | the limit is fitted to the op-amp's DC transfer alone, so distortion at 1 MHz and in other blocks is not in it |
+| No hard output swing | 37 dB at 400 mV | the outputs clip on the transistors |
+| Drift at slow and fast | not run | the drift runs cover tt |
+
+The planted fault bank_c13_fixed_units_lost was run with `signoff sim signoff/lpf.toml model` on a patched copy at commit 9e5cb67, not through the faults check of a whole `signoff run`. Its model bench read a C0 of 3.659 pF at tt and 3.294 pF at fast, model_agreement stayed at 0.39 and 0.34%, and model_cutoff read -0.89% at tt and +5.85% at fast (code 15), which fails the row there.
+
 ## Special cases
 
 | Case | Behaviour |
