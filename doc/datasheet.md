@@ -406,7 +406,7 @@ The first cut's sign-off (commit 1abe373, schematic, op-amp from its schematic a
 | No hard output swing | 37 dB at 400 mV | the outputs clip on the transistors |
 | Drift at slow and fast | not run | the drift runs cover tt |
 
-The planted fault bank_c13_fixed_units_lost was run with `signoff sim signoff/lpf.toml model` on a patched copy at commit 9e5cb67, not through the faults check of a whole `signoff run`. Its model bench read a C0 of 3.659 pF at tt and 3.294 pF at fast, model_agreement stayed at 0.39 and 0.34%, and model_cutoff read -0.89% at tt and +5.85% at fast (code 15), which fails the row there.
+The planted fault bank_c13_fixed_units_lost was run with `signoff sim signoff/lpf.toml model --corner tt,slow,fast` on a patched copy of commit 701090b, not through the faults check of a whole `signoff run`. The bench read a C0 of 3.659, 4.025 and 3.294 pF for that bank at tt, slow and fast, model_agreement stayed within 0.55 to 1.16%, and model_cutoff read -1.16% at tt (code 10), -0.14% at slow (code 4) and +5.64% at fast (code 15), which fails the row at fast.
 
 ## Special cases
 
