@@ -1,10 +1,8 @@
 #!/usr/bin/env bash
 # Model bench
 #
-# Fits the Verilog-A model to its blocks at this corner (unit resistor, banks at every code,
-# the cross capacitors of integrator 2, the extracted op-amp's gain), runs the model and the
-# transistor filter at every code, and prints the worst cutoff disagreement. The decks are
-# written from the templates in benches/model/.
+# The transistor filter runs at every code instead of after a tuning search, which costs
+# about 80 s; the code that the loop chooses is among them, so the worst code bounds it.
 set -euo pipefail
 root=$(pwd)
 templates="$root/benches/model"

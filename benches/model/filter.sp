@@ -6,7 +6,7 @@ Model bench, transistor filter at every code
 
 * Supplies and bias
 vsupply vdd 0 dc {vdd}
-ibench vdd ibias 10u
+ibench vdd ibias 10u $ bench current of the ibias port
 xbias ibias ib1 ib2 ib3 ib4 vdd 0 bias
 xvcm vcm vdd 0 vcm_divider
 
@@ -25,8 +25,8 @@ vcommon input_common 0 dc {0.3*vdd}
 * Differential source, 100 ohm a side
 vsourcep sourcep input_common dc 0 ac 0.5
 vsourcen sourcen input_common dc 0 ac 0.5 180
-rsourcep sourcep inp 100
-rsourcen sourcen inn 100
+rsourcep sourcep inp 100 $ port impedance of the driving stage
+rsourcen sourcen inn 100 $ port impedance of the driving stage
 
 * Filter
 xfilter inp inn outp outn vcm ib1 ib2 ib3 code0 code1 code2 code3 vdd 0 lpf3
@@ -39,9 +39,9 @@ xfilter inp inn outp outn vcm ib1 ib2 ib3 code0 code1 code2 code3 vdd 0 lpf3
 .nodeset v(xfilter.out2p)={0.3*vdd} v(xfilter.out2n)={0.3*vdd}
 
 * Port load
-rload outp outn 10k
-cloadp outp 0 1p
-cloadn outn 0 1p
+rload outp outn 10k $ port load
+cloadp outp 0 1p $ port load
+cloadn outn 0 1p $ port load
 
 .control
 set num_threads=1

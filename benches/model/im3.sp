@@ -18,16 +18,16 @@ vtone1 tone1 0 dc 0 sin(0 {tone_amplitude} 1meg 0 0 0)
 vtone2 tone2 tone1 dc 0 sin(0 {tone_amplitude} 1.2meg 0 0 0)
 einputp sourcep vcm tone2 0 0.5
 einputn sourcen vcm tone2 0 -0.5
-rsourcep sourcep inp 100
-rsourcen sourcen inn 100
+rsourcep sourcep inp 100 $ port impedance of the driving stage
+rsourcen sourcen inn 100 $ port impedance of the driving stage
 
 * Filter
 nfilter inp inn outp outn vcm code0 code1 code2 code3 vdd 0 fitted
 
 * Port load
-rload outp outn 10k
-cloadp outp 0 1p
-cloadn outn 0 1p
+rload outp outn 10k $ port load
+cloadp outp 0 1p $ port load
+cloadn outn 0 1p $ port load
 
 .control
 set num_threads=1

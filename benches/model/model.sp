@@ -16,16 +16,16 @@ vcode3 code3 0 dc 0
 * Differential source, 100 ohm a side
 vsourcep sourcep vcm dc 0 ac 0.5
 vsourcen sourcen vcm dc 0 ac 0.5 180
-rsourcep sourcep inp 100
-rsourcen sourcen inn 100
+rsourcep sourcep inp 100 $ port impedance of the driving stage
+rsourcen sourcen inn 100 $ port impedance of the driving stage
 
 * Filter
 nfilter inp inn outp outn vcm code0 code1 code2 code3 vdd 0 fitted
 
 * Port load
-rload outp outn 10k
-cloadp outp 0 1p
-cloadn outn 0 1p
+rload outp outn 10k $ port load
+cloadp outp 0 1p $ port load
+cloadn outn 0 1p $ port load
 
 .control
 set num_threads=1
