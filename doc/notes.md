@@ -77,3 +77,12 @@ Each entry is a design failure met while building the first cut, with its cause 
 | The SAR bench counted one edge too many in every case. | The edge counter and the case's own wait both woke on the same rising edge, in either order. | The case reads the count on a falling edge. |
 | The power bench read code 0 from the routed netlist at done, while the RTL gave 7. | In a zero-delay netlist, done's output buffer settled a step before the code's, and the bench read code in that step. | The bench reads the outputs 1 ps after done. |
 | The kit's DRC deck found 15 violations on the routed SAR, all of them density rules (AFil, GFil, M1Fil to M5Fil, M1.j to M5.j, TM1.c, TM2.c). | A 113 um block without fill cannot reach the minimum densities alone; those rules hold for the chip after its fill. | flow/run.sh runs the deck with density rules off, and counts every other rule (0 violations). |
+
+## Model
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A first block deck, with the op-amp fixture, the resistor, the banks and 17 operating points of the op-amp's transfer in one ngspice run, took 62 s of CPU time at tt. | Every AC point of a bank recomputed the op-amp fixture's operating point, which fails gmin stepping each time. | The op-amp and the passives run in separate decks (under 1.5 s together), and the transfer runs only in the records. |
+| A transfer run that swept one input source gave a gain from 424 to 945 over the swing, and a soft limit of 0.77 V. | One source moves the input common mode by half its swing, which the op-amp reads as an even-order term. | Both sources step in opposite directions, one operating point each: 649 to 632 over 0.4 V and a limit of 1.39 V at tt. |
+| The model's worst cutoff disagreement at tt was 0.38%, and became 0.64% once corrected. | The capacitors across integrator 2's virtual grounds counted once in the differential equation, where the two sides' KCL make them count twice. The first figure agreed by chance. | The model has 2 Cx in integrator 2's equation (commit 06ff214). |
+| A planted slip in the unit resistor's length could not be judged. | The op-amp's schematic uses unit_res too, so the patch made the extracted op-amp differ from its schematic and signoff refused the netlist. | The planted fault drops fixed units of the bank of integrators 1 and 3, which no drawn block uses. |
