@@ -2,7 +2,7 @@
 
 The filter is a fully differential third-order elliptic active-RC section on IHP SG13G2, with 0.1 dB of passband ripple, a transmission zero near 8.4 MHz and a -3 dB cutoff of 4 MHz. It simulates a doubly terminated LC ladder with three leapfrog integrators (the CMMB elliptic filter paper, Section 2). Every integrator capacitor and both C2 coupling capacitors are 4-bit binary cap_cmim banks, C = C0 + n dC, with dC at 3.25% and C0 at 0.772 of the value at code 7. A tuning loop sets the code from an RC replica and the 24 MHz reference clock after each start.
 
-Every figure on this page names the bench, corner and commit that made it. The figures come from the schematic, with the kit's junction areas and estimated wire loads, except in the section Op-amp layout, whose figures come from the extracted op-amp alone. No figure comes from a model yet.
+Every figure on this page names the bench, corner and commit that made it. Each figure also says where it comes from. Filter figures come from transistors with the op-amp extracted from its layout (capacitance only, parallel fingers merged) and every other block on the schematic, with the kit's junction areas and estimated wire loads, unless a line names the schematic alone. The section Op-amp layout holds the extracted op-amp by itself, the section Logic the SAR's routed layout, and the section Behavioural model the Verilog-A model.
 
 ## Operating conditions
 
@@ -18,7 +18,7 @@ Every figure on this page names the bench, corner and commit that made it. The f
 
 ## Normal operation
 
-After power-up, hold rst_n low until the supply and ibias are settled, then release it. The held code is 0 while rst_n is low, which puts the cutoff at 5.19 MHz at typical (ladder bench at code 0, tt, commit 758f803, schematic). A rising edge of start, sampled by clk, begins a search. Each of the four bits takes 12 reference periods: 2 to discharge the replica capacitor, 8 to charge it through the replica resistor from vref, 1 to compare the replica voltage with a fixed fraction of vref, and 1 to update the trial code. done rises 48 periods (2.0 us) after start, and the held code on code<3:0> then drives every bank. The code stays until the next start or reset.
+After power-up, hold rst_n low until the supply and ibias are settled, then release it. The held code is 0 while rst_n is low, which puts the cutoff at 5.19 MHz at typical (ladder bench at code 0, tt, commit 758f803, schematic). A rising edge of start, taken after a two-flop synchronizer on clk, begins a search, so hold start high for at least two reference periods. Each of the four bits takes 12 reference periods: 2 to discharge the replica capacitor, 8 to charge it through the replica resistor from vref, 1 to compare the replica voltage with a fixed fraction of vref, and 1 to update the trial code. done rises 50 or 51 periods after start (50.6 periods, 2.109 us, tune bench at tt, commit 4bba5b7), and the held code on code<3:0> then drives every bank. The code stays until the next start or reset.
 
 The comparator decides whether the replica's RC is below the target t/RC near 1 at the end of the 333 ns window. The replica's fixed capacitance is C0 - dC/2, less the comparator's input, so that the search rounds to the nearest code. The filter banks are 0.9% larger than the replica's copy, which centres the tuned cutoff at typical against the op-amps' gain at 4 MHz and the parasitics.
 
@@ -87,16 +87,16 @@ The code falls by one step from 25 to 125 C at every corner. rppd's resistance r
 
 ## Start-up
 
-You can ramp the supply, ibias and vref together from 0 V. The startup bench ramps all three over 5 us, with the input common mode at 0.30 of the ramping supply, then releases rst_n and starts a search. The startup_latched bench starts from the state in which the first cut latched, with every op-amp output at vdd - 70 mV and the op-amp inputs at 0.68 vdd, and holds the input common mode at the supply for the first microsecond. In both, done rises and the filter returns to its common mode. The runs below are `signoff sim signoff/lpf.toml startup startup_latched` at commit ed17681, on the schematic.
+You can ramp the supply, ibias and vref together from 0 V. The startup bench ramps all three over 5 us, with the input common mode at 0.30 of the ramping supply, then releases rst_n and starts a search. The startup_latched bench starts from the state in which the first cut latched, with every op-amp output at vdd - 70 mV and the op-amp inputs at 0.68 vdd, and holds the input common mode at the supply for the first microsecond. In both, done rises and the filter returns to its common mode. The runs below are `signoff sim signoff/lpf.toml startup startup_latched --corner tt,slow,fast --samples 0` at commit b325f0c, with the extracted op-amp.
 
 | Bench | Corner | Code | Output common mode at start | Output common mode with the input at the supply | Output common-mode error at the end |
 |---|---|---|---|---|---|
-| startup | tt | 7 | | | 10.5 mV |
-| startup | slow | 1 | | | 31.4 mV |
-| startup | fast | 14 | | | 5.8 mV |
-| startup_latched | tt | 7 | 1130 mV | 696 mV | 10.5 mV |
-| startup_latched | slow | 1 | 1010 mV | 645 mV | 31.4 mV |
-| startup_latched | fast | 14 | 1250 mV | 684 mV | 5.8 mV |
+| startup | tt | 7 | | | 3.5 mV |
+| startup | slow | 1 | | | 7.3 mV |
+| startup | fast | 14 | | | 1.9 mV |
+| startup_latched | tt | 7 | 1130 mV | 433 mV | 3.5 mV |
+| startup_latched | slow | 1 | 1010 mV | 452 mV | 7.3 mV |
+| startup_latched | fast | 14 | 1250 mV | 421 mV | 1.9 mV |
 
 The limit on the error is 50 mV, in the row startup and in the row startup_latched of the project's own configuration.
 
@@ -308,7 +308,7 @@ IM3 moved, because the old single transient of 9.7 us read a floor of the Sparse
 | 100 mV, slow | -84.44 dBc | -85.09 dBc |
 | 200 mV, slow | -71.37 dBc | -71.69 dBc |
 
-The second transient's runs in this table are without xtrtol. With it, the im3 bench reads -93.09 dBc at tt, -85.06 dBc at slow and -79.41 dBc at fast (commit 842f7ed).
+The second transient's runs in this table are without xtrtol. With it, the im3 bench reads -93.09 dBc at tt, -85.06 dBc at slow and -79.41 dBc at fast (commit b325f0c, whose benches are those of 842f7ed). The stability and noise runs after the change are of the same commit.
 
 ### Sign-off time in CI
 
@@ -467,6 +467,8 @@ From a tune at 25 C the cutoff moves +0.86% at -40 C and -2.30% at 125 C on the 
 ![IM3 against tone amplitude, model line and transistor points](plots/model_im3.png)
 
 The plot is written by `make model-im3` from the runs above. The model's transient floor lies near -178 dBc, so every model figure is its limit's own. The transistors follow the model's slope of 2 from 50 to 100 mV. The step from 25 to 50 mV rises by 1.3 dB per dB, which a floor of the transistor transient near -112 dBc at 25 mV would give, and from 100 to 200 mV by 1.5 dB per dB. With 400 mV tones the outputs swing 0.8 V peak differential and clip, which the model's tanh limit does not.
+
+The transistor points in this table and plot come from the im3 bench as it was before commit 842f7ed, a single transient of 9.7 us on the Sparse solver. The bench since reads the tones in a second transient with the held code on KLU, and gives -93.08 dBc at 100 mV and -85.58 dBc at 200 mV at tt (section Run time, commit b325f0c), so the model lies 1.9 dB below the transistors at 100 mV and 3.0 dB above them at 200 mV. The other transistor points were not rerun with the new bench.
 
 The first cut's sign-off (commit 1abe373, schematic, op-amp from its schematic and vcm at its earlier level) read -84.8 dBc at 100 mV. The transistor points here are of the present design with the extracted op-amp.
 
