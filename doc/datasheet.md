@@ -257,7 +257,7 @@ The figures below hold at tt, with the extracted op-amp and every other block on
 | Dynamic range, DR | 69.2 dB | from the rows above |
 | Figure of merit, P/(N fc DR) | 34.0 aJ | from the rows above |
 
-The im3 bench ran at tt with tones of 200, 300, 330, 360 and 400 mV peak each (`signoff sim signoff/lpf.toml im3 --corner tt --samples 0 --at tone_amplitude=...`), the first three at commit 98b1a31 and the last two at commit f286699. Both commits hold the circuits of c78ac89.
+The im3 bench ran at tt with tones of 200, 300, 330, 360 and 400 mV peak each (`signoff sim signoff/lpf.toml im3 --corner tt --samples 0 --at tone_amplitude=...`), the first three at commit 98b1a31 and the last two at commit f286699. Both commits hold the circuits of c78ac89. Both ran the im3 bench as it was before commit 842f7ed, a single transient of 9.7 us on the Sparse solver, which reads -81.0 dBc at 200 mV where the present bench reads -85.6 dBc. Near 330 mV the products grow by more than 10 dB for each dB of tone, so the level for -60 dBc moves little, but it was not rerun.
 
 | Tone, peak each | 200 mV | 300 mV | 330 mV | 360 mV | 400 mV |
 |---|---|---|---|---|---|
