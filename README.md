@@ -36,7 +36,7 @@ The section simulates a doubly terminated LC ladder with three leapfrog integrat
 
 ## Use
 
-You need the tools of this machine (ngspice 45 with d_cosim, Icarus Verilog 13, Python 3 with NumPy) and the project's sign-off command `signoff`, which judges every figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in `signoff/pending`.
+You need the tools of this machine (ngspice 45 with d_cosim, Icarus Verilog 13, OpenVAF, Yosys, OpenROAD with the flow scripts in `$FLOW_HOME`, KLayout, Magic and Netgen, Python 3 with NumPy) and the project's sign-off command `signoff`, which judges every figure against the specification. `signoff` is a tool the project needs, not part of it. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in `signoff/pending`.
 
 To tune the filter at the typical corner, print the code and the cutoff, and draw the response to `build/response_tt.png`, run:
 
@@ -44,13 +44,25 @@ To tune the filter at the typical corner, print the code and the cutoff, and dra
 make tune
 ```
 
-To run the tests and the whole sign-off, run:
+To run the tests and the whole sign-off, which is the test command of CI, run:
 
 ```
 make check
 ```
 
-`make check` installs the Python packages it needs, builds the SAR for co-simulation and the op-amp's layout, runs the measurement tests and the SAR tests in Icarus, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. To rebuild the op-amp's layout and its picture alone, run `make layout`. It fails on SIGNOFF FAIL or SIGNOFF ERROR. While you work on one bench, run it at one corner without mismatch, for example `signoff sim signoff/lpf.toml tune --corner tt --samples 0`.
+`make check` installs the Python packages it needs, builds the SAR for co-simulation, the filter's model and the op-amp's layout, runs the measurement tests and the SAR tests in Icarus, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It fails on SIGNOFF FAIL or SIGNOFF ERROR. While you work on one bench, run it at one corner without mismatch, for example `signoff sim signoff/lpf.toml tune --corner tt --samples 0`.
+
+Other targets run records that are too long for CI, each written into the datasheet with its run.
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the op-amp into `build/gds/opamp.gds` and its picture |
+| `make plots` | the datasheet's plots of the tuned response, the code, the search and the noise |
+| `make merit` | energy per pole, dynamic range and figure of merit |
+| `make crossing` | every block bench and the filter benches at each crossing of `benches/crossing.toml` |
+| `make montecarlo` | the tune and stability benches with 30 seeds at tt, slow and fast |
+| `make model`, `make model-records`, `make model-im3` | the Verilog-A model, its response at every code, its drift and IM3 against tone amplitude |
+| `make flow`, `make logic_power` | the SAR through the kit's stock OpenROAD flow, and its power from the routed netlist |
 
 Every filter bench first runs the tuning search with the SAR in co-simulation, waits for done (at most 60 reference periods), fails on a time-out or an unknown code bit, and checks that the switch gates of every bank carry the held code. It then applies the code through series sources in the tuner and runs its own analysis in the same ngspice run, so the mismatch sample is kept.
 
@@ -89,8 +101,11 @@ The last verdict of that run is SIGNOFF OPEN: every row that fails is listed in 
 | `cells/` | leaf blocks, one subcircuit a file |
 | `spice/` | the filter section, the tuner and the top level |
 | `rtl/` | the tuning search and its co-simulation wrapper |
+| `flow/` | the SAR's run through the stock OpenROAD flow and its power estimate |
+| `model/` | the filter's Verilog-A model |
+| `layout/` | the op-amp's layout script, its finger merge and its picture |
 | `benches/` | ngspice decks; `benches/include/` holds the fixture and the tuning run that every filter bench shares |
-| `measure/` | response and IM3 measurements, with their tests in `tests/` |
+| `measure/` | measurements, model fits and plots, with their tests in `tests/` |
 | `sizing/` | gm/ID tables (`make gmid`) and the op-amp and bank sizing (`make sizing`) |
 | `signoff/` | the configuration, the copy of the specification's limits and the pending list |
 | `doc/` | datasheet, design review table and design notes |
