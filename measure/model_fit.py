@@ -9,7 +9,7 @@ import sys
 import numpy
 
 from measure.response import TARGET_HZ, figures
-from measure.table import TableError, read_columns
+from measure.table import TableError, print_figures, read_columns
 
 CODES = range(16)
 BANKS = ("c13", "l2", "c2")
@@ -234,8 +234,7 @@ def main(argv=None):
     except TableError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

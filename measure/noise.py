@@ -1,12 +1,11 @@
 """Integrated input noise"""
 
-import argparse
 import math
 import sys
 
 import numpy
 
-from measure.table import TableError, read_columns, run_table
+from measure.table import TableError, read_columns, table_main
 
 PASSBAND_HZ = 4e6
 SPOT_HZ = (1e5, 1e6)
@@ -56,19 +55,7 @@ def figures(path, passband_hz=PASSBAND_HZ):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Print spot and integrated noise of a noise sweep")
-    parser.add_argument("table", nargs="?", help="wrdata file of frequency, input and output density")
-    arguments = parser.parse_args(argv)
-
-    # Print the figures
-    try:
-        result = figures(run_table(arguments.table, "noise.txt"))
-    except TableError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return table_main(argv, "Print spot and integrated noise of a noise sweep", "wrdata file of frequency, input and output density", "noise.txt", figures)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,9 @@
 """Low-pass response figures"""
 
-import argparse
 import math
 import sys
 
-from measure.table import TableError, read_columns, run_table
+from measure.table import TableError, read_columns, table_main
 
 TARGET_HZ = 4e6
 PASSBAND_EDGE_HZ = 3.6e6
@@ -66,19 +65,7 @@ def figures(path, target_hz=TARGET_HZ):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Print low-pass response figures")
-    parser.add_argument("table", nargs="?", help="wrdata file of frequency and gain in dB")
-    arguments = parser.parse_args(argv)
-
-    # Print the figures
-    try:
-        result = figures(run_table(arguments.table, "response.txt"))
-    except TableError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return table_main(argv, "Print low-pass response figures", "wrdata file of frequency and gain in dB", "response.txt", figures)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,9 @@
 """ngspice table reader"""
 
+import argparse
 import math
 import os
+import sys
 
 
 class TableError(ValueError):
@@ -50,3 +52,25 @@ def run_table(path, default_name):
     if not folder:
         raise TableError("no table given and SIGNOFF_DIR is not set")
     return os.path.join(folder, default_name)
+
+
+def print_figures(result):
+    """Print each figure as name = value, the form sign-off reads."""
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
+def table_main(argv, description, table_help, default_name, figures):
+    """Read one table, print its figures, and return the exit status."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("table", nargs="?", help=table_help)
+    arguments = parser.parse_args(argv)
+
+    # Print the figures
+    try:
+        result = figures(run_table(arguments.table, default_name))
+    except TableError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print_figures(result)
+    return 0
