@@ -447,28 +447,26 @@ From a tune at 25 C the cutoff moves +0.86% at -40 C and -2.30% at 125 C on the 
 
 ### IM3 against tone amplitude
 
-`make model-im3` (also the last step of `make model-records`) fits the op-amp's soft output limit to its transfer over 0.4 V of differential output at tt (1.39 V, with a DC gain of 649), runs the model with tones of 1 and 1.2 MHz at its code nearest 4 MHz (7), and runs the im3 bench on the transistors at the tone amplitudes listed. Both take the worse third-order product over the last 5 us of a 7 us transient (9.7 us with the search on the transistors), and the model runs again with its limit raised to 1 MV, which gives the numerical floor of its transient. The model line comes from commit 4b295f2. The transistor points come from the im3 bench with the extracted op-amp, at commit c78ac89 (50 to 400 mV) and c05450a (25 mV), whose circuits and im3 bench are the same.
+`make model-im3` (also the last step of `make model-records`) fits the op-amp's soft output limit to its transfer over 0.4 V of differential output at tt (1.39 V, with a DC gain of 649), runs the model with tones of 1 and 1.2 MHz at its code nearest 4 MHz (7), and runs the im3 bench on the transistors at the tone amplitudes listed. Both take the worse third-order product over the last 5 us of a 7 us transient (a second transient with the held code after the search, on the transistors), and the model runs again with its limit raised to 1 MV, which gives the numerical floor of its transient. The model line and the transistor points come from `make model-im3` at commit 0bc00df, with the extracted op-amp.
 
 | Tone amplitude, each | Model | Model's floor | Transistors |
 |---|---|---|---|
-| 25 mV | -119.2 dBc | -177.6 dBc | -110.2 dBc |
-| 50 mV | -107.1 dBc | -177.7 dBc | -102.3 dBc |
-| 100 mV | -95.0 dBc | -177.6 dBc | -90.1 dBc |
-| 200 mV | -82.6 dBc | -177.6 dBc | -81.0 dBc |
-| 400 mV | -69.1 dBc | -177.7 dBc | -31.7 dBc |
+| 25 mV | -119.2 dBc | -177.6 dBc | -116.8 dBc |
+| 50 mV | -107.1 dBc | -177.7 dBc | -103.7 dBc |
+| 100 mV | -95.0 dBc | -177.6 dBc | -93.1 dBc |
+| 200 mV | -82.6 dBc | -177.6 dBc | -85.6 dBc |
+| 400 mV | -69.1 dBc | -177.7 dBc | -31.6 dBc |
 
 | Step | Model slope | Transistor slope |
 |---|---|---|
-| 25 to 50 mV | 2.00 dB per dB | 1.31 dB per dB |
-| 50 to 100 mV | 2.01 dB per dB | 2.03 dB per dB |
-| 100 to 200 mV | 2.06 dB per dB | 1.50 dB per dB |
-| 200 to 400 mV | 2.25 dB per dB | 8.20 dB per dB |
+| 25 to 50 mV | 2.00 dB per dB | 2.18 dB per dB |
+| 50 to 100 mV | 2.01 dB per dB | 1.76 dB per dB |
+| 100 to 200 mV | 2.06 dB per dB | 1.24 dB per dB |
+| 200 to 400 mV | 2.25 dB per dB | 8.97 dB per dB |
 
 ![IM3 against tone amplitude, model line and transistor points](plots/model_im3.png)
 
-The plot is written by `make model-im3` from the runs above. The model's transient floor lies near -178 dBc, so every model figure is its limit's own. The transistors follow the model's slope of 2 from 50 to 100 mV. The step from 25 to 50 mV rises by 1.3 dB per dB, which a floor of the transistor transient near -112 dBc at 25 mV would give, and from 100 to 200 mV by 1.5 dB per dB. With 400 mV tones the outputs swing 0.8 V peak differential and clip, which the model's tanh limit does not.
-
-The transistor points in this table and plot come from the im3 bench as it was before commit 842f7ed, a single transient of 9.7 us on the Sparse solver. The bench since reads the tones in a second transient with the held code on KLU, and gives -93.08 dBc at 100 mV and -85.58 dBc at 200 mV at tt (section Run time, commit b325f0c), so the model lies 1.9 dB below the transistors at 100 mV and 3.0 dB above them at 200 mV. The other transistor points were not rerun with the new bench.
+The plot is written by `make model-im3` from the runs above. The model's transient floor lies near -178 dBc, so every model figure is its limit's own. The transistors rise by 2.2 dB per dB from 25 to 50 mV, close to the model's slope of 2, and by less above: 1.8 and 1.2 dB per dB up to 200 mV, where another mechanism than the op-amp's soft limit shares the products. No floor of the transistor transient shows down to -117 dBc at 25 mV. With 400 mV tones the outputs swing 0.8 V peak differential and clip, which the model's tanh limit does not.
 
 The first cut's sign-off (commit 1abe373, schematic, op-amp from its schematic and vcm at its earlier level) read -84.8 dBc at 100 mV. The transistor points here are of the present design with the extracted op-amp.
 
@@ -478,7 +476,7 @@ The first cut's sign-off (commit 1abe373, schematic, op-amp from its schematic a
 |---|---|---|
 | Cutoff below the transistors' at every code | 0.3 to 0.9%, within the 3% of model_agreement | the capacitance at the virtual grounds and the op-amp's 4 to 6% fit error from 2 to 8 MHz, both left out or approximate |
 | Stopband deeper than the transistors' | 0.3 to 0.6 dB at the nearest code | not traced |
-| IM3 below the transistors' | 4.8 to 4.9 dB at 50 and 100 mV, 1.6 dB at 200 mV | the limit is fitted to the op-amp's DC transfer alone, so distortion at 1 MHz and in other blocks is not in it |
+| IM3 apart from the transistors' | 2.4 to 3.4 dB below them from 25 to 100 mV, 3.0 dB above them at 200 mV | the limit is fitted to the op-amp's DC transfer alone, so distortion at 1 MHz and in other blocks is not in it |
 | No hard output swing | 37 dB at 400 mV | the outputs clip on the transistors |
 | Drift at slow and fast | not run | the drift runs cover tt |
 
