@@ -466,7 +466,7 @@ From a tune at 25 C the cutoff moves +0.86% at -40 C and -2.30% at 125 C on the 
 
 ![IM3 against tone amplitude, model line and transistor points](plots/model_im3.png)
 
-The plot is written by `make model-im3` from the runs above. The model's transient floor lies near -178 dBc, so every model figure is its limit's own. The transistors rise by 2.2 dB per dB from 25 to 50 mV, close to the model's slope of 2, and by less above: 1.8 and 1.2 dB per dB up to 200 mV, where another mechanism than the op-amp's soft limit shares the products. No floor of the transistor transient shows down to -117 dBc at 25 mV. With 400 mV tones the outputs swing 0.8 V peak differential and clip, which the model's tanh limit does not.
+The plot is written by `make model-im3` from the runs above. The model's transient floor lies near -178 dBc, so every model figure is its limit's own. The transistors rise by 2.2 dB per dB from 25 to 50 mV, close to the model's slope of 2, and by less above: 1.8 and 1.2 dB per dB up to 200 mV, which the model's one soft limit an op-amp does not follow. No floor of the transistor transient shows down to -117 dBc at 25 mV. With 400 mV tones the outputs swing 0.8 V peak differential and clip, which the model's tanh limit does not.
 
 The first cut's sign-off (commit 1abe373, schematic, op-amp from its schematic and vcm at its earlier level) read -84.8 dBc at 100 mV. The transistor points here are of the present design with the extracted op-amp.
 
