@@ -201,6 +201,31 @@ The figures below miss a limit or a budget of the plan at a crossing. Each stand
 
 The differential loops keep a gain margin of 4.2 dB at fast_slow_passives and 5.2 dB at slow_cold (stability bench, op-amp 2). No row of the specification reads the gain margin, so it is stated here for your own loop budget.
 
+## Monte Carlo
+
+`make montecarlo MONTECARLO_JOBS=6` runs the tune and stability benches with 30 fixed mismatch seeds at each of tt, slow and fast, outside CI, and prints each figure's spread. The run below is at commit b7eea90, with the extracted op-amp. Every figure of every seed meets its row, and gate_errors is 0 in all 180 runs.
+
+| Figure | Corner | Mean | Sigma | Least | Most |
+|---|---|---|---|---|---|
+| Cutoff error | tt | +0.363% | 0.071% | +0.249% | +0.481% |
+| Cutoff error | slow | +1.895% | 0.072% | +1.777% | +2.013% |
+| Cutoff error | fast | +1.011% | 0.457% | -1.377% | +1.211% |
+| Stopband | tt | 29.43 dB | 0.02 dB | 29.37 dB | 29.46 dB |
+| Stopband | slow | 29.22 dB | 0.02 dB | 29.17 dB | 29.26 dB |
+| Stopband | fast | 29.55 dB | 0.02 dB | 29.49 dB | 29.58 dB |
+| Peaking | tt | 0.178 dB | 0.003 dB | 0.171 dB | 0.183 dB |
+| Peaking | slow | 0.311 dB | 0.004 dB | 0.304 dB | 0.319 dB |
+| Peaking | fast | 0.095 dB | 0.005 dB | 0.087 dB | 0.117 dB |
+| Differential phase margin | tt | 63.5 deg | 0.17 deg | 63.2 deg | 63.8 deg |
+| Differential phase margin | slow | 66.6 deg | 0.16 deg | 66.3 deg | 66.9 deg |
+| Differential phase margin | fast | 60.0 deg | 0.17 deg | 59.7 deg | 60.3 deg |
+| Common-mode phase margin | tt | 59.6 deg | 0.61 deg | 58.6 deg | 60.8 deg |
+| Common-mode phase margin | slow | 60.4 deg | 0.49 deg | 59.7 deg | 61.4 deg |
+| Common-mode phase margin | fast | 56.7 deg | 0.73 deg | 55.5 deg | 58.0 deg |
+| Differential gain margin | fast | 6.36 dB | 0.15 dB | 6.02 dB | 6.68 dB |
+
+The code is 7 in every seed at tt and 1 at slow. At fast it is 14 in 29 seeds and 15 in one, whose cutoff sits at -1.38%, one step below the others: that seed's replica lies close to the boundary between the two codes, and the search rounds it the other way.
+
 ## Current budget
 
 | Block | Current at tt | Run |
