@@ -224,7 +224,7 @@ The differential loops keep a gain margin of 4.2 dB at fast_slow_passives and 5.
 | Common-mode phase margin | fast | 56.7 deg | 0.73 deg | 55.5 deg | 58.0 deg |
 | Differential gain margin | fast | 6.36 dB | 0.15 dB | 6.02 dB | 6.68 dB |
 
-The code is 7 in every seed at tt and 1 at slow. At fast it is 14 in 29 seeds and 15 in one, whose cutoff sits at -1.38%, one step below the others: that seed's replica lies close to the boundary between the two codes, and the search rounds it the other way.
+The code is 7 in every seed at tt and 1 at slow. At fast it is 14 in 29 seeds and 15 in one, whose cutoff sits at -1.38%, one code step below the others. The run did not read how close that seed's replica lies to the boundary between the two codes.
 
 ## Current budget
 
