@@ -100,8 +100,8 @@ The plan was reviewed by reading and arithmetic before any design work, and agai
    * - F10
      - The cutoff drift after a tune at 25 C is not stated.
      - moderate
-     - Not built yet: it runs on the filter's model, which is not built.
-     - Listed in ``signoff/pending`` (``lpf:spec:model_agreement`` and ``cutoff_drift``).
+     - ``make model-records`` runs the Verilog-A model with the code held after a tune at 25 C from -40 to 125 C, beside the transistors. The datasheet states the drift and the retune policy that follows from it: search after power-up and again whenever the die has moved more than 50 C since the last search.
+     - ``make model-records`` at tt (commit e58a5c4, model and extracted op-amp): code 7 held, the model moves +0.86% at -40 C and -2.30% at 125 C, the transistors +0.74% and -2.04%. The drift was run at tt only.
    * - F11
      - The sign-off run left little room for the extracted op-amp and what is still to come.
      - moderate
