@@ -11,8 +11,13 @@ IM3 bench
 .control
 * tones with the code held
 * 2 us settling and a 5 us window, whole periods of both tones and of their 200 kHz spacing.
-* A 1 ns step read the same IM3 as 0.25 ns, within 0.03 dB at tt.
-tran 1n 7u 2u 1n
+* A 2 ns step reads IM3 within 0.05 dB of 1 ns at tt, slow and fast, and 1 ns within
+* 0.03 dB of 0.25 ns at tt.
+* hold the clock, whose edges only cut the time steps now
+* After done the clock reaches nothing but the idle search logic's input bridge, so its
+* edges change no node of the filter.
+alter @vclock[pulse] = [ 0 0 0 1n 1n 1 2 ]
+tran 2n 7u 2u 2n
 linearize v(outp) v(outn)
 let vout = v(outp) - v(outn)
 set wr_singlescale
