@@ -303,7 +303,7 @@ The first row is 6% over the plan's 0.06 mm2. The unit resistor is 2 um wide for
 
 ## Run time
 
-Every filter bench spends most of its time in the tuning transient, and the IM3 bench also in its tones. Three changes, at commit 842f7ed, cut both without moving a figure.
+Every filter bench spends most of its time in the tuning transient, and the IM3 bench also in its tones. The changes below, at commits 842f7ed and 446b8ee, cut both without moving a figure.
 
 | Change | Where | Effect on the search transient at tt |
 |---|---|---|
@@ -311,6 +311,7 @@ Every filter bench spends most of its time in the tuning transient, and the IM3 
 | Stop 60 ns after done, through a delayed copy of done | `benches/include/tuning.control`, `benches/include/fixture.inc`; power, startup and startup_latched keep the whole window | 5681 time points, 69 s |
 | xtrtol = 7, ngspice's usual truncation tolerance, which it drops to 1 where XSPICE devices are present | every filter deck | 3921 time points, 52 s |
 | IM3 tones in a second transient with the held code, 2 us of settling and a 5 us window at 1 ns | `benches/im3.sp` | one run from 511 s to about 120 s of CPU time |
+| The tones at a 2 ns step with the clock held at 0 V | `benches/im3.sp`, commit 446b8ee; after done the clock reaches only the idle search logic's input bridge | one run from 152 s to 89 s, wall time of `signoff sim` at tt with two runs at once |
 
 The CPU times come from ngspice alone on the run's deck of the tune bench at tt, on this machine while it was shared, so they compare with each other and not with CI.
 
@@ -332,6 +333,8 @@ IM3 moved, because the old single transient of 9.7 us read a floor of the Sparse
 | 200 mV, tt | -81.05 dBc | -85.58 dBc |
 | 100 mV, slow | -84.44 dBc | -85.09 dBc |
 | 200 mV, slow | -71.37 dBc | -71.69 dBc |
+
+At commit 446b8ee the tone transient takes a 2 ns step with the idle clock held. The im3 bench then reads -93.11 dBc at tt and -85.10 dBc at slow, against -93.09 and -85.06 dBc at 1 ns with the clock running. A 2 ns step with the clock running read -93.04, -85.10 and -79.44 dBc at tt, slow and fast (`signoff sim`, no mismatch).
 
 The second transient's runs in this table are without xtrtol. With it, the im3 bench reads -93.09 dBc at tt, -85.06 dBc at slow and -79.41 dBc at fast (commit b325f0c, whose benches are those of 842f7ed). The stability and noise runs after the change are of the same commit.
 
