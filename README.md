@@ -68,31 +68,38 @@ Every filter bench first runs the tuning search with the SAR in co-simulation, w
 
 ## Results
 
-Since that run the op-amp is drawn and every filter bench simulates it extracted (capacitance only, parallel fingers merged), vcm moved to 0.30 vdd, integrator 2 has capacitors across its virtual grounds and the CMFB pair was resized. Single runs of the changed design are recorded in `doc/notes.md` and the datasheet, each with its bench, corner and commit; a whole sign-off run of it is not recorded here yet, so the table below is that of the first cut.
-
-Every figure below comes from the schematic (kit junction areas and estimated wire loads, no extracted layout), from `signoff run signoff/lpf.toml` at commit 1abe373. Rows with mismatch ran 10 fixed seeds at each corner listed. The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, 125 C, rppd and cap_cmim wcs) and fast (ff, 1.32 V, -40 C, bcs).
+The figures below come from one clean-clone run of `.ci/run` at commit 446b8ee, which took 1555 s on this machine's 8 cores. `signoff run signoff/lpf.toml` and `signoff run signoff/opamp.toml` both ended in SIGNOFF PASS. Every filter figure comes from transistors with the op-amp extracted from its layout (capacitance only, parallel fingers merged) and every other block on the schematic; sign-off prints such rows as met on the schematic, because the other blocks have no layout. Rows with mismatch ran 10 fixed seeds at each corner. The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, 125 C, rppd and cap_cmim wcs) and fast (ff, 1.32 V, -40 C, bcs).
 
 | Row | Limit | Bench | tt | Worst, corner | Status |
 |---|---|---|---|---|---|
-| function_typical, cutoff error | within ±5% | tune | -0.01% (code 7) | | met |
-| function, cutoff error | within ±5% | tune | -0.01% | +1.28%, slow (code 1) | met |
-| cutoff, with mismatch | within ±5% | tune | -0.15 to -0.02% | +1.27%, slow | met |
-| stopband, 8 to 20 MHz | at least 24 dB | ac | 29.4 dB | 29.15 dB, slow | met on the schematic, extracted op-amp pending |
-| peaking below 3.6 MHz | at most 0.6 dB | ac | 0.13 dB | 0.22 dB, slow | met |
-| im3, two 100 mV tones | at most -60 dBc | im3 | -87.0 to -82.4 dBc | -78.3 dBc, slow | met |
-| noise at 1 MHz | at most 60 nV/rtHz | noise | 33.2 nV/rtHz | | met |
-| phase_margin, differential | at least 50 deg | stability | 64.6 deg | 60.8 deg, fast | met on the schematic, extracted op-amp pending |
-| cm_phase_margin | at least 50 deg | stability | 55.5 deg | 52.5 deg, slow | met |
-| power, tuning loop running | at most 4.5 mW | power | 3.41 mW | | met |
-| startup, output common-mode error | at most 50 mV | startup | 10.5 mV | 31.4 mV, slow | met |
-| logic_bench, failed checks | 0 | sar_bench | 0 of 32 cases | | met |
-| logic_reset, unknown outputs | 0 | sar_reset | 0 of 420 checks | | met |
-| cutoff_stretch | within ±3% | tune | -0.15 to -0.02% | +1.27%, slow | met (stretch) |
-| im3_stretch | at most -70 dBc | im3 | -84.8 dBc | | met (stretch) |
-| model_agreement | within 3% | model | | | not built |
-| route_violations, setup_slack, hold_slack | 0, 0 ns, 0 ns | sar_flow | | | not built |
+| function_typical, cutoff error | within ±5% | tune | +0.44% (code 7) | | met |
+| function, cutoff error | within ±5% | tune | +0.44% | +1.98%, slow (code 1) | met |
+| cutoff, with mismatch | within ±5% | tune | +0.25 to +0.47% | +2.01%, slow | met |
+| stopband, 8 to 20 MHz | at least 24 dB | ac | 29.41 to 29.45 dB | 29.20 dB, slow | met |
+| peaking below 3.6 MHz | at most 0.6 dB | ac | 0.18 dB | 0.32 dB, slow | met |
+| im3, two 100 mV tones | at most -60 dBc | im3 | -93.5 to -92.5 dBc | -79.3 dBc, fast | met |
+| noise at 1 MHz | at most 60 nV/rtHz | noise | 33.1 to 33.2 nV/rtHz | | met |
+| phase_margin, differential | at least 50 deg | stability | 63.3 deg | 59.8 deg, fast | met |
+| cm_phase_margin | at least 50 deg | stability | 58.8 deg | 55.7 deg, fast | met |
+| power, tuning loop running | at most 4.5 mW | power | 3.30 to 3.44 mW | | met |
+| startup, output common-mode error | at most 50 mV | startup | 3.5 mV | 7.3 mV, slow | met |
+| model_agreement, model against transistors | within 3% | model | 0.64% | 0.87%, slow | met |
+| logic_bench, failed checks | 0 | sar_bench | 0 of 102 cases | | met |
+| logic_reset, unknown outputs | 0 | sar_reset | 0 of 1968 checks | | met |
+| route_violations | 0 | sar_flow | 0 | | met |
+| setup_slack, slow and fast, 5% derate | at least 0 ns | sar_flow | 3.03 ns | | met |
+| hold_slack, slow and fast, 5% derate | at least 0 ns | sar_flow | 0.19 ns | | met |
+| cutoff_stretch | within ±3% | tune | +0.25 to +0.47% | +2.01%, slow | met (stretch) |
+| im3_stretch | at most -70 dBc | im3 | -93.1 dBc | | met (stretch) |
+| gate_levels, project's own | 0 | tune | 0 | 0 at every corner | met |
+| startup_latched, project's own | at most 50 mV | startup_latched | 3.5 mV | 7.3 mV, slow | met |
+| opamp_headroom, project's own | at least 50 mV | opamp_headroom | 169 mV | 66.7 mV, slow | met |
+| model_cutoff, project's own | within ±5% | model | -0.16% | +1.08%, slow | met |
+| opamp.toml phase margin, op-amp alone, extracted | at least 50 deg | opamp | 58.6 deg | 52.5 deg, fast | met |
 
-The last verdict of that run is SIGNOFF OPEN: every row that fails is listed in `signoff/pending`, with the parts not built yet (the Verilog-A model, the SAR's OpenROAD flow, the op-amp layout and the faults that go with them). The datasheet in `doc/datasheet.md` has the corner and crossing runs, and `doc/design_review.rst` the design review with the test that covers each case.
+The same run caught every planted fault: sar_inverted_decision (logic_bench, 102 failures), bank_c13_fixed_units_lost (model_cutoff, +5.64% at fast), code_reversed (function_typical, -18.5%), comparator_stuck_low (function_typical, +31.1%), c2_bit_cut (gate_levels, 2 at fast), and in the op-amp's configuration miller_plates_reversed (LVS). The op-amp's layout has 0 DRC errors, matches its schematic and takes 13,804 um2.
+
+`signoff/pending` lists what is still open, all of it the project's own budgets from the plan rather than rows of the specification: the op-amp's headroom at one crossing, its gain, bandwidth and noise budgets, the area budget, and the operating point of the startup bench at the slow-cold crossing. The datasheet in `doc/datasheet.md` has the corners, crossings, Monte Carlo spreads, the model and the logic, and `doc/design_review.rst` the design review with the test that covers each case.
 
 ## Files
 

@@ -28,21 +28,23 @@ The plot shows one search at tt: the replica node against the comparator thresho
 
 ## Performance
 
-All rows below come from `signoff run signoff/lpf.toml` at commit 1abe373, on the schematic. Rows with mismatch ran 10 fixed seeds at each of tt, slow (ss, 1.08 V, 125 C, passives wcs) and fast (ff, 1.32 V, -40 C, passives bcs).
+All rows below come from `signoff run signoff/lpf.toml` inside one clean-clone run of `.ci/run` at commit 446b8ee, with the extracted op-amp. Rows with mismatch ran 10 fixed seeds at each of tt, slow (ss, 1.08 V, 125 C, passives wcs) and fast (ff, 1.32 V, -40 C, passives bcs). The verdict was SIGNOFF PASS.
 
 | Quantity | Limit | tt | Worst | Bench |
 |---|---|---|---|---|
-| -3 dB cutoff error after tuning | within ±5% | -0.01% | +1.28% at slow | tune |
-| Stopband, least attenuation 8 to 20 MHz | at least 24 dB | 29.4 dB | 29.15 dB at slow | ac |
-| Passband peaking below 3.6 MHz | at most 0.6 dB | 0.13 dB | 0.22 dB at slow | ac |
-| DC gain | | -0.27 dB | | tune |
-| IM3, tones of 100 mV peak at 1 and 1.2 MHz | at most -60 dBc | -84.8 dBc | -78.3 dBc at slow | im3 |
+| -3 dB cutoff error after tuning | within ±5% | +0.25 to +0.47% | +2.01% at slow | tune |
+| Stopband, least attenuation 8 to 20 MHz | at least 24 dB | 29.41 dB | 29.20 dB at slow | ac |
+| Passband peaking below 3.6 MHz | at most 0.6 dB | 0.18 dB | 0.32 dB at slow | ac |
+| IM3, tones of 100 mV peak at 1 and 1.2 MHz | at most -60 dBc | -92.5 dBc | -79.3 dBc at fast | im3 |
 | Input-referred noise at 1 MHz | at most 60 nV/rtHz | 33.2 nV/rtHz | | noise |
-| Differential loop phase margin, each op-amp in the filter | at least 50 deg | 64.6 deg | 60.8 deg at fast | stability |
-| Common-mode loop phase margin, each op-amp in the filter | at least 50 deg | 55.5 deg | 52.5 deg at slow | stability |
-| Supply power, tuning loop running | at most 4.5 mW | 3.41 mW | | power |
-| Output common-mode error after a 5 us supply ramp | at most 50 mV | 10.5 mV | 31.4 mV at slow | startup |
-| Search time, start to done | 60 periods | 48.6 periods (2.03 us) | | tune |
+| Differential loop phase margin, each op-amp in the filter | at least 50 deg | 63.3 deg | 59.8 deg at fast | stability |
+| Common-mode loop phase margin, each op-amp in the filter | at least 50 deg | 58.8 deg | 55.7 deg at fast | stability |
+| Supply power, tuning loop running | at most 4.5 mW | 3.44 mW | | power |
+| Output common-mode error after a 5 us supply ramp | at most 50 mV | 3.5 mV | 7.3 mV at slow | startup |
+| Model's cutoff against the transistors | within 3% | 0.64% | 0.87% at slow | model |
+| Search time, start to done | 60 periods | 50.6 periods (2.109 us) | | tune |
+
+The tt column gives the worst of the ten seeds at tt where the row has mismatch.
 
 The noise figure is an estimate from .noise, because the tuning loop is clocked and ngspice has no periodic noise analysis. The loop is idle after done, so its clock does not reach the filter in use.
 
@@ -52,20 +54,22 @@ The density comes from the noise_sweep bench of `benches/datasheet.toml`, a .noi
 
 ## Tuning over corners and crossings
 
-Each run below is the tune bench without mismatch. The first three come from the sign-off run at commit 1abe373. The crossings come from `make crossing` (`benches/crossing.toml`) at commit 758f803, whose circuits are those of 1abe373.
+Each run below is the tune bench without mismatch, with the extracted op-amp. The first three come from the clean-clone sign-off run at commit 446b8ee. The crossings come from `make crossing` (`benches/crossing.toml`) at commit a9e7569, whose circuits are those of 446b8ee.
 
 | Corner | Process, vdd, temperature, passives | Code | Cutoff error | Stopband | Peaking |
 |---|---|---|---|---|---|
-| tt | tt, 1.2 V, 25 C, typical | 7 | -0.01% | 29.4 dB | 0.13 dB |
-| slow | ss, 1.08 V, 125 C, wcs | 1 | +1.28% | 29.2 dB | 0.22 dB |
-| fast | ff, 1.32 V, -40 C, bcs | 14 | +0.59% | 29.5 dB | 0.03 dB |
-| slow_cold | ss, 1.08 V, -40 C, wcs | 2 | -0.06% | 29.5 dB | 0.14 dB |
-| fast_hot_low | ff, 1.08 V, 125 C, bcs | 13 | +0.03% | 29.1 dB | 0.13 dB |
-| slow_fast_passives | ss, 1.08 V, 125 C, bcs | 13 | +1.17% | 29.1 dB | 0.19 dB |
-| fast_slow_passives | ff, 1.32 V, -40 C, wcs | 2 | -1.63% | 29.5 dB | 0.00 dB |
-| slow_passives_70c | tt, 1.2 V, 70 C, wcs | 1 | +2.06% | 29.3 dB | 0.14 dB |
+| tt | tt, 1.2 V, 25 C, typical | 7 | +0.44% | 29.43 dB | 0.18 dB |
+| slow | ss, 1.08 V, 125 C, wcs | 1 | +1.98% | 29.23 dB | 0.31 dB |
+| fast | ff, 1.32 V, -40 C, bcs | 14 | +1.17% | 29.55 dB | 0.09 dB |
+| slow_cold | ss, 1.08 V, -40 C, wcs | 2 | +0.33% | 29.52 dB | 0.18 dB |
+| fast_hot_low | ff, 1.08 V, 125 C, bcs | 13 | +0.54% | 29.16 dB | 0.20 dB |
+| slow_fast_passives | ss, 1.08 V, 125 C, bcs | 13 | +1.62% | 29.11 dB | 0.25 dB |
+| fast_slow_passives | ff, 1.32 V, -40 C, wcs | 2 | -0.30% | 29.61 dB | 0.08 dB |
+| slow_passives_70c | tt, 1.2 V, 70 C, wcs | 1 | +2.87% | 29.39 dB | 0.23 dB |
+| slow_cold_cm_low | slow_cold, input common mode -50 mV | 2 | +0.32% | 29.52 dB | 0.18 dB |
+| slow_cold_cm_high | slow_cold, input common mode +50 mV | 2 | +0.34% | 29.52 dB | 0.18 dB |
 
-The slow_passives_70c run is the case of design review R2 (RC factor near 1.22). At slow_cold the bank switches keep 238 mV of overdrive, and R_on C of each bit is at most 0.135 ns against 0.2 ns (bank_switch bench, same run).
+The slow_passives_70c run is the case of design review R2 (RC factor near 1.22). At slow_cold the bank switches keep 356 mV of overdrive, and R_on C of each bit is at most 0.083 ns against 0.2 ns (bank_switch bench, same crossing run, schematic).
 
 The tune bench also reads the replica node's capacitance at codes 0, 7 and 15 beside a filter bank's (design review R4). At tt the replica is 5299, 6909 and 8750 fF against 5524, 7154 and 9016 fF for the bank, a nearly constant offset of -225 to -266 fF: dC/2, the 0.9% pre-distortion and the comparator's input. The node sits at its rest level in this reading, not at the threshold.
 
@@ -232,9 +236,9 @@ The code is 7 in every seed at tt and 1 at slow. At fast it is 14 in 29 seeds an
 |---|---|---|
 | Each op-amp | 0.84 mA | opamp bench, tt, commit 758f803 |
 | Tuning loop, analog part, during the search | 31.6 uA | tuner bench, tt, commit 758f803 |
-| Whole filter, tuning loop running | 2.84 mA (3.41 mW) | power bench, tt, commit 1abe373 |
+| Whole filter, tuning loop running | 2.87 mA (3.44 mW), the worst of 10 seeds | power bench, tt, commit 446b8ee, extracted op-amp |
 
-The SAR logic's switching power is not seen in co-simulation and is not included.
+The SAR logic's switching power is not seen in co-simulation and is not included here. The section Logic gives it from the routed netlist, 55.9 uW during a search.
 
 ## Logic
 
@@ -266,7 +270,7 @@ The DRC count uses the kit's minimal deck without its density rules, which a chi
 | Search, start to done, 50 periods | 55.9 uW |
 | Idle after done, clock running | 48.5 uW |
 
-The power row under Performance and the whole-filter row of the current budget come from the power bench, which simulates the analog part and the tuner's kit-cell drivers at transistor level while the search logic runs in co-simulation and draws no supply current. They do not hold the figures above. Added to the power row's 3.41 mW (power bench, tt, commit 1abe373), the search's 55.9 uW gives 3.47 mW against the 4.5 mW limit. Most of the idle power is the clock at the flops, which keeps running after done.
+The power row under Performance and the whole-filter row of the current budget come from the power bench, which simulates the analog part and the tuner's kit-cell drivers at transistor level while the search logic runs in co-simulation and draws no supply current. They do not hold the figures above. Added to the power row's 3.44 mW (power bench, tt, worst of 10 seeds, commit 446b8ee), the search's 55.9 uW gives 3.50 mW against the 4.5 mW limit. Most of the idle power is the clock at the flops, which keeps running after done.
 
 ## Figures of merit
 
@@ -340,7 +344,15 @@ The second transient's runs in this table are without xtrtol. With it, the im3 b
 
 ### Sign-off time in CI
 
-CI_TIME_PLACEHOLDER
+`signoff run` uses every core it may run on, and one ngspice run takes one core, so CI runs 8 at once. The filter configuration makes 150 filter runs (tune 33, ac 30, im3 31, noise 10, stability 30, power 10, startup 3, startup_latched 3), three runs each of the model and headroom benches, the logic benches and the flow, and its planted faults rerun their rows.
+
+| Clean-clone run of `.ci/run` | Commit | Spec group of lpf | Faults of lpf | Whole run |
+|---|---|---|---|---|
+| Before the transients were sized, drawn op-amp | landing of the previous revision | | | 4000 s |
+| KLU, stop after done, xtrtol, second IM3 transient at 1 ns | 678eb9c | 1642 s | 191 s | 1896 s |
+| Tones at 2 ns with the idle clock held | 446b8ee | 1328 s | 169 s | 1555 s (25.9 min) |
+
+Both clean-clone runs were on this machine with nothing else running, HOME empty, and ended in SIGNOFF PASS for both configurations. The 4000 s is the time that CI reported for the landing before these changes. The im3 runs took 44% of the CPU time at 678eb9c.
 
 ## Op-amp layout
 
