@@ -51,6 +51,7 @@ Each entry is a design failure met while building the first cut, with its cause 
 | The op-amp bench's common-mode margin read 428.7 degrees at slow_cold. | Tian's loop gain at the common-mode break is negative at DC there: the input common mode, through the tail's output resistance, closes a positive inner loop of more than unity gain, and the phase starts at 180 degrees. | measure.loop_gain reads such a loop by the phase it has turned up from 180 degrees at each crossing (68.7 degrees at slow_cold), with a test on a loop of known margin with one right-half-plane pole. |
 | The IM3 bench read -94.0 dBc at tt with the tones in a second transient from the held code's operating point, against -86.9 dBc in the search's own transient (schematic). | With the extracted op-amp the single 9.7 us transient read -90.1 dBc with ngspice's Sparse solver and -93.3 dBc with KLU, and the second transient -93.1 dBc with KLU at steps of 0.25, 0.5 and 1 ns. The gap was a numerical floor of Sparse in the long transient, not the time since the last code change. | The bench runs the second transient with the held code, as the plan's table of benches says: 2 us settling, a 5 us window, a 1 ns step, KLU. |
 | An IM3 run of the second transient still took 152 s at tt with a 1 ns step, over a third of the CI time in 31 runs. | The 24 MHz clock source kept cutting the time step at each of its edges, though after done it reaches only the idle search logic's input bridge. | The tone transient holds the clock at 0 V and takes a 2 ns step: 89 s, with IM3 within 0.07 dB. |
+| `make crossing` listed every opamp_headroom run as failed, with no run.log. | The headroom bench is a command bench, which writes command.log, and the figure table read run.log only. | `benches/figures.py` reads command.log where a run has no run.log. |
 | The noise bench stopped with "Noise simulation is not (yet) supported with 'option KLU'". | ngspice's noise analysis needs Sparse, and an `option sparse` with a reset inside the run did not switch back. | Each filter deck but noise sets KLU itself. |
 | A cut bit 3 in one C2 bank at fast moved the cutoff from +0.59% to +0.43% and met every row. | gate_errors was only printed, and a goal cannot read it. | A row of the project's own, gate_levels, holds tune.gate_errors at 0 at every corner. The planted fault c2_bit_cut prints 2 at fast and fails it. |
 | A supply ramp with the input common mode at the supply did not reach the latched state. | The op-amp's clamp lifts the first stage, so op-amp 1's outputs stayed at 0.68 V at tt. | The startup_latched bench sets the latched state by initial conditions and holds the input at the supply for 1 us. |
