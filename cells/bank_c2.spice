@@ -35,20 +35,22 @@ xtrim bottom top cap_cmim w=3.53u l=3.53u $ 19.3 fF, completes C0 = 0.649 pF, 0.
 * Each bit has a keeper, a weak PMOS on while its switch is off, so that an off bit's
 * node rests at the virtual-ground level. Without it the node is held only by junction
 * and subthreshold leakage, and the operating point of the filter fails to converge.
-* The keeper's 1.6 to 27 Mohm over corners is far above the bit's reactance at 4 MHz.
+* The keeper's 2.8 Mohm (ff, -40 C, virtual ground at 0.43 V) is far above the bit's
+* reactance at 4 MHz. At ss, -40 C with the virtual ground at 0.27 V it reaches 17 Gohm,
+* where ngspice reaches the operating point only through its transient operating point.
 
 * Bit 0
 xgate0 b0 gate0 vss rppd w=0.5u l=5u $ about 2.6 kohm, gives this bank its own gate net and softens the edge on the virtual ground
 xbit0_1 node0 top cap_cmim w=4.22u l=4.22u $ unit 1 of 1
 xswitch0 node0 gate0 bottom vss sg13_lv_nmos w=1.25u l=0.5u ng=1 $ 1.25 um for each unit capacitor, Ron*C 0.13 ns at ss -40 C; l=0.5u gives the least Ron*w
-xkeeper0 node0 gate0 bottom bottom sg13_lv_pmos w=0.15u l=10u $ narrowest and long, 1.6 Mohm or more when on
+xkeeper0 node0 gate0 bottom bottom sg13_lv_pmos w=0.15u l=10u $ narrowest and long, 2.8 Mohm or more when on
 
 * Bit 1
 xgate1 b1 gate1 vss rppd w=0.5u l=5u $ about 2.6 kohm, gives this bank its own gate net and softens the edge on the virtual ground
 xbit1_1 node1 top cap_cmim w=4.22u l=4.22u $ unit 1 of 2
 xbit1_2 node1 top cap_cmim w=4.22u l=4.22u $ unit 2 of 2
 xswitch1 node1 gate1 bottom vss sg13_lv_nmos w=2.5u l=0.5u ng=1 $ 1.25 um for each unit capacitor, Ron*C 0.13 ns at ss -40 C; l=0.5u gives the least Ron*w
-xkeeper1 node1 gate1 bottom bottom sg13_lv_pmos w=0.15u l=10u $ narrowest and long, 1.6 Mohm or more when on
+xkeeper1 node1 gate1 bottom bottom sg13_lv_pmos w=0.15u l=10u $ narrowest and long, 2.8 Mohm or more when on
 
 * Bit 2
 xgate2 b2 gate2 vss rppd w=0.5u l=5u $ about 2.6 kohm, gives this bank its own gate net and softens the edge on the virtual ground
@@ -57,7 +59,7 @@ xbit2_2 node2 top cap_cmim w=4.22u l=4.22u $ unit 2 of 4
 xbit2_3 node2 top cap_cmim w=4.22u l=4.22u $ unit 3 of 4
 xbit2_4 node2 top cap_cmim w=4.22u l=4.22u $ unit 4 of 4
 xswitch2 node2 gate2 bottom vss sg13_lv_nmos w=5u l=0.5u ng=1 $ 1.25 um for each unit capacitor, Ron*C 0.13 ns at ss -40 C; l=0.5u gives the least Ron*w
-xkeeper2 node2 gate2 bottom bottom sg13_lv_pmos w=0.15u l=10u $ narrowest and long, 1.6 Mohm or more when on
+xkeeper2 node2 gate2 bottom bottom sg13_lv_pmos w=0.15u l=10u $ narrowest and long, 2.8 Mohm or more when on
 
 * Bit 3
 xgate3 b3 gate3 vss rppd w=0.5u l=5u $ about 2.6 kohm, gives this bank its own gate net and softens the edge on the virtual ground
@@ -70,6 +72,6 @@ xbit3_6 node3 top cap_cmim w=4.22u l=4.22u $ unit 6 of 8
 xbit3_7 node3 top cap_cmim w=4.22u l=4.22u $ unit 7 of 8
 xbit3_8 node3 top cap_cmim w=4.22u l=4.22u $ unit 8 of 8
 xswitch3 node3 gate3 bottom vss sg13_lv_nmos w=10u l=0.5u ng=2 $ 1.25 um for each unit capacitor, Ron*C 0.13 ns at ss -40 C; l=0.5u gives the least Ron*w
-xkeeper3 node3 gate3 bottom bottom sg13_lv_pmos w=0.15u l=10u $ narrowest and long, 1.6 Mohm or more when on
+xkeeper3 node3 gate3 bottom bottom sg13_lv_pmos w=0.15u l=10u $ narrowest and long, 2.8 Mohm or more when on
 
 .ends bank_c2

@@ -20,7 +20,9 @@ aclock [clk rst_n start decision] [clk_d rst_n_d start_d decision_d] sar_input
 * Model tune_sar_logic is defined by each deck, where the build path is resolved.
 * d_cosim can run only once in an ngspice run. A deck runs its search with sar_cosim = 1,
 * then sets sar_cosim = 0 and resets for the analyses that follow. The logic outputs are then
-* parked low and the series sources below carry the held code.
+* parked as the logic holds them after a search, and the series sources below carry the held
+* code. dis and done stay high there: with dis parked low the replica node and its bit nodes
+* floated, and the operating point at ss, -40 C, 1.08 V failed gmin and source stepping.
 .if (sar_cosim == 1)
 asearch [clk_d rst_n_d start_d decision_d]
 + [trial3_d trial2_d trial1_d trial0_d code3_d code2_d code1_d code0_d dis_d integrate_d latch_d done_d]
@@ -34,12 +36,13 @@ apark_code3 code3_d parked_low
 apark_code2 code2_d parked_low
 apark_code1 code1_d parked_low
 apark_code0 code0_d parked_low
-apark_dis dis_d parked_low
+apark_dis dis_d parked_high
 apark_integrate integrate_d parked_low
 apark_latch latch_d parked_low
-apark_done done_d parked_low
+apark_done done_d parked_high
 .endif
 .model parked_low d_pulldown
+.model parked_high d_pullup
 
 * Outputs of the search logic
 * An unknown bit leaves at half supply, so no bench can take it for a code

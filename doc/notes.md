@@ -25,6 +25,7 @@ Each entry is a design failure met while building the first cut, with its cause 
 |---|---|---|
 | The operating point failed with gmin and source stepping. | An off bit's node was held only by leakage. | A weak, long PMOS keeper on each bit, on while the switch is off, holds the node at the virtual-ground level. |
 | The filter's DC gain read -66.7 dB. | The operating point found the state with every op-amp output at vdd. | The op-amp's start-up clamp (above). |
+| At slow_cold_cm_low the operating point after the search still needs ngspice's transient operating point. | The bank keepers are 1.7 to 17 Gohm at ss, -40 C since vcm moved to 0.30 vdd, so each off bit's node is nearly floating. With keepers 3 um long (5.8 Gohm there) direct stepping converged, and at 5 um it did not. | Not mended: a 3 um keeper falls to 0.75 Mohm at ff, -40 C, 1.32 V with the input common mode high, four times the reactance of bank_c2's bit 3 at 4 MHz. The transient operating point gives the same code and gate levels as the tune bench. |
 | Switches of 8 um for each unit capacitor gave R_on C of 0.169 ns at ss, -40 C, 1.08 V. | cap_cmim at wcs adds 9% and R_on was above the DC estimate. | 10 um for each unit, 0.132 ns. |
 
 ## Tuning loop
@@ -55,7 +56,7 @@ Each entry is a design failure met while building the first cut, with its cause 
 | The noise bench stopped with "Noise simulation is not (yet) supported with 'option KLU'". | ngspice's noise analysis needs Sparse, and an `option sparse` with a reset inside the run did not switch back. | Each filter deck but noise sets KLU itself. |
 | A cut bit 3 in one C2 bank at fast moved the cutoff from +0.59% to +0.43% and met every row. | gate_errors was only printed, and a goal cannot read it. | A row of the project's own, gate_levels, holds tune.gate_errors at 0 at every corner. The planted fault c2_bit_cut prints 2 at fast and fails it. |
 | A supply ramp with the input common mode at the supply did not reach the latched state. | The op-amp's clamp lifts the first stage, so op-amp 1's outputs stayed at 0.68 V at tt. | The startup_latched bench sets the latched state by initial conditions and holds the input at the supply for 1 us. |
-| The startup bench printed gate_errors = 10 at slow_cold_cm_high, every set bit low at the operating point after the search. | The operating point after the search failed gmin and source stepping and fell back to a transient operating point, which left the code lines low. The search itself held code 2, and the tune bench there reads 0. | Open. The operating point after the search needs a start from the state at the end of the search. |
+| The startup bench printed gate_errors = 10 at slow_cold and slow_cold_cm_low, every set bit low at the operating point after the search (make crossing, commit a9e7569). | Two faults. After the search the benches parked every logic output low, so dis was low, the replica node and its bit nodes floated, and gmin and source stepping failed at ss, -40 C, 1.08 V. ngspice then took its transient operating point, which evaluates each source at time 0, where the start-up bench's supply ramp starts from 0 V. | The parked logic holds dis and done high, as the search logic does once it has ended, and the supply ramp ends before the analyses that follow. The startup bench reads gate_errors = 0 at both crossings, and the tune bench at tt and the stability bench at slow_cold read the same figures as before. |
 
 ## Layout
 
