@@ -177,12 +177,12 @@ You drive vref through the port's 100 ohm. Each further 100 ohm of reference imp
 | stability | slow_passives_70c | code 1, gate_errors 0, pm_deg 67.22, gm_db 7.282, cm_pm_deg 63.24, cm_gm_db 23.21 |
 | stability | slow_cold_cm_low | code 2, gate_errors 0, pm_deg 67.21, gm_db 5.216, cm_pm_deg 64.83, cm_gm_db 21.59 |
 | stability | slow_cold_cm_high | code 2, gate_errors 0, pm_deg 67.2, gm_db 5.172, cm_pm_deg 64.83, cm_gm_db 21.58 |
-| startup | slow_cold | code 2, gate_errors 10, cm_error_mv 2.873 |
+| startup | slow_cold | code 2, gate_errors 0, cm_error_mv 2.873 (rerun at commit 360b9b9) |
 | startup | fast_hot_low | code 13, gate_errors 0, cm_error_mv 9.949 |
 | startup | slow_fast_passives | code 13, gate_errors 0, cm_error_mv 7.274 |
 | startup | fast_slow_passives | code 2, gate_errors 0, cm_error_mv 1.947 |
 | startup | slow_passives_70c | code 1, gate_errors 0, cm_error_mv 4.956 |
-| startup | slow_cold_cm_low | code 2, gate_errors 10, cm_error_mv 4.226 |
+| startup | slow_cold_cm_low | code 2, gate_errors 0, cm_error_mv 4.226 (rerun at commit 360b9b9) |
 | startup | slow_cold_cm_high | code 2, gate_errors 0, cm_error_mv 2.868 |
 | startup_latched | slow_cold | code 2, gate_errors 0, held_cm_mv 491.1, cm_error_mv 2.873 |
 | startup_latched | fast_hot_low | code 13, gate_errors 0, held_cm_mv 362.4, cm_error_mv 9.95 |
@@ -201,7 +201,6 @@ The figures below miss a limit or a budget of the plan at a crossing. Each stand
 | opamp_headroom | fast_hot_low | headroom_mv -8.6 mV, first-stage NMOS loads | the plan's 50 mV |
 | opamp | fast_hot_low, slow_fast_passives | gbw_mhz 206 and 199, dc_gain_db 41.3 at fast_hot_low, inv_a_real_pct -0.49% there | the plan's 300 MHz, 55 dB and 0.33% |
 | stability | slow_fast_passives | cm_pm_deg 50.6 deg | cm_phase_margin's 50 deg is met, the plan's 55 deg is not |
-| startup | slow_cold, slow_cold_cm_low | gate_errors 10, at the operating point after the search | no row reads it on this bench |
 
 The differential loops keep a gain margin of 4.2 dB at fast_slow_passives and 5.2 dB at slow_cold (stability bench, op-amp 2). No row of the specification reads the gain margin, so it is stated here for your own loop budget.
 
