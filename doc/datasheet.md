@@ -277,21 +277,21 @@ The figures below hold at tt, with the extracted op-amp and every other block on
 
 | Figure | Value | Run |
 |---|---|---|
-| P, supply power after done | 3.380 mW | power bench (idle_mw), tt, commit dacd9c7, extracted op-amp |
-| fc, tuned cutoff | 4.018 MHz, code 7 | tune bench, tt, commit dacd9c7, extracted op-amp |
-| Input noise, 1 kHz to 4 MHz | 81.8 uV rms | noise_sweep bench, tt, commit dacd9c7, extracted op-amp |
-| Tone level for -60 dBc IM3, each tone | 332 mV peak | im3 bench, tt, commits 98b1a31 and f286699, extracted op-amp |
-| Energy per pole, P/(N fc) | 280 pJ | from the rows above |
-| Dynamic range, DR | 69.2 dB | from the rows above |
-| Figure of merit, P/(N fc DR) | 34.0 aJ | from the rows above |
+| P, supply power after done | 3.381 mW | power bench (idle_mw), tt, commit aadea8c, extracted op-amp |
+| fc, tuned cutoff | 4.018 MHz, code 7 | tune bench, tt, commit aadea8c, extracted op-amp |
+| Input noise, 1 kHz to 4 MHz | 81.8 uV rms | noise_sweep bench, tt, commit aadea8c, extracted op-amp |
+| Tone level for -60 dBc IM3, each tone | 331 mV peak | im3 bench, tt, commit aadea8c, extracted op-amp |
+| Energy per pole, P/(N fc) | 281 pJ | from the rows above |
+| Dynamic range, DR | 69.1 dB | from the rows above |
+| Figure of merit, P/(N fc DR) | 34.2 aJ | from the rows above |
 
-The im3 bench ran at tt with tones of 200, 300, 330, 360 and 400 mV peak each (`signoff sim signoff/lpf.toml im3 --corner tt --samples 0 --at tone_amplitude=...`), the first three at commit 98b1a31 and the last two at commit f286699. Both commits hold the circuits of c78ac89. Both ran the im3 bench as it was before commit 842f7ed, a single transient of 9.7 us on the Sparse solver, which reads -81.0 dBc at 200 mV where the present bench reads -85.6 dBc. Near 330 mV the products grow by more than 10 dB for each dB of tone, so the level for -60 dBc moves little, but it was not rerun.
+The rows above come from `make merit` at commit aadea8c, which runs the im3 bench at tt with tones of 300, 330 and 360 mV peak each. The 200 and 400 mV points ran at the same commit with `signoff sim signoff/lpf.toml im3 --corner tt --samples 0 --at tone_amplitude=0.2,0.4`.
 
 | Tone, peak each | 200 mV | 300 mV | 330 mV | 360 mV | 400 mV |
 |---|---|---|---|---|---|
-| IM3 | -81.0 dBc | -73.3 dBc | -61.2 dBc | -44.4 dBc | -31.7 dBc |
+| IM3 | -85.6 dBc | -72.1 dBc | -60.8 dBc | -44.4 dBc | -31.6 dBc |
 
-IM3 rises about 2 dB for each dB of tone up to 300 mV, then steeply, as the filter begins to clip. At 400 mV the output holds third-order products of 10 to 22 mV near 3 MHz. The level of -60 dBc is interpolated in dB between 330 and 360 mV, so it lies at the onset of clipping and not on the third-order slope. With the power of the sign-off row (3.376 mW, tuning loop running, same run) the energy per pole is 280 pJ and the figure of merit 34.0 aJ as well. The SAR's switching power is not included.
+IM3 rises about 2 dB for each dB of tone up to 300 mV, then steeply, as the filter begins to clip. At 400 mV the output holds third-order products of 10 to 22 mV near 3 MHz (commit f286699, same circuits). The level of -60 dBc is interpolated in dB between 330 and 360 mV, so it lies at the onset of clipping and not on the third-order slope. The SAR's switching power is not included.
 
 ## Area
 
