@@ -22,7 +22,7 @@ mkdir -p "$work"
 # The kit's cell models carry edge paths that Icarus leaves out with a
 # warning; they hold no delay, so nothing is lost.
 echo "building the routed netlist's power bench"
-iverilog -g2012 -o "$work/bench" flow/power_bench.sv "$results/6_final.v" \
+iverilog -g2012 -I tests/sar -o "$work/bench" flow/power_bench.sv "$results/6_final.v" \
     "$platform_dir/verilog/sg13g2_stdcell.v" 2> "$work/build.log" \
     || { cat "$work/build.log"; echo "error: the power bench did not build"; exit 1; }
 for record in search idle; do

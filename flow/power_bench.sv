@@ -3,14 +3,7 @@
 
 module power_bench;
 
-  // Loop model constants, as in the SAR bench
-  localparam real HalfPeriod = 20.833;
-  localparam real Period     = 2.0 * HalfPeriod;
-  localparam real Reference  = 0.80;
-  localparam real Resistance = 48.0e3;
-  localparam real FixedCap   = 5.475e-12;
-  localparam real UnitCap    = 230.8e-15;
-  localparam real Window     = 8.0 * Period * 1.0e-9;
+  `include "loop_model.svh"
 
   // Code the loop model asks for, the tuner's code at tt
   localparam real IdealCode = 7.4;
@@ -36,11 +29,6 @@ module power_bench;
   );
 
   always #(HalfPeriod) clk = ~clk;
-
-  // Replica voltage at the end of the window
-  function automatic real window_voltage(input real capacitance);
-    return Reference * (1.0 - $exp(-Window / (Resistance * capacitance)));
-  endfunction
 
   // Compare the replica against the threshold at each latch
   always @(posedge latch) begin

@@ -13,7 +13,7 @@ iverilog -g2012 -o build/sar/tune_sar rtl/tune_sar_cosim.sv rtl/tune_sar.sv
 run_test() {
     local name=$1 figure=$2
     echo "running $name"
-    iverilog -g2012 -o "build/sar/$name" "tests/sar/$name.sv" rtl/tune_sar.sv
+    iverilog -g2012 -I tests/sar -o "build/sar/$name" "tests/sar/$name.sv" rtl/tune_sar.sv
     vvp -n "build/sar/$name" | tee "build/sar/$name.log"
     grep -q "^$figure = [0-9][0-9]*\$" "build/sar/$name.log"
 }

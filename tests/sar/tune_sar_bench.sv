@@ -3,15 +3,7 @@
 
 module tune_sar_bench;
 
-  // Loop model constants
-  // Half a period in whole picoseconds, so that offsets from an edge land exactly
-  localparam real HalfPeriod  = 20.833;
-  localparam real Period      = 2.0 * HalfPeriod;
-  localparam real Reference   = 0.80;
-  localparam real Resistance  = 48.0e3;
-  localparam real FixedCap    = 5.475e-12;
-  localparam real UnitCap     = 230.8e-15;
-  localparam real Window      = 8.0 * Period * 1.0e-9;
+  `include "loop_model.svh"
 
   // Search length in clock edges, counted from the first edge that may take start
   // Two edges pass start through the synchronizer, one takes its edge, and the
@@ -42,11 +34,6 @@ module tune_sar_bench;
 
   // Number every rising edge
   always @(posedge clk) edge_count++;
-
-  // Replica voltage at the end of the window
-  function automatic real window_voltage(input real capacitance);
-    return Reference * (1.0 - $exp(-Window / (Resistance * capacitance)));
-  endfunction
 
   // Compare the replica against the threshold at each latch
   always @(posedge latch) begin
