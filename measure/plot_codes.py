@@ -1,13 +1,8 @@
 """Tuned code plot"""
 
-import argparse
 import sys
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
-
+from measure.plotting import parse_plot_arguments, plt, save
 from measure.runs import figure, labelled
 from measure.table import TableError
 
@@ -31,11 +26,9 @@ def read_codes(items):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Plot the tuned code against corner and temperature")
-    parser.add_argument("image", help="PNG file to write")
-    parser.add_argument("runs", nargs="+", help="CORNER,TEMP=FOLDER of tune bench runs")
-    parser.add_argument("--title", default="Tuned code against temperature (schematic)")
-    arguments = parser.parse_args(argv)
+    arguments = parse_plot_arguments("Plot the tuned code against corner and temperature", "runs",
+                                     "CORNER,TEMP=FOLDER of tune bench runs",
+                                     "Tuned code against temperature (schematic)", argv, many=True)
 
     try:
         series = read_codes(arguments.runs)
@@ -63,10 +56,7 @@ def main(argv=None):
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8, loc="upper center", ncol=len(series))
     axis.set_title(arguments.title, fontsize=10)
-    figure_.tight_layout()
-    figure_.savefig(arguments.image)
-    print(f"wrote {arguments.image}")
-    return 0
+    return save(figure_, arguments.image)
 
 
 if __name__ == "__main__":

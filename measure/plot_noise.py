@@ -1,15 +1,11 @@
 """Input noise plot"""
 
-import argparse
 import sys
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
 import numpy
 
 from measure.noise import PASSBAND_HZ, figures
+from measure.plotting import parse_plot_arguments, plt, save
 from measure.table import TableError, read_columns
 
 PLOT_HZ = (1e5, 1e7)
@@ -17,11 +13,9 @@ LIMIT_NV = 60.0
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Plot the input-referred noise density after tuning")
-    parser.add_argument("image", help="PNG file to write")
-    parser.add_argument("table", help="wrdata file of frequency, input and output density")
-    parser.add_argument("--title", default="Input-referred noise (schematic)")
-    arguments = parser.parse_args(argv)
+    arguments = parse_plot_arguments("Plot the input-referred noise density after tuning", "table",
+                                     "wrdata file of frequency, input and output density",
+                                     "Input-referred noise (schematic)", argv)
 
     # Read the density and its integral
     try:
@@ -51,10 +45,7 @@ def main(argv=None):
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8, loc="upper left")
     axis.set_title(arguments.title, fontsize=10)
-    figure_.tight_layout()
-    figure_.savefig(arguments.image)
-    print(f"wrote {arguments.image}")
-    return 0
+    return save(figure_, arguments.image)
 
 
 if __name__ == "__main__":

@@ -1,23 +1,16 @@
 """Response plot"""
 
-import argparse
 import sys
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
-
+from measure.plotting import parse_plot_arguments, plt, save
 from measure.response import figures
 from measure.table import TableError, read_columns
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Plot tuned filter responses")
-    parser.add_argument("image", help="PNG file to write")
-    parser.add_argument("tables", nargs="+", help="LABEL=PATH of wrdata files of frequency and gain in dB")
-    parser.add_argument("--title", default="Tuned response (schematic)")
-    arguments = parser.parse_args(argv)
+    arguments = parse_plot_arguments("Plot tuned filter responses", "tables",
+                                     "LABEL=PATH of wrdata files of frequency and gain in dB",
+                                     "Tuned response (schematic)", argv, many=True)
 
     # Draw each tuned response
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
@@ -42,10 +35,7 @@ def main(argv=None):
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8, loc="lower left")
     axis.set_title(arguments.title)
-    figure.tight_layout()
-    figure.savefig(arguments.image)
-    print(f"wrote {arguments.image}")
-    return 0
+    return save(figure, arguments.image)
 
 
 if __name__ == "__main__":

@@ -1,14 +1,10 @@
 """Search transient plot"""
 
-import argparse
 import sys
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
 import numpy
 
+from measure.plotting import parse_plot_arguments, plt, save
 from measure.search import COLUMNS, decisions, search_code
 from measure.table import TableError, read_columns
 
@@ -16,11 +12,9 @@ WINDOW_BEFORE_S = 60e-9
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Plot the replica node against the threshold through a search")
-    parser.add_argument("image", help="PNG file to write")
-    parser.add_argument("table", help="wrdata file of the search bench")
-    parser.add_argument("--title", default="Tuning search (schematic)")
-    arguments = parser.parse_args(argv)
+    arguments = parse_plot_arguments("Plot the replica node against the threshold through a search", "table",
+                                     "wrdata file of the search bench",
+                                     "Tuning search (schematic)", argv)
 
     # Read the waveforms and the decisions
     try:
@@ -69,10 +63,7 @@ def main(argv=None):
     lower.set_xlabel("time (us)")
     lower.grid(True, alpha=0.3)
     lower.text(0.99, 0.1, f"held code {search_code(records)}", transform=lower.transAxes, ha="right", fontsize=7)
-    figure_.tight_layout()
-    figure_.savefig(arguments.image)
-    print(f"wrote {arguments.image}")
-    return 0
+    return save(figure_, arguments.image)
 
 
 if __name__ == "__main__":
