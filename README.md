@@ -99,7 +99,7 @@ The figures below come from one clean-clone run of `.ci/run` at commit 446b8ee, 
 
 The same run caught every planted fault: sar_inverted_decision (logic_bench, 102 failures), bank_c13_fixed_units_lost (model_cutoff, +5.64% at fast), code_reversed (function_typical, -18.5%), comparator_stuck_low (function_typical, +31.1%), c2_bit_cut (gate_levels, 2 at fast), and in the op-amp's configuration miller_plates_reversed (LVS). The op-amp's layout has 0 DRC errors, matches its schematic and takes 13,804 um2.
 
-`signoff/pending` lists what is still open, all of it the project's own items and none a row of the specification: the op-amp's headroom at one crossing, its gain, bandwidth and noise budgets, the area budget, and the operating point of the startup bench at the slow-cold crossing. The datasheet in `doc/datasheet.md` has the corners, crossings, Monte Carlo spreads, the model and the logic, and `doc/design_review.rst` the design review with the test that covers each case.
+`signoff/pending` lists what is still open, all of it the project's own items and none a row of the specification: the op-amp's headroom at one crossing, its gain, bandwidth and noise budgets and the area budget. The datasheet in `doc/datasheet.md` has the corners, crossings, Monte Carlo spreads, the model and the logic, and `doc/design_review.rst` the design review with the test that covers each case.
 
 ## Files
 
