@@ -35,6 +35,7 @@ GATE_REACH = 0.18         # gate poly past the diffusion
 POLY_SPACE = 0.18
 METAL1_SPACE = 0.18
 WIRE = 0.22               # Metal2 stub width
+STUB = 0.70               # Metal2 stub length, for the 0.144 um2 minimum area
 RAIL = 0.30               # Metal3 rail width
 RAIL_PITCH = 0.65
 UPPER_RAIL = 0.40         # Metal5 rail width
@@ -44,6 +45,9 @@ SPINE_PITCH = 0.70
 RING = 0.50               # tap ring width
 RING_GAP = 1.00           # device diffusion to tap ring
 WELL_OVER_RING = 0.40
+WELL_SPACE = 1.80         # NWell to NWell of another net
+MODULE_GAP = 2 * WELL_OVER_RING + WELL_SPACE
+WELL_TO_PTAP = 1.00       # ntap ring to ptap ring, over 0.24 of NWell to ptap
 TOPMETAL_WIDTH = 1.64
 
 
@@ -334,26 +338,35 @@ def rail_order(nets, middle):
 
 
 def module(x, floor, rows, source, kind):
-    """Rows of transistors with their stubs and Metal3 rails inside one tap ring; returns its outer top."""
+    """Rows of transistors with stubs and Metal3 rails in one tap ring; returns its outer top and right and
+    the top rail of its first row."""
     y = floor + RING + 0.6 + 0.9
     placed = []
     for segments in rows:
         nets, (x0, y0, x1, y1), bar_bottom = transistor_row(x, y, segments, source)
         order = rail_order({net for net, _, _ in nets} - {source}, source)
-        rail_y = {net: y1 + 1.2 + index * RAIL_PITCH for index, net in enumerate(order)}
 
-        # Stubs to the rails
+        # Rails over the row's own diffusion, Metal3 clears every lower layer
+        rail_y = {net: y0 + 0.3 + index * RAIL_PITCH for index, net in enumerate(order)}
+
+        # Stubs up or down to the rails
         for net, stub_x, stub_y in nets:
-            top = rail_y[net]
-            DRAW.metal(2, stub_x - WIRE / 2, stub_y, stub_x + WIRE / 2, top + 0.15)
-            DRAW.square(VIA[2], stub_x, top, VIA_SIZE)
+            rail = rail_y[net]
+            low, high = min(stub_y, rail - 0.15), max(stub_y + 0.3, rail + 0.15)
+
+            # Keep a stub beside its rail over the Metal2 minimum area
+            if high - low < STUB:
+                low, high = (low, low + STUB) if rail < stub_y + 0.15 else (high - STUB, high)
+            DRAW.metal(2, stub_x - WIRE / 2, low, stub_x + WIRE / 2, high)
+            DRAW.square(VIA[2], stub_x, rail, VIA_SIZE)
         placed.append((nets, x0, x1, (y0 + bar_bottom, y0 - 0.3), rail_y))
-        y = max(rail_y.values()) + RAIL / 2 + 0.6 - bar_bottom
+        row_top = max(y1 + 0.6, max(rail_y.values()) + RAIL / 2)
+        y = row_top + 0.4 - bar_bottom
 
     # Ring and source bars
     left = min(item[1] for item in placed) - RING_GAP
     right = max(item[2] for item in placed) + RING_GAP
-    top = max(max(item[4].values()) for item in placed) + 0.9
+    top = row_top + 0.6
     DRAW.ring(left, floor + RING, right, top, "ntap" if kind == "pmos" else "ptap")
     EDGES.append(right + RING)
     ring_x = right + RING / 2
@@ -365,7 +378,7 @@ def module(x, floor, rows, source, kind):
         for net, value in rail_y.items():
             stubs = [stub_x for other, stub_x, _ in nets if other == net]
             LOWER_RAILS.append((net, value, min(stubs + [ring_x]) - 0.2))
-    return top + RING
+    return top + RING, right + RING, max(placed[0][4].values())
 
 
 # Passive blocks
@@ -414,7 +427,7 @@ def main():
 
     mirror = [[segment("pmos", width, length, *with_dummies(*units(row, gate, drain, "vdd"), "vdd"))]
               for row in reversed(rows)]
-    y = module(0, 0.0, mirror, "vdd", "pmos") + 3.0
+    y = module(0, 0.0, mirror, "vdd", "pmos")[0] + MODULE_GAP
 
     # Input pair in two rows, common centroid, and the start-up clamp
     width, length, count = finger("xmp1")
@@ -435,13 +448,17 @@ def main():
             segments.append(segment("pmos", clamp_width, clamp_length,
                                     *single("ib", "x2", "tail", clamp_count, mirrored=True)))
         pair.append(segments)
-    y = module(0, y, pair, "tail", "pmos") + 3.0
+    pair_top, pair_right, pair_rails = module(0, y, pair, "tail", "pmos")
 
-    # CMFB error pair
+    # CMFB error pair beside the input pair, one well spacing apart
     width, length, count = finger("xmc1", paired=False)
     segments = [segment("pmos", width, length, *single("cmg", "cmc", "ctail", count)),
                 segment("pmos", width, length, *single("vcm", "cmd", "ctail", count, mirrored=True))]
-    y = module(0, y, [segments], "ctail", "pmos") + 3.0
+    # Its rails cross the pair's, so they start one pitch above the pair's first rails.
+    error_x = pair_right + MODULE_GAP + RING + RING_GAP
+    error_floor = pair_rails + RAIL_PITCH - (RING + 0.6 + 0.9 + 0.3)
+    error_top, _, _ = module(error_x, error_floor, [segments], "ctail", "pmos")
+    y = max(pair_top, error_top) + WELL_TO_PTAP
 
     # First-stage loads and CMFB diodes, one row
     width, length, _ = finger("xml1")
@@ -466,7 +483,7 @@ def main():
                 segment("nmos", cross_width, cross_length, *single("x2", "x1", "vss", cross_count)),
                 segment("nmos", cross_width, cross_length, *single("x1", "x2", "vss", cross_count, mirrored=True)),
                 segment("nmos", width, length, *with_dummies(*units(other, gate, drain, "vss"), "vss"))]
-    y = module(0, y, [loads, segments], "vss", "nmos")
+    y = module(0, y, [loads, segments], "vss", "nmos")[0]
     transistor_top = y
     print(f"layout: transistor column {max(EDGES):.1f} um wide, {transistor_top:.1f} um tall", flush=True)
 
