@@ -3,6 +3,7 @@
 # Device sizes come from cells/opamp.spice and cells/unit_res.spice, so a
 # resize there is a rerun of `make layout`. Devices are the kit's PCells,
 # drawn one at a time by layout/pcell.py under KLayout's Python.
+import math
 import os
 import re
 import subprocess
@@ -48,6 +49,8 @@ WELL_OVER_RING = 0.40
 WELL_SPACE = 1.80         # NWell to NWell of another net
 MODULE_GAP = 2 * WELL_OVER_RING + WELL_SPACE
 WELL_TO_PTAP = 1.00       # ntap ring to ptap ring, over 0.24 of NWell to ptap
+RESISTOR_GAP = 1.00       # implant to implant between resistors
+RESISTOR_RING_GAP = 1.00
 TOPMETAL_WIDTH = 1.64
 
 
@@ -383,23 +386,22 @@ def module(x, floor, rows, source, kind):
 
 # Passive blocks
 
-def resistor_row(x, y, items):
-    """Vertical rppd resistors side by side; items are (cell, bottom net, top net)."""
-    cursor = x
-    top = y
-    heads = []
-    for cell, bottom_net, top_net in items:
-        metal = boxes(cell, METAL[1])
-        left = min(box[0] for box in boxes(cell, (14, 0)))
-        DRAW.place(cell, cursor - left, y)
-        low, high = metal[0], metal[-1]
-        for box, net in ((low, bottom_net), (high, top_net)):
-            heads.append((net, cursor - left + (box[0] + box[2]) / 2, y + (box[1] + box[3]) / 2,
-                          cursor - left + box[0], cursor - left + box[2], box is low))
-        right = max(box[2] for box in boxes(cell, (14, 0)))
-        top = max(top, y + high[3])
-        cursor += right - left + 1.0
-    return heads, cursor - 1.0, top
+def lying(cell, x, band):
+    """Place a vertical kit resistor along x, its implant from x and from the band's bottom.
+
+    Returns the low and high heads as Metal1 boxes, and the implant's right end."""
+    implant = boxes(cell, PSD)
+    x0 = min(box[0] for box in implant)
+    x1 = max(box[2] for box in implant)
+    y0 = min(box[1] for box in implant)
+    y1 = max(box[3] for box in implant)
+
+    # Turn a quarter clockwise, so that the cell's (u, v) lands on (ox + v, oy - u)
+    ox, oy = x - y0, band + x1
+    DRAW.place(cell, ox, oy, rotation=-math.pi / 2)
+    metal = boxes(cell, METAL[1])
+    heads = [(ox + box[1], oy - box[2], ox + box[3], oy - box[0]) for box in (metal[0], metal[-1])]
+    return heads, ox + y1
 
 
 def main():
@@ -492,49 +494,76 @@ def main():
     nets = ["vdd"] + rail_order(nets - {"vdd", "vss"}, "vss")[::-1]
     channel = max(EDGES) + 1.5
     spine_x = {net: channel + index * SPINE_PITCH for index, net in enumerate(nets)}
-    passive_x = channel + len(nets) * SPINE_PITCH + 1.5
 
-    # Miller network and sensing resistors, one row alike for both sides
+    # Resistors below the transistors, lying along x in bands
+    # A band holds one unit resistor and at most one short resistor on its right; R2 has the
+    # bottom band to itself. The p side's bands sit low and the n side's high.
     unit = pcell("rppd", w=f"{microns(UNIT['w']):g}u", l=f"{microns(UNIT['l']):g}u", b="0")
 
     def resistor(name):
         device = SCHEMATIC[name]
         return pcell("rppd", w=f"{microns(device['w']):g}u", l=f"{microns(device['l']):g}u", b="0")
 
-    items = [(unit, "outp", "sp1"), (unit, "sp2", "sp1"), (unit, "sp2", "sp3"), (unit, "cms", "sp3"),
-             (resistor("xrz1"), "x1", "z1"), (resistor("xr11"), "m1", "mid"), (resistor("xr2"), "vss", "mid"),
-             (resistor("xr12"), "m2", "mid"), (resistor("xrz2"), "x2", "z2"),
-             (unit, "cms", "sn3"), (unit, "sn2", "sn3"), (unit, "sn2", "sn1"), (unit, "outn", "sn1")]
-    below = ["outp", "cms", "x1", "m1", "vss", "m2", "x2", "outn"]
-    above = ["z1", "mid", "z2"]
-    floor = 0.0
-    row_y = floor + RING + 1.5 + len(below) * UPPER_PITCH
-    heads, row_right, row_top = resistor_row(passive_x + RING + 1.0, row_y, items)
-    rail_y = {net: row_y - 1.5 - index * UPPER_PITCH for index, net in enumerate(below)}
-    top_y = {net: row_top + 1.5 + index * UPPER_PITCH for index, net in enumerate(above)}
+    bands = [[(resistor("xr2"), "vss", "mid")],
+             [(unit, "outp", "sp1"), (resistor("xrz1"), "x1", "z1")],
+             [(unit, "sp2", "sp1"), (resistor("xr11"), "m1", "mid")],
+             [(unit, "sp2", "sp3")],
+             [(unit, "cms", "sp3")],
+             [(unit, "cms", "sn3")],
+             [(unit, "sn2", "sn3")],
+             [(unit, "sn2", "sn1"), (resistor("xr12"), "m2", "mid")],
+             [(unit, "outn", "sn1"), (resistor("xrz2"), "x2", "z2")]]
+    internal = {"sp1", "sp2", "sp3", "sn1", "sn2", "sn3"}
+
+    # Measure the bands
+    heights = []
+    for items in bands:
+        implant = [boxes(cell, PSD) for cell, _, _ in items]
+        heights.append(max(max(box[2] for box in found) - min(box[0] for box in found) for found in implant))
+    block_height = sum(heights) + RESISTOR_GAP * (len(bands) - 1) + 2 * (RESISTOR_RING_GAP + RING)
+    bottom = -WELL_TO_PTAP - block_height
+    band = bottom + RING + RESISTOR_RING_GAP
+    left = 0.0
+    heads = []
+    block_right = left
+    for items, height in zip(bands, heights):
+        cursor = left
+        slot = 0
+        for cell, low_net, high_net in items:
+            (low, high), cursor = lying(cell, cursor, band)
+            for box, net in ((low, low_net), (high, high_net)):
+                head_x = (box[0] + box[2]) / 2
+                if net in internal:
+                    heads.append((net, box))
+                    continue
+
+                # Take the next rail slot of the band, with a Metal1 jog from the head
+                rail = band + 0.45 + slot * RAIL_PITCH
+                slot += 1
+                DRAW.metal(1, box[0], min(box[1], rail - 0.2), box[2], max(box[3], rail + 0.2))
+                DRAW.stack(head_x, rail, 1, 3)
+                start = head_x - 0.2 if head_x < spine_x[net] else head_x + 0.2
+                LOWER_RAILS.append((net, rail, start))
+                if net == "vss":
+                    vss_rail = rail
+            block_right = max(block_right, cursor)
+            cursor += RESISTOR_GAP
+        band += height + RESISTOR_GAP
 
     # Join the unit resistors in series
-    for net in ("sp1", "sp2", "sp3", "sn1", "sn2", "sn3"):
-        joined = [head for head in heads if head[0] == net]
-        DRAW.metal(1, min(head[3] for head in joined), joined[0][2] - 0.15,
-                   max(head[4] for head in joined), joined[0][2] + 0.15)
+    for net in sorted(internal):
+        joined = [box for other, box in heads if other == net]
+        DRAW.metal(1, min(box[0] for box in joined), min(box[1] for box in joined),
+                   max(box[2] for box in joined), max(box[3] for box in joined))
 
-    # Heads to Metal5 rails
-    for net, head_x, head_y, _, _, low in heads:
-        if net in rail_y or net in top_y:
-            target = rail_y[net] if low else top_y[net]
-            DRAW.stack(head_x, head_y, 1, 2)
-            DRAW.metal(2, head_x - WIRE / 2, min(head_y, target), head_x + WIRE / 2, max(head_y, target))
-            DRAW.stack(head_x, target, 2, 5)
-            UPPER_RAILS.append((net, target, head_x))
-    inner = (passive_x, floor + RING, row_right + 1.0, max(top_y.values()) + 1.0)
+    # Ring, tied to the vss rail on its left side
+    inner = (left - RESISTOR_RING_GAP, bottom + RING, block_right + RESISTOR_RING_GAP, -WELL_TO_PTAP - RING)
     DRAW.ring(*inner, "ptap")
-    DRAW.stack(inner[0] - RING / 2, rail_y["vss"], 1, 5)
-    UPPER_RAILS.append(("vss", rail_y["vss"], inner[0] - RING / 2))
-    print(f"layout: resistor row {inner[2] - inner[0]:.1f} um wide, {inner[3] - inner[1]:.1f} um tall",
+    ring_x = inner[0] - RING / 2
+    DRAW.stack(ring_x, vss_rail, 1, 3)
+    LOWER_RAILS.append(("vss", vss_rail, ring_x - 0.2))
+    print(f"layout: resistor block {inner[2] - inner[0]:.1f} um wide, {inner[3] - inner[1]:.1f} um tall",
           flush=True)
-    resistor_bands = [(min(rail_y.values()) - 0.5, max(rail_y.values()) + 0.5),
-                      (min(top_y.values()) - 0.5, max(top_y.values()) + 0.5)]
 
     # Capacitors above the transistors, the p side left and the n side right
     # Each row takes its rails in the gap below it, on Metal5 to the spines.
@@ -546,18 +575,8 @@ def main():
     cap_cells = [[capacitor(name) for name in row] for row in cap_rows]
     cap_plates = [[boxes(cell, METAL[5])[0] for cell, _ in cells] for cells in cap_cells]
 
-    # Lift the capacitors until their rails clear the resistor rails
-    def bands(base):
-        found = []
-        for plates in cap_plates:
-            gap = 1.5 + 2 * len(plates) * UPPER_PITCH
-            found.append((base, base + gap))
-            base += gap + max(plate[3] - plate[1] for plate in plates) + 1.0
-        return found
-
-    floor = 0.0
-    while not all(a[1] + 1.0 < b[0] or b[1] + 1.0 < a[0] for a in bands(floor) for b in resistor_bands):
-        floor += 0.5
+    # Metal5 carries only the capacitors' rails, so the stack starts at the resistor block
+    floor = bottom
     for row, cells, plates in zip(cap_rows, cap_cells, cap_plates):
         span = sum(plate[2] - plate[0] for plate in plates) + 4.0 * (len(row) - 1)
         x = channel - 1.0 - span
@@ -582,11 +601,12 @@ def main():
                 DRAW.cut(5, tab_x, y)
             UPPER_RAILS.append((net, y, tab_x))
         floor = cap_y + max(plate[3] - plate[1] for _, _, plate in placed) + 1.0
-    print(f"layout: capacitors {floor:.1f} um tall over the transistors", flush=True)
+    print(f"layout: capacitors {floor - bottom:.1f} um tall over the transistors and resistors", flush=True)
 
     # Rails and spines
     for net, y, start in LOWER_RAILS:
-        DRAW.metal(3, start, y - RAIL / 2, spine_x[net] + 0.25, y + RAIL / 2)
+        end = spine_x[net] + (0.25 if start < spine_x[net] else -0.25)
+        DRAW.metal(3, start, y - RAIL / 2, end, y + RAIL / 2)
         DRAW.cut(3, spine_x[net], y)
     for net, y, start in UPPER_RAILS:
         end = spine_x[net] + (0.25 if start < spine_x[net] else -0.25)
