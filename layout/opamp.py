@@ -215,8 +215,8 @@ LIBRARY.add(TOP)
 DRAW = Drawing(TOP)
 
 # Rails and spines, filled as modules are placed
-LOWER_RAILS = []   # (net, y, x_start) on Metal3, running right to the spine
-UPPER_RAILS = []   # (net, y, x_start) on Metal5, running left to the spine
+LOWER_RAILS = []   # (net, y, x_start) on Metal3, to the spine from either side
+UPPER_RAILS = []   # (net, y, x_start) on Metal5, the capacitors' rails to the spine
 EDGES = []         # right edges of the transistor rows
 
 
