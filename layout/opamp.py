@@ -38,20 +38,19 @@ METAL1_SPACE = 0.18
 WIRE = 0.22               # Metal2 stub width
 STUB = 0.70               # Metal2 stub length, for the 0.144 um2 minimum area
 RAIL = 0.30               # Metal3 rail width
-RAIL_PITCH = 0.60          # 0.39 um via pads keep 0.21 um to the next rail
+RAIL_PITCH = 0.65
 UPPER_RAIL = 0.40         # Metal5 rail width
-UPPER_PITCH = 0.75         # rails over 0.39 um wide keep 0.24 um
+UPPER_PITCH = 0.90
 SPINE = 0.40              # Metal4 spine width, covers the via pads
-SPINE_PITCH = 0.65         # spines over 0.39 um wide keep 0.24 um
+SPINE_PITCH = 0.70
 RING = 0.50               # tap ring width
 RING_GAP = 1.00           # device diffusion to tap ring
 WELL_OVER_RING = 0.40
 WELL_SPACE = 1.80         # NWell to NWell of another net
 MODULE_GAP = 2 * WELL_OVER_RING + WELL_SPACE
 WELL_TO_PTAP = 1.00       # ntap ring to ptap ring, over 0.24 of NWell to ptap
-RESISTOR_GAP = 0.60       # implant to implant, over 0.31 of EXTBlock to pSD
-RESISTOR_RING_GAP = 0.60
-CAP_GAP = 2.00            # MIM to MIM, for 0.6 um between the wide Metal5 plates
+RESISTOR_GAP = 1.00       # implant to implant between resistors
+RESISTOR_RING_GAP = 1.00
 TOPMETAL_WIDTH = 1.64
 
 
@@ -496,15 +495,6 @@ def main():
     channel = max(EDGES) + 1.5
     spine_x = {net: channel + index * SPINE_PITCH for index, net in enumerate(nets)}
 
-    # Capacitor cells, placed over the others at the end
-    def capacitor(name):
-        device = SCHEMATIC[name]
-        return pcell("cmim", w=f"{microns(device['w']):g}u", l=f"{microns(device['l']):g}u"), device["nodes"]
-
-    cap_rows = [["xcsp", "xcsn"], ["xcc21", "xcc22"], ["xcc11", "xcc12"]]
-    cap_cells = [[capacitor(name) for name in row] for row in cap_rows]
-    cap_plates = [[boxes(cell, METAL[5])[0] for cell, _ in cells] for cells in cap_cells]
-
     # Resistors below the transistors, lying along x in bands
     # A band holds one unit resistor and at most one short resistor on its right; R2 has the
     # bottom band to itself. The p side's bands sit low and the n side's high.
@@ -533,11 +523,7 @@ def main():
     block_height = sum(heights) + RESISTOR_GAP * (len(bands) - 1) + 2 * (RESISTOR_RING_GAP + RING)
     bottom = -WELL_TO_PTAP - block_height
     band = bottom + RING + RESISTOR_RING_GAP
-
-    # Line the block's left side up with the capacitors' left edge, which overhangs the transistors
-    cap_left = channel - 1.0 - max(sum(plate[2] - plate[0] for plate in plates) + CAP_GAP * (len(plates) - 1)
-                                   for plates in cap_plates)
-    left = cap_left + RING + RESISTOR_RING_GAP
+    left = 0.0
     heads = []
     block_right = left
     for items, height in zip(bands, heights):
@@ -581,10 +567,18 @@ def main():
 
     # Capacitors above the transistors, the p side left and the n side right
     # Each row takes its rails in the gap below it, on Metal5 to the spines.
+    def capacitor(name):
+        device = SCHEMATIC[name]
+        return pcell("cmim", w=f"{microns(device['w']):g}u", l=f"{microns(device['l']):g}u"), device["nodes"]
+
+    cap_rows = [["xcsp", "xcsn"], ["xcc21", "xcc22"], ["xcc11", "xcc12"]]
+    cap_cells = [[capacitor(name) for name in row] for row in cap_rows]
+    cap_plates = [[boxes(cell, METAL[5])[0] for cell, _ in cells] for cells in cap_cells]
+
     # Metal5 carries only the capacitors' rails, so the stack starts at the resistor block
     floor = bottom
     for row, cells, plates in zip(cap_rows, cap_cells, cap_plates):
-        span = sum(plate[2] - plate[0] for plate in plates) + CAP_GAP * (len(row) - 1)
+        span = sum(plate[2] - plate[0] for plate in plates) + 4.0 * (len(row) - 1)
         x = channel - 1.0 - span
         tabs = []
         placed = []
@@ -592,7 +586,7 @@ def main():
             placed.append((cell, x - plate[0], plate))
             right = x + plate[2] - plate[0]
             tabs += [(right - 1.0, bottom_net, "bottom"), (right - 4.0, top_net, "top")]
-            x = right + CAP_GAP
+            x = right + 4.0
         gap = 1.5 + len(tabs) * UPPER_PITCH
         cap_y = floor + gap
         for cell, origin, plate in placed:
