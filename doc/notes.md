@@ -14,10 +14,44 @@ Each entry is a design failure met while building the first cut, with its cause 
 | Input noise was 10.9 nV/rtHz with a 100 uA tail. | Too little input gm. | A 140 uA tail with a 144 um pair, 9.3 nV/rtHz. |
 | The main tail kept 16 mV of Vds above Vdsat and the CMFB tail -48.7 mV at ss, -40 C, 1.08 V, and -9.0 mV and -50.4 mV with the input common mode 50 mV high (opamp bench, slow_cold crossing). | With vcm at 0.40 vdd, 0.65 V remain for the pair's VSG and the tail, and the CMFB pair ran at 2.5 times the main pair's current per square. | Attempts, each at slow_cold with the input 50 mV high: a 32 um CMFB pair at L = 0.5 um, CMFB tail -82 mV; a single 40 um finger at L = 1 um, -88 mV, because that finger reads 0.58 V of threshold against 0.44 V; vcm at vdd/3 with the CMFB pair in 8 um fingers, 49.1 mV; the same with a 192 um input pair, 64.2 mV but 49.0 degrees of margin at slow_cold; with a 120 uA tail as well, 64.6 mV but 49.3 degrees at fast. vcm at 0.30 vdd with the 32 um CMFB pair, 83.9 mV. Taken: vcm at 0.30 vdd and a 16 um CMFB pair in 8 um fingers (below), 81.6 mV at slow_cold and 89.8 mV at slow (opamp bench, commit 35aadbe, schematic). |
 | The common-mode margin in the filter fell from 52.5 to 48.5 degrees at slow with the 32 um CMFB pair. | The wider pair raised the common-mode loop's crossing. | A 16 um CMFB pair and 0.3 pF across each sensing side, a zero at 16.5 MHz: 62.5 degrees at slow, 57.7 at fast, 59.6 at tt (stability bench, schematic). 0.2 pF gave 55.8 degrees with the 32 um pair and 60.9 with the 16 um pair at slow. |
-| The first-stage NMOS loads keep -8.9 mV of Vds above Vdsat at ff, 125 C, 1.08 V (fast_hot_low crossing), and the DC gain falls to 41 dB there. | The first-stage outputs sit at the output driver's VGS, 0.233 V, and a load near weak inversion needs about 4 kT/q (137 mV at 125 C) plus its overdrive. The cross-coupled pair carries only 1.5 uA there, so the gain enhancement is lost. | Not mended. Attempts at fast_hot_low: loads twice as wide with the CMFB diodes, 31.1 mV; loads at L = 0.5 um, 29.7 mV; twice as wide with the output driver and cross-coupled pair at L = 0.3 um, 23.2 mV; four times as wide, 55.9 mV on the loads but 39.8 mV on another device and 39.5 degrees of common-mode margin. Listed in the pending list with its best figure. |
+| The first-stage NMOS loads keep -8.9 mV of Vds above Vdsat at ff, 125 C, 1.08 V (fast_hot_low crossing), and the DC gain falls to 41 dB there. | The first-stage outputs sit at the output driver's VGS, 0.233 V, and a load near weak inversion needs about 4 kT/q (137 mV at 125 C) plus its overdrive. The cross-coupled pair carries only 1.5 uA there, so the gain enhancement is lost. | Not mended. Attempts at fast_hot_low: loads twice as wide with the CMFB diodes, 31.1 mV; loads at L = 0.5 um, 29.7 mV; twice as wide with the output driver and cross-coupled pair at L = 0.3 um, 23.2 mV; four times as wide, 55.9 mV on the loads but 39.8 mV on another device and 39.5 degrees of common-mode margin; a 64 um output driver at 400 uA with a 0.5 um cross-coupled pair (attempt 2 of the budget attempts below), 63.4 mV but 46.1 degrees of common-mode margin in the filter at slow_fast_passives and 4.17 mW at tt. Listed in the pending list with its best figure. |
 | Op-amp 2's differential loop margin inside the filter is 39.7 deg at slow_cold and 9.7 deg at fast_slow_passives (stability bench, make crossing). | Its loop crosses 0 dB at 520 to 770 MHz at cold with slow passives, three to four times higher than the other two op-amps'. | A 1 pF cap_cmim across integrator 2's virtual grounds on each side lowers its feedback factor (commit 88a0b50): 64.8 deg at fast_slow_passives and 67.2 deg at slow_cold (stability bench, make crossing at commit a9e7569, extracted op-amp). The gain margin there is 4.2 and 5.2 dB, which the datasheet states. |
 | The common-mode loop margin of op-amp 3 is 44.2 deg at slow_fast_passives. | Not analysed at the time. | The 0.3 pF across each sensing side (above): 50.6 deg there (stability bench, make crossing at commit a9e7569, extracted op-amp). That meets the 50 deg row but not the plan's 55, and stands in the pending list under opamp_budget. |
 | IM3 at tt went from -73.3 dBc with tones of 300 mV peak to -61.2, -44.4 and -31.7 dBc at 330, 360 and 400 mV (im3 bench, extracted op-amp). | The filter clips. At 400 mV the differential output reaches 0.95 V peak with third-order products of 10 to 22 mV near 3 MHz, and with vcm at 0.36 V each output has less room below its common mode than above. | Not mended. The datasheet's dynamic range takes the -60 dBc level at that onset, 331 mV a tone (make merit, commit aadea8c). |
+
+### Attempts at the op-amp's budgets
+
+The plan budgets the op-amp at 55 dB of DC gain, 300 MHz of loaded GBW, 0.33% of -Re(1/A) at 4 MHz, 9.7 nV/rtHz and 55 deg of margin, differential and common mode, at every corner. Before these attempts it had 51.7 dB, 210 MHz and 11.65 nV/rtHz at slow, and 50.6 deg of common-mode margin in the filter at slow_fast_passives. Each attempt below is a commit of `cells/opamp.spice` on the branch merged as op-amp budget attempts, run with the drawn op-amp extracted (opamp bench, stability bench; headroom bench on the schematic devices). The sizes in use stay those of the base.
+
+| Attempt | Change | Reason |
+|---|---|---|
+| 1 (105ca35) | 180 uA tail, 182 um pair, 18-finger loads, 1.22 um cross-coupled pair, CC1 and CC2 at 1.9 pF | More gm1 for noise and GBW at slow, with Cc following gm1 so the crossing at fast stays |
+| 2 (414f469), on 1 | 400 uA output sources, 64 um output driver, 0.5 um cross-coupled pair | A higher driver VGS is the loads' Vds, for their headroom and the gain at fast_hot_low |
+| 3 (8d3740f), on 2 | 0.6 pF sensing capacitors | Common-mode margin through the sensing zero, 16.5 to 8.3 MHz |
+| 4 (d88e41c), on 2 | 9 um CMFB pair | Less common-mode loop gain |
+| 5 (bcea704), on 2 | 0.6 um cross-coupled pair | DC gain at tt and slow |
+
+| Figure | Budget | Base | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|---|---|
+| DC gain at slow | 55 dB | 51.7 | 52.5 | 50.2 | 50.2 | 50.2 | 53.7 |
+| DC gain at fast_hot_low | 55 dB | 41.3 | 41.3 | 48.0 | 48.0 | 48.0 | 50.5 |
+| Loaded GBW at slow | 300 MHz | 210 | 274 | 290 | 255 | 290 | 291 |
+| Loaded GBW at slow_fast_passives | 300 MHz | 199 | 258 | 258 | 230 | 258 | 259 |
+| -Re(1/A) at slow | 0.33% | 0.342 | 0.401 | 0.334 | 0.344 | 0.333 | 0.434 |
+| Noise at slow | 9.7 nV/rtHz | 11.65 | 10.33 | 10.41 | 10.41 | 10.41 | 10.43 |
+| Margin alone at fast | 55 deg | 52.5 | 52.3 | 53.9 | 53.7 | 53.9 | 53.5 |
+| Headroom at fast_hot_low | 50 mV | -8.6 | -8.6 | 63.4 | 63.4 | 63.6 | 63.6 |
+| Headroom at slow_cold | 50 mV | 65.4 | 65.3 | 64.0 | 64.0 | 45.5 | 63.7 |
+| Common-mode margin in the filter at slow_fast_passives | 55 deg, row 50 | 50.6 | 47.2 | 46.1 | 47.4 | 48.2 | 46.4 |
+| Common-mode margin in the filter at fast | 55 deg, row 50 | 56.6 | 54.2 | 53.5 | 53.7 | not run | 53.7 |
+| Filter power at tt | row 4.5 mW | 3.44 | not run | 4.17 | not run | not run | not run |
+
+No attempt meets every budget, and each one that mends the loads' headroom drops the filter's common-mode margin at slow_fast_passives below the 50 deg row. What the runs show about why the budgets fight at 1.08 V:
+- Noise falls about as 1/I of the tail, so 9.7 nV/rtHz needs about 205 uA (extrapolated from attempt 1). The load current rises with the tail, and the common-mode loop's crossing rises with the CMFB pair's gm/ID times the load current over Cc: attempt 1 lost 3.4 deg there.
+- Loaded GBW is 1.9 to 2 times higher at fast than at slow, so 300 MHz at slow means about 590 MHz at fast, where attempt 2 already keeps only 53.9 deg at 552 MHz, and attempt 2 already takes the filter to 4.17 mW.
+- A higher DC gain moves the dominant pole down, so the phase at 4 MHz turns further past -90 deg and -Re(1/A) grows: from attempt 2 to 5, 50.2 to 53.7 dB and 0.334 to 0.434%.
+- The cross-coupled pair's share of the loads' conductance swings over corners: at 0.7 um it gave 54 dB at fast_hot_low and 75.5 dB at fast, close to latching (schematic).
+- The common-mode loop crosses near 40 MHz at slow_fast_passives with its phase falling from -117 to -134 deg between 10 and 40 MHz, so 55 deg needs about 8 dB less loop gain. The 0.6 pF sensing capacitors bought 1.2 deg for 35 MHz of GBW, and the 9 um CMFB pair bought 2.0 deg but left the CMFB tail 45.5 mV at slow_cold.
 
 ## Banks and ladder
 
