@@ -4,15 +4,15 @@
 * Bias mirror from ib
 * 2 fingers of 3u/0.5u carry 10 uA at gm/ID 12
 xmpb ib ib vdd vdd sg13_lv_pmos w=6u l=0.5u ng=2
-* 28 fingers, 140 uA tail for gm1 of 1.05 mS and the noise budget
-xmpt tail ib vdd vdd sg13_lv_pmos w=84u l=0.5u ng=28
+* 36 fingers, 180 uA tail, to raise gm1 for the noise and GBW budgets at slow
+xmpt tail ib vdd vdd sg13_lv_pmos w=108u l=0.5u ng=36
 * 8 fingers, 40 uA CMFB tail
 xmpc ctail ib vdd vdd sg13_lv_pmos w=24u l=0.5u ng=8
 
 * Input pair
-* gm/ID 15 at L = 1 um for noise and threshold, 70 uA a side
-xmp1 x1 inp tail tail sg13_lv_pmos w=144u l=1u ng=12
-xmp2 x2 inn tail tail sg13_lv_pmos w=144u l=1u ng=12
+* 14 fingers of 13 um, near the gm/ID of 12 fingers of 12 um at 90 uA a side
+xmp1 x1 inp tail tail sg13_lv_pmos w=182u l=1u ng=14
+xmp2 x2 inn tail tail sg13_lv_pmos w=182u l=1u ng=14
 
 * Start-up clamp (the CMMB elliptic filter paper, Section 3.2)
 * A high input common mode starves the pair, and the outputs would then latch at vdd.
@@ -22,14 +22,15 @@ xmk2 x2 ib tail tail sg13_lv_pmos w=3u l=0.5u
 
 * First-stage loads
 * The CMFB drives the whole load, so a starved pair cannot hold the outputs at vdd.
-* 14 fingers of 1u/1u, 70 uA at 3.5 times the CMFB diode
-xml1 x1 cmc vss vss sg13_lv_nmos w=14u l=1u ng=14
-xml2 x2 cmc vss vss sg13_lv_nmos w=14u l=1u ng=14
+* 18 fingers of 1u/1u, 90 uA at 4.5 times the CMFB diode, at the same current a finger
+xml1 x1 cmc vss vss sg13_lv_nmos w=18u l=1u ng=18
+xml2 x2 cmc vss vss sg13_lv_nmos w=18u l=1u ng=18
 * Cross-coupled pair cancels about 65% of the conductance at x1 and x2 for 56 dB of DC gain.
 * It shares L and VGS with the output stage, so its current tracks that mirror over corners.
 * Full cancellation would latch the first stage, so keep it well short of the loads' gds.
-xmx1 x1 x2 vss vss sg13_lv_nmos w=0.95u l=0.25u
-xmx2 x2 x1 vss vss sg13_lv_nmos w=0.95u l=0.25u
+* 1.22 um follows the loads' conductance, 18/14 of the 0.95 um pair
+xmx1 x1 x2 vss vss sg13_lv_nmos w=1.22u l=0.25u
+xmx2 x2 x1 vss vss sg13_lv_nmos w=1.22u l=0.25u
 
 * Output stage
 * gm2 of 6 mS at gm/ID 18.75 puts p2 near the GBW
@@ -43,11 +44,11 @@ xmpl2 outn ib vdd vdd sg13_lv_pmos w=192u l=0.5u ng=64
 * Rz of 1.25 kohm puts the zero near p2
 xrz1 x1 z1 vss rppd w=1u l=4.6u
 xrz2 x2 z2 vss rppd w=1u l=4.6u
-* CC1 and CC2 each 1.5 pF, twice the plain Cc of 0.75 pF that keeps 55 degrees at fast
-xcc11 z1 m1 cap_cmim w=31.6u l=31.6u
-xcc21 m1 outp cap_cmim w=31.6u l=31.6u
-xcc12 z2 m2 cap_cmim w=31.6u l=31.6u
-xcc22 m2 outn cap_cmim w=31.6u l=31.6u
+* CC1 and CC2 each 1.9 pF, scaled with gm1 so the loop's crossing at fast stays put
+xcc11 z1 m1 cap_cmim w=35.6u l=35.6u
+xcc21 m1 outp cap_cmim w=35.6u l=35.6u
+xcc12 z2 m2 cap_cmim w=35.6u l=35.6u
+xcc22 m2 outn cap_cmim w=35.6u l=35.6u
 * R1 of 1.35 kohm sets the crossing 1/(2 pi R1 CC1) at 79 MHz
 xr11 m1 mid vss rppd w=1u l=5u
 xr12 m2 mid vss rppd w=1u l=5u
