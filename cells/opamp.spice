@@ -28,17 +28,17 @@ xml2 x2 cmc vss vss sg13_lv_nmos w=18u l=1u ng=18
 * Cross-coupled pair cancels about 65% of the conductance at x1 and x2 for 56 dB of DC gain.
 * It shares L and VGS with the output stage, so its current tracks that mirror over corners.
 * Full cancellation would latch the first stage, so keep it well short of the loads' gds.
-* 1.22 um follows the loads' conductance, 18/14 of the 0.95 um pair
-xmx1 x1 x2 vss vss sg13_lv_nmos w=1.22u l=0.25u
-xmx2 x2 x1 vss vss sg13_lv_nmos w=1.22u l=0.25u
+* 0.5 um keeps its current as the output driver's current a finger rises 2.5 times
+xmx1 x1 x2 vss vss sg13_lv_nmos w=0.5u l=0.25u
+xmx2 x2 x1 vss vss sg13_lv_nmos w=0.5u l=0.25u
 
 * Output stage
-* gm2 of 6 mS at gm/ID 18.75 puts p2 near the GBW
-xmn1 outp x1 vss vss sg13_lv_nmos w=128u l=0.25u ng=16
-xmn2 outn x2 vss vss sg13_lv_nmos w=128u l=0.25u ng=16
-* 64 mirror fingers, 320 uA a side for the resistive load
-xmpl1 outp ib vdd vdd sg13_lv_pmos w=192u l=0.5u ng=64
-xmpl2 outn ib vdd vdd sg13_lv_pmos w=192u l=0.5u ng=64
+* 8 fingers at 400 uA raise its VGS, the first-stage loads' Vds, for headroom at fast_hot_low
+xmn1 outp x1 vss vss sg13_lv_nmos w=64u l=0.25u ng=8
+xmn2 outn x2 vss vss sg13_lv_nmos w=64u l=0.25u ng=8
+* 80 mirror fingers, 400 uA a side, to hold gm2 with the narrower driver
+xmpl1 outp ib vdd vdd sg13_lv_pmos w=240u l=0.5u ng=80
+xmpl2 outn ib vdd vdd sg13_lv_pmos w=240u l=0.5u ng=80
 
 * Split Miller network
 * Rz of 1.25 kohm puts the zero near p2
