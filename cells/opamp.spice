@@ -67,10 +67,10 @@ xrsn1 outn sn1 vss unit_res
 xrsn2 sn1 sn2 vss unit_res
 xrsn3 sn2 sn3 vss unit_res
 xrsn4 sn3 cms vss unit_res
-* 0.3 pF across each side, a zero at 16.5 MHz, below the common-mode loop's crossing
-* of 40 to 75 MHz, where it buys the 55 degrees that 0.1 pF missed at slow
-xcsp outp cms cap_cmim w=14.2u l=14.2u
-xcsn outn cms cap_cmim w=14.2u l=14.2u
+* 0.6 pF across each side, a zero at 8.3 MHz, for more phase at the common-mode loop's
+* crossing near 40 MHz in the filter at slow_fast_passives
+xcsp outp cms cap_cmim w=20u l=20u
+xcsn outn cms cap_cmim w=20u l=20u
 
 * CMFB error amplifier
 * PMOS pair, 20 uA a side, inputs sit at vcm like the main pair
