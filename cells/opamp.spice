@@ -67,10 +67,10 @@ xrsn1 outn sn1 vss unit_res
 xrsn2 sn1 sn2 vss unit_res
 xrsn3 sn2 sn3 vss unit_res
 xrsn4 sn3 cms vss unit_res
-* 0.6 pF across each side, a zero at 8.3 MHz, for more phase at the common-mode loop's
-* crossing near 40 MHz in the filter at slow_fast_passives
-xcsp outp cms cap_cmim w=20u l=20u
-xcsn outn cms cap_cmim w=20u l=20u
+* 0.3 pF across each side, a zero at 16.5 MHz, below the common-mode loop's crossing
+* of 40 to 75 MHz, where it buys the 55 degrees that 0.1 pF missed at slow
+xcsp outp cms cap_cmim w=14.2u l=14.2u
+xcsn outn cms cap_cmim w=14.2u l=14.2u
 
 * CMFB error amplifier
 * PMOS pair, 20 uA a side, inputs sit at vcm like the main pair
@@ -78,8 +78,10 @@ xcsn outn cms cap_cmim w=20u l=20u
 * a single 40 um finger read 0.58 V. A wider pair keeps more headroom on the CMFB tail but
 * raises the loop's crossing: 16 um kept 48.4 degrees extracted at ss, 125 C with fast
 * passives, and 8 um left the CMFB tail 27.7 mV at slow.
-xmc1 cmc cmg ctail ctail sg13_lv_pmos w=12u l=0.5u ng=3
-xmc2 cmd vcm ctail ctail sg13_lv_pmos w=12u l=0.5u ng=3
+* Attempt at 9 um, three 3 um fingers, for a lower gm/ID and common-mode loop gain,
+* at the cost of VSG on the CMFB tail
+xmc1 cmc cmg ctail ctail sg13_lv_pmos w=9u l=0.5u ng=3
+xmc2 cmd vcm ctail ctail sg13_lv_pmos w=9u l=0.5u ng=3
 * diodes of 4 load fingers
 xmd1 cmc cmc vss vss sg13_lv_nmos w=4u l=1u ng=4
 xmd2 cmd cmd vss vss sg13_lv_nmos w=4u l=1u ng=4
