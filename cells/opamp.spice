@@ -28,9 +28,9 @@ xml2 x2 cmc vss vss sg13_lv_nmos w=18u l=1u ng=18
 * Cross-coupled pair cancels about 65% of the conductance at x1 and x2 for 56 dB of DC gain.
 * It shares L and VGS with the output stage, so its current tracks that mirror over corners.
 * Full cancellation would latch the first stage, so keep it well short of the loads' gds.
-* 0.5 um keeps its current as the output driver's current a finger rises 2.5 times
-xmx1 x1 x2 vss vss sg13_lv_nmos w=0.5u l=0.25u
-xmx2 x2 x1 vss vss sg13_lv_nmos w=0.5u l=0.25u
+* 0.6 um cancels more of the loads' conductance, for DC gain at tt and slow
+xmx1 x1 x2 vss vss sg13_lv_nmos w=0.6u l=0.25u
+xmx2 x2 x1 vss vss sg13_lv_nmos w=0.6u l=0.25u
 
 * Output stage
 * 8 fingers at 400 uA raise its VGS, the first-stage loads' Vds, for headroom at fast_hot_low
@@ -78,10 +78,8 @@ xcsn outn cms cap_cmim w=14.2u l=14.2u
 * a single 40 um finger read 0.58 V. A wider pair keeps more headroom on the CMFB tail but
 * raises the loop's crossing: 16 um kept 48.4 degrees extracted at ss, 125 C with fast
 * passives, and 8 um left the CMFB tail 27.7 mV at slow.
-* Attempt at 9 um, three 3 um fingers, for a lower gm/ID and common-mode loop gain,
-* at the cost of VSG on the CMFB tail
-xmc1 cmc cmg ctail ctail sg13_lv_pmos w=9u l=0.5u ng=3
-xmc2 cmd vcm ctail ctail sg13_lv_pmos w=9u l=0.5u ng=3
+xmc1 cmc cmg ctail ctail sg13_lv_pmos w=12u l=0.5u ng=3
+xmc2 cmd vcm ctail ctail sg13_lv_pmos w=12u l=0.5u ng=3
 * diodes of 4 load fingers
 xmd1 cmc cmc vss vss sg13_lv_nmos w=4u l=1u ng=4
 xmd2 cmd cmd vss vss sg13_lv_nmos w=4u l=1u ng=4
