@@ -104,6 +104,7 @@ No attempt meets every budget, and each one that mends the loads' headroom drops
 | The extracted phase margin at fast was 50.7 deg against 55.3 on the schematic (commit bec5711). | x1 and x2 coupled by 54.7 fF through neighbouring rails in every row and neighbouring spines. With every extracted capacitor on x1 and x2 taken out of a copy of that netlist, ngspice gave 56.0 deg. | The p side's nets sit at one end of each row's rails and of the channel, and the n side's at the other: 4.7 fF and 53.3 deg (commit 5f55f83). |
 | A tune run took 330 s of CPU time with the extracted op-amp, against 77 s with its schematic (tt, this machine). | Magic extracts every finger as a device of its own: 310 MOS devices in each op-amp against 25. | layout/merge_fingers.py merges fingers that share all four nets, model and length into one device with ng fingers and keeps every extracted capacitor, and the filter configuration simulates that netlist: 101 s. The stability bench at fast read 60.0 and 54.1 degrees (differential, common mode) on it against 58.4 and 52.8 on Magic's netlist (commit f0a1077). |
 | The opamp bench's transient crawled at femtosecond steps at tt and slow on the extracted op-amp. | The noise fixture's 1 H and 1 F elements with the extracted capacitances. | The bench takes the supply current from the operating point. |
+| The 7,916 um2 floorplan, with every pitch and gap at the kit's rules, left the filter's common-mode margin at slow_fast_passives at 49.7 deg (stability bench, commit e1fedc2, extracted op-amp). | Not analysed. Against the first floorplan, the extracted coupling of x1 to outp rose from 29.2 to 36.8 fF. | The floorplan before it, with the resistors under the capacitors at the earlier pitches: 8,588 um2 and 50.3 deg there (commit d83d6c4). |
 
 ## Logic
 
