@@ -200,7 +200,7 @@ The figures below miss a limit or a budget of the plan at a crossing. Each stand
 |---|---|---|---|
 | opamp_headroom | fast_hot_low | headroom_mv -8.6 mV, first-stage NMOS loads | the plan's 50 mV |
 | opamp | fast_hot_low, slow_fast_passives | gbw_mhz 206 and 199, dc_gain_db 41.3 at fast_hot_low, inv_a_real_pct -0.49% there | the plan's 300 MHz, 55 dB and 0.33% |
-| stability | slow_fast_passives | cm_pm_deg 50.6 deg | cm_phase_margin's 50 deg is met, the plan's 55 deg is not |
+| stability | slow_fast_passives | cm_pm_deg 50.3 deg with the 8,588 um2 layout (commit d83d6c4) | cm_phase_margin's 50 deg is met, the plan's 55 deg is not |
 
 The differential loops keep a gain margin of 4.2 dB at fast_slow_passives and 5.2 dB at slow_cold (stability bench, op-amp 2). No row of the specification reads the gain margin, so it is stated here for your own loop budget.
 
