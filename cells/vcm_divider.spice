@@ -2,8 +2,8 @@
 .subckt vcm_divider vcm vdd vss
 
 * Upper leg, seven units
-* Ten units give 0.30 of vdd with 80 kohm in all, so the divider draws 15 uA and
-* leaves 16.8 kohm at vcm, which only gates of the common-mode loops load.
+* Ten units give 0.30 of vdd with 100 kohm in all, so the divider draws 12 uA and
+* leaves 21 kohm at vcm, which only gates of the common-mode loops load.
 * 0.30 rather than 0.40 keeps 50 mV on the PMOS tails at ss, -40 C, 1.08 V with the
 * input common mode 50 mV high.
 xupper1 vdd upper1 vss unit_res $ unit 1 of 7 above vcm
@@ -22,5 +22,5 @@ xlower3 lower2 vss vss unit_res $ unit 3 of 3 below vcm
 * Bypass
 * The corner sits at 4.7 MHz, which keeps the 24 MHz clock of the tuning loop and the
 * comparator's kickback off the common-mode references.
-xbypass vcm vss cap_cmim w=36.5u l=36.5u $ 2.0 pF, with 16.8 kohm a corner at 4.7 MHz
+xbypass vcm vss cap_cmim w=32.64u l=32.64u $ 1.6 pF, with 21 kohm a corner at 4.7 MHz
 .ends vcm_divider
