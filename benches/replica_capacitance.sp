@@ -31,7 +31,7 @@ rprobe vc probe_bias 1G
 vprobe_bias probe_bias 0 dc 0.5
 iprobe 0 vc dc 0 ac 1
 vunit unit_top 0 dc 0 ac 1
-xunit unit_top 0 cap_cmim w=11.04u l=11.04u
+xunit unit_top 0 cap_cmim w=11.27u l=11.27u
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ Tune bench
 
 * unit cell of the bank of integrators 1 and 3, for the nominal bank capacitance
 vunit unit_top 0 dc 0 ac 1
-xunit unit_top 0 cap_cmim w=11.09u l=11.09u
+xunit unit_top 0 cap_cmim w=11.32u l=11.32u
 .control
 save v(xdut.xtuner.vc) i(vunit)
 .endc

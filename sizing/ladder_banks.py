@@ -7,8 +7,8 @@ C1 = 1.2594
 L2 = 1.3506
 C2 = 0.1677
 
-# Scaling to the 10 kohm unit resistor and a 4 MHz cutoff
-R_UNIT = 10.0e3
+# Scaling to the 9.6 kohm unit resistor and a 4 MHz cutoff
+R_UNIT = 9.6e3
 F_CUTOFF = 4.0e6
 
 # cap_cmim density and perimeter term from the kit's PCell (fF/um2, fF/um)
@@ -16,12 +16,12 @@ AREA_FF = 1.5
 PERIMETER_FF = 0.04
 
 # Bank of integrators 1 and 3, as the replica copies it
-UNIT_C13_UM = 11.04
+UNIT_C13_UM = 11.27
 
 # Pre-distortion of every filter bank against the replica, for the op-amps' and the
 # parasitics' typical cutoff shift (+0.90% at code 7, tune bench at tt)
 PREDISTORTION = 1.009
-C0_C13_PF = 4.38
+C0_C13_PF = 4.5625
 FIXED_UNITS = 23
 TYPICAL_CODE = 7
 

@@ -1,6 +1,6 @@
 * Third-order elliptic leapfrog section
 *
-* State equations of the doubly terminated ladder, with R = 10 kohm, V2 = R*I2 and s scaled
+* State equations of the doubly terminated ladder, with R = 9.6 kohm, V2 = R*I2 and s scaled
 * to the 4 MHz cutoff (CMMB elliptic filter paper, Section 2):
 *   (C1 + C2) s V1 = (2 Vin - V1 - V2)/R + C2 s V3
 *   L2/R^2    s V2 = (V1 - V3)/R
@@ -24,11 +24,11 @@ xopamp3 inp3 inn3 amp3p amp3n vcm sense3 cmfb3 ib3 vdd vss opamp
 
 * Loop gain of integrator 2
 * Its only feedback is the L2 bank, so its loop gain reaches the op-amp's full bandwidth and
-* kept 19.6 degrees at ff, -40 C, 1.32 V with slow passives. Two 0.8 pF capacitors across its
+* kept 19.6 degrees at ff, -40 C, 1.32 V with slow passives. Two 0.84 pF capacitors across its
 * virtual grounds, one each way round for equal plate parasitics, take the feedback factor
 * down to that of integrators 1 and 3, which their C2 banks load.
-xbeta2a inp2 inn2 cap_cmim w=23.07u l=23.07u $ 0.8 pF
-xbeta2b inn2 inp2 cap_cmim w=23.07u l=23.07u $ 0.8 pF
+xbeta2a inp2 inn2 cap_cmim w=23.545u l=23.545u $ 0.84 pF
+xbeta2b inn2 inp2 cap_cmim w=23.545u l=23.545u $ 0.84 pF
 
 * Loop-break points
 * Zero-valued sources at each op-amp output, from the network side to the op-amp side,
