@@ -11,7 +11,7 @@ xbottom2 bottom1 bottom2 vss unit_res
 xbottom3 bottom2 bottom3 vss unit_res
 xbottom4 bottom3 bottom4 vss unit_res
 xbottom5 bottom4 vss vss unit_res
-* Decoupling, four unit cells
+* Decoupling, four 12.35 um cells
 * The latch kicks the comparator's inputs in common mode; without this the 18 kohm
 * divider moves and the comparator shows near 1 mV of systematic offset
 xhold1 vth vss cap_cmim w=12.35u l=12.35u
