@@ -57,7 +57,7 @@ xr2 mid vss vss rppd w=1u l=77u
 * Common-mode sensing
 * The sensing node cms and the error amplifier's gate cmg are two pins, joined outside
 * through the stability bench's loop-break point.
-* 4 unit resistors a side, 32 kohm, light against the 1.7 kohm load
+* 4 unit resistors a side, 38.4 kohm, light against the 2.0 kohm load
 xrsp1 outp sp1 vss unit_res
 xrsp2 sp1 sp2 vss unit_res
 xrsp3 sp2 sp3 vss unit_res
@@ -66,7 +66,7 @@ xrsn1 outn sn1 vss unit_res
 xrsn2 sn1 sn2 vss unit_res
 xrsn3 sn2 sn3 vss unit_res
 xrsn4 sn3 cms vss unit_res
-* 0.3 pF across each side, a zero at 16.5 MHz, below the common-mode loop's crossing
+* 0.3 pF across each side, a zero at 13.8 MHz, below the common-mode loop's crossing
 * of 40 to 75 MHz, where it buys the 55 degrees that 0.1 pF missed at slow
 xcsp outp cms cap_cmim w=14.2u l=14.2u
 xcsn outn cms cap_cmim w=14.2u l=14.2u

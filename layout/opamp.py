@@ -606,7 +606,10 @@ def main():
     # Rails and spines
     for net, y, start in LOWER_RAILS:
         end = spine_x[net] + (0.25 if start < spine_x[net] else -0.25)
-        DRAW.metal(3, start, y - RAIL / 2, end, y + RAIL / 2)
+        # A rail shorter than two via pads and their spacing would leave a Metal3 notch
+        # between its pads (M3.b), so it takes the pads' height.
+        half = RAIL / 2 if abs(end - start) > 1.2 else VIA_SIZE / 2 + 0.1
+        DRAW.metal(3, start, y - half, end, y + half)
         DRAW.cut(3, spine_x[net], y)
     for net, y, start in UPPER_RAILS:
         end = spine_x[net] + (0.25 if start < spine_x[net] else -0.25)

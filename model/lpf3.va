@@ -28,7 +28,7 @@ module lpf3_model(inp, inn, outp, outn, vcm, code0, code1, code2, code3, vdd, vs
     electrical p1, p2, p3;
 
     // unit resistor
-    parameter real r_unit = 8.0e3 from (0:inf);
+    parameter real r_unit = 9.6e3 from (0:inf);
     // bank of integrators 1 and 3
     parameter real c13_fixed = 5.524e-12 from (0:inf);
     parameter real c13_unit = 232.8e-15 from [0:inf);

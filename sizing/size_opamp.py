@@ -19,13 +19,15 @@ CROSSING_RATIO = 20.0
 BIAS_A = 10e-6
 VCM_RATIO = 0.30
 VCM = VCM_RATIO * 1.2
-SENSE_ZERO_HZ = 16.5e6
+SENSE_ZERO_HZ = 13.8e6
 
 # Integrator around one side, heaviest case
-FEEDBACK_C = 7.1e-12
-PORT_C = 1.0e-12 + 0.83e-12 + 0.07e-12
-SENSE_R = 4 * 8e3
-LOAD_R = 1.0 / (1 / 4e3 + 1 / 5e3 + 1 / 8e3 + 1 / SENSE_R)
+# The ladder's capacitors scale as 1/R_UNIT, so the loads follow the unit resistor.
+R_UNIT = 9.6e3
+FEEDBACK_C = 7.1e-12 * 8e3 / R_UNIT
+PORT_C = (1.0e-12 + 0.83e-12) * 8e3 / R_UNIT + 0.07e-12
+SENSE_R = 4 * R_UNIT
+LOAD_R = 1.0 / (2 / R_UNIT + 1.6 / R_UNIT + 1 / R_UNIT + 1 / SENSE_R)
 
 # Kit passives (rppd 1 um wide adds about 55 ohm of heads)
 RPPD_OHM_SQUARE = 260.0
