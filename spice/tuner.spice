@@ -62,13 +62,17 @@ vhold1 hold1 code1_a 0
 vhold2 hold2 code2_a 0
 vhold3 hold3 code3_a 0
 
+* Discharge override for the replica's capacitance reading
+* dis rests high after a search; a deck lowers it by taking this source to -vdd.
+vdis dis dis_a 0
+
 * Replica switch drivers
 * OR with dis turns every bit on while the node is cleared, so a bit switched off holds no charge
-xgate0 gate0 trial0 dis_a vdd vss sg13g2_or2_1
-xgate1 gate1 trial1 dis_a vdd vss sg13g2_or2_1
-xgate2 gate2 trial2 dis_a vdd vss sg13g2_or2_1
-xgate3 gate3 trial3 dis_a vdd vss sg13g2_or2_1
-xdis dis_gate dis_a vdd vss sg13g2_buf_1
+xgate0 gate0 trial0 dis vdd vss sg13g2_or2_1
+xgate1 gate1 trial1 dis vdd vss sg13g2_or2_1
+xgate2 gate2 trial2 dis vdd vss sg13g2_or2_1
+xgate3 gate3 trial3 dis vdd vss sg13g2_or2_1
+xdis dis_gate dis vdd vss sg13g2_buf_1
 xintegrate integrate_gate integrate_a vdd vss sg13g2_buf_1
 xlatch latch_gate latch_a vdd vss sg13g2_buf_1
 
