@@ -34,6 +34,7 @@ sizing: gmid build/gds/opamp.gds
 	$(PYTHON) sizing/size_opamp.py
 	$(PYTHON) sizing/ladder_banks.py
 	$(PYTHON) sizing/area.py
+	$(PYTHON) sizing/mim_array.py
 
 # Own tests
 test: deps sar

@@ -78,7 +78,7 @@ The plan was reviewed by reading and arithmetic before any design work, and agai
      - A row of the project's own, ``gate_levels``, holds ``tune.gate_errors`` at 0 at every corner.
      - The ``tune`` bench prints gate_errors = 0 at tt, slow and fast (commit ed17681, schematic). The planted fault ``c2_bit_cut`` ties the gate line of bit 3 of ``xcouple31p`` to vss, prints gate_errors = 2 at fast and fails ``gate_levels`` (``signoff sim`` on a patched copy, same commit).
    * - F6
-     - vref is an ideal source, and the replica charges from it through 48 kohm, so every 480 ohm of reference impedance adds 1% to the replica's RC.
+     - vref is an ideal source, and the replica charges from it through 48 kohm (57.6 kohm since the unit resistor became 9.6 kohm), so every 480 ohm (now 576 ohm) of reference impedance adds 1% to the replica's RC.
      - moderate
      - Every filter bench and the tuner bench drive vref through 100 ohm (``reference_resistance``), and the datasheet states the cutoff error per 100 ohm.
      - ``benches/include/fixture.inc`` and ``benches/tuner.sp``. The tuner bench at tt with 100 and 580 ohm (commit 5549cf9, schematic) gives about +0.15% of cutoff for each 100 ohm, code 7 in both.
