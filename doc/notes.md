@@ -62,6 +62,19 @@ No attempt meets every budget, and each one that mends the loads' headroom drops
 | At slow_cold_cm_low the operating point after the search still needs ngspice's transient operating point. | The bank keepers are 1.7 to 17 Gohm at ss, -40 C since vcm moved to 0.30 vdd, so each off bit's node is nearly floating. With keepers 3 um long (5.8 Gohm there) direct stepping converged, and at 5 um it did not. | Not mended: a 3 um keeper falls to 0.75 Mohm at ff, -40 C, 1.32 V with the input common mode high, four times the reactance of bank_c2's bit 3 at 4 MHz. The transient operating point gives the same code and gate levels as the tune bench. |
 | Switches of 8 um for each unit capacitor gave R_on C of 0.169 ns at ss, -40 C, 1.08 V. | cap_cmim at wcs adds 9% and R_on was above the DC estimate. | 10 um for each unit, 0.132 ns. |
 
+### Attempts at the passive area
+
+The plan budgets the passives outside the op-amps at 0.06 mm2 with MIM spacing. With the 8 kohm unit resistor `sizing/area.py` (24% for MIM enclosure and spacing, design review R7) gave 0.0664 mm2. Each attempt is a commit on the branch merged as the passive area attempts, with the op-amp extracted and every other block on the schematic.
+
+| Attempt | Change | Passives outside the op-amps | What the benches read |
+|---|---|---|---|
+| 1 (d179db7) | 10 kohm unit resistor, every filter, replica and coupling capacitor at 0.8, switches with their bits, replica trim reset with the replica_capacitance bench | 0.0567 mm2 | cutoff +0.40, +1.91 and +1.10% at tt, slow and fast (tune bench), noise 35.08 nV/rtHz at tt, over the plan's 35 |
+| 2 (4033e62), on 1 | vcm divider of its own 1 um wide rppd, a quarter of the area at the same resistance | 0.0549 mm2 | codes and cutoffs unchanged; two threshold hold cells in place of four moved the comparator offset to -0.55 mV at fast, and narrow comparator loads moved fast to code 15, so neither was kept |
+| 3 (5c051e4) | the MIM overhead of the arrays from the kit's rules, in `sizing/mim_array.py` | at 8 kohm, 0.0721 mm2 as kit PCells side by side and 0.0644 mm2 as dense arrays on a shared plate | none, an estimate |
+| 4 (cc57a91), on 2, taken | 9.6 kohm unit resistor, capacitors at 8/9.6, replica trim reset | 0.0566 mm2, 0.0629 as PCells side by side, 0.0569 as dense arrays | cutoff +0.40, +1.92 and +1.11% at tt, slow and fast, noise 34.70 nV/rtHz at tt, IM3 -91.2 dBc at tt, power 3.37 mW at tt, common-mode margin 51.8 deg at slow_fast_passives |
+
+The banks have no layout, so the area stays an estimate. It meets the budget only if the banks are drawn as dense arrays: placed as the kit's PCells side by side, the same cells take 0.0629 mm2. The 9.6 kohm unit resistor leaves 0.30 nV/rtHz of the plan's noise budget.
+
 ## Tuning loop
 
 | Failure | Cause | Fix |
@@ -91,6 +104,7 @@ No attempt meets every budget, and each one that mends the loads' headroom drops
 | A cut bit 3 in one C2 bank at fast moved the cutoff from +0.59% to +0.43% and met every row. | gate_errors was only printed, and a goal cannot read it. | A row of the project's own, gate_levels, holds tune.gate_errors at 0 at every corner. The planted fault c2_bit_cut prints 2 at fast and fails it. |
 | A supply ramp with the input common mode at the supply did not reach the latched state. | The op-amp's clamp lifts the first stage, so op-amp 1's outputs stayed at 0.68 V at tt. | The startup_latched bench sets the latched state by initial conditions and holds the input at the supply for 1 us. |
 | The startup bench printed gate_errors = 10 at slow_cold and slow_cold_cm_low, every set bit low at the operating point after the search (make crossing, commit a9e7569). | Two faults. After the search the benches parked every logic output low, so dis was low, the replica node and its bit nodes floated, and gmin and source stepping failed at ss, -40 C, 1.08 V. ngspice then took its transient operating point, which evaluates each source at time 0, where the start-up bench's supply ramp starts from 0 V. | The parked logic holds dis and done high, as the search logic does once it has ended, and the supply ramp ends before the analyses that follow. The startup bench reads gate_errors = 0 at both crossings, and the tune bench at tt and the stability bench at slow_cold read the same figures as before. |
+| The tune bench read the replica node at 7,508.7 fF at codes 0, 7 and 15 (tt, commit f5f1e1c). | With dis parked high after the search, the discharge switch shorts the node and every bit is on. | A series source on dis, like the code overrides, which the replica reading takes to -vdd: -191, -208 and -226 fF against the bank at tt (commit 9b2c64d). |
 
 ## Layout
 
@@ -105,6 +119,7 @@ No attempt meets every budget, and each one that mends the loads' headroom drops
 | A tune run took 330 s of CPU time with the extracted op-amp, against 77 s with its schematic (tt, this machine). | Magic extracts every finger as a device of its own: 310 MOS devices in each op-amp against 25. | layout/merge_fingers.py merges fingers that share all four nets, model and length into one device with ng fingers and keeps every extracted capacitor, and the filter configuration simulates that netlist: 101 s. The stability bench at fast read 60.0 and 54.1 degrees (differential, common mode) on it against 58.4 and 52.8 on Magic's netlist (commit f0a1077). |
 | The opamp bench's transient crawled at femtosecond steps at tt and slow on the extracted op-amp. | The noise fixture's 1 H and 1 F elements with the extracted capacitances. | The bench takes the supply current from the operating point. |
 | The 7,916 um2 floorplan, with every pitch and gap at the kit's rules, left the filter's common-mode margin at slow_fast_passives at 49.7 deg (stability bench, commit e1fedc2, extracted op-amp). | Not analysed. Against the first floorplan, the extracted coupling of x1 to outp rose from 29.2 to 36.8 fF. | The floorplan before it, with the resistors under the capacitors at the earlier pitches: 8,588 um2 and 50.3 deg there (commit d83d6c4). |
+| With the 9.6 kohm unit resistor DRC found 2 M3.b notches in the op-amp (merge commit c3ecf65, 9,007 um2). | A resistor head's via stack stood 0.555 um from its spine, so the 0.3 um rail left a 0.165 um notch between the two via pads. | A rail shorter than 1.2 um takes the via pads' height (commit f5f1e1c): DRC 0, LVS match. |
 
 ## Logic
 
