@@ -295,15 +295,17 @@ IM3 rises about 2 dB for each dB of tone up to 300 mV, then steeply, as the filt
 
 ## Area
 
-The passive area is summed from the netlists by `sizing/area.py` (run by `make sizing` on the netlists of commit 79878b1), with 24% for MIM enclosure and spacing and an estimated 50% for rppd heads and spacing. Only the op-amp is drawn (see Op-amp layout).
+The passive area is summed from the netlists by `sizing/area.py`, with 24% for MIM enclosure and spacing and an estimated 50% for rppd heads and spacing, and `sizing/mim_array.py` recounts the MIM overhead of each array from the kit's rules. Both run with `make sizing` (commit eeea000). Only the op-amp is drawn (see Op-amp layout).
 
 | Part | Area |
 |---|---|
-| Banks, C2 banks, replica, threshold, vcm divider and unit resistors | 0.064 mm2 |
-| Passives inside the three op-amps | 0.020 mm2 |
-| Drawn op-amp, each (see Op-amp layout) | 8,588 um2 |
+| Banks, C2 banks, replica, threshold, vcm divider and unit resistors, 24% MIM overhead | 0.0566 mm2 |
+| The same with the banks drawn as dense arrays on a shared plate | 0.0569 mm2 |
+| The same with the banks placed as the kit's PCells side by side | 0.0629 mm2 |
+| Passives inside the three op-amps | 0.022 mm2 |
+| Drawn op-amp, each (see Op-amp layout) | 9,007 um2 |
 
-The first row is 6% over the plan's 0.06 mm2. The unit resistor is 2 um wide for matching, which doubles the plan's resistor area, and the threshold decoupling and the vcm bypass add about 3 pF that the plan did not hold.
+The plan's 0.06 mm2 holds for the passives if you draw the banks as dense arrays. The 9.6 kohm unit resistor brought them there from 0.0664 mm2 at 8 kohm, and costs 1.5 nV/rtHz of input noise (34.70 against 33.16 nV/rtHz at tt, noise bench, extracted op-amp). The design notes keep the attempts.
 
 ## Run time
 
