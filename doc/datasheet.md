@@ -368,27 +368,27 @@ The transistors stand in one column at the top left, 61.6 um wide and 65.7 um ta
 | Input pair and start-up clamp, with the CMFB error pair beside them | NWell on tail and on ctail, ntap rings one well spacing apart | two rows in common centroid (ABBAAB over BAABBA), the clamp pair beside; the CMFB pair mirrored side by side |
 | First-stage loads with the CMFB diodes, output drivers with the cross-coupled pair | substrate, ptap ring on vss | loads interdigitated with the diodes at the ends, drivers in ABBA order with the cross-coupled pair side by side in the middle |
 
-Every row ends in two dummy fingers on its source net, and its Metal3 rails run over its own diffusion. The resistors lie along x in bands below the transistors, inside a ptap ring, 80.2 by 30.2 um. Each band holds one unit resistor and at most one short resistor (Rz or R1) on its right, R2 has the bottom band to itself, and the p side's bands sit low and the n side's high. The Miller and sensing capacitors lie over the transistors and the resistors, the p side on the left and the n side on the right: CC11 and CC12 at the top, CC21 and CC22 below, the two sensing capacitors at the bottom. A channel of Metal4 spines, one for each net, joins the Metal3 rails of the transistors and resistors and the Metal5 rails of the capacitors. The two sides' nets sit at the two ends of the channel and of each row's rails, which kept the extracted coupling between x1 and x2 at 4.7 fF (opamp bench netlist, fast, commit 1110b5b) against 54.7 fF with the rails in name order (commit bec5711). Every port is labelled on its spine in the top cell, and the substrate has one ground, vss.
+Every row ends in two dummy fingers on its source net, and its Metal3 rails run over its own diffusion. The resistors lie along x in bands below the transistors, inside a ptap ring, 84.5 by 30.2 um. Each band holds one unit resistor and at most one short resistor (Rz or R1) on its right, R2 has the bottom band to itself, and the p side's bands sit low and the n side's high. The Miller and sensing capacitors lie over the transistors and the resistors, the p side on the left and the n side on the right: CC11 and CC12 at the top, CC21 and CC22 below, the two sensing capacitors at the bottom. A channel of Metal4 spines, one for each net, joins the Metal3 rails of the transistors and resistors and the Metal5 rails of the capacitors. The two sides' nets sit at the two ends of the channel and of each row's rails, which kept the extracted coupling between x1 and x2 at 4.7 fF (opamp bench netlist, fast, commit 1110b5b) against 54.7 fF with the rails in name order (commit bec5711). Every port is labelled on its spine in the top cell, and the substrate has one ground, vss.
 
 | Port | Label |
 |---|---|
 | inp, inn, outp, outn, vcm, cms, cmg, ib, vdd, vss | Metal4 (50/25), at the top of the net's spine |
 
-All results below come from commit 78afc86. The extracted column is `signoff sim signoff/opamp.toml opamp --corner tt,slow,fast`, on the netlist that Magic extracted (capacitance only), and the schematic column the same bench with `--schematic`. `signoff run signoff/opamp.toml` gave SIGNOFF PASS at the same layout.
+All results below come from commit 28cb0ca. The extracted column is `signoff sim signoff/opamp.toml opamp --corner tt,slow,fast`, on the netlist that Magic extracted (capacitance only), and the schematic column the same bench with `--schematic`. `signoff run signoff/opamp.toml` gave SIGNOFF PASS at the same layout.
 
 | Item | Result |
 |---|---|
-| Drawn area | 87.3 by 98.4 um, 8,588 um2 |
+| Drawn area | 91.5 by 98.4 um, 9,007 um2 |
 | DRC, the kit's KLayout deck | 0 errors (density and antenna rules not run) |
 | LVS, Magic and netgen | match |
-| Extracted capacitance, sum of every capacitor in the netlist | 977 fF |
+| Extracted wiring capacitance, as sign-off sums it | 1,005 fF |
 | Planted fault, CC11 with its plates reversed | caught by LVS |
 
 | Corner | Phase margin, extracted | Phase margin, schematic | Loaded GBW, extracted | Loaded GBW, schematic |
 |---|---|---|---|---|
-| tt | 58.6 deg | 61.2 deg | 321 MHz | 409 MHz |
-| slow | 63.4 deg | 66.2 deg | 212 MHz | 260 MHz |
-| fast | 52.4 deg | 54.3 deg | 417 MHz | 533 MHz |
+| tt | 57.9 deg | 60.6 deg | 321 MHz | 409 MHz |
+| slow | 62.7 deg | 65.6 deg | 212 MHz | 261 MHz |
+| fast | 51.7 deg | 53.6 deg | 417 MHz | 533 MHz |
 
 The limit is 50 degrees at every corner (opamp bench, op-amp alone in the heaviest lossy integrator with its next stage as load). The wiring takes about a fifth of the loaded GBW, and the plan's 300 MHz at slow is not met (see the pending list).
 
@@ -403,10 +403,10 @@ The first floorplan, with the rails in channels above each row and the resistors
 | Attempt | Commit | Outline | Margin alone at tt, slow, fast | Filter at fast, pm and cm_pm | Filter at slow_fast_passives, cm_pm |
 |---|---|---|---|---|---|
 | Rails over each row's diffusion, CMFB pair beside the input pair | fa8522e | 13,804 um2, the capacitors and the resistor row still set the outline | 58.5, 63.3, 52.3 deg | 59.9, 55.5 deg | not run |
-| Resistors in bands below the transistors, under the capacitors (in use) | d83d6c4 | 8,588 um2 | 58.6, 63.4, 52.4 deg | 60.0, 56.2 deg | 50.3 deg |
+| Resistors in bands below the transistors, under the capacitors (in use) | d83d6c4 | 8,588 um2 with 8 kohm units | 58.6, 63.4, 52.4 deg | 60.0, 56.2 deg | 50.3 deg |
 | Rail, spine and capacitor pitches and gaps down to the kit's rules | e1fedc2 | 7,916 um2 | 58.3, 63.1, 52.2 deg | 59.7, 55.6 deg | 49.7 deg |
 
-The last attempt left the filter's common-mode margin at the slow_fast_passives crossing under the 50 deg row (stability bench, `benches/crossing.toml`), so the layout in use is the second. The x1 to outp coupling rose from 29.2 to 36.8 fF from the first floorplan to the third.
+The last attempt left the filter's common-mode margin at the slow_fast_passives crossing under the 50 deg row (stability bench, `benches/crossing.toml`), so the layout in use is the second, which took 9,007 um2 once the unit resistor became 9.6 kohm (the resistor bands grow with it). The x1 to outp coupling rose from 29.2 to 36.8 fF from the first floorplan to the third.
 
 ## Behavioural model
 
