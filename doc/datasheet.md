@@ -106,7 +106,7 @@ The limit on the error is 50 mV, in the row startup and in the row startup_latch
 
 ## Reference impedance
 
-You drive vref through the port's 100 ohm. Each further 100 ohm of reference impedance raises the tuned cutoff by about 0.15%. From 100 to 580 ohm the replica's margin at the last decision falls from 3.00 to 0.84 mV at tt (tuner bench, `signoff sim signoff/lpf.toml tuner --corner tt --at reference_resistance=100,580`, commit 5549cf9, schematic), which is 0.73% of RC at the planned slope of 2.94 mV for each 1%. The threshold divider loads vref too, so the error is below the 0.21% for each 100 ohm that the replica's 48 kohm alone would give. The code stays 7 at tt in both runs, so the tuned cutoff there moves only where a code boundary is crossed.
+You drive vref through the port's 100 ohm. Each further 100 ohm of reference impedance raises the tuned cutoff by about 0.15%. From 100 to 580 ohm the replica's margin at the last decision falls from 3.00 to 0.84 mV at tt (tuner bench, `signoff sim signoff/lpf.toml tuner --corner tt --at reference_resistance=100,580`, commit 5549cf9, schematic), which is 0.73% of RC at the planned slope of 2.94 mV for each 1%. The threshold divider loads vref too, so the error is below the 0.21% for each 100 ohm that the replica's 48 kohm alone would give. These runs predate the 9.6 kohm unit resistor, whose replica of 57.6 kohm alone gives 0.17% for each 100 ohm, and were not repeated. The code stays 7 at tt in both runs, so the tuned cutoff there moves only where a code boundary is crossed.
 
 ## Crossings
 
