@@ -110,86 +110,86 @@ You drive vref through the port's 100 ohm. Each further 100 ohm of reference imp
 
 ## Crossings
 
-`make crossing` runs every block bench, the headroom bench and the tune, stability, startup and startup_latched benches once at each crossing of `benches/crossing.toml`, and prints one table of every figure. The crossings slow_cold_cm_low and slow_cold_cm_high are slow_cold with the input common mode 50 mV below and above 0.30 vdd. The table below holds the main figures of `make crossing CROSSING_JOBS=6` at commit a9e7569, with the op-amp extracted (capacitance only, parallel fingers merged) and every other block on the schematic, without mismatch.
+`make crossing` runs every block bench, the headroom bench and the tune, stability, startup and startup_latched benches once at each crossing of `benches/crossing.toml`, and prints one table of every figure. The crossings slow_cold_cm_low and slow_cold_cm_high are slow_cold with the input common mode 50 mV below and above 0.30 vdd. The table below holds the main figures of `make crossing CROSSING_JOBS=6` at commit 9b2c64d, with the 9.6 kohm unit resistor and the 9,007 um2 op-amp layout, with the op-amp extracted (capacitance only, parallel fingers merged) and every other block on the schematic, without mismatch.
 
 | Bench | Crossing | Figures |
 |---|---|---|
-| opamp | slow_cold | noise_nv 7.977, dc_gain_db 59.72, inv_a_real_pct 0.2479, gbw_mhz 459.1 |
-| opamp | fast_hot_low | noise_nv 11.2, dc_gain_db 41.29, inv_a_real_pct -0.4869, gbw_mhz 205.9 |
-| opamp | slow_fast_passives | noise_nv 11.65, dc_gain_db 51.08, inv_a_real_pct 0.111, gbw_mhz 198.7 |
-| opamp | fast_slow_passives | noise_nv 7.634, dc_gain_db 59.3, inv_a_real_pct 0.2184, gbw_mhz 491.8 |
-| opamp | slow_passives_70c | noise_nv 10.23, dc_gain_db 53.94, inv_a_real_pct 0.2802, gbw_mhz 306.7 |
-| opamp | slow_cold_cm_low | noise_nv 7.977, dc_gain_db 59.72, inv_a_real_pct 0.2479, gbw_mhz 459.1 |
-| opamp | slow_cold_cm_high | noise_nv 7.977, dc_gain_db 59.72, inv_a_real_pct 0.2479, gbw_mhz 459.1 |
-| opamp_headroom | slow_cold | headroom_mv 65.44 |
-| opamp_headroom | fast_hot_low | headroom_mv -8.646 |
-| opamp_headroom | slow_fast_passives | headroom_mv 66.66 |
+| opamp | slow_cold | noise_nv 7.977, dc_gain_db 60.26, inv_a_real_pct 0.2571, gbw_mhz 466.4 |
+| opamp | fast_hot_low | noise_nv 11.2, dc_gain_db 41.9, inv_a_real_pct -0.4257, gbw_mhz 208.4 |
+| opamp | slow_fast_passives | noise_nv 11.65, dc_gain_db 51.69, inv_a_real_pct 0.1332, gbw_mhz 201.3 |
+| opamp | fast_slow_passives | noise_nv 7.634, dc_gain_db 59.87, inv_a_real_pct 0.228, gbw_mhz 499.4 |
+| opamp | slow_passives_70c | noise_nv 10.23, dc_gain_db 54.49, inv_a_real_pct 0.297, gbw_mhz 311.4 |
+| opamp | slow_cold_cm_low | noise_nv 7.977, dc_gain_db 60.26, inv_a_real_pct 0.2571, gbw_mhz 466.4 |
+| opamp | slow_cold_cm_high | noise_nv 7.977, dc_gain_db 60.26, inv_a_real_pct 0.2571, gbw_mhz 466.4 |
+| opamp_headroom | slow_cold | headroom_mv 65.45 |
+| opamp_headroom | fast_hot_low | headroom_mv -8.649 |
+| opamp_headroom | slow_fast_passives | headroom_mv 66.67 |
 | opamp_headroom | fast_slow_passives | headroom_mv 190.1 |
-| opamp_headroom | slow_passives_70c | headroom_mv 113.2 |
-| opamp_headroom | slow_cold_cm_low | headroom_mv 65.44 |
-| opamp_headroom | slow_cold_cm_high | headroom_mv 65.44 |
-| comparator_offset | slow_cold | offset_mv -0.0937 |
-| comparator_offset | fast_hot_low | offset_mv -0.2689 |
-| comparator_offset | slow_fast_passives | offset_mv -0.172 |
-| comparator_offset | fast_slow_passives | offset_mv -0.2246 |
-| comparator_offset | slow_passives_70c | offset_mv -0.2015 |
-| comparator_offset | slow_cold_cm_low | offset_mv -0.0937 |
-| comparator_offset | slow_cold_cm_high | offset_mv -0.0937 |
-| bank_switch | slow_cold | overdrive_bit0_mv 355.7, ron_c_bit0_ns 0.08315 |
-| bank_switch | fast_hot_low | overdrive_bit0_mv 554.9, ron_c_bit0_ns 0.1 |
-| bank_switch | slow_fast_passives | overdrive_bit0_mv 463.6, ron_c_bit0_ns 0.1262 |
-| bank_switch | fast_slow_passives | overdrive_bit0_mv 607.5, ron_c_bit0_ns 0.04566 |
-| bank_switch | slow_passives_70c | overdrive_bit0_mv 549.9, ron_c_bit0_ns 0.09309 |
-| bank_switch | slow_cold_cm_low | overdrive_bit0_mv 355.7, ron_c_bit0_ns 0.08315 |
-| bank_switch | slow_cold_cm_high | overdrive_bit0_mv 355.7, ron_c_bit0_ns 0.08315 |
-| replica_capacitance | slow_cold | difference_code7_ff -180.2 |
-| replica_capacitance | fast_hot_low | difference_code7_ff 93.25 |
-| replica_capacitance | slow_fast_passives | difference_code7_ff -172.1 |
-| replica_capacitance | fast_slow_passives | difference_code7_ff -166.5 |
-| replica_capacitance | slow_passives_70c | difference_code7_ff -81.23 |
-| replica_capacitance | slow_cold_cm_low | difference_code7_ff -180.2 |
-| replica_capacitance | slow_cold_cm_high | difference_code7_ff -180.2 |
-| ladder | slow_cold | fc_mhz 3.346, dc_gain_db -0.2227, peaking_db 0.1319, stopband_db 29.61 |
-| ladder | fast_hot_low | fc_mhz 4.831, dc_gain_db -0.448, peaking_db 0.2562, stopband_db 23.31 |
-| ladder | slow_fast_passives | fc_mhz 4.888, dc_gain_db -0.3027, peaking_db 0.3327, stopband_db 23.02 |
-| ladder | fast_slow_passives | fc_mhz 3.334, dc_gain_db -0.2215, peaking_db 0.07183, stopband_db 29.68 |
-| ladder | slow_passives_70c | fc_mhz 3.291, dc_gain_db -0.242, peaking_db 0.1617, stopband_db 29.5 |
-| ladder | slow_cold_cm_low | fc_mhz 3.346, dc_gain_db -0.2246, peaking_db 0.132, stopband_db 29.61 |
-| ladder | slow_cold_cm_high | fc_mhz 3.346, dc_gain_db -0.221, peaking_db 0.1319, stopband_db 29.61 |
-| tuner | slow_cold | code 2, margin_last_mv -6.283 |
-| tuner | fast_hot_low | code 13, margin_last_mv 4.106 |
-| tuner | slow_fast_passives | code 13, margin_last_mv 5.455 |
-| tuner | fast_slow_passives | code 2, margin_last_mv -10.1 |
-| tuner | slow_passives_70c | code 1, margin_last_mv 9.82 |
-| tuner | slow_cold_cm_low | code 2, margin_last_mv -6.283 |
-| tuner | slow_cold_cm_high | code 2, margin_last_mv -6.283 |
-| tune | slow_cold | code 2, gate_errors 0, difference_code7_ff -84.04, fc_mhz 4.013, fc_error_pct 0.3313, dc_gain_db -0.2236, peaking_db 0.1777, stopband_db 29.52 |
-| tune | fast_hot_low | code 13, gate_errors 0, difference_code7_ff 35.59, fc_mhz 4.022, fc_error_pct 0.5396, dc_gain_db -0.459, peaking_db 0.1959, stopband_db 29.16 |
-| tune | slow_fast_passives | code 13, gate_errors 0, difference_code7_ff -254.3, fc_mhz 4.065, fc_error_pct 1.62, dc_gain_db -0.3044, peaking_db 0.2504, stopband_db 29.11 |
-| tune | fast_slow_passives | code 2, gate_errors 0, difference_code7_ff -319.9, fc_mhz 3.988, fc_error_pct -0.3049, dc_gain_db -0.2771, peaking_db 0.08497, stopband_db 29.61 |
-| tune | slow_passives_70c | code 1, gate_errors 0, difference_code7_ff -93.67, fc_mhz 4.115, fc_error_pct 2.872, dc_gain_db -0.2596, peaking_db 0.2285, stopband_db 29.39 |
-| tune | slow_cold_cm_low | code 2, gate_errors 0, difference_code7_ff -83.95, fc_mhz 4.013, fc_error_pct 0.3239, dc_gain_db -0.2254, peaking_db 0.1777, stopband_db 29.52 |
-| tune | slow_cold_cm_high | code 2, gate_errors 0, difference_code7_ff -353.1, fc_mhz 4.014, fc_error_pct 0.3377, dc_gain_db -0.2218, peaking_db 0.1775, stopband_db 29.52 |
-| stability | slow_cold | code 2, gate_errors 0, pm_deg 67.21, gm_db 5.192, cm_pm_deg 64.83, cm_gm_db 21.59 |
-| stability | fast_hot_low | code 13, gate_errors 0, pm_deg 59.66, gm_db 10.74, cm_pm_deg 52.56, cm_gm_db 23.64 |
-| stability | slow_fast_passives | code 13, gate_errors 0, pm_deg 58.43, gm_db 11.04, cm_pm_deg 50.59, cm_gm_db 23.2 |
-| stability | fast_slow_passives | code 2, gate_errors 0, pm_deg 64.77, gm_db 4.202, cm_pm_deg 67.67, cm_gm_db 20.76 |
-| stability | slow_passives_70c | code 1, gate_errors 0, pm_deg 67.22, gm_db 7.282, cm_pm_deg 63.24, cm_gm_db 23.21 |
-| stability | slow_cold_cm_low | code 2, gate_errors 0, pm_deg 67.21, gm_db 5.216, cm_pm_deg 64.83, cm_gm_db 21.59 |
-| stability | slow_cold_cm_high | code 2, gate_errors 0, pm_deg 67.2, gm_db 5.172, cm_pm_deg 64.83, cm_gm_db 21.58 |
-| startup | slow_cold | code 2, gate_errors 0, cm_error_mv 2.873 (rerun at commit 360b9b9) |
+| opamp_headroom | slow_passives_70c | headroom_mv 113.3 |
+| opamp_headroom | slow_cold_cm_low | headroom_mv 65.45 |
+| opamp_headroom | slow_cold_cm_high | headroom_mv 65.45 |
+| comparator_offset | slow_cold | offset_mv -0.0959 |
+| comparator_offset | fast_hot_low | offset_mv -0.2795 |
+| comparator_offset | slow_fast_passives | offset_mv -0.1807 |
+| comparator_offset | fast_slow_passives | offset_mv -0.2273 |
+| comparator_offset | slow_passives_70c | offset_mv -0.2038 |
+| comparator_offset | slow_cold_cm_low | offset_mv -0.0959 |
+| comparator_offset | slow_cold_cm_high | offset_mv -0.0959 |
+| bank_switch | slow_cold | overdrive_bit0_mv 350.2, ron_c_bit0_ns 0.0851 |
+| bank_switch | fast_hot_low | overdrive_bit0_mv 549.4, ron_c_bit0_ns 0.1008 |
+| bank_switch | slow_fast_passives | overdrive_bit0_mv 457.6, ron_c_bit0_ns 0.1281 |
+| bank_switch | fast_slow_passives | overdrive_bit0_mv 602.5, ron_c_bit0_ns 0.04568 |
+| bank_switch | slow_passives_70c | overdrive_bit0_mv 544.3, ron_c_bit0_ns 0.0941 |
+| bank_switch | slow_cold_cm_low | overdrive_bit0_mv 350.2, ron_c_bit0_ns 0.0851 |
+| bank_switch | slow_cold_cm_high | overdrive_bit0_mv 350.2, ron_c_bit0_ns 0.0851 |
+| replica_capacitance | slow_cold | difference_code7_ff -154.6 |
+| replica_capacitance | fast_hot_low | difference_code7_ff 116.8 |
+| replica_capacitance | slow_fast_passives | difference_code7_ff -148.2 |
+| replica_capacitance | fast_slow_passives | difference_code7_ff -141 |
+| replica_capacitance | slow_passives_70c | difference_code7_ff -55.59 |
+| replica_capacitance | slow_cold_cm_low | difference_code7_ff -154.6 |
+| replica_capacitance | slow_cold_cm_high | difference_code7_ff -154.6 |
+| ladder | slow_cold | fc_mhz 3.345, dc_gain_db -0.1888, peaking_db 0.1255, stopband_db 29.63 |
+| ladder | fast_hot_low | fc_mhz 4.828, dc_gain_db -0.3957, peaking_db 0.2358, stopband_db 23.31 |
+| ladder | slow_fast_passives | fc_mhz 4.882, dc_gain_db -0.2598, peaking_db 0.3111, stopband_db 23.04 |
+| ladder | fast_slow_passives | fc_mhz 3.332, dc_gain_db -0.1876, peaking_db 0.05919, stopband_db 29.71 |
+| ladder | slow_passives_70c | fc_mhz 3.289, dc_gain_db -0.2072, peaking_db 0.15, stopband_db 29.54 |
+| ladder | slow_cold_cm_low | fc_mhz 3.345, dc_gain_db -0.1904, peaking_db 0.1255, stopband_db 29.63 |
+| ladder | slow_cold_cm_high | fc_mhz 3.345, dc_gain_db -0.1872, peaking_db 0.1255, stopband_db 29.63 |
+| tuner | slow_cold | code 2, margin_last_mv -4.386 |
+| tuner | fast_hot_low | code 13, margin_last_mv 4.886 |
+| tuner | slow_fast_passives | code 13, margin_last_mv 7.282 |
+| tuner | fast_slow_passives | code 2, margin_last_mv -9.519 |
+| tuner | slow_passives_70c | code 1, margin_last_mv 11.42 |
+| tuner | slow_cold_cm_low | code 2, margin_last_mv -4.386 |
+| tuner | slow_cold_cm_high | code 2, margin_last_mv -4.386 |
+| tune | slow_cold | code 2, gate_errors 0, difference_code7_ff -315.3, fc_mhz 4.012, fc_error_pct 0.2949, dc_gain_db -0.1896, peaking_db 0.17, stopband_db 29.54 |
+| tune | fast_hot_low | code 13, gate_errors 0, difference_code7_ff 68.97, fc_mhz 4.019, fc_error_pct 0.4804, dc_gain_db -0.4077, peaking_db 0.1793, stopband_db 29.23 |
+| tune | slow_fast_passives | code 13, gate_errors 0, difference_code7_ff -220.5, fc_mhz 4.061, fc_error_pct 1.517, dc_gain_db -0.2619, peaking_db 0.233, stopband_db 29.19 |
+| tune | fast_slow_passives | code 2, gate_errors 0, difference_code7_ff -282.1, fc_mhz 3.982, fc_error_pct -0.4407, dc_gain_db -0.2515, peaking_db 0.06519, stopband_db 29.62 |
+| tune | slow_passives_70c | code 1, gate_errors 0, difference_code7_ff -55.94, fc_mhz 4.112, fc_error_pct 2.805, dc_gain_db -0.2294, peaking_db 0.2143, stopband_db 29.42 |
+| tune | slow_cold_cm_low | code 2, gate_errors 0, difference_code7_ff -46.65, fc_mhz 4.012, fc_error_pct 0.2883, dc_gain_db -0.1913, peaking_db 0.17, stopband_db 29.54 |
+| tune | slow_cold_cm_high | code 2, gate_errors 0, difference_code7_ff -46.65, fc_mhz 4.012, fc_error_pct 0.3007, dc_gain_db -0.1881, peaking_db 0.1699, stopband_db 29.54 |
+| stability | slow_cold | code 2, gate_errors 0, pm_deg 68.18, gm_db 4.941, cm_pm_deg 65.62, cm_gm_db 21.16 |
+| stability | fast_hot_low | code 13, gate_errors 0, pm_deg 59.7, gm_db 10.44, cm_pm_deg 53.4, cm_gm_db 23.12 |
+| stability | slow_fast_passives | code 13, gate_errors 0, pm_deg 58.52, gm_db 10.73, cm_pm_deg 51.51, cm_gm_db 22.7 |
+| stability | fast_slow_passives | code 2, gate_errors 0, pm_deg 65.62, gm_db 3.992, cm_pm_deg 68.51, cm_gm_db 20.29 |
+| stability | slow_passives_70c | code 1, gate_errors 0, pm_deg 68.06, gm_db 7.03, cm_pm_deg 63.96, cm_gm_db 22.79 |
+| stability | slow_cold_cm_low | code 2, gate_errors 0, pm_deg 68.18, gm_db 4.961, cm_pm_deg 65.62, cm_gm_db 21.16 |
+| stability | slow_cold_cm_high | code 2, gate_errors 0, pm_deg 68.18, gm_db 4.926, cm_pm_deg 65.62, cm_gm_db 21.15 |
+| startup | slow_cold | code 2, gate_errors 0, cm_error_mv 2.873 |
 | startup | fast_hot_low | code 13, gate_errors 0, cm_error_mv 9.949 |
 | startup | slow_fast_passives | code 13, gate_errors 0, cm_error_mv 7.274 |
 | startup | fast_slow_passives | code 2, gate_errors 0, cm_error_mv 1.947 |
-| startup | slow_passives_70c | code 1, gate_errors 0, cm_error_mv 4.956 |
-| startup | slow_cold_cm_low | code 2, gate_errors 0, cm_error_mv 4.226 (rerun at commit 360b9b9) |
+| startup | slow_passives_70c | code 1, gate_errors 0, cm_error_mv 4.957 |
+| startup | slow_cold_cm_low | code 2, gate_errors 0, cm_error_mv 4.221 |
 | startup | slow_cold_cm_high | code 2, gate_errors 0, cm_error_mv 2.868 |
-| startup_latched | slow_cold | code 2, gate_errors 0, held_cm_mv 491.1, cm_error_mv 2.873 |
-| startup_latched | fast_hot_low | code 13, gate_errors 0, held_cm_mv 362.4, cm_error_mv 9.95 |
-| startup_latched | slow_fast_passives | code 13, gate_errors 0, held_cm_mv 451.2, cm_error_mv 7.274 |
-| startup_latched | fast_slow_passives | code 2, gate_errors 0, held_cm_mv 420.9, cm_error_mv 1.951 |
-| startup_latched | slow_passives_70c | code 1, gate_errors 0, held_cm_mv 420.6, cm_error_mv 4.96 |
-| startup_latched | slow_cold_cm_low | code 2, gate_errors 0, held_cm_mv 474.2, cm_error_mv 4.226 |
+| startup_latched | slow_cold | code 2, gate_errors 0, held_cm_mv 491.3, cm_error_mv 2.873 |
+| startup_latched | fast_hot_low | code 13, gate_errors 0, held_cm_mv 362.5, cm_error_mv 9.95 |
+| startup_latched | slow_fast_passives | code 13, gate_errors 0, held_cm_mv 451.7, cm_error_mv 7.274 |
+| startup_latched | fast_slow_passives | code 2, gate_errors 0, held_cm_mv 421, cm_error_mv 1.951 |
+| startup_latched | slow_passives_70c | code 1, gate_errors 0, held_cm_mv 420.8, cm_error_mv 4.961 |
+| startup_latched | slow_cold_cm_low | code 2, gate_errors 0, held_cm_mv 474.5, cm_error_mv 4.22 |
 | startup_latched | slow_cold_cm_high | code 2, gate_errors 0, held_cm_mv 499.6, cm_error_mv 2.868 |
 
 The opamp, opamp_headroom, comparator_offset, bank_switch, replica_capacitance and tuner benches take no input common mode, so their slow_cold_cm_low and slow_cold_cm_high figures equal slow_cold's. The ladder bench holds code 7 without tuning. Every filter bench reaches done, and the tuned cutoff, stopband, peaking and both loop margins meet their rows at every crossing.
@@ -199,10 +199,10 @@ The figures below miss a limit or a budget of the plan at a crossing. Each stand
 | Bench | Crossing | Figure | Limit |
 |---|---|---|---|
 | opamp_headroom | fast_hot_low | headroom_mv -8.6 mV, first-stage NMOS loads | the plan's 50 mV |
-| opamp | fast_hot_low, slow_fast_passives | gbw_mhz 206 and 199, dc_gain_db 41.3 at fast_hot_low, inv_a_real_pct -0.49% there | the plan's 300 MHz, 55 dB and 0.33% |
-| stability | slow_fast_passives | cm_pm_deg 50.3 deg with the 8,588 um2 layout (commit d83d6c4) | cm_phase_margin's 50 deg is met, the plan's 55 deg is not |
+| opamp | fast_hot_low, slow_fast_passives | gbw_mhz 208 and 201, dc_gain_db 41.9 at fast_hot_low, inv_a_real_pct -0.43% there | the plan's 300 MHz, 55 dB and 0.33% |
+| stability | slow_fast_passives | cm_pm_deg 51.5 deg | cm_phase_margin's 50 deg is met, the plan's 55 deg is not |
 
-The differential loops keep a gain margin of 4.2 dB at fast_slow_passives and 5.2 dB at slow_cold (stability bench, op-amp 2). No row of the specification reads the gain margin, so it is stated here for your own loop budget.
+The differential loops keep a gain margin of 4.0 dB at fast_slow_passives and 4.9 dB at slow_cold (stability bench, op-amp 1, whose loop gain stays within 3 dB of unity from its crossing near 200 MHz to about 560 MHz). No row of the specification reads the gain margin, so it is stated here for your own loop budget.
 
 ## Monte Carlo
 

@@ -15,7 +15,7 @@ Each entry is a design failure met while building the first cut, with its cause 
 | The main tail kept 16 mV of Vds above Vdsat and the CMFB tail -48.7 mV at ss, -40 C, 1.08 V, and -9.0 mV and -50.4 mV with the input common mode 50 mV high (opamp bench, slow_cold crossing). | With vcm at 0.40 vdd, 0.65 V remain for the pair's VSG and the tail, and the CMFB pair ran at 2.5 times the main pair's current per square. | Attempts, each at slow_cold with the input 50 mV high: a 32 um CMFB pair at L = 0.5 um, CMFB tail -82 mV; a single 40 um finger at L = 1 um, -88 mV, because that finger reads 0.58 V of threshold against 0.44 V; vcm at vdd/3 with the CMFB pair in 8 um fingers, 49.1 mV; the same with a 192 um input pair, 64.2 mV but 49.0 degrees of margin at slow_cold; with a 120 uA tail as well, 64.6 mV but 49.3 degrees at fast. vcm at 0.30 vdd with the 32 um CMFB pair, 83.9 mV. Taken: vcm at 0.30 vdd and a 16 um CMFB pair in 8 um fingers (below), 81.6 mV at slow_cold and 89.8 mV at slow (opamp bench, commit 35aadbe, schematic). |
 | The common-mode margin in the filter fell from 52.5 to 48.5 degrees at slow with the 32 um CMFB pair. | The wider pair raised the common-mode loop's crossing. | A 16 um CMFB pair and 0.3 pF across each sensing side, a zero at 16.5 MHz: 62.5 degrees at slow, 57.7 at fast, 59.6 at tt (stability bench, schematic). 0.2 pF gave 55.8 degrees with the 32 um pair and 60.9 with the 16 um pair at slow. |
 | The first-stage NMOS loads keep -8.9 mV of Vds above Vdsat at ff, 125 C, 1.08 V (fast_hot_low crossing), and the DC gain falls to 41 dB there. | The first-stage outputs sit at the output driver's VGS, 0.233 V, and a load near weak inversion needs about 4 kT/q (137 mV at 125 C) plus its overdrive. The cross-coupled pair carries only 1.5 uA there, so the gain enhancement is lost. | Not mended. Attempts at fast_hot_low: loads twice as wide with the CMFB diodes, 31.1 mV; loads at L = 0.5 um, 29.7 mV; twice as wide with the output driver and cross-coupled pair at L = 0.3 um, 23.2 mV; four times as wide, 55.9 mV on the loads but 39.8 mV on another device and 39.5 degrees of common-mode margin; a 64 um output driver at 400 uA with a 0.5 um cross-coupled pair (attempt 2 of the budget attempts below), 63.4 mV but 46.1 degrees of common-mode margin in the filter at slow_fast_passives and 4.17 mW at tt. Listed in the pending list with its best figure. |
-| Op-amp 2's differential loop margin inside the filter is 39.7 deg at slow_cold and 9.7 deg at fast_slow_passives (stability bench, make crossing). | Its loop crosses 0 dB at 520 to 770 MHz at cold with slow passives, three to four times higher than the other two op-amps'. | A 1 pF cap_cmim across integrator 2's virtual grounds on each side lowers its feedback factor (commit 88a0b50): 64.8 deg at fast_slow_passives and 67.2 deg at slow_cold (stability bench, make crossing at commit a9e7569, extracted op-amp). The gain margin there is 4.2 and 5.2 dB, which the datasheet states. |
+| Op-amp 2's differential loop margin inside the filter is 39.7 deg at slow_cold and 9.7 deg at fast_slow_passives (stability bench, make crossing). | Its loop crosses 0 dB at 520 to 770 MHz at cold with slow passives, three to four times higher than the other two op-amps'. | A 1 pF cap_cmim across integrator 2's virtual grounds on each side lowers its feedback factor (commit 88a0b50): 64.8 deg at fast_slow_passives and 67.2 deg at slow_cold (stability bench, make crossing at commit a9e7569, extracted op-amp). The gain margin there is 4.0 and 4.9 dB, on op-amp 1 (make crossing at commit 9b2c64d), which the datasheet states. |
 | The common-mode loop margin of op-amp 3 is 44.2 deg at slow_fast_passives. | Not analysed at the time. | The 0.3 pF across each sensing side (above): 50.6 deg there (stability bench, make crossing at commit a9e7569, extracted op-amp). That meets the 50 deg row but not the plan's 55, and stands in the pending list under opamp_budget. |
 | IM3 at tt went from -73.3 dBc with tones of 300 mV peak to -61.2, -44.4 and -31.7 dBc at 330, 360 and 400 mV (im3 bench, extracted op-amp). | The filter clips. At 400 mV the differential output reaches 0.95 V peak with third-order products of 10 to 22 mV near 3 MHz, and with vcm at 0.36 V each output has less room below its common mode than above. | Not mended. The datasheet's dynamic range takes the -60 dBc level at that onset, 331 mV a tone (make merit, commit aadea8c). |
 
