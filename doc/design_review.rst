@@ -46,7 +46,7 @@ The plan was reviewed by reading and arithmetic before any design work, and agai
      - The passive area was short of the banks, the C2 banks, the replica and the rule overhead.
      - moderate
      - The area budget is 0.06 mm2.
-     - ``sizing/area.py`` sums the netlists' passives with the rule overheads: 0.064 mm2 outside the op-amps, over the budget and listed in ``signoff/pending``.
+     - ``sizing/area.py`` sums the netlists' passives with the rule overheads, and ``sizing/mim_array.py`` recounts the MIM overhead from the kit's rules: 0.0566 mm2 outside the op-amps with the 9.6 kohm unit resistor, 0.0569 mm2 with the banks as dense arrays and 0.0629 mm2 as the kit's PCells side by side.
    * - P1
      - Benches that set the banks themselves hide a code path that is reversed, inverted or cut between the SAR and the banks.
      - serious
