@@ -435,28 +435,28 @@ An instance is a line such as `nfilter inp inn outp outn vcm code0 code1 code2 c
 
 The model bench (`benches/model.sh`, run by `signoff sim signoff/lpf.toml model`) simulates the blocks at the corner through the configured netlist, with the op-amp extracted, fits the parameters, and runs the model and the transistor filter at every code with the same port load. It prints fc_error_pct, the largest cutoff difference over the 16 codes, so that the code which the loop chooses is among them without a tuning search. It also prints the model's own cutoff, peaking and stopband at its code nearest 4 MHz, which the row model_cutoff of the project's own holds within the specification's ±5%. One corner takes about 16 s of CPU time on this machine.
 
-The runs below are `make model-records` (the corners part, `--out build/model-records/corners`) at commit e58a5c4. The model column comes from the model fitted at that corner, and the transistor column from the same bench's filter deck, with the extracted op-amp and the banks, resistors and bias from the schematic, at the same code.
+The runs below are `make model-records` (the corners part, `--out build/model-records/corners`) at commit 64cad5d. The model column comes from the model fitted at that corner, and the transistor column from the same bench's filter deck, with the extracted op-amp and the banks, resistors and bias from the schematic, at the same code. The transistors' peaking and stopband come from the tune bench of the clean-clone sign-off run at commit 8f9c873 (no mismatch), which chose the same codes.
 
 | Corner | fc_error_pct, worst code | Model's code nearest 4 MHz | Model cutoff | Transistor cutoff, same code | Model peaking, transistors | Model stopband, transistors |
 |---|---|---|---|---|---|---|
-| tt | 0.64% (code 1) | 7 | 3.994 MHz | 4.018 MHz | 0.18, 0.18 dB | 29.9, 29.4 dB |
-| slow | 0.87% (code 0) | 1 | 4.043 MHz | 4.078 MHz | 0.31, 0.31 dB | 29.9, 29.2 dB |
-| fast | 0.47% (code 15) | 14 | 4.034 MHz | 4.046 MHz | 0.12, 0.09 dB | 29.9, 29.6 dB |
+| tt | 0.54% (code 1) | 7 | 3.995 MHz | 4.015 MHz | 0.17, 0.17 dB | 29.9, 29.5 dB |
+| slow | 0.75% (code 0) | 1 | 4.045 MHz | 4.075 MHz | 0.30, 0.29 dB | 29.9, 29.3 dB |
+| fast | 0.41% (code 15) | 14 | 4.035 MHz | 4.043 MHz | 0.11, 0.08 dB | 29.9, 29.6 dB |
 
 The limit of model_agreement is 3%. The model's code nearest 4 MHz is the code that the loop chose in the tune bench at each of the three corners (7, 1 and 14).
 
 | Fitted parameter | tt | slow | fast |
 |---|---|---|---|
-| r_unit | 7.999 kohm | 8.975 kohm | 7.138 kohm |
-| c13_fixed, c13_unit | 5.522 pF, 232.9 fF | 6.073 pF, 256.1 fF | 4.971 pF, 209.9 fF |
-| l2_fixed, l2_unit | 5.226 pF, 220.4 fF | 5.747 pF, 242.3 fF | 4.705 pF, 198.6 fF |
-| c2_fixed, c2_unit | 647.0 fF, 27.51 fF | 711.5 fF, 30.14 fF | 585.5 fF, 24.79 fF |
-| c_cross2 | 2.005 pF | 2.206 pF | 1.805 pF |
-| gain_dc | 650 | 387 | 852 |
-| pole1_hz, pole2_hz | 0.648, 11.3 MHz | 0.694, 10.4 MHz | 0.705, 12.8 MHz |
-| op-amp fit, worst magnitude error from 2 to 8 MHz | 5.4% | 6.2% | 4.3% |
+| r_unit | 9.599 kohm | 10.771 kohm | 8.565 kohm |
+| c13_fixed, c13_unit | 4.601 pF, 194.2 fF | 5.060 pF, 213.4 fF | 4.143 pF, 175.0 fF |
+| l2_fixed, l2_unit | 4.354 pF, 183.7 fF | 4.789 pF, 201.9 fF | 3.920 pF, 165.6 fF |
+| c2_fixed, c2_unit | 538.9 fF, 22.91 fF | 592.6 fF, 25.08 fF | 488.7 fF, 20.61 fF |
+| c_cross2 | 1.671 pF | 1.838 pF | 1.504 pF |
+| gain_dc | 695 | 411 | 917 |
+| pole1_hz, pole2_hz | 0.648, 10.5 MHz | 0.696, 9.7 MHz | 0.705, 11.8 MHz |
+| op-amp fit, worst magnitude error from 2 to 8 MHz | 5.6% | 6.4% | 4.5% |
 
-No bank strays more than 1.3 fF from its straight line at any code.
+No bank strays more than 1.6 fF from its straight line at any code.
 
 ### Response at every code
 
@@ -464,62 +464,62 @@ Cutoff of the model and of the transistors at each code, from the same run.
 
 | Code | tt model | tt transistors | slow model | slow transistors | fast model | fast transistors |
 |---|---|---|---|---|---|---|
-| 0 | 5.211 MHz | 5.244 MHz | 4.220 MHz | 4.258 MHz | 6.483 MHz | 6.495 MHz |
-| 1 | 4.992 MHz | 5.024 MHz | 4.043 MHz | 4.078 MHz | 6.212 MHz | 6.232 MHz |
-| 2 | 4.792 MHz | 4.822 MHz | 3.880 MHz | 3.913 MHz | 5.964 MHz | 5.979 MHz |
-| 3 | 4.608 MHz | 4.636 MHz | 3.731 MHz | 3.762 MHz | 5.733 MHz | 5.756 MHz |
-| 4 | 4.437 MHz | 4.463 MHz | 3.593 MHz | 3.621 MHz | 5.521 MHz | 5.532 MHz |
-| 5 | 4.278 MHz | 4.304 MHz | 3.464 MHz | 3.491 MHz | 5.325 MHz | 5.342 MHz |
-| 6 | 4.131 MHz | 4.155 MHz | 3.345 MHz | 3.370 MHz | 5.141 MHz | 5.156 MHz |
-| 7 | 3.994 MHz | 4.018 MHz | 3.233 MHz | 3.258 MHz | 4.970 MHz | 4.992 MHz |
-| 8 | 3.865 MHz | 3.886 MHz | 3.129 MHz | 3.151 MHz | 4.810 MHz | 4.817 MHz |
-| 9 | 3.745 MHz | 3.766 MHz | 3.032 MHz | 3.053 MHz | 4.660 MHz | 4.674 MHz |
-| 10 | 3.632 MHz | 3.651 MHz | 2.940 MHz | 2.960 MHz | 4.521 MHz | 4.531 MHz |
-| 11 | 3.526 MHz | 3.544 MHz | 2.854 MHz | 2.873 MHz | 4.388 MHz | 4.406 MHz |
-| 12 | 3.426 MHz | 3.443 MHz | 2.773 MHz | 2.791 MHz | 4.262 MHz | 4.270 MHz |
-| 13 | 3.331 MHz | 3.349 MHz | 2.696 MHz | 2.714 MHz | 4.145 MHz | 4.159 MHz |
-| 14 | 3.241 MHz | 3.258 MHz | 2.623 MHz | 2.640 MHz | 4.034 MHz | 4.046 MHz |
-| 15 | 3.156 MHz | 3.173 MHz | 2.555 MHz | 2.571 MHz | 3.929 MHz | 3.947 MHz |
+| 0 | 5.213 MHz | 5.241 MHz | 4.222 MHz | 4.254 MHz | 6.485 MHz | 6.485 MHz |
+| 1 | 4.994 MHz | 5.021 MHz | 4.045 MHz | 4.075 MHz | 6.214 MHz | 6.225 MHz |
+| 2 | 4.794 MHz | 4.819 MHz | 3.882 MHz | 3.910 MHz | 5.965 MHz | 5.972 MHz |
+| 3 | 4.610 MHz | 4.634 MHz | 3.732 MHz | 3.759 MHz | 5.734 MHz | 5.751 MHz |
+| 4 | 4.438 MHz | 4.460 MHz | 3.594 MHz | 3.618 MHz | 5.522 MHz | 5.524 MHz |
+| 5 | 4.280 MHz | 4.302 MHz | 3.465 MHz | 3.489 MHz | 5.326 MHz | 5.337 MHz |
+| 6 | 4.133 MHz | 4.152 MHz | 3.346 MHz | 3.367 MHz | 5.142 MHz | 5.151 MHz |
+| 7 | 3.995 MHz | 4.015 MHz | 3.234 MHz | 3.255 MHz | 4.971 MHz | 4.989 MHz |
+| 8 | 3.866 MHz | 3.883 MHz | 3.131 MHz | 3.149 MHz | 4.811 MHz | 4.809 MHz |
+| 9 | 3.747 MHz | 3.763 MHz | 3.033 MHz | 3.051 MHz | 4.661 MHz | 4.668 MHz |
+| 10 | 3.633 MHz | 3.649 MHz | 2.941 MHz | 2.958 MHz | 4.521 MHz | 4.526 MHz |
+| 11 | 3.527 MHz | 3.542 MHz | 2.855 MHz | 2.871 MHz | 4.388 MHz | 4.403 MHz |
+| 12 | 3.427 MHz | 3.441 MHz | 2.774 MHz | 2.789 MHz | 4.263 MHz | 4.265 MHz |
+| 13 | 3.332 MHz | 3.347 MHz | 2.697 MHz | 2.712 MHz | 4.146 MHz | 4.156 MHz |
+| 14 | 3.242 MHz | 3.256 MHz | 2.624 MHz | 2.638 MHz | 4.035 MHz | 4.043 MHz |
+| 15 | 3.157 MHz | 3.171 MHz | 2.556 MHz | 2.569 MHz | 3.930 MHz | 3.946 MHz |
 
 ### Cutoff drift after a tune at 25 C
 
-The search runs once, and rppd moves with temperature while cap_cmim does not (design review F10). The runs below hold code 7, the code nearest 4 MHz at 25 C, from -40 to 125 C at tt and 1.2 V: `make model-records` (the drift part, `--at temp=...`, `--out build/model-records/drift`) at commit e58a5c4. Both columns of drift come from the same bench, the model refitted to its blocks at each temperature and the transistor filter at code 7.
+The search runs once, and rppd moves with temperature while cap_cmim does not (design review F10). The runs below hold code 7, the code nearest 4 MHz at 25 C, from -40 to 125 C at tt and 1.2 V: `make model-records` (the drift part, `--at temp=...`, `--out build/model-records/drift`) at commit 64cad5d. Both columns of drift come from the same bench, the model refitted to its blocks at each temperature and the transistor filter at code 7.
 
 | Temperature | Model cutoff | Error from 4 MHz | Drift from 25 C, model | Drift from 25 C, transistors | Model code nearest 4 MHz there |
 |---|---|---|---|---|---|
-| -40 C | 4.0281 MHz | +0.70% | +0.86% | +0.74% | 7 |
-| -15 C | 4.0169 MHz | +0.42% | +0.58% | +0.50% | 7 |
-| 0 C | 4.0088 MHz | +0.22% | +0.38% | +0.33% | 7 |
-| 25 C | 3.9937 MHz | -0.16% | +0.00% | +0.00% | 7 |
-| 50 C | 3.9763 MHz | -0.59% | -0.43% | -0.40% | 7 |
-| 75 C | 3.9565 MHz | -1.09% | -0.93% | -0.86% | 7 |
-| 100 C | 3.9335 MHz | -1.66% | -1.51% | -1.39% | 7 |
-| 125 C | 3.9017 MHz | -2.46% | -2.30% | -2.04% | 6 |
+| -40 C | 4.0291 MHz | +0.73% | +0.86% | +0.76% | 7 |
+| -15 C | 4.0180 MHz | +0.45% | +0.58% | +0.51% | 7 |
+| 0 C | 4.0100 MHz | +0.25% | +0.38% | +0.34% | 7 |
+| 25 C | 3.9949 MHz | -0.13% | +0.00% | +0.00% | 7 |
+| 50 C | 3.9777 MHz | -0.56% | -0.43% | -0.41% | 7 |
+| 75 C | 3.9580 MHz | -1.05% | -0.92% | -0.87% | 7 |
+| 100 C | 3.9352 MHz | -1.62% | -1.49% | -1.40% | 7 |
+| 125 C | 3.9043 MHz | -2.39% | -2.27% | -2.05% | 6 |
 
-From a tune at 25 C the cutoff moves +0.86% at -40 C and -2.30% at 125 C on the model (+0.74% and -2.04% on the transistors). The slope grows with temperature: the 50 C from 75 to 125 C move the model's cutoff 1.38%. So run a search after each power-up, and again whenever the die temperature has moved more than 50 C since the last search. Between searches the drift then stays within 1.4%, and with the worst tuned error recorded on this page (+2.06% at slow_passives_70c) the cutoff stays within 3.5% of 4 MHz. These runs cover tt alone; the drift at the slow and fast corners was not run.
+From a tune at 25 C the cutoff moves +0.86% at -40 C and -2.27% at 125 C on the model (+0.76% and -2.05% on the transistors). The slope grows with temperature: the 50 C from 75 to 125 C move the model's cutoff 1.35%. So run a search after each power-up, and again whenever the die temperature has moved more than 50 C since the last search. Between searches the drift then stays within 1.4%, and with the worst tuned error recorded on this page (+2.81% at slow_passives_70c) the cutoff stays within 4.3% of 4 MHz. These runs cover tt alone; the drift at the slow and fast corners was not run.
 
 ### IM3 against tone amplitude
 
-`make model-im3` (also the last step of `make model-records`) fits the op-amp's soft output limit to its transfer over 0.4 V of differential output at tt (1.39 V, with a DC gain of 649), runs the model with tones of 1 and 1.2 MHz at its code nearest 4 MHz (7), and runs the im3 bench on the transistors at the tone amplitudes listed. Both take the worse third-order product over the last 5 us of a 7 us transient (a second transient with the held code after the search, on the transistors), and the model runs again with its limit raised to 1 MV, which gives the numerical floor of its transient. The model line and the transistor points come from `make model-im3` at commit 0bc00df, with the extracted op-amp.
+`make model-im3` (also the last step of `make model-records`) fits the op-amp's soft output limit to its transfer over 0.4 V of differential output at tt, runs the model with tones of 1 and 1.2 MHz at its code nearest 4 MHz (7), and runs the im3 bench on the transistors at the tone amplitudes listed. Both take the worse third-order product over the last 5 us of a 7 us transient (a second transient with the held code after the search, on the transistors), and the model runs again with its limit raised to 1 MV, which gives the numerical floor of its transient. The model line and the transistor points come from `make model-records` at commit 64cad5d, with the extracted op-amp.
 
 | Tone amplitude, each | Model | Model's floor | Transistors |
 |---|---|---|---|
-| 25 mV | -119.2 dBc | -177.6 dBc | -116.8 dBc |
-| 50 mV | -107.1 dBc | -177.7 dBc | -103.7 dBc |
-| 100 mV | -95.0 dBc | -177.6 dBc | -93.1 dBc |
-| 200 mV | -82.6 dBc | -177.6 dBc | -85.6 dBc |
-| 400 mV | -69.1 dBc | -177.7 dBc | -31.6 dBc |
+| 25 mV | -148.4 dBc | -177.6 dBc | -115.6 dBc |
+| 50 mV | -136.4 dBc | -177.7 dBc | -101.9 dBc |
+| 100 mV | -124.4 dBc | -177.6 dBc | -91.2 dBc |
+| 200 mV | -112.3 dBc | -177.6 dBc | -83.7 dBc |
+| 400 mV | -100.2 dBc | -177.7 dBc | -31.5 dBc |
 
 | Step | Model slope | Transistor slope |
 |---|---|---|
-| 25 to 50 mV | 2.00 dB per dB | 2.18 dB per dB |
-| 50 to 100 mV | 2.01 dB per dB | 1.76 dB per dB |
-| 100 to 200 mV | 2.06 dB per dB | 1.24 dB per dB |
-| 200 to 400 mV | 2.25 dB per dB | 8.97 dB per dB |
+| 25 to 50 mV | 1.99 dB per dB | 2.27 dB per dB |
+| 50 to 100 mV | 2.00 dB per dB | 1.77 dB per dB |
+| 100 to 200 mV | 2.00 dB per dB | 1.25 dB per dB |
+| 200 to 400 mV | 2.01 dB per dB | 8.67 dB per dB |
 
 ![IM3 against tone amplitude, model line and transistor points](plots/model_im3.png)
 
-The plot is written by `make model-im3` from the runs above. The model's transient floor lies near -178 dBc, so every model figure is its limit's own. The transistors rise by 2.2 dB per dB from 25 to 50 mV, close to the model's slope of 2, and by less above: 1.8 and 1.2 dB per dB up to 200 mV, which the model's one soft limit an op-amp does not follow. No floor of the transistor transient shows down to -117 dBc at 25 mV. With 400 mV tones the outputs swing 0.8 V peak differential and clip, which the model's tanh limit does not.
+The plot is written by `make model-im3` from the runs above. The fit gives a limit of 7.30 V with a DC gain of 694, where the 8 kohm design's op-amp gave 1.39 V with 649 (commit 0bc00df): the op-amp's transfer over 0.4 V now bends so little that the tanh fit reads a limit far beyond the supply, and the model's IM3 lies 29 to 35 dB below the transistors' up to 200 mV. Use the model for cutoff, peaking and stopband, not for intermodulation. The transistors rise by 2.3 dB per dB from 25 to 50 mV and by less above, 1.8 and 1.3 dB per dB up to 200 mV. No floor of the transistor transient shows down to -116 dBc at 25 mV. With 400 mV tones the outputs clip.
 
 The first cut's sign-off (commit 1abe373, schematic, op-amp from its schematic and vcm at its earlier level) read -84.8 dBc at 100 mV. The transistor points here are of the present design with the extracted op-amp.
 
@@ -527,10 +527,10 @@ The first cut's sign-off (commit 1abe373, schematic, op-amp from its schematic a
 
 | Miss | Size | Cause, as far as these runs show |
 |---|---|---|
-| Cutoff below the transistors' at every code | 0.3 to 0.9%, within the 3% of model_agreement | the capacitance at the virtual grounds and the op-amp's 4 to 6% fit error from 2 to 8 MHz, both left out or approximate |
+| Cutoff below the transistors' at all codes but one | up to 0.75%, within the 3% of model_agreement; 0.04% above them at fast, code 8 | the capacitance at the virtual grounds and the op-amp's 4 to 6% fit error from 2 to 8 MHz, both left out or approximate |
 | Stopband deeper than the transistors' | 0.3 to 0.6 dB at the nearest code | not traced |
-| IM3 apart from the transistors' | 2.4 to 3.4 dB below them from 25 to 100 mV, 3.0 dB above them at 200 mV | the limit is fitted to the op-amp's DC transfer alone, so distortion at 1 MHz and in other blocks is not in it |
-| No hard output swing | 37 dB at 400 mV | the outputs clip on the transistors |
+| IM3 far below the transistors' | 29 to 35 dB below them from 25 to 200 mV | the limit is fitted to the op-amp's DC transfer alone, which bends too little over 0.4 V for the fit, so distortion at 1 MHz and in other blocks is not in it |
+| No hard output swing | 69 dB at 400 mV | the outputs clip on the transistors |
 | Drift at slow and fast | not run | the drift runs cover tt |
 
 The planted fault bank_c13_fixed_units_lost was run with `signoff sim signoff/lpf.toml model --corner tt,slow,fast` on a patched copy of commit 701090b, not through the faults check of a whole `signoff run`. The bench read a C0 of 3.659, 4.025 and 3.294 pF for that bank at tt, slow and fast, model_agreement stayed within 0.55 to 1.16%, and model_cutoff read -1.16% at tt (code 10), -0.14% at slow (code 4) and +5.64% at fast (code 15), which fails the row at fast.

@@ -139,3 +139,4 @@ The banks have no layout, so the area stays an estimate. It meets the budget onl
 | A transfer run that swept one input source gave a gain from 424 to 945 over the swing, and a soft limit of 0.77 V. | One source moves the input common mode by half its swing, which the op-amp reads as an even-order term. | Both sources step in opposite directions, one operating point each: 649 to 632 over 0.4 V and a limit of 1.39 V at tt. |
 | The model's worst cutoff disagreement at tt was 0.38%, and became 0.64% once corrected. | The capacitors across integrator 2's virtual grounds counted once in the differential equation, where the two sides' KCL make them count twice. The first figure agreed by chance. | The model has 2 Cx in integrator 2's equation (commit 06ff214). |
 | A planted slip in the unit resistor's length could not be judged. | The op-amp's schematic uses unit_res too, so the patch made the extracted op-amp differ from its schematic and signoff refused the netlist. | The planted fault drops fixed units of the bank of integrators 1 and 3, which no drawn block uses. |
+| With the 9.6 kohm unit resistor the model's IM3 fell to -124.4 dBc at 100 mV against -91.2 dBc on the transistors (make model-records at tt). | The fitted soft limit rose from 1.39 to 7.30 V: the op-amp's transfer over 0.4 V of differential output bends so little under the lighter load that the tanh fit reads a limit far beyond the supply. | Not mended. The datasheet tells you to use the model for cutoff, peaking and stopband, not for intermodulation. |
