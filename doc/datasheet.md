@@ -277,21 +277,21 @@ The figures below hold at tt, with the extracted op-amp and every other block on
 
 | Figure | Value | Run |
 |---|---|---|
-| P, supply power after done | 3.381 mW | power bench (idle_mw), tt, commit aadea8c, extracted op-amp |
-| fc, tuned cutoff | 4.018 MHz, code 7 | tune bench, tt, commit aadea8c, extracted op-amp |
-| Input noise, 1 kHz to 4 MHz | 81.8 uV rms | noise_sweep bench, tt, commit aadea8c, extracted op-amp |
-| Tone level for -60 dBc IM3, each tone | 331 mV peak | im3 bench, tt, commit aadea8c, extracted op-amp |
-| Energy per pole, P/(N fc) | 281 pJ | from the rows above |
-| Dynamic range, DR | 69.1 dB | from the rows above |
-| Figure of merit, P/(N fc DR) | 34.2 aJ | from the rows above |
+| P, supply power after done | 3.377 mW | power bench (idle_mw), tt, commit 64cad5d, extracted op-amp |
+| fc, tuned cutoff | 4.015 MHz, code 7 | tune bench, tt, commit 64cad5d, extracted op-amp |
+| Input noise, 1 kHz to 4 MHz | 85.2 uV rms | noise_sweep bench, tt, commit 64cad5d, extracted op-amp |
+| Tone level for -60 dBc IM3, each tone | 332 mV peak | im3 bench, tt, commit 64cad5d, extracted op-amp |
+| Energy per pole, P/(N fc) | 280 pJ | from the rows above |
+| Dynamic range, DR | 68.8 dB | from the rows above |
+| Figure of merit, P/(N fc DR) | 37.0 aJ | from the rows above |
 
-The rows above come from `make merit` at commit aadea8c, which runs the im3 bench at tt with tones of 300, 330 and 360 mV peak each. The 200 and 400 mV points ran at the same commit with `signoff sim signoff/lpf.toml im3 --corner tt --samples 0 --at tone_amplitude=0.2,0.4`.
+The rows above come from `make merit` at commit 64cad5d, which runs the im3 bench at tt with tones of 300, 330 and 360 mV peak each. The 200 and 400 mV points come from `make model-records` at the same commit.
 
 | Tone, peak each | 200 mV | 300 mV | 330 mV | 360 mV | 400 mV |
 |---|---|---|---|---|---|
-| IM3 | -85.6 dBc | -72.1 dBc | -60.8 dBc | -44.4 dBc | -31.6 dBc |
+| IM3 | -83.7 dBc | -72.3 dBc | -61.0 dBc | -44.1 dBc | -31.5 dBc |
 
-IM3 rises about 2 dB for each dB of tone up to 300 mV, then steeply, as the filter begins to clip. At 400 mV the output holds third-order products of 10 to 22 mV near 3 MHz (commit f286699, same circuits). The level of -60 dBc is interpolated in dB between 330 and 360 mV, so it lies at the onset of clipping and not on the third-order slope. The SAR's switching power is not included.
+IM3 rises about 2 dB for each dB of tone up to 300 mV, then steeply, as the filter begins to clip. At 400 mV the output held third-order products of 10 to 22 mV near 3 MHz in the 8 kohm design (commit f286699). The level of -60 dBc is interpolated in dB between 330 and 360 mV, so it lies at the onset of clipping and not on the third-order slope. Against the 8 kohm design (34.2 aJ, commit aadea8c) the 9.6 kohm unit resistor raised the integrated noise from 81.8 to 85.2 uV rms. The SAR's switching power is not included.
 
 ## Area
 

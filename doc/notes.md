@@ -17,7 +17,7 @@ Each entry is a design failure met while building the first cut, with its cause 
 | The first-stage NMOS loads keep -8.9 mV of Vds above Vdsat at ff, 125 C, 1.08 V (fast_hot_low crossing), and the DC gain falls to 41 dB there. | The first-stage outputs sit at the output driver's VGS, 0.233 V, and a load near weak inversion needs about 4 kT/q (137 mV at 125 C) plus its overdrive. The cross-coupled pair carries only 1.5 uA there, so the gain enhancement is lost. | Not mended. Attempts at fast_hot_low: loads twice as wide with the CMFB diodes, 31.1 mV; loads at L = 0.5 um, 29.7 mV; twice as wide with the output driver and cross-coupled pair at L = 0.3 um, 23.2 mV; four times as wide, 55.9 mV on the loads but 39.8 mV on another device and 39.5 degrees of common-mode margin; a 64 um output driver at 400 uA with a 0.5 um cross-coupled pair (attempt 2 of the budget attempts below), 63.4 mV but 46.1 degrees of common-mode margin in the filter at slow_fast_passives and 4.17 mW at tt. Listed in the pending list with its best figure. |
 | Op-amp 2's differential loop margin inside the filter is 39.7 deg at slow_cold and 9.7 deg at fast_slow_passives (stability bench, make crossing). | Its loop crosses 0 dB at 520 to 770 MHz at cold with slow passives, three to four times higher than the other two op-amps'. | A 1 pF cap_cmim across integrator 2's virtual grounds on each side lowers its feedback factor (commit 88a0b50): 64.8 deg at fast_slow_passives and 67.2 deg at slow_cold (stability bench, make crossing at commit a9e7569, extracted op-amp). The gain margin there is 4.0 and 4.9 dB, on op-amp 1 (make crossing at commit 9b2c64d), which the datasheet states. |
 | The common-mode loop margin of op-amp 3 is 44.2 deg at slow_fast_passives. | Not analysed at the time. | The 0.3 pF across each sensing side (above): 50.6 deg there (stability bench, make crossing at commit a9e7569, extracted op-amp). That meets the 50 deg row but not the plan's 55, and stands in the pending list under opamp_budget. |
-| IM3 at tt went from -73.3 dBc with tones of 300 mV peak to -61.2, -44.4 and -31.7 dBc at 330, 360 and 400 mV (im3 bench, extracted op-amp). | The filter clips. At 400 mV the differential output reaches 0.95 V peak with third-order products of 10 to 22 mV near 3 MHz, and with vcm at 0.36 V each output has less room below its common mode than above. | Not mended. The datasheet's dynamic range takes the -60 dBc level at that onset, 331 mV a tone (make merit, commit aadea8c). |
+| IM3 at tt went from -73.3 dBc with tones of 300 mV peak to -61.2, -44.4 and -31.7 dBc at 330, 360 and 400 mV (im3 bench, extracted op-amp). | The filter clips. At 400 mV the differential output reaches 0.95 V peak with third-order products of 10 to 22 mV near 3 MHz, and with vcm at 0.36 V each output has less room below its common mode than above. | Not mended. The datasheet's dynamic range takes the -60 dBc level at that onset, 332 mV a tone (make merit, commit 64cad5d). |
 
 ### Attempts at the op-amp's budgets
 
