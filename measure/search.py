@@ -51,14 +51,17 @@ def decisions(columns):
     if not done_edges or done_edges[0] < edges[-1]:
         raise TableError("done does not rise after the last comparison")
 
-    # Read the trial code before and one reference period after each edge
+    # Read the trial code at each edge and once the decision has reached it
+    # The decision is registered half a period after the latch edge and reaches the trial
+    # code a period later, so each bit is read at the next comparison, the last after done.
+    settled = edges[1:] + [done_edges[0] + REFERENCE_PERIOD_S / 2]
     records = []
     for order, moment in enumerate(edges):
         bit = BITS - 1 - order
         trial = code_at(time, bits, half, moment)
         if not trial >> bit & 1:
             raise TableError(f"the trial code {trial} does not set bit {bit} under test")
-        after = code_at(time, bits, half, moment + REFERENCE_PERIOD_S)
+        after = code_at(time, bits, half, settled[order])
         records.append({
             "bit": bit,
             "time_s": moment,

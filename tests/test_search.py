@@ -12,8 +12,9 @@ SUPPLY = 1.2
 STEP = 1e-9
 
 
-def search_waveforms(kept_bits, margins_mv, start=100e-9):
+def search_waveforms(kept_bits, margins_mv, start=100e-9, update_periods=1.5):
     # Build a search with each bit's latch edge, trial bits and replica margin
+    # The logic's registered decision reaches the trial code 1.5 periods after the edge.
     stop = start + 50 * PERIOD
     time = numpy.arange(0.0, stop, STEP)
     threshold = numpy.full(time.size, 0.5)
@@ -25,7 +26,7 @@ def search_waveforms(kept_bits, margins_mv, start=100e-9):
     for order, bit in enumerate((3, 2, 1, 0)):
         begin = start + 12 * order * PERIOD
         edge = begin + 10.5 * PERIOD
-        update = edge + 0.5 * PERIOD
+        update = edge + update_periods * PERIOD
         trial |= 1 << bit
         for weight in range(4):
             bits[weight][(time >= begin) & (time < update)] = SUPPLY * (trial >> weight & 1)
@@ -55,6 +56,14 @@ def test_code_and_trials(code):
     assert search_code(records) == code
     assert records[0]["trial"] == 8
     assert records[1]["trial"] == (code & 8) | 4
+
+
+@pytest.mark.parametrize("update_periods", [0.5, 1.5])
+def test_decision_delay(update_periods):
+    # Read each decision once it reaches the trial code, early or late
+    records = decisions(search_waveforms(0b0111, [-3.0, 2.0, 5.0, 1.0], update_periods=update_periods))
+    assert [record["kept"] for record in records] == [0, 1, 1, 1]
+    assert search_code(records) == 0b0111
 
 
 def test_margins_keep_their_sign():

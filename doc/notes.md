@@ -105,6 +105,7 @@ The banks have no layout, so the area stays an estimate. It meets the budget onl
 | A supply ramp with the input common mode at the supply did not reach the latched state. | The op-amp's clamp lifts the first stage, so op-amp 1's outputs stayed at 0.68 V at tt. | The startup_latched bench sets the latched state by initial conditions and holds the input at the supply for 1 us. |
 | The startup bench printed gate_errors = 10 at slow_cold and slow_cold_cm_low, every set bit low at the operating point after the search (make crossing, commit a9e7569). | Two faults. After the search the benches parked every logic output low, so dis was low, the replica node and its bit nodes floated, and gmin and source stepping failed at ss, -40 C, 1.08 V. ngspice then took its transient operating point, which evaluates each source at time 0, where the start-up bench's supply ramp starts from 0 V. | The parked logic holds dis and done high, as the search logic does once it has ended, and the supply ramp ends before the analyses that follow. The startup bench reads gate_errors = 0 at both crossings, and the tune bench at tt and the stability bench at slow_cold read the same figures as before. |
 | The tune bench read the replica node at 7,508.7 fF at codes 0, 7 and 15 (tt, commit f5f1e1c). | With dis parked high after the search, the discharge switch shorts the node and every bit is on. | A series source on dis, like the code overrides, which the replica reading takes to -vdd: -191, -208 and -226 fF against the bank at tt (commit 9b2c64d). |
+| The search plot labelled bit 3 kept and the held code 15, where the search held 7 (make plots, commit 64cad5d). | `measure/search.py` read the trial code one period after each latch edge. Since the decision register (design review F7) the decision reaches the trial code 1.5 periods after it. | Each bit is read at the next comparison's edge and the last half a period after done, and a test builds searches with both delays. |
 
 ## Layout
 
