@@ -24,24 +24,24 @@ The comparator decides whether the replica's RC is below the target t/RC near 1 
 
 ![Tuning search at tt](plots/search.png)
 
-The plot shows one search at tt: the replica node against the comparator threshold, and the trial code below. Each label gives the bit under test, the trial code, the replica node less the threshold at the latch edge, and whether the bit was kept. Bit 3 is cleared at -7.3 mV, and bits 2, 1 and 0 are kept at +34.1, +13.3 and +3.1 mV, which holds code 7. The plot is made by `make plots` (search bench of `benches/datasheet.toml`, tt, no mismatch, commit dacd9c7, extracted op-amp).
+The plot shows one search at tt: the replica node against the comparator threshold, and the trial code below. Each label gives the bit under test, the trial code, the replica node less the threshold at the latch edge, and whether the bit was kept. Bit 3 is cleared at -5.8 mV, and bits 2, 1 and 0 are kept at +35.9, +14.7 and +4.6 mV, which holds code 7. The plot is made by `make plots` (search bench of `benches/datasheet.toml`, tt, no mismatch, commit 64cad5d, extracted op-amp).
 
 ## Performance
 
-All rows below come from `signoff run signoff/lpf.toml` inside one clean-clone run of `.ci/run` at commit 446b8ee, with the extracted op-amp. Rows with mismatch ran 10 fixed seeds at each of tt, slow (ss, 1.08 V, 125 C, passives wcs) and fast (ff, 1.32 V, -40 C, passives bcs). The verdict was SIGNOFF PASS.
+All rows below come from `signoff run signoff/lpf.toml` inside one clean-clone run of `.ci/run` at commit 8f9c873, with the extracted op-amp. Rows with mismatch ran 10 fixed seeds at each of tt, slow (ss, 1.08 V, 125 C, passives wcs) and fast (ff, 1.32 V, -40 C, passives bcs). The verdict was SIGNOFF PASS.
 
 | Quantity | Limit | tt | Worst | Bench |
 |---|---|---|---|---|
-| -3 dB cutoff error after tuning | within ±5% | +0.25 to +0.47% | +2.01% at slow | tune |
-| Stopband, least attenuation 8 to 20 MHz | at least 24 dB | 29.41 dB | 29.20 dB at slow | ac |
-| Passband peaking below 3.6 MHz | at most 0.6 dB | 0.18 dB | 0.32 dB at slow | ac |
-| IM3, tones of 100 mV peak at 1 and 1.2 MHz | at most -60 dBc | -92.5 dBc | -79.3 dBc at fast | im3 |
-| Input-referred noise at 1 MHz | at most 60 nV/rtHz | 33.2 nV/rtHz | | noise |
-| Differential loop phase margin, each op-amp in the filter | at least 50 deg | 63.3 deg | 59.8 deg at fast | stability |
-| Common-mode loop phase margin, each op-amp in the filter | at least 50 deg | 58.8 deg | 55.7 deg at fast | stability |
-| Supply power, tuning loop running | at most 4.5 mW | 3.44 mW | | power |
+| -3 dB cutoff error after tuning | within ±5% | +0.18 to +0.40% | +1.92% at slow | tune |
+| Stopband, least attenuation 8 to 20 MHz | at least 24 dB | 29.46 dB | 29.26 dB at slow | ac |
+| Passband peaking below 3.6 MHz | at most 0.6 dB | 0.17 dB | 0.30 dB at slow | ac |
+| IM3, tones of 100 mV peak at 1 and 1.2 MHz | at most -60 dBc | -90.8 dBc | -77.3 dBc at fast | im3 |
+| Input-referred noise at 1 MHz | at most 60 nV/rtHz | 34.8 nV/rtHz | | noise |
+| Differential loop phase margin, each op-amp in the filter | at least 50 deg | 63.7 deg | 60.0 deg at fast | stability |
+| Common-mode loop phase margin, each op-amp in the filter | at least 50 deg | 60.0 deg | 57.2 deg at fast | stability |
+| Supply power, tuning loop running | at most 4.5 mW | 3.40 mW | | power |
 | Output common-mode error after a 5 us supply ramp | at most 50 mV | 3.5 mV | 7.3 mV at slow | startup |
-| Model's cutoff against the transistors | within 3% | 0.64% | 0.87% at slow | model |
+| Model's cutoff against the transistors | within 3% | 0.54% | 0.75% at slow | model |
 | Search time, start to done | 60 periods | 50.6 periods (2.109 us) | | tune |
 
 The tt column gives the worst of the ten seeds at tt where the row has mismatch.
@@ -50,40 +50,40 @@ The noise figure is an estimate from .noise, because the tuning loop is clocked 
 
 ![Input-referred noise after tuning at tt](plots/noise.png)
 
-The density comes from the noise_sweep bench of `benches/datasheet.toml`, a .noise run from 1 kHz to 10 MHz at 40 points a decade after a tuning search (tt, no mismatch, commit dacd9c7, extracted op-amp), and is drawn by `make plots`. It includes the two 100 ohm source resistors. It reads 49.6 nV/rtHz at 100 kHz and 33.2 nV/rtHz at 1 MHz. Over the passband it integrates to 81.8 uV rms from 1 kHz to 4 MHz, and to 76.7 uV rms from 100 kHz to 4 MHz. Above the passband the input-referred density rises, because the gain falls towards the transmission zero near 8.4 MHz.
+The density comes from the noise_sweep bench of `benches/datasheet.toml`, a .noise run from 1 kHz to 10 MHz at 40 points a decade after a tuning search (tt, no mismatch, commit 64cad5d, extracted op-amp), and is drawn by `make plots`. It includes the two 100 ohm source resistors. It reads 50.5 nV/rtHz at 100 kHz and 34.7 nV/rtHz at 1 MHz. Over the passband it integrates to 85.2 uV rms from 1 kHz to 4 MHz, and to 80.3 uV rms from 100 kHz to 4 MHz. Above the passband the input-referred density rises, because the gain falls towards the transmission zero near 8.4 MHz.
 
 ## Tuning over corners and crossings
 
-Each run below is the tune bench without mismatch, with the extracted op-amp. The first three come from the clean-clone sign-off run at commit 446b8ee. The crossings come from `make crossing` (`benches/crossing.toml`) at commit a9e7569, whose circuits are those of 446b8ee.
+Each run below is the tune bench without mismatch, with the extracted op-amp. The first three come from the clean-clone sign-off run at commit 8f9c873. The crossings come from `make crossing` (`benches/crossing.toml`) at commit 9b2c64d, whose circuits are those of 8f9c873.
 
 | Corner | Process, vdd, temperature, passives | Code | Cutoff error | Stopband | Peaking |
 |---|---|---|---|---|---|
-| tt | tt, 1.2 V, 25 C, typical | 7 | +0.44% | 29.43 dB | 0.18 dB |
-| slow | ss, 1.08 V, 125 C, wcs | 1 | +1.98% | 29.23 dB | 0.31 dB |
-| fast | ff, 1.32 V, -40 C, bcs | 14 | +1.17% | 29.55 dB | 0.09 dB |
-| slow_cold | ss, 1.08 V, -40 C, wcs | 2 | +0.33% | 29.52 dB | 0.18 dB |
-| fast_hot_low | ff, 1.08 V, 125 C, bcs | 13 | +0.54% | 29.16 dB | 0.20 dB |
-| slow_fast_passives | ss, 1.08 V, 125 C, bcs | 13 | +1.62% | 29.11 dB | 0.25 dB |
-| fast_slow_passives | ff, 1.32 V, -40 C, wcs | 2 | -0.30% | 29.61 dB | 0.08 dB |
-| slow_passives_70c | tt, 1.2 V, 70 C, wcs | 1 | +2.87% | 29.39 dB | 0.23 dB |
-| slow_cold_cm_low | slow_cold, input common mode -50 mV | 2 | +0.32% | 29.52 dB | 0.18 dB |
-| slow_cold_cm_high | slow_cold, input common mode +50 mV | 2 | +0.34% | 29.52 dB | 0.18 dB |
+| tt | tt, 1.2 V, 25 C, typical | 7 | +0.39% | 29.46 dB | 0.17 dB |
+| slow | ss, 1.08 V, 125 C, wcs | 1 | +1.90% | 29.27 dB | 0.29 dB |
+| fast | ff, 1.32 V, -40 C, bcs | 14 | +1.09% | 29.58 dB | 0.08 dB |
+| slow_cold | ss, 1.08 V, -40 C, wcs | 2 | +0.29% | 29.54 dB | 0.17 dB |
+| fast_hot_low | ff, 1.08 V, 125 C, bcs | 13 | +0.48% | 29.23 dB | 0.18 dB |
+| slow_fast_passives | ss, 1.08 V, 125 C, bcs | 13 | +1.52% | 29.19 dB | 0.23 dB |
+| fast_slow_passives | ff, 1.32 V, -40 C, wcs | 2 | -0.44% | 29.62 dB | 0.07 dB |
+| slow_passives_70c | tt, 1.2 V, 70 C, wcs | 1 | +2.81% | 29.42 dB | 0.21 dB |
+| slow_cold_cm_low | slow_cold, input common mode -50 mV | 2 | +0.29% | 29.54 dB | 0.17 dB |
+| slow_cold_cm_high | slow_cold, input common mode +50 mV | 2 | +0.30% | 29.54 dB | 0.17 dB |
 
-The slow_passives_70c run is the case of design review R2 (RC factor near 1.22). At slow_cold the bank switches keep 356 mV of overdrive, and R_on C of each bit is at most 0.083 ns against 0.2 ns (bank_switch bench, same crossing run, schematic).
+The slow_passives_70c run is the case of design review R2 (RC factor near 1.22). At slow_cold the bank switches keep 350 mV of overdrive, and R_on C of each bit is at most 0.085 ns against 0.2 ns (bank_switch bench, same crossing run, schematic).
 
-The tune bench also reads the replica node's capacitance at codes 0, 7 and 15 beside a filter bank's (design review R4). At tt the replica is 5299, 6909 and 8750 fF against 5524, 7154 and 9016 fF for the bank, a nearly constant offset of -225 to -266 fF: dC/2, the 0.9% pre-distortion and the comparator's input. The node sits at its rest level in this reading, not at the threshold.
+The tune bench also reads the replica node's capacitance at codes 0, 7 and 15 beside a filter bank's (design review R4). At tt the replica is 4413, 5754 and 7289 fF against 4604, 5962 and 7514 fF for the bank, a nearly constant offset of -191 to -226 fF: dC/2, the 0.9% pre-distortion and the comparator's input (clean-clone sign-off run at commit 8f9c873). The node sits at its rest level in this reading, not at the threshold, with dis held low for it.
 
 ![Tuned response at three corners](plots/response_corners.png)
 
-The plot is made and written by `make plots` (tune bench at tt, 25 C, slow, 125 C, and fast, -40 C, no mismatch, commit dacd9c7, extracted op-amp). The tuned cutoffs are 4.018, 4.079 and 4.047 MHz, with 29.43, 29.23 and 29.55 dB of stopband.
+The plot is made and written by `make plots` (tune bench at tt, 25 C, slow, 125 C, and fast, -40 C, no mismatch, commit 64cad5d, extracted op-amp). The tuned cutoffs are 4.015, 4.076 and 4.044 MHz, with 29.46, 29.27 and 29.58 dB of stopband.
 
-`make plots` also runs the tune bench at each of tt, slow and fast with the temperature set to -40, 25 and 125 C (`--at temp=-40,25,125`). Process, supply and passives stay those of the corner. The table gives the held code and the cutoff error of each run (no mismatch, commit dacd9c7, extracted op-amp).
+`make plots` also runs the tune bench at each of tt, slow and fast with the temperature set to -40, 25 and 125 C (`--at temp=-40,25,125`). Process, supply and passives stay those of the corner. The table gives the held code and the cutoff error of each run (no mismatch, commit 64cad5d, extracted op-amp).
 
 | Corner | -40 C | 25 C | 125 C |
 |---|---|---|---|
-| tt | 7, +1.20% | 7, +0.44% | 6, +1.77% |
-| slow | 2, +0.33% | 2, -0.35% | 1, +1.98% |
-| fast | 14, +1.17% | 14, +0.40% | 13, +0.32% |
+| tt | 7, +1.16% | 7, +0.39% | 6, +1.68% |
+| slow | 2, +0.29% | 2, -0.40% | 1, +1.90% |
+| fast | 14, +1.09% | 14, +0.30% | 13, +0.26% |
 
 ![Tuned code against corner and temperature](plots/codes.png)
 
