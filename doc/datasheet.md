@@ -91,14 +91,14 @@ The code falls by one step from 25 to 125 C at every corner. rppd's resistance r
 
 ## Start-up
 
-You can ramp the supply, ibias and vref together from 0 V. The startup bench ramps all three over 5 us, with the input common mode at 0.30 of the ramping supply, then releases rst_n and starts a search. The startup_latched bench starts from the state in which the first cut latched, with every op-amp output at vdd - 70 mV and the op-amp inputs at 0.68 vdd, and holds the input common mode at the supply for the first microsecond. In both, done rises and the filter returns to its common mode. The runs below are `signoff sim signoff/lpf.toml startup startup_latched --corner tt,slow,fast --samples 0` at commit b325f0c, with the extracted op-amp.
+You can ramp the supply, ibias and vref together from 0 V. The startup bench ramps all three over 5 us, with the input common mode at 0.30 of the ramping supply, then releases rst_n and starts a search. The startup_latched bench starts from the state in which the first cut latched, with every op-amp output at vdd - 70 mV and the op-amp inputs at 0.68 vdd, and holds the input common mode at the supply for the first microsecond. In both, done rises and the filter returns to its common mode. The runs below come from the clean-clone sign-off run at commit 8f9c873, with the extracted op-amp.
 
 | Bench | Corner | Code | Output common mode at start | Output common mode with the input at the supply | Output common-mode error at the end |
 |---|---|---|---|---|---|
 | startup | tt | 7 | | | 3.5 mV |
 | startup | slow | 1 | | | 7.3 mV |
 | startup | fast | 14 | | | 1.9 mV |
-| startup_latched | tt | 7 | 1130 mV | 433 mV | 3.5 mV |
+| startup_latched | tt | 7 | 1130 mV | 434 mV | 3.5 mV |
 | startup_latched | slow | 1 | 1010 mV | 452 mV | 7.3 mV |
 | startup_latched | fast | 14 | 1250 mV | 421 mV | 1.9 mV |
 
@@ -233,9 +233,9 @@ The code is 7 in every seed at tt and 1 at slow. At fast it is 14 in 29 seeds an
 
 | Block | Current at tt | Run |
 |---|---|---|
-| Each op-amp | 0.84 mA | opamp bench, tt, commit 758f803 |
+| Each op-amp | 0.85 mA | opamp bench, tt, commit 28cb0ca, extracted op-amp |
 | Tuning loop, analog part, during the search | 31.6 uA | tuner bench, tt, commit 758f803 |
-| Whole filter, tuning loop running | 2.87 mA (3.44 mW), the worst of 10 seeds | power bench, tt, commit 446b8ee, extracted op-amp |
+| Whole filter, tuning loop running | 2.83 mA (3.40 mW), the worst of 10 seeds | power bench, tt, clean-clone sign-off run at commit 8f9c873, extracted op-amp |
 
 The SAR logic's switching power is not seen in co-simulation and is not included here. The section Logic gives it from the routed netlist, 55.9 uW during a search.
 
