@@ -68,38 +68,38 @@ Every filter bench first runs the tuning search with the SAR in co-simulation, w
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` at commit 446b8ee, which took 1555 s on this machine's 8 cores. `signoff run signoff/lpf.toml` and `signoff run signoff/opamp.toml` both ended in SIGNOFF PASS. Every filter figure comes from transistors with the op-amp extracted from its layout (capacitance only, parallel fingers merged) and every other block on the schematic; sign-off prints such rows as met on the schematic, because the other blocks have no layout. Rows with mismatch ran 10 fixed seeds at each corner. The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, 125 C, rppd and cap_cmim wcs) and fast (ff, 1.32 V, -40 C, bcs).
+The figures below come from one clean-clone run of `.ci/run` at commit 8f9c873, which took 707 s on this machine's 8 cores. `signoff run signoff/lpf.toml` and `signoff run signoff/opamp.toml` both ended in SIGNOFF PASS. Every filter figure comes from transistors with the op-amp extracted from its layout (capacitance only, parallel fingers merged) and every other block on the schematic; sign-off prints such rows as met on the schematic, because the other blocks have no layout. Rows with mismatch ran 10 fixed seeds at each corner. The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, 125 C, rppd and cap_cmim wcs) and fast (ff, 1.32 V, -40 C, bcs).
 
 | Row | Limit | Bench | tt | Worst, corner | Status |
 |---|---|---|---|---|---|
-| function_typical, cutoff error | within ±5% | tune | +0.44% (code 7) | | met |
-| function, cutoff error | within ±5% | tune | +0.44% | +1.98%, slow (code 1) | met |
-| cutoff, with mismatch | within ±5% | tune | +0.25 to +0.47% | +2.01%, slow | met |
-| stopband, 8 to 20 MHz | at least 24 dB | ac | 29.41 to 29.45 dB | 29.20 dB, slow | met |
-| peaking below 3.6 MHz | at most 0.6 dB | ac | 0.18 dB | 0.32 dB, slow | met |
-| im3, two 100 mV tones | at most -60 dBc | im3 | -93.5 to -92.5 dBc | -79.3 dBc, fast | met |
-| noise at 1 MHz | at most 60 nV/rtHz | noise | 33.1 to 33.2 nV/rtHz | | met |
-| phase_margin, differential | at least 50 deg | stability | 63.3 deg | 59.8 deg, fast | met |
-| cm_phase_margin | at least 50 deg | stability | 58.8 deg | 55.7 deg, fast | met |
-| power, tuning loop running | at most 4.5 mW | power | 3.30 to 3.44 mW | | met |
+| function_typical, cutoff error | within ±5% | tune | +0.39% (code 7) | | met |
+| function, cutoff error | within ±5% | tune | +0.39% | +1.90%, slow (code 1) | met |
+| cutoff, with mismatch | within ±5% | tune | +0.18 to +0.40% | +1.92%, slow | met |
+| stopband, 8 to 20 MHz | at least 24 dB | ac | 29.46 to 29.48 dB | 29.26 dB, slow | met |
+| peaking below 3.6 MHz | at most 0.6 dB | ac | 0.17 dB | 0.30 dB, slow | met |
+| im3, two 100 mV tones | at most -60 dBc | im3 | -91.3 to -90.8 dBc | -77.3 dBc, fast | met |
+| noise at 1 MHz | at most 60 nV/rtHz | noise | 34.6 to 34.8 nV/rtHz | | met |
+| phase_margin, differential | at least 50 deg | stability | 63.7 deg | 60.0 deg, fast | met |
+| cm_phase_margin | at least 50 deg | stability | 60.0 deg | 57.2 deg, fast | met |
+| power, tuning loop running | at most 4.5 mW | power | 3.31 to 3.40 mW | | met |
 | startup, output common-mode error | at most 50 mV | startup | 3.5 mV | 7.3 mV, slow | met |
-| model_agreement, model against transistors | within 3% | model | 0.64% | 0.87%, slow | met |
+| model_agreement, model against transistors | within 3% | model | 0.54% | 0.75%, slow | met |
 | logic_bench, failed checks | 0 | sar_bench | 0 of 102 cases | | met |
 | logic_reset, unknown outputs | 0 | sar_reset | 0 of 1968 checks | | met |
 | route_violations | 0 | sar_flow | 0 | | met |
 | setup_slack, slow and fast, 5% derate | at least 0 ns | sar_flow | 3.03 ns | | met |
 | hold_slack, slow and fast, 5% derate | at least 0 ns | sar_flow | 0.19 ns | | met |
-| cutoff_stretch | within ±3% | tune | +0.25 to +0.47% | +2.01%, slow | met (stretch) |
-| im3_stretch | at most -70 dBc | im3 | -93.1 dBc | | met (stretch) |
+| cutoff_stretch | within ±3% | tune | +0.18 to +0.40% | +1.92%, slow | met (stretch) |
+| im3_stretch | at most -70 dBc | im3 | -91.2 dBc | | met (stretch) |
 | gate_levels, project's own | 0 | tune | 0 | 0 at every corner | met |
 | startup_latched, project's own | at most 50 mV | startup_latched | 3.5 mV | 7.3 mV, slow | met |
 | opamp_headroom, project's own | at least 50 mV | opamp_headroom | 169 mV | 66.7 mV, slow | met |
-| model_cutoff, project's own | within ±5% | model | -0.16% | +1.08%, slow | met |
-| opamp.toml phase margin, op-amp alone, extracted | at least 50 deg | opamp | 58.6 deg | 52.5 deg, fast | met |
+| model_cutoff, project's own | within ±5% | model | -0.13% | +1.12%, slow | met |
+| opamp.toml phase margin, op-amp alone, extracted | at least 50 deg | opamp | 57.9 deg | 51.7 deg, fast | met |
 
-The same run caught every planted fault: sar_inverted_decision (logic_bench, 102 failures), bank_c13_fixed_units_lost (model_cutoff, +5.64% at fast), code_reversed (function_typical, -18.5%), comparator_stuck_low (function_typical, +31.1%), c2_bit_cut (gate_levels, 2 at fast), and in the op-amp's configuration miller_plates_reversed (LVS). The op-amp's layout has 0 DRC errors, matches its schematic and takes 13,804 um2.
+The same run caught every planted fault: sar_inverted_decision (logic_bench, 102 failures), bank_c13_fixed_units_lost (model_cutoff, +5.65% at fast), code_reversed (function_typical, -18.6%), comparator_stuck_low (function_typical, +31.1%), c2_bit_cut (gate_levels, 2 at fast), and in the op-amp's configuration miller_plates_reversed (LVS). The op-amp's layout has 0 DRC errors, matches its schematic and takes 9,007 um2.
 
-`signoff/pending` lists what is still open, all of it the project's own items and none a row of the specification: the op-amp's headroom at one crossing, its gain, bandwidth and noise budgets and the area budget. The datasheet in `doc/datasheet.md` has the corners, crossings, Monte Carlo spreads, the model and the logic, and `doc/design_review.rst` the design review with the test that covers each case.
+`signoff/pending` lists what is still open, all of it the project's own items and none a row of the specification: the op-amp's headroom at one crossing and its gain, bandwidth, noise and common-mode margin budgets. The datasheet in `doc/datasheet.md` has the corners, crossings, Monte Carlo spreads, the model and the logic, and `doc/design_review.rst` the design review with the test that covers each case.
 
 ## Files
 
