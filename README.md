@@ -113,6 +113,6 @@ The same run caught every planted fault: sar_inverted_decision (logic_bench, 102
 | `layout/` | the op-amp's layout script, its finger merge and its picture |
 | `benches/` | ngspice decks; `benches/include/` holds the fixture and the tuning run that every filter bench shares |
 | `measure/` | measurements, model fits and plots, with their tests in `tests/` |
-| `sizing/` | gm/ID tables (`make gmid`) and the op-amp and bank sizing (`make sizing`) |
+| `sizing/` | gm/ID tables (`make gmid`), the op-amp and bank sizing and the area estimates (`make sizing`) |
 | `signoff/` | the configuration, the copy of the specification's limits and the pending list |
 | `doc/` | datasheet, design review table and design notes |
