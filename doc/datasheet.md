@@ -206,28 +206,28 @@ The differential loops keep a gain margin of 4.0 dB at fast_slow_passives and 4.
 
 ## Monte Carlo
 
-`make montecarlo MONTECARLO_JOBS=6` runs the tune and stability benches with 30 fixed mismatch seeds at each of tt, slow and fast, outside CI, and prints each figure's spread. The run below is at commit b7eea90, with the extracted op-amp. Every figure of every seed meets its row, and gate_errors is 0 in all 180 runs.
+`make montecarlo MONTECARLO_JOBS=8` runs the tune and stability benches with 30 fixed mismatch seeds at each of tt, slow and fast, outside CI, and prints each figure's spread. The run below is at commit 64cad5d, with the 9.6 kohm unit resistor and the extracted op-amp. Every figure of every seed meets its row, and gate_errors is 0 in all 180 runs.
 
 | Figure | Corner | Mean | Sigma | Least | Most |
 |---|---|---|---|---|---|
-| Cutoff error | tt | +0.363% | 0.071% | +0.249% | +0.481% |
-| Cutoff error | slow | +1.895% | 0.072% | +1.777% | +2.013% |
-| Cutoff error | fast | +1.011% | 0.457% | -1.377% | +1.211% |
-| Stopband | tt | 29.43 dB | 0.02 dB | 29.37 dB | 29.46 dB |
-| Stopband | slow | 29.22 dB | 0.02 dB | 29.17 dB | 29.26 dB |
-| Stopband | fast | 29.55 dB | 0.02 dB | 29.49 dB | 29.58 dB |
-| Peaking | tt | 0.178 dB | 0.003 dB | 0.171 dB | 0.183 dB |
-| Peaking | slow | 0.311 dB | 0.004 dB | 0.304 dB | 0.319 dB |
-| Peaking | fast | 0.095 dB | 0.005 dB | 0.087 dB | 0.117 dB |
-| Differential phase margin | tt | 63.5 deg | 0.17 deg | 63.2 deg | 63.8 deg |
-| Differential phase margin | slow | 66.6 deg | 0.16 deg | 66.3 deg | 66.9 deg |
-| Differential phase margin | fast | 60.0 deg | 0.17 deg | 59.7 deg | 60.3 deg |
-| Common-mode phase margin | tt | 59.6 deg | 0.61 deg | 58.6 deg | 60.8 deg |
-| Common-mode phase margin | slow | 60.4 deg | 0.49 deg | 59.7 deg | 61.4 deg |
-| Common-mode phase margin | fast | 56.7 deg | 0.73 deg | 55.5 deg | 58.0 deg |
-| Differential gain margin | fast | 6.36 dB | 0.15 dB | 6.02 dB | 6.68 dB |
+| Cutoff error | tt | +0.300% | 0.077% | +0.137% | +0.438% |
+| Cutoff error | slow | +1.812% | 0.079% | +1.646% | +1.947% |
+| Cutoff error | fast | +0.842% | 0.613% | -1.425% | +1.141% |
+| Stopband | tt | 29.46 dB | 0.02 dB | 29.42 dB | 29.50 dB |
+| Stopband | slow | 29.27 dB | 0.02 dB | 29.23 dB | 29.30 dB |
+| Stopband | fast | 29.58 dB | 0.02 dB | 29.54 dB | 29.61 dB |
+| Peaking | tt | 0.168 dB | 0.003 dB | 0.159 dB | 0.175 dB |
+| Peaking | slow | 0.293 dB | 0.004 dB | 0.284 dB | 0.302 dB |
+| Peaking | fast | 0.083 dB | 0.008 dB | 0.073 dB | 0.111 dB |
+| Differential phase margin | tt | 64.2 deg | 0.18 deg | 63.7 deg | 64.6 deg |
+| Differential phase margin | slow | 67.4 deg | 0.17 deg | 67.0 deg | 67.7 deg |
+| Differential phase margin | fast | 60.5 deg | 0.19 deg | 60.0 deg | 61.0 deg |
+| Common-mode phase margin | tt | 60.6 deg | 0.52 deg | 59.2 deg | 61.6 deg |
+| Common-mode phase margin | slow | 61.1 deg | 0.43 deg | 60.0 deg | 61.9 deg |
+| Common-mode phase margin | fast | 57.8 deg | 0.62 deg | 56.1 deg | 59.1 deg |
+| Differential gain margin | fast | 6.11 dB | 0.14 dB | 5.75 dB | 6.38 dB |
 
-The code is 7 in every seed at tt and 1 at slow. At fast it is 14 in 29 seeds and 15 in one, whose cutoff sits at -1.38%, one code step below the others. The run did not read how close that seed's replica lies to the boundary between the two codes.
+The code is 7 in every seed at tt and 1 at slow. At fast it is 14 in 28 seeds and 15 in two (mean 14.07), and the seeds at code 15 sit one code step below the others, down to -1.43%. The run did not read how close those seeds' replicas lie to the boundary between the two codes.
 
 ## Current budget
 
