@@ -18,7 +18,7 @@ Every figure on this page names the bench, corner and commit that made it. Each 
 
 ## Normal operation
 
-After power-up, hold rst_n low until the supply and ibias are settled, then release it. The held code is 0 while rst_n is low, which puts the cutoff at 5.19 MHz at typical (ladder bench at code 0, tt, commit 758f803, schematic). A rising edge of start, taken after a two-flop synchronizer on clk, begins a search, so hold start high for at least two reference periods. Each of the four bits takes 12 reference periods: 2 to discharge the replica capacitor, 8 to charge it through the replica resistor from vref, 1 to compare the replica voltage with a fixed fraction of vref, and 1 to update the trial code. done rises 50 or 51 periods after start (50.6 periods, 2.109 us, tune bench at tt, commit 4bba5b7), and the held code on code<3:0> then drives every bank. The code stays until the next start or reset.
+After power-up, hold rst_n low until the supply and ibias are settled, then release it. The held code is 0 while rst_n is low, which puts the cutoff at 5.24 MHz at typical (the model bench's transistor filter at code 0, tt, commit 64cad5d, extracted op-amp). A rising edge of start, taken after a two-flop synchronizer on clk, begins a search, so hold start high for at least two reference periods. Each of the four bits takes 12 reference periods: 2 to discharge the replica capacitor, 8 to charge it through the replica resistor from vref, 1 to compare the replica voltage with a fixed fraction of vref, and 1 to update the trial code. done rises 50 or 51 periods after start (50.6 periods, 2.109 us, tune bench at tt, commit 4bba5b7), and the held code on code<3:0> then drives every bank. The code stays until the next start or reset.
 
 The comparator decides whether the replica's RC is below the target t/RC near 1 at the end of the 333 ns window. The replica's fixed capacitance is C0 - dC/2, less the comparator's input, so that the search rounds to the nearest code. The filter banks are 0.9% larger than the replica's copy, which centres the tuned cutoff at typical against the op-amps' gain at 4 MHz and the parasitics.
 
