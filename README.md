@@ -97,7 +97,7 @@ The figures below come from one clean-clone run of `.ci/run` at commit 8f9c873, 
 | model_cutoff, project's own | within ±5% | model | -0.13% | +1.12%, slow | met |
 | opamp.toml phase margin, op-amp alone, extracted | at least 50 deg | opamp | 57.9 deg | 51.7 deg, fast | met |
 
-The same run caught every planted fault: sar_inverted_decision (logic_bench, 102 failures), bank_c13_fixed_units_lost (model_cutoff, +5.65% at fast), code_reversed (function_typical, -18.6%), comparator_stuck_low (function_typical, +31.1%), c2_bit_cut (gate_levels, 2 at fast), and in the op-amp's configuration miller_plates_reversed (LVS). The op-amp's layout has 0 DRC errors, matches its schematic and takes 9,007 um2.
+The same run caught every planted fault: sar_inverted_decision (logic_bench, 102 failures), bank_c13_fixed_units_lost (model_cutoff, +5.65% at fast), code_reversed (function_typical, -18.6%), comparator_stuck_low (function_typical, +31.1%), c2_bit_cut (gate_levels, 2 at fast), and in the op-amp's configuration miller_plates_reversed (LVS). The op-amp's layout has 0 DRC errors, matches its schematic and takes 9,007 um2. A clean clone of commit c46bce5, which changes only the search plot's reading, its test and documents, passed `.ci/run` again in 636 s with every row figure the same.
 
 `signoff/pending` lists what is still open, all of it the project's own items and none a row of the specification: the op-amp's headroom at one crossing and its gain, bandwidth, noise and common-mode margin budgets. The datasheet in `doc/datasheet.md` has the corners, crossings, Monte Carlo spreads, the model and the logic, and `doc/design_review.rst` the design review with the test that covers each case.
 

@@ -354,6 +354,7 @@ The second transient's runs in this table are without xtrtol. With it, the im3 b
 | KLU, stop after done, xtrtol, second IM3 transient at 1 ns | 678eb9c | 1642 s | 191 s | 1896 s |
 | Tones at 2 ns with the idle clock held | 446b8ee | 1328 s | 169 s | 1555 s (25.9 min) |
 | 9.6 kohm unit resistor, 9,007 um2 op-amp, dis parked high after the search | 8f9c873 | 593 s | 79 s | 707 s (11.8 min) |
+| The search plot's reading and documents | c46bce5 | 525 s | 79 s | 636 s (10.6 min) |
 
 The clean-clone runs were on this machine with nothing else running, HOME empty, and ended in SIGNOFF PASS for both configurations. The run at 8f9c873 took less than half the time of 446b8ee's, and most of that gain lies in the machine, not in the design: run alone the same day, the im3 bench at tt took 33 s of wall time at commit 6c4c042 and 35 s at 360b9b9, against 89 s recorded earlier for 446b8ee's deck with two runs at once. The 4000 s is the time that CI reported for the landing before these changes. The im3 runs took 44% of the CPU time at 678eb9c.
 
