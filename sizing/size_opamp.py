@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from ladder_banks import R_UNIT
+
 ROOT = Path(__file__).resolve().parent.parent
 TABLES = ROOT / "build" / "gmid"
 
@@ -23,7 +25,6 @@ SENSE_ZERO_HZ = 13.8e6
 
 # Integrator around one side, heaviest case
 # The ladder's capacitors scale as 1/R_UNIT, so the loads follow the unit resistor.
-R_UNIT = 9.6e3
 FEEDBACK_C = 7.1e-12 * 8e3 / R_UNIT
 PORT_C = (1.0e-12 + 0.83e-12) * 8e3 / R_UNIT + 0.07e-12
 SENSE_R = 4 * R_UNIT
