@@ -29,17 +29,18 @@ module lpf3_model(inp, inn, outp, outn, vcm, code0, code1, code2, code3, vdd, vs
 
     // unit resistor
     parameter real r_unit = 9.6e3 from (0:inf);
+    // Defaults are the fit at tt (make model-records); the model bench passes its own.
     // bank of integrators 1 and 3
-    parameter real c13_fixed = 5.524e-12 from (0:inf);
-    parameter real c13_unit = 232.8e-15 from [0:inf);
+    parameter real c13_fixed = 4.601e-12 from (0:inf);
+    parameter real c13_unit = 194.2e-15 from [0:inf);
     // bank of integrator 2
-    parameter real l2_fixed = 5.228e-12 from (0:inf);
-    parameter real l2_unit = 220.3e-15 from [0:inf);
+    parameter real l2_fixed = 4.354e-12 from (0:inf);
+    parameter real l2_unit = 183.7e-15 from [0:inf);
     // coupling bank C2
-    parameter real c2_fixed = 0.649e-12 from (0:inf);
-    parameter real c2_unit = 27.4e-15 from [0:inf);
+    parameter real c2_fixed = 0.539e-12 from (0:inf);
+    parameter real c2_unit = 22.9e-15 from [0:inf);
     // capacitance across integrator 2's virtual grounds
-    parameter real c_cross2 = 2.0e-12 from [0:inf);
+    parameter real c_cross2 = 1.67e-12 from [0:inf);
     // op-amp fit
     parameter real gain_dc = 1000.0 from (0:inf);
     parameter real pole1_hz = 300.0e3 from (0:inf);
