@@ -40,17 +40,22 @@ xmpl1 outp ib vdd vdd sg13_lv_pmos w=192u l=0.5u ng=64
 xmpl2 outn ib vdd vdd sg13_lv_pmos w=192u l=0.5u ng=64
 
 * Split Miller network
-* Rz of 1.25 kohm puts the zero near p2
-xrz1 x1 z1 vss rppd w=1u l=4.6u
-xrz2 x2 z2 vss rppd w=1u l=4.6u
-* CC1 and CC2 each 1.5 pF, twice the plain Cc of 0.75 pF that keeps 55 degrees at fast
-xcc11 z1 m1 cap_cmim w=31.6u l=31.6u
-xcc21 m1 outp cap_cmim w=31.6u l=31.6u
-xcc12 z2 m2 cap_cmim w=31.6u l=31.6u
-xcc22 m2 outn cap_cmim w=31.6u l=31.6u
-* R1 of 1.35 kohm sets the crossing 1/(2 pi R1 CC1) at 79 MHz
-xr11 m1 mid vss rppd w=1u l=5u
-xr12 m2 mid vss rppd w=1u l=5u
+* Above Rz's zero the loop gain stays flat at beta gm1 (Rz - 1/gm2) up to p2, so Rz sets
+* the gain margin. 1.25 kohm held it near -2 dB from 300 to 565 MHz and left 4.0 dB of
+* margin at fast_slow_passives.
+* Rz of 470 ohm holds that stretch near -11 dB, with its zero above p2
+xrz1 x1 z1 vss rppd w=1u l=1.6u
+xrz2 x2 z2 vss rppd w=1u l=1.6u
+* CC1 and CC2 each 1.79 pF, twice the plain Cc of 0.89 pF
+* Without the zero's lift the crossing sits at p2/2.2 for 54 degrees alone at fast
+xcc11 z1 m1 cap_cmim w=34.5u l=34.5u
+xcc21 m1 outp cap_cmim w=34.5u l=34.5u
+xcc12 z2 m2 cap_cmim w=34.5u l=34.5u
+xcc22 m2 outn cap_cmim w=34.5u l=34.5u
+* R1 of 1.88 kohm sets the crossing 1/(2 pi R1 CC1) at 48 MHz, 12 times the cutoff
+* A larger R1 buys phase margin and costs -Re(1/A) at 4 MHz: 0.65% at slow.
+xr11 m1 mid vss rppd w=1u l=7u
+xr12 m2 mid vss rppd w=1u l=7u
 * R2 of 20 kohm, shared, so only the common mode sees 2 R2 >> R1
 xr2 mid vss vss rppd w=1u l=77u
 

@@ -496,8 +496,8 @@ def main():
     spine_x = {net: channel + index * SPINE_PITCH for index, net in enumerate(nets)}
 
     # Resistors below the transistors, lying along x in bands
-    # A band holds one unit resistor and at most one short resistor on its right; R2 has the
-    # bottom band to itself. The p side's bands sit low and the n side's high.
+    # A band holds one unit resistor and at most Rz on its right. R2 and each R1 have bands of
+    # their own between joined heads, so R1 does not widen the block. The p side's bands sit low.
     unit = pcell("rppd", w=f"{microns(UNIT['w']):g}u", l=f"{microns(UNIT['l']):g}u", b="0")
 
     def resistor(name):
@@ -506,12 +506,12 @@ def main():
 
     bands = [[(resistor("xr2"), "vss", "mid")],
              [(unit, "outp", "sp1"), (resistor("xrz1"), "x1", "z1")],
-             [(unit, "sp2", "sp1"), (resistor("xr11"), "m1", "mid")],
+             [(unit, "sp2", "sp1")],
              [(unit, "sp2", "sp3")],
-             [(unit, "cms", "sp3")],
-             [(unit, "cms", "sn3")],
+             [(unit, "cms", "sp3")], [(resistor("xr11"), "m1", "mid")],
+             [(resistor("xr12"), "m2", "mid")], [(unit, "cms", "sn3")],
              [(unit, "sn2", "sn3")],
-             [(unit, "sn2", "sn1"), (resistor("xr12"), "m2", "mid")],
+             [(unit, "sn2", "sn1")],
              [(unit, "outn", "sn1"), (resistor("xrz2"), "x2", "z2")]]
     internal = {"sp1", "sp2", "sp3", "sn1", "sn2", "sn3"}
 

@@ -17,7 +17,7 @@ GBW_MIN_HZ = 300e6
 NOISE_MAX_NV = 9.7
 SUPPLY_MAX_A = 0.9e-3
 CUTOFF_HZ = 4e6
-CROSSING_RATIO = 20.0
+CROSSING_RATIO = 11.9
 BIAS_A = 10e-6
 VCM_RATIO = 0.30
 VCM = VCM_RATIO * 1.2
@@ -39,7 +39,10 @@ GAMMA = 2.0 / 3.0
 NOISE_TARGET_NV = 9.5
 
 # Margins set in the bench
-P2_OVER_CROSSING = 1.6
+# With Rz's zero above p2 nothing lifts the phase at the crossing, so the crossing sits at
+# p2/2.18, and the loop gain above the zero stays 11 dB below unity for the gain margin.
+P2_OVER_CROSSING = 2.18
+FLAT_GAIN_DB = -11.0
 CANCEL = 0.69
 # Excess noise of the pair, loads and CMFB over 8kT/(3 gm1), from the bench at tt
 EXCESS_NOISE = 2.4
@@ -180,21 +183,24 @@ def main():
     crossing = p2 / P2_OVER_CROSSING
     cc = beta * gm1 / (2 * math.pi * crossing)
     cc1 = 2 * cc
-    side = round(cmim_side(cc1), 1)
+
+    # Round the side to half a micron
+    side = round(2 * cmim_side(cc1)) / 2
     cc1 = side ** 2 * CMIM_F_UM2
     cc = cc1 / 2
     split = CROSSING_RATIO * CUTOFF_HZ
     r1 = 1 / (2 * math.pi * split * cc1)
-    rz = 1 / gm2 + 1 / (2 * math.pi * crossing * cc)
+    rz = 1 / gm2 + 10 ** (FLAT_GAIN_DB / 20) / (beta * gm1)
+    zero = 1 / (2 * math.pi * cc * (rz - 1 / gm2))
     gbw = gm1 / (2 * math.pi * cc)
     show("p2", f"{p2 / 1e6:.0f} MHz", f"gm2 over {output_c * 1e12:.2f} pF, loop crossing "
          f"{crossing / 1e6:.0f} MHz at beta {beta:.2f}")
     show("xcc", f"w={side}u l={side}u", f"CC1 = CC2 = {cc1 * 1e12:.2f} pF, twice Cc; "
-         f"gm1/Cc {gbw / 1e6:.0f} MHz before the Rz zero lifts it")
+         f"gm1/Cc {gbw / 1e6:.0f} MHz")
     show("xr11,12", f"w=1u l={rppd_length(r1):.1f}u",
          f"R1 {r1:.0f} ohm, 1/(2 pi R1 CC1) at {split / 1e6:.0f} MHz")
     show("xrz1,2", f"w=1u l={rppd_length(rz):.1f}u",
-         f"Rz {rz:.0f} ohm puts the zero at the loop crossing")
+         f"Rz {rz:.0f} ohm, loop gain {FLAT_GAIN_DB:.0f} dB above its zero at {zero / 1e6:.0f} MHz")
     r2 = 20e3
     show("xr2", f"w=1u l={rppd_length(r2):.0f}u", f"R2 {r2:.0f} ohm shared, 2 R2 >> R1 for the common mode")
 
