@@ -1,10 +1,12 @@
 * Filter op-amp in the heaviest lossy integrator, fixture
 
 * Supplies and bias
-.param vcm = {0.3*vdd}
+* bias_current is the op-amp's ib, 10 uA in the third-order section and 7.5 to 8.9 uA in
+* the fifth-order section.
+.param vcm = {0.3*vdd} bias_current=10u
 vdda vdda 0 {vdd}
 vss vss 0 0
-ibias ib vss 10u
+ibias ib vss {bias_current}
 vref vref 0 {vcm}
 vground vground 0 {vcm}
 
@@ -54,7 +56,7 @@ cwireib inp 0 20f
 
 * Op-amp alone for noise, DC feedback through large inductors
 vddn vddn 0 {vdd}
-ibiasn ibn vss 10u
+ibiasn ibn vss {bias_current}
 xnoise np nn onp onn vref nsense nsense ibn vddn vss opamp
 lfbp onp nn 1
 lfbn onn np 1
