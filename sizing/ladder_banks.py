@@ -19,8 +19,8 @@ PERIMETER_FF = 0.04
 UNIT_C13_UM = 11.27
 
 # Pre-distortion of every filter bank against the replica, for the op-amps' and the
-# parasitics' typical cutoff shift (+0.90% at code 7, tune bench at tt)
-PREDISTORTION = 1.009
+# parasitics' typical cutoff shift (+1.9% at code 7, tune bench at tt)
+PREDISTORTION = 1.019
 C0_C13_PF = 4.5625
 FIXED_UNITS = 23
 TYPICAL_CODE = 7

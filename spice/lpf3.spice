@@ -12,8 +12,8 @@
 *   integrator 3: U2 crossed, U3 straight (damping), C2 from U1 straight
 * The R/2 input makes the DC gain V3/Vin = 1 in place of the ladder's 1/2.
 *
-* Every bank is 0.9% larger than the replica's copy. With the loop choosing code 7 the
-* undistorted filter sat 0.9% above 4 MHz at tt, from the op-amps' gain at 4 MHz, the
+* Every bank is 1.9% larger than the replica's copy. With the loop choosing code 7 the
+* undistorted filter sat about 2% above 4 MHz at tt, from the op-amps' gain at 4 MHz, the
 * parasitics and the replica's own offsets.
 .subckt lpf3 inp inn outp outn vcm ib1 ib2 ib3 code0 code1 code2 code3 vdd vss
 
