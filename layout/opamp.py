@@ -497,7 +497,7 @@ def main():
 
     # Resistors below the transistors, lying along x in bands
     # A band holds one unit resistor and at most Rz on its right. R2 and each R1 have bands of
-    # their own between joined heads, so R1 does not widen the block. The p side's bands sit low.
+    # their own, R1's between the two cms bands where no joined heads pass. The p side sits low.
     unit = pcell("rppd", w=f"{microns(UNIT['w']):g}u", l=f"{microns(UNIT['l']):g}u", b="0")
 
     def resistor(name):
