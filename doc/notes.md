@@ -15,7 +15,7 @@ Each entry is a design failure met while building the first cut, with its cause 
 | The main tail kept 16 mV of Vds above Vdsat and the CMFB tail -48.7 mV at ss, -40 C, 1.08 V, and -9.0 mV and -50.4 mV with the input common mode 50 mV high (opamp bench, slow_cold crossing). | With vcm at 0.40 vdd, 0.65 V remain for the pair's VSG and the tail, and the CMFB pair ran at 2.5 times the main pair's current per square. | Attempts, each at slow_cold with the input 50 mV high: a 32 um CMFB pair at L = 0.5 um, CMFB tail -82 mV; a single 40 um finger at L = 1 um, -88 mV, because that finger reads 0.58 V of threshold against 0.44 V; vcm at vdd/3 with the CMFB pair in 8 um fingers, 49.1 mV; the same with a 192 um input pair, 64.2 mV but 49.0 degrees of margin at slow_cold; with a 120 uA tail as well, 64.6 mV but 49.3 degrees at fast. vcm at 0.30 vdd with the 32 um CMFB pair, 83.9 mV. Taken: vcm at 0.30 vdd and a 16 um CMFB pair in 8 um fingers (below), 81.6 mV at slow_cold and 89.8 mV at slow (opamp bench, commit 35aadbe, schematic). |
 | The common-mode margin in the filter fell from 52.5 to 48.5 degrees at slow with the 32 um CMFB pair. | The wider pair raised the common-mode loop's crossing. | A 16 um CMFB pair and 0.3 pF across each sensing side, a zero at 16.5 MHz: 62.5 degrees at slow, 57.7 at fast, 59.6 at tt (stability bench, schematic). 0.2 pF gave 55.8 degrees with the 32 um pair and 60.9 with the 16 um pair at slow. |
 | The first-stage NMOS loads keep -8.9 mV of Vds above Vdsat at ff, 125 C, 1.08 V (fast_hot_low crossing), and the DC gain falls to 41 dB there. | The first-stage outputs sit at the output driver's VGS, 0.233 V, and a load near weak inversion needs about 4 kT/q (137 mV at 125 C) plus its overdrive. The cross-coupled pair carries only 1.5 uA there, so the gain enhancement is lost. | Not mended. Attempts at fast_hot_low: loads twice as wide with the CMFB diodes, 31.1 mV; loads at L = 0.5 um, 29.7 mV; twice as wide with the output driver and cross-coupled pair at L = 0.3 um, 23.2 mV; four times as wide, 55.9 mV on the loads but 39.8 mV on another device and 39.5 degrees of common-mode margin; a 64 um output driver at 400 uA with a 0.5 um cross-coupled pair (attempt 2 of the budget attempts below), 63.4 mV but 46.1 degrees of common-mode margin in the filter at slow_fast_passives and 4.17 mW at tt. Listed in the pending list with its best figure. |
-| Op-amp 2's differential loop margin inside the filter is 39.7 deg at slow_cold and 9.7 deg at fast_slow_passives (stability bench, make crossing). | Its loop crosses 0 dB at 520 to 770 MHz at cold with slow passives, three to four times higher than the other two op-amps'. | A 1 pF cap_cmim across integrator 2's virtual grounds on each side lowers its feedback factor (commit 88a0b50): 64.8 deg at fast_slow_passives and 67.2 deg at slow_cold (stability bench, make crossing at commit a9e7569, extracted op-amp). The gain margin there is 4.0 and 4.9 dB, on op-amp 1 (make crossing at commit 9b2c64d), which the datasheet states. |
+| Op-amp 2's differential loop margin inside the filter is 39.7 deg at slow_cold and 9.7 deg at fast_slow_passives (stability bench, make crossing). | Its loop crosses 0 dB at 520 to 770 MHz at cold with slow passives, three to four times higher than the other two op-amps'. | A 1 pF cap_cmim across integrator 2's virtual grounds on each side lowers its feedback factor (commit 88a0b50): 64.8 deg at fast_slow_passives and 67.2 deg at slow_cold (stability bench, make crossing at commit a9e7569, extracted op-amp). The gain margin there was 4.0 and 4.9 dB, on op-amp 1 (make crossing at commit 9b2c64d). With the reworked compensation (Attempts at the gain margin, below) op-amp 2 keeps 69.5 deg at fast_slow_passives and 68.8 deg at slow_cold, and the least gain margin there is 10.8 and 11.7 dB, on op-amp 1 (stability bench at every crossing, commit b6396f9, extracted op-amp). |
 | The common-mode loop margin of op-amp 3 is 44.2 deg at slow_fast_passives. | Not analysed at the time. | The 0.3 pF across each sensing side (above): 50.6 deg there (stability bench, make crossing at commit a9e7569, extracted op-amp). That meets the 50 deg row but not the plan's 55, and stands in the pending list under opamp_budget. |
 | IM3 at tt went from -73.3 dBc with tones of 300 mV peak to -61.2, -44.4 and -31.7 dBc at 330, 360 and 400 mV (im3 bench, extracted op-amp). | The filter clips. At 400 mV the differential output reaches 0.95 V peak with third-order products of 10 to 22 mV near 3 MHz, and with vcm at 0.36 V each output has less room below its common mode than above. | Not mended. The datasheet's dynamic range takes the -60 dBc level at that onset, 332 mV a tone (make merit, commit 64cad5d). |
 
@@ -52,6 +52,56 @@ No attempt meets every budget, and each one that mends the loads' headroom drops
 - A higher DC gain moves the dominant pole down, so the phase at 4 MHz turns further past -90 deg and -Re(1/A) grows: from attempt 2 to 5, 50.2 to 53.7 dB and 0.334 to 0.434%.
 - The cross-coupled pair's share of the loads' conductance swings over corners: at 0.7 um it gave 54 dB at fast_hot_low and 75.5 dB at fast, close to latching (schematic).
 - The common-mode loop crosses near 40 MHz at slow_fast_passives with its phase falling from -117 to -134 deg between 10 and 40 MHz, so 55 deg needs about 8 dB less loop gain. The 0.6 pF sensing capacitors bought 1.2 deg for 35 MHz of GBW, and the 9 um CMFB pair bought 2.0 deg but left the CMFB tail 45.5 mV at slow_cold.
+
+### Attempts at the gain margin
+
+The signed-off op-amp left op-amp 1's differential loop in the filter 3.99 dB of gain margin at fast_slow_passives and 6.10 dB at fast (stability bench, commit dfa60cb, extracted op-amp). Above Rz's zero the loop gain stays flat at about beta gm1 (Rz - 1/gm2) up to the second pole, so Rz sets that stretch: with 1.25 kohm it lay between -1.3 and -2.7 dB from 300 to 565 MHz while the phase fell to -180 deg near 690 MHz. Each attempt below changes the split Miller network only. Attempts 1 to 7 ran on copies of the cell and were not committed; figures are from the opamp bench with the schematic op-amp unless the row names the stability bench, which simulates the op-amp extracted.
+
+| Attempt | Change | Reason | Figures | Commit |
+|---|---|---|---|---|
+| 1 | Rz 705 ohm (l = 2.5 um) | A lower flat stretch | opamp bench at fast: gain margin 9.0 dB, phase margin 50.6 deg (schematic), 9.5 dB and 50.1 deg (extracted) | none |
+| 2 | Rz 523 ohm (l = 1.8 um) | Lower still | 10.0 dB and 47.7 deg at fast | none |
+| 3 | Rz 705 ohm, CC1 and CC2 2.17 pF (38 um) | A larger Cc lowers the crossing and buys the phase back | 9.9 dB and 64.0 deg at fast, but -Re(1/A) 0.52% at slow_cold against 0.25% before | none |
+| 4 | Rz 523 ohm, R1 1.10 kohm, CC1 and CC2 1.94 pF (36 um) | Less Cc, with R1 at 4 um against -Re(1/A) | stability bench: 10.26 dB at fast_slow_passives, 11.87 dB at fast; op-amp 10,649 um2, over the plan's 10,000 | none |
+| 5 | Rz 418 ohm, otherwise 4 | More gain margin | stability bench: 11.87 dB at fast_slow_passives; 10,649 um2 | none |
+| 6 | Rz 471 ohm, R1 1.62 kohm, CC1 and CC2 1.73 pF (34 um) | Within the area, with a larger R1 for phase margin | stability bench: 10.75 dB at fast_slow_passives, 12.03 dB at fast; 10,045 um2, because R1 sets the width of the resistor block | none |
+| 7 | Rz 471 ohm, R1 1.88 kohm, CC1 and CC2 1.68 pF (33.5 um) | Less area | stability bench: 10.67 dB at fast_slow_passives; alone at fast 51.5 deg (extracted); 9,948 um2 | none |
+| Taken | Rz 471 ohm (1.6 um), R1 1.88 kohm (7 um), CC1 and CC2 1.79 pF (34.5 um), each R1 in a resistor band of its own | Gain margin from Rz, phase margin from Cc and R1, area from the bands | stability bench: 10.76 dB at fast_slow_passives, 11.72 dB at slow_cold, 12.09 dB at fast; alone 52.5 deg at fast (`signoff run signoff/opamp.toml`, SIGNOFF PASS); 9,788 um2 | 87f5e5a |
+
+What the runs show:
+- The gain margin follows Rz and hardly moves with Cc or R1: from 1.25 kohm to 471 ohm the stretch above the zero falls by about 9 dB, and the zero moves above p2.
+- Without the zero's lift at the crossing, the phase margin comes from Cc and R1. From 33.5 to 35 um of CC1 and CC2 the margin alone at fast rose from 52.0 to 55.0 deg, and each um of R1 gave about 0.5 deg (schematic).
+- R1 and Cc both turn the two-pole gain at 4 MHz further past -90 deg: -Re(1/A) at slow rises from 0.33% to 0.65% (opamp bench, schematic), and the tuned cutoff moved from +0.39% at tt and +1.90% at slow (datasheet, commit 8f9c873) to +1.15% and +3.21% (tune bench, commit 87f5e5a). A bank pre-distortion of 1.9% in place of 0.9% re-centres it (commit b6396f9): +0.12% at tt, +2.13% at slow and +0.55% at fast (tune bench, no mismatch).
+- The loaded GBW at fast falls from 467 to 253 MHz (opamp bench, extracted), because Rz's zero no longer lifts the gain from 100 to 400 MHz. The gain at 4 MHz falls only from 43.6 to 42.2 dB there, so stopband and IM3 barely move. Peaking at slow rises from 0.29 to 0.41 dB (tune bench).
+- A lower bias raises the gain margin, because gm1 falls and 1/gm2 rises, and costs about 1 deg of phase margin at 7.5 uA (opamp bench, below).
+
+With mismatch, 10 seeds at each of tt, slow and fast (`signoff sim signoff/lpf.toml stability --corner tt,slow,fast --samples 10`, commit b6396f9, extracted op-amp), the least gain margin is 12.00 dB at fast, 13.50 dB at tt and 15.05 dB at slow, which meets the row gain_margin. The least phase margin is 57.4 deg and the least common-mode phase margin 54.0 deg, both at fast, against 60.0 and 57.2 deg before.
+
+At every crossing the taken compensation keeps these least margins of the three op-amps (stability bench, `signoff sim benches/crossing.toml stability --samples 0`, commit b6396f9, extracted op-amp):
+
+| Crossing | Gain margin | Phase margin | Common-mode phase margin |
+|---|---|---|---|
+| slow_cold | 11.72 dB | 64.5 deg | 60.5 deg |
+| fast_hot_low | 15.29 dB | 56.7 deg | 52.3 deg |
+| slow_fast_passives | 15.56 dB | 55.7 deg | 50.5 deg |
+| fast_slow_passives | 10.76 dB | 64.7 deg | 62.7 deg |
+| slow_passives_70c | 13.77 dB | 62.9 deg | 59.9 deg |
+| slow_cold_cm_low | 11.74 dB | 64.5 deg | 60.5 deg |
+| slow_cold_cm_high | 11.71 dB | 64.5 deg | 60.5 deg |
+
+At the fifth-order section's bias of 7.5 to 8.9 uA the op-amp alone keeps these margins (opamp bench, `signoff sim signoff/lpf.toml opamp --at bias_current=7.5u,8.9u,10u`, commit 87f5e5a, extracted op-amp with its fingers merged, as the filter benches simulate it):
+
+| Corner | Bias | Phase margin | Gain margin | Common-mode phase margin | Loaded GBW | -Re(1/A) at 4 MHz | Noise at 1 MHz |
+|---|---|---|---|---|---|---|---|
+| tt | 7.5 uA | 56.2 deg | 14.1 dB | 58.1 deg | 141 MHz | 0.51% | 9.85 nV/rtHz |
+| tt | 8.9 uA | 56.8 deg | 13.6 dB | 58.5 deg | 167 MHz | 0.44% | 9.49 nV/rtHz |
+| tt | 10 uA | 57.2 deg | 13.1 dB | 58.8 deg | 188 MHz | 0.40% | 9.27 nV/rtHz |
+| slow | 7.5 uA | 59.0 deg | 15.9 dB | 58.8 deg | 97 MHz | 0.90% | 12.47 nV/rtHz |
+| slow | 8.9 uA | 59.5 deg | 15.4 dB | 58.8 deg | 115 MHz | 0.76% | 11.96 nV/rtHz |
+| slow | 10 uA | 60.0 deg | 15.0 dB | 58.8 deg | 129 MHz | 0.67% | 11.65 nV/rtHz |
+| fast | 7.5 uA | 52.6 deg | 12.5 dB | 56.1 deg | 192 MHz | 0.29% | 8.06 nV/rtHz |
+| fast | 8.9 uA | 53.1 deg | 12.0 dB | 56.7 deg | 226 MHz | 0.25% | 7.80 nV/rtHz |
+| fast | 10 uA | 53.4 deg | 11.6 dB | 57.1 deg | 253 MHz | 0.22% | 7.63 nV/rtHz |
 
 ## Banks and ladder
 
@@ -121,6 +171,7 @@ The banks have no layout, so the area stays an estimate. It meets the budget onl
 | The opamp bench's transient crawled at femtosecond steps at tt and slow on the extracted op-amp. | The noise fixture's 1 H and 1 F elements with the extracted capacitances. | The bench takes the supply current from the operating point. |
 | The 7,916 um2 floorplan, with every pitch and gap at the kit's rules, left the filter's common-mode margin at slow_fast_passives at 49.7 deg (stability bench, commit e1fedc2, extracted op-amp). | Not analysed. Against the first floorplan, the extracted coupling of x1 to outp rose from 29.2 to 36.8 fF. | The floorplan before it, with the resistors under the capacitors at the earlier pitches: 8,588 um2 and 50.3 deg there (commit d83d6c4). |
 | With the 9.6 kohm unit resistor DRC found 2 M3.b notches in the op-amp (merge commit c3ecf65, 9,007 um2). | A resistor head's via stack stood 0.555 um from its spine, so the 0.3 um rail left a 0.165 um notch between the two via pads. | A rail shorter than 1.2 um takes the via pads' height (commit f5f1e1c): DRC 0, LVS match. |
+| The op-amp with CC1 and CC2 of 34 um and R1 of 6 um measured 10,045 um2, over the plan's 10,000 (make layout, attempt 6 of the gain-margin attempts). | R1 shared a band with a unit resistor, so a longer R1 widened the resistor block, and the capacitor rows reach left of that block, so both add to the width. | Each R1 has a band of its own, between the two bands of the sensing node cms, where no joined unit-resistor heads pass, p side low and n side high: 9,591 um2 with 34 um capacitors, 9,788 um2 with the 34.5 um ones in use (commit 87f5e5a), DRC 0, LVS match. |
 
 ## Logic
 
