@@ -47,7 +47,7 @@ xmpl2 outn ib vdd vdd sg13_lv_pmos w=192u l=0.5u ng=64
 xrz1 x1 z1 vss rppd w=1u l=1.6u
 xrz2 x2 z2 vss rppd w=1u l=1.6u
 * CC1 and CC2 each 1.79 pF, twice the plain Cc of 0.89 pF
-* Without the zero's lift the crossing sits at p2/2.2 for 54 degrees alone at fast
+* Without the zero's lift the crossing sits at p2/2.2, for 52.5 degrees alone at fast
 xcc11 z1 m1 cap_cmim w=34.5u l=34.5u
 xcc21 m1 outp cap_cmim w=34.5u l=34.5u
 xcc12 z2 m2 cap_cmim w=34.5u l=34.5u

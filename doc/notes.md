@@ -103,6 +103,8 @@ At the fifth-order section's bias of 7.5 to 8.9 uA the op-amp alone keeps these 
 | fast | 8.9 uA | 53.1 deg | 12.0 dB | 56.7 deg | 226 MHz | 0.25% | 7.80 nV/rtHz |
 | fast | 10 uA | 53.4 deg | 11.6 dB | 57.1 deg | 253 MHz | 0.22% | 7.63 nV/rtHz |
 
+On Magic's netlist with every finger, which the op-amp's own configuration judges (`signoff sim signoff/opamp.toml opamp --at bias_current=7.5u,8.9u`, commit b6396f9), the least margins are 51.8 deg and 12.2 dB at fast with 7.5 uA, 52.2 deg and 11.7 dB at fast with 8.9 uA, against 52.5 deg at fast with 10 uA in `signoff run signoff/opamp.toml`.
+
 ## Banks and ladder
 
 | Failure | Cause | Fix |
