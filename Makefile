@@ -193,14 +193,17 @@ model-records: deps sar build/model/lpf3.osdi build/extracted/opamp_merged.spice
 	$(MAKE) model-im3
 
 # IM3 against tone amplitude, model line and transistor points, doc/plots/model_im3.png
-# The transistor runs take about 6 CPU minutes each, so they are kept until you remove
+# The model must lie within 3 dB of the transistors at 50, 100 and 200 mV. The transistor
+# runs take about a minute each, so they are kept until you remove
 # build/model-records/im3-transistors.
+MODEL_IM3_CHECKED := 0.05,0.1,0.2
 model-im3: deps sar build/model/lpf3.osdi build/extracted/opamp_merged.spice build/model-records/im3-transistors/.done
 	@echo "IM3 on the model at $(MODEL_IM3_AMPLITUDES) V"
 	MODEL_IM3_AMPLITUDES="$(MODEL_IM3_AMPLITUDES)" $(SIGNOFF) sim signoff/lpf.toml model --corner tt --samples 0 --out build/model-records/im3-model
 	@mkdir -p doc/plots
 	$(PYTHON) -m measure.model_records im3 build/model-records/im3-model/spec/model/tt/command.log build/model-records/im3-transistors \
-		--plot doc/plots/model_im3.png --title "IM3 at tt, model line and transistor points (extracted op-amp)"
+		--plot doc/plots/model_im3.png --title "IM3 at tt, model line and transistor points (extracted op-amp)" \
+		--check $(MODEL_IM3_CHECKED) --within 3
 build/model-records/im3-transistors/.done: | deps sar build/extracted/opamp_merged.spice
 	@echo "IM3 on the transistors at $(MODEL_TRANSISTOR_AMPLITUDES) V"
 	$(SIGNOFF) sim signoff/lpf.toml im3 --corner tt --samples 0 --at tone_amplitude=$(MODEL_TRANSISTOR_AMPLITUDES) -j $(MODEL_JOBS) --out build/model-records/im3-transistors

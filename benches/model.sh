@@ -10,15 +10,37 @@ codes="0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15"
 export PYTHONPATH="$root${PYTHONPATH:+:$PYTHONPATH}"
 cd "$SIGNOFF_DIR"
 
+# Banks' keeper
+# Every bit of every bank has a keeper, and the model takes one keeper law for all of them.
+keeper_line() {
+    local lines devices
+    lines=$(grep -E '^xkeeper[0-9]+ ' "$SIGNOFF_NETLIST") || { echo "error: no keeper in the banks" >&2; exit 1; }
+    devices=$(echo "$lines" | awk '{ $1 = $2 = $3 = $4 = $5 = ""; print }' | sort -u | wc -l)
+    [ "$devices" -eq 1 ] || { echo "error: the banks' keepers differ, and the model has one keeper law" >&2; exit 1; }
+    echo "$lines" | head -n 1
+}
+
 # Fill a template
-# The section's own cross capacitors stand in the passive deck, so that a resize there is seen.
+# The section's own cross capacitors stand in the passive deck, and the banks' own keeper in
+# the keeper deck, so that a resize there is seen.
 write_deck() {
     local name=$1 parameters=${2:-}
-    local cross
+    local cross keeper
     cross=$(grep -E '^xbeta2' "$root/spice/lpf3.spice") || { echo "error: no cross capacitors in the section" >&2; exit 1; }
+    keeper=$(keeper_line)
     sed -e "s#@header@#$SIGNOFF_HEADER#" -e "s#@netlist@#$SIGNOFF_NETLIST#" -e "s#@root@#$root#" \
         -e "s#@codes@#$codes#" -e "s#@vdd@#$SIGNOFF_VDD#" -e "s#@parameters@#$parameters#" \
-        "$templates/$name.sp" | awk -v cross="$cross" '$0 == "@cross@" { print cross; next } { print }' > "$name.sp"
+        "$templates/$name.sp" | awk -v cross="$cross" -v keeper="$keeper" \
+        '$0 == "@cross@" { print cross; next } $0 == "@keeper@" { print keeper; next } { print }' > "$name.sp"
+}
+
+# Set a deck's code lines to a code's levels
+set_code() {
+    local deck=$1 code=$2 bit level
+    for bit in 0 1 2 3; do
+        level=$(python3 -c "print($SIGNOFF_VDD if ($code >> $bit) & 1 else 0)")
+        sed -i "s#@code$bit@#$level#" "$deck"
+    done
 }
 
 # Run one deck and fail on any error it reports
@@ -37,8 +59,10 @@ run_deck() {
 echo "writing the block decks at $SIGNOFF_CORNER"
 write_deck passives
 write_deck opamp
+write_deck keeper
 run_deck passives
 run_deck opamp
+run_deck keeper
 
 # Fit
 echo "fitting the model"
@@ -58,31 +82,32 @@ echo "comparing the model with the transistors"
 python3 -m measure.model_fit compare . | tee compare.log
 
 # Intermodulation on the model, for the records only
-# MODEL_IM3_AMPLITUDES lists tone amplitudes in volts. Each runs with the soft limit fitted
-# to the op-amp's transfer, and again without it for the transient's numerical floor.
+# MODEL_IM3_AMPLITUDES lists tone amplitudes in volts. The op-amps' cubic error coefficient
+# comes from the transistor filter with 100 mV tones at the model's code nearest 4 MHz. Each
+# amplitude runs with both distortion terms, and again without them for the transient's
+# numerical floor.
 if [ -n "${MODEL_IM3_AMPLITUDES:-}" ]; then
     code=$(sed -n 's/^nearest_code = //p' compare.log)
     [ -n "$code" ] || { echo "error: no nearest code in the comparison" >&2; exit 1; }
-    write_deck distortion
-    run_deck distortion
+    write_deck opamp_distortion
+    sed -i "s#@amplitude@#0.1#g" opamp_distortion.sp
+    set_code opamp_distortion.sp "$code"
+    run_deck opamp_distortion
     python3 -m measure.model_fit distortion .
     for amplitude in $MODEL_IM3_AMPLITUDES; do
         millivolts=$(python3 -c "print(round($amplitude * 1e3))")
-        for kind in limit floor; do
-            # the floor run takes the limit far above any swing
+        for kind in model floor; do
+            # the floor run drops both distortion terms
             parameters=$(cat parameters_distortion.txt)
-            [ "$kind" = floor ] && parameters="$(cat parameters.txt) v_limit=1e6"
+            [ "$kind" = floor ] && parameters="$(cat parameters.txt) error_cubic=0 keeper_current=0"
             write_deck im3 "$parameters"
             sed -i -e "s#@amplitude@#$amplitude#" -e "s#@name@#${kind}_${millivolts}mv#" im3.sp
-            for bit in 0 1 2 3; do
-                level=$(python3 -c "print($SIGNOFF_VDD if ($code >> $bit) & 1 else 0)")
-                sed -i "s#@code$bit@#$level#" im3.sp
-            done
+            set_code im3.sp "$code"
             mv im3.sp "im3_${kind}_${millivolts}mv.sp"
             run_deck "im3_${kind}_${millivolts}mv"
             figure=$(python3 -m measure.im3 "im3_${kind}_${millivolts}mv.txt" | sed -n 's/^im3_dbc = //p')
             [ -n "$figure" ] || { echo "error: no IM3 from im3_${kind}_${millivolts}mv.txt" >&2; exit 1; }
-            if [ "$kind" = limit ]; then
+            if [ "$kind" = model ]; then
                 echo "im3_${millivolts}mv_dbc = $figure"
             else
                 echo "im3_floor_${millivolts}mv_dbc = $figure"

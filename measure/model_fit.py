@@ -8,6 +8,7 @@ import sys
 
 import numpy
 
+from measure.im3 import TONE_HIGH_HZ, TONE_LOW_HZ, last_window
 from measure.response import TARGET_HZ, figures
 from measure.table import TableError, print_figures, read_columns
 
@@ -17,6 +18,11 @@ BANKS = ("c13", "l2", "c2")
 # Band of the op-amp fit, around the 4 MHz cutoff
 FIT_LOW_HZ = 2e6
 FIT_HIGH_HZ = 8e6
+
+# Keeper sweep used by its fit, node less virtual ground
+KEEPER_SPAN_V = 0.3
+# A keeper fit that misses by more than this share of the largest current is refused
+KEEPER_FIT_LIMIT = 0.05
 
 
 def read_blocks(path):
@@ -94,36 +100,122 @@ def fit_opamp(freq, gain, low_hz=FIT_LOW_HZ, high_hz=FIT_HIGH_HZ):
     return gain_dc, pole_low, pole_high, error
 
 
-def read_transfer(path):
-    """Return the op-amp's differential input and output at each step of the transfer run."""
-    try:
-        with open(path, encoding="ascii", errors="replace") as handle:
-            lines = [line.split() for line in handle if line.startswith("transfer ")]
-    except OSError as error:
-        raise TableError(f"{path}: {error.strerror}") from error
-    points = []
-    for words in lines[1:]:
-        try:
-            points.append((float(words[1]), float(words[2])))
-        except (IndexError, ValueError) as error:
-            raise TableError(f"{path}: unparsed line {' '.join(words)!r}") from error
-    if len(points) < 5:
-        raise TableError(f"{path}: fewer than five transfer points")
-    return [point[0] for point in points], [point[1] for point in points]
+def read_keeper(path):
+    """Return the keeper sweep's node voltage, less the virtual ground, and its current."""
+    _, node, current = read_columns(path, ["v-sweep", "node", "current"])
+    return numpy.array(node), numpy.array(current)
 
 
-def fit_limit(inputs, outputs):
-    """Fit x = (u + u^3 / (3 vlimit^2)) / A0 to the transfer, the small-signal form of
-    u = vlimit tanh(A0 x / vlimit). Return A0 and vlimit."""
-    inputs = numpy.asarray(inputs, dtype=float)
-    outputs = numpy.asarray(outputs, dtype=float)
-    matrix = numpy.vstack([outputs, outputs ** 2, outputs ** 3, numpy.ones_like(outputs)]).T
-    (linear, _, cubic, _), *_ = numpy.linalg.lstsq(matrix, inputs, rcond=None)
-    if linear <= 0:
-        raise TableError(f"the transfer fit gave a gain of {1 / linear if linear else math.inf:g}")
-    if cubic <= 0:
-        raise TableError("the op-amp's gain rises with its output swing, which the soft limit cannot model")
-    return 1.0 / linear, math.sqrt(linear / (3.0 * cubic))
+def softplus_squared(x):
+    """Return ln^2(1 + e^(x/2)), the EKV interpolation of the drain current."""
+    return numpy.logaddexp(0.0, numpy.asarray(x, dtype=float) / 2.0) ** 2
+
+
+def keeper_law(node, current, pinch, slope):
+    """Return the keeper's current into the virtual ground at node volts above it."""
+    return current * (softplus_squared(pinch + numpy.asarray(node) / slope) - softplus_squared(pinch))
+
+
+def fit_keeper(node, current, span=KEEPER_SPAN_V):
+    """Fit Is (F(xp + w/vt) - F(xp)) to a keeper sweep within span of the virtual ground.
+
+    Return Is, xp, vt and the worst error as a share of the largest current.
+    """
+    node = numpy.asarray(node, dtype=float)
+    current = numpy.asarray(current, dtype=float)
+    inside = numpy.abs(node) <= span + 1e-9
+    node, current = node[inside], current[inside]
+    if node.size < 20 or node.min() > -0.8 * span or node.max() < 0.8 * span:
+        raise TableError(f"the keeper sweep does not cover {span:g} V either side of the virtual ground")
+    if numpy.any(numpy.diff(current) < 0):
+        raise TableError("the keeper current falls as its node rises")
+    if not current[0] < 0 < current[-1]:
+        raise TableError("the keeper current does not change sign at the virtual ground")
+
+    # Search the pinch and slope, solving the current scale at each
+    def best_of(pinches, slopes):
+        best = None
+        for slope in slopes:
+            for pinch in pinches:
+                basis = keeper_law(node, 1.0, pinch, slope)
+                scale = numpy.dot(basis, current) / numpy.dot(basis, basis)
+                error = numpy.max(numpy.abs(current - scale * basis))
+                if scale > 0 and (best is None or error < best[0]):
+                    best = (error, scale, pinch, slope)
+        return best
+
+    # Take a coarse grid, then a fine one around its best
+    pinch_low, pinch_high, slope_low, slope_high = -12.0, 12.0, 0.01, 0.08
+    error, scale, pinch, slope = best_of(numpy.arange(pinch_low, pinch_high + 1e-9, 0.25),
+                                         numpy.arange(slope_low, slope_high + 1e-9, 0.001))
+    error, scale, pinch, slope = best_of(numpy.arange(pinch - 0.25, pinch + 0.25 + 1e-9, 0.005),
+                                         numpy.arange(max(slope - 0.001, slope_low), slope + 0.001 + 1e-9, 0.00002))
+
+    # Refuse a fit at the grid's edge or one that misses the sweep
+    if pinch <= pinch_low + 0.25 or pinch >= pinch_high - 0.25 or slope <= slope_low + 0.001 or slope >= slope_high - 0.001:
+        raise TableError(f"the keeper fit ran to the edge of its search (xp {pinch:g}, vt {slope:g} V)")
+    share = error / numpy.max(numpy.abs(current))
+    if share > KEEPER_FIT_LIMIT:
+        raise TableError(f"the keeper fit misses the sweep by {100 * share:.1f}% of its largest current")
+    return scale, pinch, slope, share
+
+
+def phasor(time, signal, frequency):
+    """Return the complex amplitude of one frequency by a single-bin DFT."""
+    return 2.0 * numpy.mean(numpy.asarray(signal) * numpy.exp(-2j * math.pi * frequency * numpy.asarray(time)))
+
+
+def error_cubic(time, output, error, transfer, low_hz=TONE_LOW_HZ, high_hz=TONE_HIGH_HZ):
+    """Return an op-amp's cubic error coefficient k3 at the lower and the upper third-order product.
+
+    The op-amp in circuit gives e = u/H - k3 u^3, where H is its output over its error voltage
+    from the AC run, taken at each product's frequency in transfer. Both are complex.
+    """
+    time, output = last_window(time, output)
+    _, error = last_window(numpy.asarray(time), error)
+    steps = numpy.diff(time)
+    cycles = (steps.mean() * time.size) * (high_hz - low_hz)
+    if numpy.ptp(steps) > 1e-6 * steps.mean() or abs(cycles - round(cycles)) > 1e-3 or round(cycles) < 1:
+        raise TableError("the op-amp record is not a uniform window of whole tone-spacing periods")
+    tone_low = phasor(time, output, low_hz)
+    tone_high = phasor(time, output, high_hz)
+    if min(abs(tone_low), abs(tone_high)) <= 0.0:
+        raise TableError("a tone is missing from the op-amp output")
+
+    # Error voltage that the linear op-amp does not explain, at each product
+    coefficients = []
+    for product, main, other in ((2 * low_hz - high_hz, tone_low, tone_high), (2 * high_hz - low_hz, tone_high, tone_low)):
+        if product not in transfer:
+            raise TableError(f"no AC ratio of the op-amp at {product:g} Hz")
+        residual = phasor(time, error, product) - phasor(time, output, product) / transfer[product]
+        coefficients.append(-residual / (0.75 * main * main * numpy.conj(other)))
+    return coefficients[0], coefficients[1]
+
+
+def read_opamp_distortion(folder):
+    """Return the op-amp distortion run's time, outputs, errors and AC ratios of all three op-amps."""
+    names = [f"{kind}{number}_{part}" for number in (1, 2, 3) for kind in ("u", "e") for part in ("re", "im")]
+    columns = read_columns(os.path.join(folder, "opamp_distortion_ac.txt"), ["frequency"] + names)
+    values = dict(zip(names, columns[1:]))
+    transfers = []
+    for number in (1, 2, 3):
+        output = numpy.array(values[f"u{number}_re"]) + 1j * numpy.array(values[f"u{number}_im"])
+        error = numpy.array(values[f"e{number}_re"]) + 1j * numpy.array(values[f"e{number}_im"])
+        if numpy.any(error == 0):
+            raise TableError("an op-amp's AC error voltage is zero")
+        transfers.append({round(freq): ratio for freq, ratio in zip(columns[0], output / error)})
+    columns = read_columns(os.path.join(folder, "opamp_distortion.txt"), ["time", "u1", "u2", "u3", "e1", "e2", "e3"])
+    return columns[0], columns[1:4], columns[4:7], transfers
+
+
+def fit_opamp_distortion(time, outputs, errors, transfers):
+    """Return the model's k3, the mean real part over three op-amps and both products, and each op-amp's."""
+    rows = []
+    for output, error, transfer in zip(outputs, errors, transfers):
+        transfer = {float(freq): ratio for freq, ratio in transfer.items()}
+        rows.append(error_cubic(time, output, error, transfer))
+    mean = float(numpy.mean([coefficient.real for row in rows for coefficient in row]))
+    return mean, rows
 
 
 def read_gain(path):
@@ -136,9 +228,14 @@ def fit(folder):
     """Fit every parameter from a run folder, write parameters.txt and return the figures."""
     resistor, cross, banks = read_blocks(os.path.join(folder, "passives.log"))
     gain_dc, pole1, pole2, opamp_error = fit_opamp(*read_gain(os.path.join(folder, "opamp_gain.txt")))
-    parameters = {"r_unit": resistor, "c_cross2": cross, "gain_dc": gain_dc, "pole1_hz": pole1, "pole2_hz": pole2}
+    keeper_current, pinch, slope, keeper_error = fit_keeper(*read_keeper(os.path.join(folder, "keeper.txt")))
+    parameters = {"r_unit": resistor, "c_cross2": cross, "gain_dc": gain_dc, "pole1_hz": pole1, "pole2_hz": pole2,
+                  "keeper_current": keeper_current, "keeper_pinch": pinch, "keeper_slope": slope}
     result = {"resistor_kohm": resistor / 1e3, "cross_pf": cross * 1e12, "opamp_gain_dc": gain_dc,
-              "opamp_pole1_mhz": pole1 / 1e6, "opamp_pole2_mhz": pole2 / 1e6, "opamp_fit_error_pct": 100 * opamp_error}
+              "opamp_pole1_mhz": pole1 / 1e6, "opamp_pole2_mhz": pole2 / 1e6, "opamp_fit_error_pct": 100 * opamp_error,
+              "keeper_saturation_na": 1e9 * float(keeper_law(-1.0, keeper_current, pinch, slope) * -1),
+              "keeper_resistance_mohm": 1e-6 * 1e-3 / float(keeper_law(1e-3, keeper_current, pinch, slope)),
+              "keeper_pinch": pinch, "keeper_slope_mv": 1e3 * slope, "keeper_fit_error_pct": 100 * keeper_error}
     for name in BANKS:
         fixed, unit, residual = fit_bank(banks[name])
         parameters[f"{name}_fixed"] = fixed
@@ -154,16 +251,22 @@ def fit(folder):
 
 
 def fit_distortion(folder):
-    """Add the soft output limit to the fitted parameters, as parameters_distortion.txt."""
-    gain_dc, limit = fit_limit(*read_transfer(os.path.join(folder, "distortion.log")))
+    """Add the op-amps' cubic error coefficient to the fitted parameters, as parameters_distortion.txt."""
+    cubic, rows = fit_opamp_distortion(*read_opamp_distortion(folder))
     try:
         with open(os.path.join(folder, "parameters.txt"), encoding="ascii") as handle:
             parameters = handle.read().strip()
     except OSError as error:
         raise TableError(f"parameters.txt: {error.strerror}") from error
     with open(os.path.join(folder, "parameters_distortion.txt"), "w", encoding="ascii") as handle:
-        handle.write(f"{parameters} v_limit={limit:.8g}\n")
-    return {"transfer_gain_dc": gain_dc, "v_limit": limit}
+        handle.write(f"{parameters} error_cubic={cubic:.8g}\n")
+    result = {"error_cubic": cubic}
+    for number, (low, high) in enumerate(rows, start=1):
+        result[f"opamp{number}_cubic_low"] = abs(low)
+        result[f"opamp{number}_cubic_low_deg"] = math.degrees(numpy.angle(low))
+        result[f"opamp{number}_cubic_high"] = abs(high)
+        result[f"opamp{number}_cubic_high_deg"] = math.degrees(numpy.angle(high))
+    return result
 
 
 def compare(folder, codes=CODES):

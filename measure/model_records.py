@@ -132,17 +132,28 @@ def slopes(points):
 
 def im3_table(model, floor, transistor):
     """Return the IM3 table of the model and the transistors, with each step's slope."""
-    lines = ["| Tone amplitude | Model | Model floor | Transistors |", "|---|---|---|---|"]
+    lines = ["| Tone amplitude | Model | Model floor | Transistors | Model less transistors |", "|---|---|---|---|---|"]
     floors, measured = dict(floor), dict(transistor)
     for volts, value in model:
         other = f"{measured[volts]:.1f} dBc" if volts in measured else ""
         low = f"{floors[volts]:.1f} dBc" if volts in floors else ""
-        lines.append(f"| {volts * 1e3:g} mV | {value:.1f} dBc | {low} | {other} |")
+        difference = f"{value - measured[volts]:+.1f} dB" if volts in measured else ""
+        lines.append(f"| {volts * 1e3:g} mV | {value:.1f} dBc | {low} | {other} | {difference} |")
     lines.append("")
     for name, points in (("Model", model), ("Transistors", transistor)):
         steps = ", ".join(f"{low * 1e3:g} to {high * 1e3:g} mV {slope:.2f}" for (low, high), slope in slopes(points))
         lines.append(f"{name} slope, dB per dB: {steps}")
     return "\n".join(lines)
+
+
+def im3_agreement(model, transistor, amplitudes, within_db):
+    """Return the worst difference in dB over the amplitudes, each of which both runs must hold."""
+    models, measured = dict(model), dict(transistor)
+    missing = [volts for volts in amplitudes if volts not in models or volts not in measured]
+    if missing:
+        raise TableError("no model or transistor IM3 at " + ", ".join(f"{volts * 1e3:g} mV" for volts in missing))
+    worst = max(amplitudes, key=lambda volts: abs(models[volts] - measured[volts]))
+    return worst, models[worst] - measured[worst], abs(models[worst] - measured[worst]) <= within_db
 
 
 def plot_im3(path, model, transistor, title):
@@ -184,6 +195,8 @@ def main(argv=None):
     im3.add_argument("transistor_folder", help="out folder of the im3 bench at each amplitude")
     im3.add_argument("--plot", help="PNG to write")
     im3.add_argument("--title", default="IM3 against tone amplitude")
+    im3.add_argument("--check", help="amplitudes in volts, as 0.05,0.1,0.2, where the model must agree")
+    im3.add_argument("--within", type=float, default=3.0, help="agreement in dB at each checked amplitude")
     arguments = parser.parse_args(argv)
 
     # Print the record
@@ -199,6 +212,14 @@ def main(argv=None):
             if arguments.plot:
                 plot_im3(arguments.plot, model, transistor, arguments.title)
                 print(f"wrote {arguments.plot}")
+            if arguments.check:
+                amplitudes = [float(word) for word in arguments.check.split(",")]
+                volts, difference, agrees = im3_agreement(model, transistor, amplitudes, arguments.within)
+                print(f"worst difference at {', '.join(f'{a * 1e3:g}' for a in amplitudes)} mV: "
+                      f"{difference:+.1f} dB at {volts * 1e3:g} mV, {'within' if agrees else 'outside'} "
+                      f"{arguments.within:g} dB")
+                if not agrees:
+                    return 1
     except TableError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -7,7 +7,8 @@ import numpy
 import pytest
 
 from measure import model_fit
-from measure.model_fit import compare, fit_bank, fit_limit, fit_opamp, main, read_blocks, read_transfer, summary
+from measure.model_fit import (compare, error_cubic, fit_bank, fit_keeper, fit_opamp, fit_opamp_distortion, keeper_law,
+                               main, read_blocks, read_keeper, read_opamp_distortion, summary)
 from measure.table import TableError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -69,20 +70,153 @@ def test_opamp_fit_needs_a_low_start():
         fit_opamp(freq, two_pole(freq, 650, 0.65e6, 11e6))
 
 
-def test_limit_fit_recovers_tanh():
-    # Recover the soft limit of u = vlimit tanh(A0 x / vlimit)
-    # The cubic fit takes the fifth-order term in too, which costs a few percent at 0.4 V.
-    outputs = numpy.linspace(-0.4, 0.4, 9)
-    inputs = 1.4 * numpy.arctanh(outputs / 1.4) / 650
-    gain_dc, limit = fit_limit(inputs, outputs)
-    assert gain_dc == pytest.approx(650, rel=2e-3)
-    assert limit == pytest.approx(1.4, rel=0.05)
+def keeper_table(path, current, pinch, slope):
+    node = numpy.arange(-0.3, 0.3 + 1e-9, 0.005)
+    values = keeper_law(node, current, pinch, slope)
+    with open(path, "w", encoding="ascii") as handle:
+        handle.write(" v-sweep node current\n")
+        for w, i in zip(node, values):
+            handle.write(f" {0.36 + w:.10e} {w:.10e} {i:.10e}\n")
 
 
-def test_limit_fit_refuses_an_expanding_gain():
-    # A gain that rises with swing is not a soft limit
+def test_keeper_fit_recovers_its_law():
+    # Recover Is, xp and vt of a keeper near the virtual ground's level
+    node = numpy.arange(-0.3, 0.3 + 1e-9, 0.005)
+    current, pinch, slope, error = fit_keeper(node, keeper_law(node, 2.8e-9, 0.73, 0.025))
+    assert current == pytest.approx(2.8e-9, rel=0.01)
+    assert pinch == pytest.approx(0.73, abs=0.02)
+    assert slope == pytest.approx(0.025, rel=0.01)
+    assert error < 1e-3
+
+
+def test_keeper_fit_refuses_a_resistor():
+    # A straight line has no saturation for the keeper law
+    node = numpy.arange(-0.3, 0.3 + 1e-9, 0.005)
     with pytest.raises(TableError):
-        fit_limit(*read_transfer(os.path.join(CASES, "model_transfer_expanding.log")))
+        fit_keeper(node, node / 10e6)
+
+
+def test_keeper_fit_refuses_a_reversed_current():
+    # A current read with the wrong sign falls as the node rises
+    node = numpy.arange(-0.3, 0.3 + 1e-9, 0.005)
+    with pytest.raises(TableError, match="falls"):
+        fit_keeper(node, -keeper_law(node, 2.8e-9, 0.73, 0.025))
+
+
+def test_keeper_fit_needs_both_sides():
+    # A sweep that stops at the virtual ground cannot show the saturation
+    node = numpy.arange(-0.05, 0.3 + 1e-9, 0.005)
+    with pytest.raises(TableError, match="cover"):
+        fit_keeper(node, keeper_law(node, 2.8e-9, 0.73, 0.025))
+
+
+def test_keeper_table_is_read(tmp_path):
+    keeper_table(tmp_path / "keeper.txt", 2.8e-9, 0.73, 0.025)
+    node, current = read_keeper(str(tmp_path / "keeper.txt"))
+    assert node.size == 121
+    assert current[-1] == pytest.approx(float(keeper_law(0.3, 2.8e-9, 0.73, 0.025)), rel=1e-6)
+
+
+def test_garbled_keeper_table_fails():
+    with pytest.raises(TableError):
+        read_keeper(os.path.join(CASES, "model_keeper_garbled.txt"))
+
+
+def opamp_record(cubic, gain=-500.0, pole_hz=0.65e6, product_share=1e-4):
+    """Return time, output and error voltage of an op-amp with e = u/H - k3 u^3, 1 and 1.2 MHz tones."""
+    time = numpy.arange(2501) * 2e-9 + 2e-6
+    transfer = {frequency: gain / (1 + 1j * frequency / pole_hz) for frequency in (0.8e6, 1.0e6, 1.2e6, 1.4e6)}
+    # tones and a small product of the filter's own, each with its linear error voltage
+    parts = {1.0e6: 0.09 * numpy.exp(0.4j), 1.2e6: 0.095 * numpy.exp(-1.1j),
+             0.8e6: 0.09 * product_share * numpy.exp(2.0j), 1.4e6: 0.09 * product_share * numpy.exp(-0.7j)}
+    output = sum((amplitude * numpy.exp(2j * math.pi * frequency * time)).real for frequency, amplitude in parts.items())
+    error = sum((amplitude / transfer[frequency] * numpy.exp(2j * math.pi * frequency * time)).real
+                for frequency, amplitude in parts.items())
+    return time, output, error - cubic * output ** 3, transfer
+
+
+def test_error_cubic_recovers_its_coefficient():
+    # Recover k3 at both products, with the filter's own products removed through H
+    time, output, error, transfer = opamp_record(-3.4e-4)
+    low, high = error_cubic(time, output, error, transfer)
+    assert low == pytest.approx(-3.4e-4, rel=1e-3)
+    assert high == pytest.approx(-3.4e-4, rel=1e-3)
+
+
+def test_error_cubic_keeps_its_sign():
+    # An expanding and a compressing op-amp give opposite signs
+    for cubic in (2e-4, -2e-4):
+        time, output, error, transfer = opamp_record(cubic)
+        low, high = error_cubic(time, output, error, transfer)
+        assert low.real == pytest.approx(cubic, rel=1e-3)
+        assert high.real == pytest.approx(cubic, rel=1e-3)
+
+
+def test_error_cubic_needs_each_product_in_the_ac_run():
+    time, output, error, transfer = opamp_record(-3.4e-4)
+    del transfer[1.4e6]
+    with pytest.raises(TableError, match="AC ratio"):
+        error_cubic(time, output, error, transfer)
+
+
+def test_error_cubic_refuses_a_short_window():
+    # 4 us holds no whole period of the 200 kHz spacing
+    time, output, error, transfer = opamp_record(-3.4e-4)
+    with pytest.raises(TableError):
+        error_cubic(time[:2000], output[:2000], error[:2000], transfer)
+
+
+def test_opamp_distortion_takes_the_mean(tmp_path):
+    # Three op-amps of -2, -3 and -4 x 1e-4 give the model -3 x 1e-4
+    records = [opamp_record(cubic) for cubic in (-2e-4, -3e-4, -4e-4)]
+    time = records[0][0]
+    mean, rows = fit_opamp_distortion(time, [r[1] for r in records], [r[2] for r in records], [r[3] for r in records])
+    assert mean == pytest.approx(-3e-4, rel=1e-3)
+    assert rows[2][0].real == pytest.approx(-4e-4, rel=1e-3)
+
+
+def write_opamp_distortion(folder, records):
+    with open(folder / "opamp_distortion_ac.txt", "w", encoding="ascii") as handle:
+        names = [f"{kind}{number}_{part}" for number in (1, 2, 3) for kind in ("u", "e") for part in ("re", "im")]
+        handle.write(" frequency " + " ".join(names) + "\n")
+        for frequency in (0.8e6, 1.0e6, 1.2e6, 1.4e6):
+            values = []
+            for _, _, _, transfer in records:
+                values += [transfer[frequency].real, transfer[frequency].imag, 1.0, 0.0]
+            handle.write(f" {frequency:.10e} " + " ".join(f"{value:.12e}" for value in values) + "\n")
+    with open(folder / "opamp_distortion.txt", "w", encoding="ascii") as handle:
+        handle.write(" time u1 u2 u3 e1 e2 e3\n")
+        time = records[0][0]
+        for index in range(time.size):
+            row = [time[index]] + [r[1][index] for r in records] + [r[2][index] for r in records]
+            handle.write(" " + " ".join(f"{value:.15e}" for value in row) + "\n")
+
+
+def test_distortion_step_writes_the_coefficient(tmp_path):
+    # The written tables give back the mean coefficient and the model card's line
+    records = [opamp_record(cubic) for cubic in (-3e-4, -3e-4, -3e-4)]
+    write_opamp_distortion(tmp_path, records)
+    (tmp_path / "parameters.txt").write_text("r_unit=9600\n")
+    assert main(["distortion", str(tmp_path)]) == 0
+    text = (tmp_path / "parameters_distortion.txt").read_text()
+    assert text.startswith("r_unit=9600 error_cubic=-0.0003")
+
+
+def test_distortion_step_fails_on_a_missing_table(tmp_path):
+    records = [opamp_record(-3e-4)] * 3
+    write_opamp_distortion(tmp_path, records)
+    (tmp_path / "parameters.txt").write_text("r_unit=9600\n")
+    os.remove(tmp_path / "opamp_distortion.txt")
+    assert main(["distortion", str(tmp_path)]) == 1
+
+
+def test_garbled_opamp_distortion_fails(tmp_path):
+    records = [opamp_record(-3e-4)] * 3
+    write_opamp_distortion(tmp_path, records)
+    with open(tmp_path / "opamp_distortion.txt", "a", encoding="ascii") as handle:
+        handle.write(" 7.1e-06 0.1 nan\n")
+    with pytest.raises(TableError):
+        read_opamp_distortion(str(tmp_path))
 
 
 def test_blocks_with_a_missing_code_fail():
@@ -124,8 +258,11 @@ def test_parameters_are_written(tmp_path, monkeypatch):
         handle.write(" frequency gain_re gain_im\n")
         for f, g in zip(freq, gain):
             handle.write(f" {f:.10e} {g.real:.10e} {g.imag:.10e}\n")
+    keeper_table(tmp_path / "keeper.txt", 2.8e-9, 0.73, 0.025)
     result = model_fit.fit(str(tmp_path))
     text = (tmp_path / "parameters.txt").read_text()
     assert "r_unit=8000 " in text
     assert result["c13_unit_ff"] == pytest.approx(233, rel=1e-6)
     assert result["opamp_pole2_mhz"] == pytest.approx(11, rel=1e-3)
+    assert "keeper_current=2.8" in text
+    assert result["keeper_saturation_na"] == pytest.approx(2.8 * float(model_fit.softplus_squared(0.73)), rel=0.01)

@@ -4,7 +4,7 @@ import os
 
 import pytest
 
-from measure.model_records import drift_rows, model_im3, read_codes, slopes
+from measure.model_records import drift_rows, im3_agreement, model_im3, read_codes, slopes
 from measure.table import TableError
 
 
@@ -47,7 +47,7 @@ def test_third_order_slope_is_two():
 
 def test_model_im3_reads_the_bench_log(tmp_path):
     log = tmp_path / "command.log"
-    log.write_text("running im3_limit_50mv\nim3_50mv_dbc = -106.9\nim3_floor_50mv_dbc = -177.3\n")
+    log.write_text("running im3_model_50mv\nim3_50mv_dbc = -106.9\nim3_floor_50mv_dbc = -177.3\n")
     model, floor = model_im3(str(log))
     assert model == [(0.05, -106.9)]
     assert floor == [(0.05, -177.3)]
@@ -55,6 +55,29 @@ def test_model_im3_reads_the_bench_log(tmp_path):
 
 def test_model_im3_without_figures_fails(tmp_path):
     log = tmp_path / "command.log"
-    log.write_text("running im3_limit_50mv\n")
+    log.write_text("running im3_model_50mv\n")
     with pytest.raises(TableError):
         model_im3(str(log))
+
+
+def test_im3_agreement_takes_the_worst_amplitude():
+    # 1.0 dB off at 50 mV and 2.5 dB at 200 mV, in both orders of the lists
+    model = [(0.05, -101.0), (0.1, -90.5), (0.2, -81.2)]
+    transistor = [(0.05, -102.0), (0.1, -91.2), (0.2, -83.7)]
+    for first, second in ((model, transistor), (model[::-1], transistor[::-1])):
+        volts, difference, agrees = im3_agreement(first, second, [0.05, 0.1, 0.2], 3.0)
+        assert volts == 0.2
+        assert difference == pytest.approx(2.5)
+        assert agrees
+
+
+def test_im3_agreement_fails_beyond_the_limit():
+    model = [(0.05, -97.0), (0.1, -90.5)]
+    transistor = [(0.05, -102.0), (0.1, -91.2)]
+    volts, difference, agrees = im3_agreement(model, transistor, [0.05, 0.1], 3.0)
+    assert volts == 0.05 and difference == pytest.approx(5.0) and not agrees
+
+
+def test_im3_agreement_needs_every_amplitude():
+    with pytest.raises(TableError, match="200 mV"):
+        im3_agreement([(0.05, -101.0)], [(0.05, -102.0), (0.2, -83.7)], [0.05, 0.2], 3.0)
