@@ -136,12 +136,13 @@ def fit_keeper(node, current, span=KEEPER_SPAN_V):
     def best_of(pinches, slopes):
         best = None
         for slope in slopes:
-            for pinch in pinches:
-                basis = keeper_law(node, 1.0, pinch, slope)
-                scale = numpy.dot(basis, current) / numpy.dot(basis, basis)
-                error = numpy.max(numpy.abs(current - scale * basis))
-                if scale > 0 and (best is None or error < best[0]):
-                    best = (error, scale, pinch, slope)
+            basis = keeper_law(node[None, :], 1.0, pinches[:, None], slope)
+            scales = basis @ current / numpy.sum(basis * basis, axis=1)
+            errors = numpy.max(numpy.abs(current[None, :] - scales[:, None] * basis), axis=1)
+            errors[scales <= 0] = numpy.inf
+            index = int(numpy.argmin(errors))
+            if best is None or errors[index] < best[0]:
+                best = (errors[index], scales[index], pinches[index], slope)
         return best
 
     # Take a coarse grid, then a fine one around its best
