@@ -9,19 +9,20 @@
 //   integrator 3: (-u2 - e3)/R + (u3 - e3)/R + s C13 (u3 - e3) + s C2 (u1 - e3) = 0
 // Cx lies across integrator 2's virtual grounds, so it counts twice in differential terms.
 // Each bank is C = C0 + n dC, with n read from the four code inputs. Each op-amp is its
-// fitted DC gain and two poles, with its error voltage growing with the cube of its output:
+// fitted DC gain and two poles, with an error voltage that grows with the cube of its output
+// (k3 as the op-amps show it at 1 MHz in the filter):
 //   (1 + s/w1) p = -A0 (e + k3 u^3),   (1 + s/w2) u = p
-// Distortion is lumped into two blocks: each op-amp's error voltage at 1 MHz, and the banks'
-// off bits, whose keeper PMOS carries the bit's charge between the op-amp output, through
-// the bit's capacitors, and the virtual ground. An off bit's node w (node less virtual
-// ground) follows the output through the off capacitance Coff, and its keeper takes the
-// EKV form with its source and bulk at the virtual ground:
+// Distortion is lumped into two blocks, the banks' off bits and each op-amp's error voltage.
+// An off bit's capacitors tie its node to the op-amp output, so its keeper PMOS, with source
+// and bulk on the virtual ground and gate at vss, carries a current that bends with the
+// whole output swing. The node w, less the virtual ground, follows the output through the
+// off capacitance Coff, and the keeper takes the EKV form:
 //   s Coff (w - (u - e)/2) + N ik(w) = 0,   ik(w) = Is (F(xp + w/vt) - F(xp)),   F(x) = ln^2(1 + e^(x/2))
 // on the p side, with -(u - e)/2 on the n side, N the number of off bits and Coff their
 // capacitance. Each side of each bank has its own node, and the difference of the two
 // sides' ik flows into the virtual ground.
 // The common mode is ideal: every virtual ground and output sits at vcm. Wire, junction
-// and op-amp input capacitance at the virtual grounds is left out.
+// and op-amp input capacitance at the virtual grounds and at the off-bit nodes is left out.
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -56,12 +57,12 @@ module lpf3_model(inp, inn, outp, outn, vcm, code0, code1, code2, code3, vdd, vs
     parameter real gain_dc = 1000.0 from (0:inf);
     parameter real pole1_hz = 300.0e3 from (0:inf);
     parameter real pole2_hz = 1.0e9 from (0:inf);
-    // op-amp error voltage per cubic volt of output, at 1 MHz
-    parameter real error_cubic = -3.4e-4;
-    // keeper of an off bit, EKV form
-    parameter real keeper_current = 2.8e-9 from [0:inf);
-    parameter real keeper_pinch = 0.7;
-    parameter real keeper_slope = 0.025 from (0:inf);
+    // op-amp error voltage per cubic volt of output, at 1 MHz (the fit at tt)
+    parameter real error_cubic = -3.06e-4;
+    // keeper of an off bit, EKV form (the fit at tt)
+    parameter real keeper_current = 2.78e-9 from [0:inf);
+    parameter real keeper_pinch = 0.73;
+    parameter real keeper_slope = 24.94e-3 from (0:inf);
     // width of the code inputs' transition around vdd/2
     parameter real v_smooth = 0.02 from (0:inf);
 
