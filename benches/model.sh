@@ -15,9 +15,10 @@ cd "$SIGNOFF_DIR"
 keeper_line() {
     local lines devices
     lines=$(grep -E '^xkeeper[0-9]+ ' "$SIGNOFF_NETLIST") || { echo "error: no keeper in the banks" >&2; exit 1; }
-    devices=$(echo "$lines" | awk '{ $1 = $2 = $3 = $4 = $5 = ""; print }' | sort -u | wc -l)
+    devices=$(echo "$lines" | awk '{ $1 = $2 = $3 = ""; print }' | sort -u | wc -l)
     [ "$devices" -eq 1 ] || { echo "error: the banks' keepers differ, and the model has one keeper law" >&2; exit 1; }
-    echo "$lines" | head -n 1
+    # name the bit's node and gate as the keeper deck drives them
+    echo "$lines" | head -n 1 | awk '{ $1 = "xkeeper"; $2 = "node0"; $3 = "gate0"; print }'
 }
 
 # Fill a template
