@@ -74,6 +74,10 @@ write_deck model "$(cat parameters.txt)"
 write_deck filter
 run_deck model
 run_deck filter
+
+# Check the compiled model against its own equations
+echo "checking the model against its equations"
+python3 -m measure.model_fit equations .
 for code in $codes; do
     grep -q "^ran code $code\$" filter.log || { echo "error: the filter deck did not reach code $code" >&2; exit 1; }
 done

@@ -9,7 +9,7 @@ import sys
 import numpy
 
 from measure.im3 import TONE_HIGH_HZ, TONE_LOW_HZ, last_window
-from measure.response import TARGET_HZ, figures
+from measure.response import TARGET_HZ, cutoff_hz, figures
 from measure.table import TableError, print_figures, read_columns
 
 CODES = range(16)
@@ -23,6 +23,13 @@ FIT_HIGH_HZ = 8e6
 KEEPER_SPAN_V = 0.3
 # A keeper fit that misses by more than this share of the largest current is refused
 KEEPER_FIT_LIMIT = 0.05
+
+# Largest cutoff difference between the compiled model and its own equations
+# A compiled model of nine internal nodes once read 0.4% below its equations.
+EQUATION_LIMIT_PCT = 0.05
+
+# Source resistance a side in the model deck
+SOURCE_OHM = 100.0
 
 
 def read_blocks(path):
@@ -270,6 +277,103 @@ def fit_distortion(folder):
     return result
 
 
+def read_parameters(path):
+    """Read a model card's name=value words as floats."""
+    try:
+        with open(path, encoding="ascii") as handle:
+            words = handle.read().split()
+    except OSError as error:
+        raise TableError(f"{path}: {error.strerror}") from error
+    parameters = {}
+    for word in words:
+        name, _, value = word.partition("=")
+        try:
+            parameters[name] = float(value)
+        except ValueError as error:
+            raise TableError(f"{path}: unparsed parameter {word!r}") from error
+    return parameters
+
+
+def equation_gain(parameters, code, freq, source_ohm=SOURCE_OHM):
+    """Return the model's differential gain at a code, solved from its small-signal equations.
+
+    Each bank's off bits load their op-amp output with the keepers' conductance in series
+    with the off capacitance, into the virtual ground.
+    """
+    needed = ("r_unit", "c_cross2", "gain_dc", "pole1_hz", "pole2_hz", "keeper_current", "keeper_pinch",
+              "keeper_slope", "c13_fixed", "c13_unit", "l2_fixed", "l2_unit", "c2_fixed", "c2_unit")
+    missing = [name for name in needed if name not in parameters]
+    if missing:
+        raise TableError("the model card has no " + ", ".join(missing))
+    p = parameters
+    conductance = 1.0 / p["r_unit"]
+    bits_on = bin(code).count("1")
+    c13 = p["c13_fixed"] + code * p["c13_unit"]
+    cl2 = p["l2_fixed"] + code * p["l2_unit"]
+    c2 = p["c2_fixed"] + code * p["c2_unit"]
+
+    # Keepers' small-signal conductance at the virtual ground, all off bits together
+    keepers = (4 - bits_on) * float(keeper_law(1e-6, p["keeper_current"], p["keeper_pinch"], p["keeper_slope"])
+                                    - keeper_law(-1e-6, p["keeper_current"], p["keeper_pinch"], p["keeper_slope"])) / 2e-6
+
+    s = 2j * math.pi * numpy.asarray(freq, dtype=float)
+    gain = p["gain_dc"] / ((1 + s / (2 * math.pi * p["pole1_hz"])) * (1 + s / (2 * math.pi * p["pole2_hz"])))
+
+    def off_path(unit):
+        capacitance = (15 - code) * unit
+        return 0 * s if keepers == 0 or capacitance == 0 else keepers * s * capacitance / (s * capacitance + keepers)
+
+    y13, yl2, y2 = off_path(p["c13_unit"]), off_path(p["l2_unit"]), off_path(p["c2_unit"])
+    # branches from an op-amp output to a virtual ground: resistors, banks and off paths
+    b11 = conductance + s * c13 + y13
+    b31 = s * c2 + y2
+    b22 = s * cl2 + yl2
+    b33 = conductance + s * c13 + y13
+    b13 = s * c2 + y2
+
+    # Unknowns vinp, vinn, e1, e2, e3, with each op-amp's u = -A e
+    matrix = numpy.zeros((s.size, 5, 5), dtype=complex)
+    right = numpy.zeros((s.size, 5), dtype=complex)
+    # input pins, each through the source resistance and R/2 to its virtual ground
+    matrix[:, 0, 0] = -1 / source_ohm - 2 * conductance
+    matrix[:, 0, 2] = conductance
+    right[:, 0] = -0.5 / source_ohm
+    matrix[:, 1, 1] = -1 / source_ohm - 2 * conductance
+    matrix[:, 1, 2] = -conductance
+    right[:, 1] = 0.5 / source_ohm
+    # integrator 1: input, its own output, -u2 through R and u3 through C2
+    matrix[:, 2, 0] = 2 * conductance
+    matrix[:, 2, 1] = -2 * conductance
+    matrix[:, 2, 2] = -2 * conductance - b11 * (gain + 1) - conductance - b31
+    matrix[:, 2, 3] = conductance * gain
+    matrix[:, 2, 4] = -b31 * gain
+    # integrator 2: u1 and u3 through R, its own bank, and the cross capacitors
+    matrix[:, 3, 2] = -conductance * gain
+    matrix[:, 3, 3] = -2 * conductance - b22 * (gain + 1) - 2 * s * p["c_cross2"]
+    matrix[:, 3, 4] = -conductance * gain
+    # integrator 3: -u2 through R, its own output, and u1 through C2
+    matrix[:, 4, 2] = -b13 * gain
+    matrix[:, 4, 3] = conductance * gain
+    matrix[:, 4, 4] = -conductance - b33 * (gain + 1) - b13
+    solution = numpy.linalg.solve(matrix, right[:, :, None])[:, :, 0]
+    return -gain * solution[:, 4]
+
+
+def equation_errors(folder, codes=CODES):
+    """Return the worst cutoff difference in percent between the compiled model and its equations, and its code."""
+    parameters = read_parameters(os.path.join(folder, "parameters.txt"))
+    rows = []
+    for code in codes:
+        freq, simulated = read_columns(os.path.join(folder, f"model_code{code}.txt"), ["frequency", "gain"])
+        solved = 20 * numpy.log10(numpy.abs(equation_gain(parameters, code, freq)))
+        error = 100.0 * (cutoff_hz(freq, simulated) / cutoff_hz(freq, list(solved)) - 1.0)
+        rows.append((abs(error), code, error))
+    if not rows:
+        raise TableError("no code to check")
+    _, code, error = max(rows)
+    return error, code
+
+
 def compare(folder, codes=CODES):
     """Return the worst cutoff error of the model against the transistors, and each code's figures."""
     rows = []
@@ -313,7 +417,7 @@ def summary(rows, target_hz=TARGET_HZ):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fit the filter model to its blocks, or compare it with the transistors")
-    parser.add_argument("step", choices=("fit", "distortion", "compare"))
+    parser.add_argument("step", choices=("fit", "distortion", "equations", "compare"))
     parser.add_argument("folder", nargs="?", help="run folder (default: SIGNOFF_DIR)")
     parser.add_argument("--codes", default="0-15", help="codes to compare, as 0-15 or 3,7")
     arguments = parser.parse_args(argv)
@@ -328,6 +432,14 @@ def main(argv=None):
             result = fit(folder)
         elif arguments.step == "distortion":
             result = fit_distortion(folder)
+        elif arguments.step == "equations":
+            error, code = equation_errors(folder, parse_codes(arguments.codes))
+            result = {"equation_error_pct": error, "equation_worst_code": code}
+            if abs(error) > EQUATION_LIMIT_PCT:
+                print_figures(result)
+                print(f"error: the compiled model's cutoff lies {error:+.3f}% from its own equations at code {code}, "
+                      f"beyond {EQUATION_LIMIT_PCT:g}%", file=sys.stderr)
+                return 1
         else:
             rows = compare(folder, parse_codes(arguments.codes))
             write_codes(os.path.join(folder, "codes.csv"), rows)

@@ -7,8 +7,9 @@ import numpy
 import pytest
 
 from measure import model_fit
-from measure.model_fit import (compare, error_cubic, fit_bank, fit_keeper, fit_opamp, fit_opamp_distortion, keeper_law,
-                               main, read_blocks, read_keeper, read_opamp_distortion, summary)
+from measure.model_fit import (compare, equation_errors, equation_gain, error_cubic, fit_bank, fit_keeper, fit_opamp,
+                               fit_opamp_distortion, keeper_law, main, read_blocks, read_keeper, read_opamp_distortion,
+                               read_parameters, summary)
 from measure.table import TableError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -266,3 +267,71 @@ def test_parameters_are_written(tmp_path, monkeypatch):
     assert result["opamp_pole2_mhz"] == pytest.approx(11, rel=1e-3)
     assert "keeper_current=2.8" in text
     assert result["keeper_saturation_na"] == pytest.approx(2.8 * float(model_fit.softplus_squared(0.73)), rel=0.01)
+
+
+CARD = {"r_unit": 9600.0, "c_cross2": 1.67e-12, "gain_dc": 695.0, "pole1_hz": 0.65e6, "pole2_hz": 10.5e6,
+        "keeper_current": 2.8e-9, "keeper_pinch": 0.73, "keeper_slope": 0.025, "c13_fixed": 4.6e-12,
+        "c13_unit": 194e-15, "l2_fixed": 4.35e-12, "l2_unit": 184e-15, "c2_fixed": 0.54e-12, "c2_unit": 22.9e-15}
+
+
+def test_equations_give_the_ladder_gain_at_dc():
+    # Ideal op-amps give u3 = vin, and the 100 ohm sources divide with the R/2 inputs
+    card = dict(CARD, gain_dc=1e9, pole1_hz=1e12, pole2_hz=1e12)
+    gain = equation_gain(card, 7, [1.0])
+    assert abs(gain[0]) == pytest.approx(1 / (1 + 2 * 100 / 9600), rel=1e-6)
+
+
+def test_equations_put_the_cutoff_near_4_mhz():
+    # The fitted tt card puts code 7 within 1% of 4 MHz, and code 0 higher than code 15
+    freq = numpy.logspace(5, math.log10(3e7), 1000)
+    cutoff = {code: model_fit.cutoff_hz(list(freq), list(20 * numpy.log10(numpy.abs(equation_gain(CARD, code, freq)))))
+              for code in (0, 7, 15)}
+    assert cutoff[7] == pytest.approx(4.0e6, rel=0.01)
+    assert cutoff[0] > cutoff[7] > cutoff[15]
+
+
+def test_keepers_load_only_at_off_bits():
+    # Code 15 has no off bit, so the keepers change nothing there
+    freq = [4e6]
+    assert equation_gain(CARD, 15, freq)[0] == pytest.approx(equation_gain(dict(CARD, keeper_current=0), 15, freq)[0])
+    assert equation_gain(CARD, 0, freq)[0] != pytest.approx(equation_gain(dict(CARD, keeper_current=0), 0, freq)[0], rel=1e-5)
+
+
+def model_tables(folder, shifted_code=None, shift=1.0):
+    freq = numpy.logspace(5, math.log10(3e7), 500)
+    (folder / "parameters.txt").write_text(" ".join(f"{name}={value:.10g}" for name, value in CARD.items()) + "\n")
+    for code in range(16):
+        # a shifted code reads as if its frequency axis were scaled
+        gain = 20 * numpy.log10(numpy.abs(equation_gain(CARD, code, freq / (shift if code == shifted_code else 1.0))))
+        with open(folder / f"model_code{code}.txt", "w", encoding="ascii") as handle:
+            handle.write(" frequency gain\n")
+            for f, g in zip(freq, gain):
+                handle.write(f" {f:.10e} {g:.10e}\n")
+
+
+def test_equation_check_passes_a_model_that_solves_them(tmp_path):
+    model_tables(tmp_path)
+    error, _ = equation_errors(str(tmp_path))
+    assert abs(error) < 1e-6
+    assert main(["equations", str(tmp_path)]) == 0
+
+
+def test_equation_check_finds_a_code_off_its_equations(tmp_path):
+    # Code 5 reads 0.4% low, as the compiled model of nine internal nodes once did
+    model_tables(tmp_path, shifted_code=5, shift=0.996)
+    error, code = equation_errors(str(tmp_path))
+    assert code == 5
+    assert error == pytest.approx(-0.4, abs=0.01)
+    assert main(["equations", str(tmp_path)]) == 1
+
+
+def test_garbled_model_card_fails(tmp_path):
+    (tmp_path / "parameters.txt").write_text("r_unit=9600 gain_dc=high\n")
+    with pytest.raises(TableError, match="unparsed"):
+        read_parameters(str(tmp_path / "parameters.txt"))
+
+
+def test_model_card_without_keepers_fails():
+    card = {name: value for name, value in CARD.items() if not name.startswith("keeper")}
+    with pytest.raises(TableError, match="keeper_current"):
+        equation_gain(card, 7, [1e6])
