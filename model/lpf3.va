@@ -43,14 +43,14 @@ module lpf3_model(inp, inn, outp, outn, vcm, code0, code1, code2, code3, vdd, vs
     parameter real r_unit = 9.6e3 from (0:inf);
     // Defaults are the fit at tt (make model-records); the model bench passes its own.
     // bank of integrators 1 and 3
-    parameter real c13_fixed = 4.601e-12 from (0:inf);
-    parameter real c13_unit = 194.2e-15 from [0:inf);
+    parameter real c13_fixed = 4.647e-12 from (0:inf);
+    parameter real c13_unit = 196.0e-15 from [0:inf);
     // bank of integrator 2
-    parameter real l2_fixed = 4.354e-12 from (0:inf);
-    parameter real l2_unit = 183.7e-15 from [0:inf);
+    parameter real l2_fixed = 4.398e-12 from (0:inf);
+    parameter real l2_unit = 185.6e-15 from [0:inf);
     // coupling bank C2
-    parameter real c2_fixed = 0.539e-12 from (0:inf);
-    parameter real c2_unit = 22.9e-15 from [0:inf);
+    parameter real c2_fixed = 0.544e-12 from (0:inf);
+    parameter real c2_unit = 23.1e-15 from [0:inf);
     // capacitance across integrator 2's virtual grounds
     parameter real c_cross2 = 1.67e-12 from [0:inf);
     // op-amp fit
