@@ -140,7 +140,7 @@ The banks have no layout, so the area stays an estimate. It meets the budget onl
 | A transfer run that swept one input source gave a gain from 424 to 945 over the swing, and a soft limit of 0.77 V. | One source moves the input common mode by half its swing, which the op-amp reads as an even-order term. | Both sources step in opposite directions, one operating point each: 649 to 632 over 0.4 V and a limit of 1.39 V at tt. |
 | The model's worst cutoff disagreement at tt was 0.38%, and became 0.64% once corrected. | The capacitors across integrator 2's virtual grounds counted once in the differential equation, where the two sides' KCL make them count twice. The first figure agreed by chance. | The model has 2 Cx in integrator 2's equation (commit 06ff214). |
 | A planted slip in the unit resistor's length could not be judged. | The op-amp's schematic uses unit_res too, so the patch made the extracted op-amp differ from its schematic and signoff refused the netlist. | The planted fault drops fixed units of the bank of integrators 1 and 3, which no drawn block uses. |
-| With the 9.6 kohm unit resistor the model's IM3 fell to -124.4 dBc at 100 mV against -91.2 dBc on the transistors (make model-records at tt). | The fitted soft limit rose from 1.39 to 7.30 V: the op-amp's transfer over 0.4 V of differential output bends so little under the lighter load that the tanh fit reads a limit far beyond the supply. The rows below show that the op-amps' distortion at 1 MHz is some 30 times what their DC transfer gives, and that most of the filter's distortion comes from the banks, not the op-amps. | The soft limit is gone. The model lumps its distortion into two blocks, each op-amp's error voltage and the banks' off-bit keepers, each fitted as the rows below give. `make model-im3` at commit 9e04c92 (tt, code 7, extracted op-amp): the model reads -100.9, -90.2 and -81.6 dBc at 50, 100 and 200 mV where the transistors read -101.9, -91.2 and -83.7 dBc, within 2.1 dB, and rises 2.26, 1.77 and 1.43 dB per dB from 25 to 200 mV where the transistors rise 2.27, 1.77 and 1.25. On the reworked op-amp (commit 12de84e) the same target reads -100.9, -90.2 and -81.6 dBc against -101.8, -91.2 and -83.6 dBc, within 2.0 dB, with a cubic term of -3.06e-4 per cubic volt. |
+| With the 9.6 kohm unit resistor the model's IM3 fell to -124.4 dBc at 100 mV against -91.2 dBc on the transistors (make model-records at tt). | The fitted soft limit rose from 1.39 to 7.30 V: the op-amp's transfer over 0.4 V of differential output bends so little under the lighter load that the tanh fit reads a limit far beyond the supply. The rows below show that the op-amps' distortion at 1 MHz is some 30 times what their DC transfer gives, and that most of the filter's distortion comes from the banks, not the op-amps. | The soft limit is gone. The model lumps its distortion into two blocks, each op-amp's error voltage and the banks' off-bit keepers, each fitted as the rows below give. `make model-im3` at commit 9e04c92 (tt, code 7, extracted op-amp): the model reads -100.9, -90.2 and -81.6 dBc at 50, 100 and 200 mV where the transistors read -101.9, -91.2 and -83.7 dBc, within 2.1 dB, and rises 2.26, 1.77 and 1.43 dB per dB from 25 to 200 mV where the transistors rise 2.27, 1.77 and 1.25. On the reworked op-amp and the re-centred banks (commit a69c3ed) the same target reads -100.8, -90.2 and -81.6 dBc against -101.8, -91.1 and -83.6 dBc, within 2.0 dB, with a cubic term of -3.06e-4 per cubic volt. |
 | Attempt 1, the op-amp's cubic term from the heaviest lossy integrator of the op-amp fixture, driven with tones at 1 and 1.2 MHz: its error voltage, less what its AC gain explains, read 2.44e-4 per cubic volt of output at 74 degrees, where the op-amps in the filter read 2.6e-4 to 3.5e-4 at 148 to 168 degrees (probe decks at tt on the circuit of commit dfa60cb, extracted op-amp, 100 mV tones, code 7). A real coefficient taken from the fixture would have had the wrong sign. | The op-amp's distortion depends on frequency and load: in the fixture it rose from 6.3e-5 at 30 kHz to 2.4e-4 at 1 MHz and 4.9e-4 at 2 MHz, with its phase from 14 to 80 degrees. Why the fixture's phase differs from the filter's was not traced. | The cubic term is fitted from the transistor filter itself at one amplitude, 100 mV at the model's code nearest 4 MHz (deck opamp_distortion, about 25 s, records only): the mean real part over the three op-amps and both products, -3.06e-4 per cubic volt at tt. |
-| Attempt 2, a model with the op-amps' cubic term alone: it reads -100.3 dBc at 100 mV and -88.3 dBc at 200 mV, 9 dB below the transistors at 100 mV (model im3 decks at tt, code 7, a cubic term of -3.4e-4 and the keeper term off). | Split by each op-amp's input-referred distortion times its AC transfer to the output, the transistor filter's lower product at 100 mV is -107.6, -109.6 and -115.1 dBc from op-amps 1, 2 and 3, -100.9 dBc together, and -89.1 dBc from elsewhere, partly cancelling. A probe copy with every keeper replaced by a 1 Gohm resistor read -100.9 dBc, with nothing left from elsewhere (-137.6 dBc). The held code matters on the transistors: -75.6 dBc at code 0 and -99.3 dBc at code 15. An off bit's node follows the op-amp output through the bit's capacitors (6.4 mV from it peak to peak at 177 mV), so its keeper, with source and bulk on the virtual ground and gate at vss, carries the bit's charge across the whole swing: it saturates at -2.1 nA one way and grows as a square law the other. | Attempt 3, the model: each side of each bank has an off-bit node, tied to its output by the off bits' capacitance and to the virtual ground by the off bits' keepers, in the EKV form. The law is fitted to a DC sweep of the banks' own keeper line at each corner (deck keeper, 0.4 s, worst error 0.26% of the largest current at tt). With the cubic term this is the row above. The model follows the code and the corner: at tt with the code held at 0 and 15 it reads -75.2 and -100.8 dBc at 100 mV, where probe decks of the transistor filter read -75.6 and -99.3 dBc, and at slow (code 1) and fast (code 14) it reads -85.1 and -75.8 dBc, where the im3 bench reads -83.9 and -77.4 dBc (model bench with MODEL_IM3_AMPLITUDES=0.1 and the im3 bench, commit 218457a). On the reworked op-amp (commit 12de84e) the model's code nearest 4 MHz is 2 at slow and 15 at fast, one step from the loop's 1 and 14, and at fast code 15 has no off bit: the bench's own run there reads -103.4 dBc. Held at the loop's codes the model reads -85.0 dBc at slow and -75.8 dBc at fast, where the im3 bench reads -83.8 and -77.4 dBc. |
-| Adding one internal node to the model, with nothing on it but a conductance to ground, moved its cutoff at code 7 from 3.9949 to 4.0113 MHz (model deck at tt, parameters of commit dfa60cb). | The compiled model of nine internal nodes did not solve its own equations. The same equations solved in Python give 5.2483, 4.0117 and 3.1658 MHz at codes 0, 7 and 15, where it read 5.2128, 3.9949 and 3.1570 MHz. The fault lies between OpenVAF and ngspice's OSDI loader and was not traced further. | The model with its ten off-bit nodes agrees with the Python solution within 0.03% at code 15, where no keeper acts. The model bench at commit 9e04c92 reads fc_error_pct 0.21, 0.27 and 0.29% at tt, slow and fast (codes 14, 13 and 12), where the old model read 0.54, 0.75 and 0.41%, and a stopband of 29.4 dB at tt at code 7 against 29.9 dB before (29.5 dB on the transistors). On the reworked op-amp (commit 12de84e) it reads 0.29, 0.41 and 0.35% (codes 12, 10 and 12). The model bench now solves the model's small-signal equations, keepers included, in Python at every code and fails when the compiled model's cutoff lies more than 0.05% from them (step equations, figure equation_error_pct, 0.6 s): the new model reads 1e-9% at tt, and the old compiled model with the reworked op-amp's fit at tt reads -1.05% at code 0. |
+| Attempt 2, a model with the op-amps' cubic term alone: it reads -100.3 dBc at 100 mV and -88.3 dBc at 200 mV, 9 dB below the transistors at 100 mV (model im3 decks at tt, code 7, a cubic term of -3.4e-4 and the keeper term off). | Split by each op-amp's input-referred distortion times its AC transfer to the output, the transistor filter's lower product at 100 mV is -107.6, -109.6 and -115.1 dBc from op-amps 1, 2 and 3, -100.9 dBc together, and -89.1 dBc from elsewhere, partly cancelling. A probe copy with every keeper replaced by a 1 Gohm resistor read -100.9 dBc, with nothing left from elsewhere (-137.6 dBc). The held code matters on the transistors: -75.6 dBc at code 0 and -99.3 dBc at code 15. An off bit's node follows the op-amp output through the bit's capacitors (6.4 mV from it peak to peak at 177 mV), so its keeper, with source and bulk on the virtual ground and gate at vss, carries the bit's charge across the whole swing: it saturates at -2.1 nA one way and grows as a square law the other. | Attempt 3, the model: each side of each bank has an off-bit node, tied to its output by the off bits' capacitance and to the virtual ground by the off bits' keepers, in the EKV form. The law is fitted to a DC sweep of the banks' own keeper line at each corner (deck keeper, 0.4 s, worst error 0.26% of the largest current at tt). With the cubic term this is the row above. The model follows the code and the corner: at tt with the code held at 0 and 15 it reads -75.2 and -100.8 dBc at 100 mV, where probe decks of the transistor filter read -75.6 and -99.3 dBc, and at slow (code 1) and fast (code 14) it reads -85.1 and -75.8 dBc, where the im3 bench reads -83.9 and -77.4 dBc (model bench with MODEL_IM3_AMPLITUDES=0.1 and the im3 bench, commit 218457a). At commit a69c3ed it reads -85.0 dBc at slow (code 1) and -75.9 dBc at fast (code 14), where the im3 bench reads -83.8 and -77.4 dBc at the same codes. Compare at the loop's code: on the reworked op-amp before the banks were re-centred (commit 12de84e) the model's code nearest 4 MHz at fast was 15, which has no off bit, and read -103.4 dBc against -77.4 dBc at the loop's code 14. |
+| Adding one internal node to the model, with nothing on it but a conductance to ground, moved its cutoff at code 7 from 3.9949 to 4.0113 MHz (model deck at tt, parameters of commit dfa60cb). | The compiled model of nine internal nodes did not solve its own equations. The same equations solved in Python give 5.2483, 4.0117 and 3.1658 MHz at codes 0, 7 and 15, where it read 5.2128, 3.9949 and 3.1570 MHz. The fault lies between OpenVAF and ngspice's OSDI loader and was not traced further. | The model with its ten off-bit nodes agrees with the Python solution within 0.03% at code 15, where no keeper acts. The model bench at commit 9e04c92 reads fc_error_pct 0.21, 0.27 and 0.29% at tt, slow and fast (codes 14, 13 and 12), where the old model read 0.54, 0.75 and 0.41%, and a stopband of 29.4 dB at tt at code 7 against 29.9 dB before (29.5 dB on the transistors). On the reworked op-amp and the re-centred banks (commit a69c3ed) it reads 0.29, 0.40 and 0.33%, each at code 12. The model bench now solves the model's small-signal equations, keepers included, in Python at every code and fails when the compiled model's cutoff lies more than 0.05% from them (step equations, figure equation_error_pct, 0.6 s): the new model reads 1e-9% at tt, and the old compiled model with the reworked op-amp's fit at tt reads -1.05% at code 0. |
