@@ -105,6 +105,12 @@ plots: layout deps sar build/extracted/opamp_merged.spice
 		--title "Tuning search at tt (extracted op-amp)"
 	$(PYTHON) -m measure.plot_noise doc/plots/noise.png $(PLOT_RUNS)/datasheet/spec/noise_sweep/tt/noise.txt \
 		--title "Input-referred noise after tuning at tt (extracted op-amp)"
+	@echo "running the cascade's tune bench at $(PLOT_CORNERS)"
+	$(SIGNOFF) sim signoff/cascade.toml cascade_tune --corner $(subst $(space),$(comma),$(PLOT_CORNERS)) --samples 0 \
+		-j $(PLOT_JOBS) --out $(PLOT_RUNS)/cascade
+	$(PYTHON) -m measure.plot_response doc/plots/cascade_response.png --floor -110 \
+		--title "Tuned eighth-order cascade at three corners (extracted op-amps)" \
+		$(foreach corner,$(PLOT_CORNERS),$(corner)=$(PLOT_RUNS)/cascade/spec/cascade_tune/$(corner)/response.txt)
 
 # Figures of merit at tt, recorded in the datasheet
 # The im3 bench runs at each tone amplitude (peak, each tone), and the level of -60 dBc is
@@ -125,7 +131,7 @@ merit: deps sar build/extracted/opamp_merged.spice
 
 # Crossing runs outside sign-off, recorded in the datasheet
 # Each bench runs once at each crossing, two runs at a time
-CROSSING_BENCHES := opamp,opamp_headroom,comparator_offset,bank_switch,replica_capacitance,ladder,tuner,tune,stability,startup,startup_latched
+CROSSING_BENCHES := opamp,opamp_headroom,comparator_offset,bank_switch,replica_capacitance,ladder,tuner,tune,stability,startup,startup_latched,cascade_tune,cascade_ac,cascade_stability
 CROSSING_JOBS ?= 2
 CROSSINGS := slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives,slow_passives_70c,slow_cold_cm_low,slow_cold_cm_high
 crossing: deps sar build/extracted/opamp_merged.spice

@@ -101,7 +101,7 @@ foreach order 3 5
       set wr_singlescale
       set wr_vecnames
       wrdata loop_{$mode_name}_{$section_name}{$amp}.txt loop_real loop_imag
-      echo "op-amp $amp of the $section_name-order section, $mode_name loop written"
+      echo "op-amp $amp of the {$section_name}-order section, $mode_name loop written"
     end
   end
 end

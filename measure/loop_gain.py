@@ -30,8 +30,9 @@ def unwrapped_phase_deg(loop):
 def margins(freq, loop):
     """Return the phase margin at every 0 dB crossing, the least of them, and the gain margin.
 
-    Where the phase never reaches -180 degrees inside the sweep, the gain margin is the
-    loss at the sweep's end, a lower bound, and the result says so.
+    Where the phase never reaches -180 degrees below 0 dB inside the sweep, the gain margin
+    is the loss at the sweep's end, a lower bound, and the result says so. A crossing of
+    -180 degrees above 0 dB gives the lower margin, the least gain there.
     """
     freq = numpy.asarray(freq, dtype=float)
     loop = numpy.asarray(loop, dtype=complex)
@@ -76,15 +77,24 @@ def margins(freq, loop):
         level = 360.0 * max(low_turn, high_turn) - 180.0
         share = _share(phase[index - 1], phase[index], level)
         crossing_gain = gain_db[index - 1] + share * (gain_db[index] - gain_db[index - 1])
-        phase_crossings.append(-crossing_gain)
-    beyond_sweep = not phase_crossings
-    gain_margin = min(phase_crossings) if phase_crossings else -gain_db[-1]
+        phase_crossings.append(crossing_gain)
+
+    # Split the crossings below and above 0 dB
+    # Below 0 dB the loop may gain that much before it oscillates. Above 0 dB it is
+    # conditionally stable there and may lose that much: a leapfrog op-amp's loop passes
+    # -180 degrees in band at the filter's high-Q poles through the outer loops, then turns
+    # back. That is a lower margin, which the gain margin does not take.
+    upper = [-gain for gain in phase_crossings if gain <= 0.0]
+    lower = [gain for gain in phase_crossings if gain > 0.0]
+    beyond_sweep = not upper
+    gain_margin = min(upper) if upper else -gain_db[-1]
 
     return {
         "crossings": crossings,
         "phase_margin_deg": min(margin for _, margin in crossings),
         "gain_margin_db": gain_margin,
         "gain_margin_beyond_sweep": beyond_sweep,
+        "lower_gain_margin_db": min(lower) if lower else None,
         "dc_gain_db": gain_db[0],
         "positive_at_dc": positive_at_dc,
     }
@@ -119,9 +129,11 @@ def worst_figures(folder):
         crossings = ", ".join(f"{hz / 1e6:.4g} MHz at {margin:.2f} deg" for hz, margin in result["crossings"])
         bound = " (no -180 degree crossing, lower bound at the sweep's end)" if result["gain_margin_beyond_sweep"] else ""
         sign = " positive" if result["positive_at_dc"] else ""
+        lower = result["lower_gain_margin_db"]
+        conditional = f", conditionally stable with {lower:.2f} dB to lose" if lower is not None else ""
         lines.append(
             f"{mode} loop {name}: dc{sign} {result['dc_gain_db']:.1f} dB, crossings {crossings}, "
-            f"gain margin {result['gain_margin_db']:.2f} dB{bound}"
+            f"gain margin {result['gain_margin_db']:.2f} dB{bound}{conditional}"
         )
         best = worst.setdefault(mode, {"pm": math.inf, "gm": math.inf})
         best["pm"] = min(best["pm"], result["phase_margin_deg"])

@@ -10,7 +10,7 @@ from measure.table import TableError, read_columns
 def main(argv=None):
     arguments = parse_plot_arguments("Plot tuned filter responses", "tables",
                                      "LABEL=PATH of wrdata files of frequency and gain in dB",
-                                     "Tuned response (schematic)", argv, many=True)
+                                     "Tuned response (schematic)", argv, many=True, floor_db=-60)
 
     # Draw each tuned response
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
@@ -31,7 +31,7 @@ def main(argv=None):
     axis.axhline(-3, color="tab:gray", linestyle=":", linewidth=0.8)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("gain (dB)")
-    axis.set_ylim(-60, 5)
+    axis.set_ylim(arguments.floor, 5)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8, loc="lower left")
     axis.set_title(arguments.title)

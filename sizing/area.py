@@ -8,6 +8,8 @@ import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "lpf_top"
+# The fifth-order section alone, and the eighth-order top level
+CASCADE_TOPS = ("lpf5", "lpf8_top")
 OPAMP_GDS = ROOT / "build" / "gds" / "opamp.gds"
 
 # MIM enclosure and spacing on top of the plate area (design review R7)
@@ -72,19 +74,17 @@ def drawn_area(path, cell):
     return (high_x - low_x) * (high_y - low_y)
 
 
-def main():
-    paths = sorted((ROOT / "cells").glob("*.spice")) + sorted((ROOT / "spice").glob("*.spice"))
-    subcircuits = read_subcircuits(paths)
-    if TOP not in subcircuits:
-        print(f"error: no subcircuit {TOP}", file=sys.stderr)
+def report(subcircuits, top):
+    """Print the passive and op-amp area below one top, and return the exit status."""
+    if top not in subcircuits:
+        print(f"error: no subcircuit {top}", file=sys.stderr)
         return 1
 
     # Walk the hierarchy from the top
-    print(f"reading {len(paths)} netlists")
     totals, counts = {}, {}
-    add_areas(subcircuits, TOP, totals, counts)
+    add_areas(subcircuits, top, totals, counts)
     if "cap_cmim" not in totals or "rppd" not in totals:
-        print("error: no cap_cmim or rppd found below the top", file=sys.stderr)
+        print(f"error: no cap_cmim or rppd found below {top}", file=sys.stderr)
         return 1
     for child in sorted(counts):
         print(f"  {child}: {counts[child]} instances")
@@ -115,6 +115,19 @@ def main():
     print(f"drawn op-amp {opamp:.0f} um2, {counts.get('opamp', 0)} op-amps {opamps / 1e6:.4f} mm2")
     print(f"passives outside the op-amps and the drawn op-amps {(outside + opamps) / 1e6:.4f} mm2")
     return 0
+
+
+def main():
+    paths = sorted((ROOT / "cells").glob("*.spice")) + sorted((ROOT / "spice").glob("*.spice"))
+    subcircuits = read_subcircuits(paths)
+    print(f"reading {len(paths)} netlists")
+    status = report(subcircuits, TOP)
+
+    # Fifth-order section and cascade
+    for top in CASCADE_TOPS:
+        print(f"below {top}")
+        status = report(subcircuits, top) or status
+    return status
 
 
 if __name__ == "__main__":

@@ -25,7 +25,8 @@ FLAT_OVERHEAD = area.MIM_OVERHEAD
 
 # Cells whose capacitors stand as arrays of units
 # Every footprint leaves out dummies, routing and the space to the next block.
-ARRAYS = ("bank_c13", "bank_l2", "bank_c2", "replica", "threshold")
+ARRAYS = ("bank_c13", "bank_l2", "bank_c2", "replica", "threshold",
+          "bank5_c1", "bank5_l2", "bank5_c3", "bank5_l4", "bank5_c5", "bank5_c2", "bank5_c4")
 
 
 def topmetal_inset(side):
@@ -101,10 +102,21 @@ def main():
     root = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT
     paths = sorted((root / "cells").glob("*.spice")) + sorted((root / "spice").glob("*.spice"))
     subcircuits = area.read_subcircuits(paths)
-    totals, counts = {}, {}
-    area.add_areas(subcircuits, area.TOP, totals, counts)
-    counts[area.TOP] = 1
     print(f"reading {len(paths)} netlists")
+    array_report(subcircuits, area.TOP)
+
+    # Fifth-order section and cascade
+    for top in area.CASCADE_TOPS:
+        print(f"below {top}")
+        array_report(subcircuits, top)
+    return 0
+
+
+def array_report(subcircuits, top):
+    """Print the MIM footprints below one top."""
+    totals, counts = {}, {}
+    area.add_areas(subcircuits, top, totals, counts)
+    counts[top] = 1
 
     # Sum plates and footprints, cell by cell
     print(f"{'cell':12} {'count':>5} {'unit um':>8} {'slots':>5} {'plate um2':>10} "
@@ -144,7 +156,6 @@ def main():
                        ("dense arrays", dense_total)):
         print(f"{label}: MIM {mim:.0f} um2 ({(mim / plate_total - 1) * 100:.1f}% over the plates), "
               f"passives outside the op-amps {(mim + rppd) / 1e6:.4f} mm2")
-    return 0
 
 
 def subcircuit_rppd(subcircuits, counts):

@@ -73,6 +73,28 @@ def test_gain_margin_beyond_sweep_is_a_bound():
     assert result["gain_margin_db"] == pytest.approx(-20 * math.log10(abs(two_pole(freq, 1000, 1e5, 1e8)[-1])))
 
 
+def test_in_band_crossing_above_0_db_is_a_lower_margin():
+    # A high-Q pole pair at 4 MHz takes the phase past -180 degrees while the loop gain is
+    # 50 to 60 dB, and it turns back before the 48 MHz crossing; the gain margin is read at
+    # the 250 MHz crossing, 20.9 dB below unity, and the in-band one, 14.7 dB above, is the
+    # lower margin
+    freq = log_sweep()
+    s = 1j * freq
+    resonance = 4e6
+    loop = 3000 / (1 + s / 1e5) / (1 + s / 4e6) * (1 + s / 3e7) / (1 + s / 3e8) ** 2
+    loop = loop * (s * s + resonance * s / 0.3 + resonance ** 2) / (s * s + resonance * s / 10 + resonance ** 2)
+    result = margins(freq, loop)
+    assert result["gain_margin_db"] == pytest.approx(20.94, abs=0.3)
+    assert not result["gain_margin_beyond_sweep"]
+    assert result["lower_gain_margin_db"] == pytest.approx(14.71, abs=0.3)
+
+
+def test_no_lower_margin_without_an_in_band_crossing():
+    freq = log_sweep()
+    loop = 4 / (1 + 1j * freq / 1e7) ** 3
+    assert margins(freq, loop)["lower_gain_margin_db"] is None
+
+
 def test_every_crossing_is_read():
     # A loop that crosses 0 dB three times keeps the least margin, not the first or last
     freq = log_sweep()
