@@ -23,6 +23,8 @@ foreach amp 1 2 3 4 5
 end
 
 * sections by their op-amp count; measure.loop_gain reads the margins of every table
+* 20 points a decade read every margin within 0.05 degrees and 0.02 dB of 40 a decade
+* (tables of the run at tt, commit f037635) in half the time of 32 sweeps.
 foreach order 3 5
   if $order eq 3
     set section = xlpf
@@ -62,14 +64,14 @@ foreach order 3 5
         alter @v.xdut.{$section}.vloop{$amp}p[acmag] = 1
         alter @v.xdut.{$section}.vloop{$amp}n[acmag] = 1
         alter @v.xdut.{$section}.vloop{$amp}n[acphase] = 180
-        ac dec 40 100k 3g
+        ac dec 20 100k 3g
         let loop_v = -(v(xdut.{$section}.amp{$amp}p) - v(xdut.{$section}.amp{$amp}n)) / (v($network_p) - v($network_n))
         alter @v.xdut.{$section}.vloop{$amp}p[acmag] = 0
         alter @v.xdut.{$section}.vloop{$amp}n[acmag] = 0
         alter @v.xdut.{$section}.vloop{$amp}n[acphase] = 0
       else
         alter @v.xdut.{$section}.vcmloop{$amp}[acmag] = 1
-        ac dec 40 100k 3g
+        ac dec 20 100k 3g
         let loop_v = -v(xdut.{$section}.sense{$amp}) / v(xdut.{$section}.cmfb{$amp})
         alter @v.xdut.{$section}.vcmloop{$amp}[acmag] = 0
       end
@@ -80,14 +82,14 @@ foreach order 3 5
         alter @i.xdut.{$section}.iloop{$amp}p[acmag] = 1
         alter @i.xdut.{$section}.iloop{$amp}n[acmag] = 1
         alter @i.xdut.{$section}.iloop{$amp}n[acphase] = 180
-        ac dec 40 100k 3g
+        ac dec 20 100k 3g
         let current_y = (i(v.xdut.{$section}.vloop{$amp}p) - i(v.xdut.{$section}.vloop{$amp}n)) / 2
         alter @i.xdut.{$section}.iloop{$amp}p[acmag] = 0
         alter @i.xdut.{$section}.iloop{$amp}n[acmag] = 0
         alter @i.xdut.{$section}.iloop{$amp}n[acphase] = 0
       else
         alter @i.xdut.{$section}.icmloop{$amp}[acmag] = 1
-        ac dec 40 100k 3g
+        ac dec 20 100k 3g
         let current_y = i(v.xdut.{$section}.vcmloop{$amp})
         alter @i.xdut.{$section}.icmloop{$amp}[acmag] = 0
       end

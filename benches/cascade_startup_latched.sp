@@ -30,12 +30,13 @@ set tune_whole_window
 .endc
 .include $ROOT/benches/include/tuning.control
 .control
-* highest common mode of the fifth-order section's first op-amp while the input is held
+* highest common mode of the fifth-order section's first op-amp while the input is held,
+* and of the third-order section's outputs that drive it
 setplot tran1
 let cm_fifth1 = (v(xdut.xlpf5.out1p) + v(xdut.xlpf5.out1n)) / 2
 let cm_third3 = (v(xdut.midp) + v(xdut.midn)) / 2
-meas tran held_third find cm_third3 at=0.9e-6
-meas tran held_fifth find cm_fifth1 at=0.9e-6
+meas tran held_third max cm_third3 from=0 to=1e-6
+meas tran held_fifth max cm_fifth1 from=0 to=1e-6
 let held_third_mv = held_third * 1e3
 let held_fifth_mv = held_fifth * 1e3
 echo "held_third_mv = $&held_third_mv"
