@@ -1,18 +1,13 @@
-Filter op-amp gain at a scaled bias, for the ladder fit
+Filter op-amp gain at its bias, for the ladder fit
 
-.param bias_scale=0.8
+* The fixture's bias_current sets each op-amp's ib; run with --at bias_current=8u,10u.
 .include $ROOT/benches/include/opamp_fixture.inc
-
-* scaled bias of both fixture op-amps
-* The fixture sinks 10 uA from each bias pin; these return the share that the scale drops.
-ireturn vss ib dc {(1 - bias_scale) * 10u}
-ireturnn vss ibn dc {(1 - bias_scale) * 10u}
 
 * input capacitance of a third op-amp
 * Its outputs feed back through 1 H for DC alone, so at 4 MHz it runs open loop into a
 * load like the noise fixture's, and each input takes half of a differential drive.
 vddc vddc 0 {vdd}
-ibiasc ibc vss dc {bias_scale * 10u}
+ibiasc ibc vss dc {bias_current}
 xinput cinp cinn coutp coutn vref csense csense ibc vddc vss opamp
 lcinp coutp cinn 1
 lcinn coutn cinp 1
