@@ -79,15 +79,15 @@ FIFTH_BIAS_SCALE = 0.8
 # Op-amp two-pole fits, A0 / ((1 + s/w1)(1 + s/w2)) from 2 to 8 MHz, with each input's
 # capacitance to AC ground at 4 MHz
 # From benches/opamp_gain.sp (the loaded gain in the heaviest lossy integrator), run as
-# signoff sim signoff/cascade.toml opamp_gain --corner tt,slow,fast --at bias_scale=0.8,1.0
-# at commit b9cff28, extracted op-amp. Keys are (corner, bias scale).
+# signoff sim signoff/cascade.toml opamp_gain --corner tt,slow,fast --at bias_current=8u,10u
+# at commit 6c1d2f0, the reworked op-amp extracted. Keys are (corner, bias scale).
 OPAMP_FITS = {
-    ("tt", 0.8): (554.41, 6.5612e5, 1.0329e7, 1333.9e-15),
-    ("slow", 0.8): (341.38, 6.7142e5, 9.5297e6, 1178.2e-15),
-    ("fast", 0.8): (736.46, 7.1464e5, 1.1612e7, 1534.3e-15),
-    ("tt", 1.0): (695.49, 6.4845e5, 1.0468e7, 1400.0e-15),
-    ("slow", 1.0): (411.41, 6.956e5, 9.697e6, 1240.9e-15),
-    ("fast", 1.0): (916.82, 7.052e5, 1.1763e7, 1610.6e-15),
+    ("tt", 0.8): (554.4, 5.7021e5, 7.8134e6, 1193.1e-15),
+    ("slow", 0.8): (341.37, 5.7568e5, 7.4161e6, 1069.0e-15),
+    ("fast", 0.8): (736.45, 6.3123e5, 8.6153e6, 1364.8e-15),
+    ("tt", 1.0): (695.48, 5.6381e5, 7.7451e6, 1239.8e-15),
+    ("slow", 1.0): (411.4, 5.9656e5, 7.3768e6, 1113.6e-15),
+    ("fast", 1.0): (916.8, 6.2376e5, 8.5369e6, 1421.5e-15),
 }
 
 # Virtual-ground wiring and the beta capacitors of an integrator whose only feedback is its
