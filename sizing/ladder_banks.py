@@ -80,7 +80,7 @@ FIFTH_BIAS_SCALE = 0.8
 # capacitance to AC ground at 4 MHz
 # From benches/opamp_gain.sp (the loaded gain in the heaviest lossy integrator), run as
 # signoff sim signoff/cascade.toml opamp_gain --corner tt,slow,fast --at bias_current=8u,10u
-# at commit 6c1d2f0, the reworked op-amp extracted. Keys are (corner, bias scale).
+# at commit eb2bfd6, the reworked op-amp extracted. Keys are (corner, bias scale).
 OPAMP_FITS = {
     ("tt", 0.8): (554.4, 5.7021e5, 7.8134e6, 1193.1e-15),
     ("slow", 0.8): (341.37, 5.7568e5, 7.4161e6, 1069.0e-15),
