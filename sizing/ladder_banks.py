@@ -106,6 +106,14 @@ HIGH_SHARE = 1.05
 # but pulled the cascade's cutoff 10% low; 0.1 keeps the cutoff and 48 to 50 dB.
 STOPBAND_WEIGHT = 0.1
 
+# Frequency pre-distortion of every fifth-order bank, on top of the fit at tt
+# The fit leaves the op-amps' corner spread: the cascade's cutoff read +0.11% at tt, +6.02%
+# at slow and -1.55% at fast (cascade tune bench, commit 076c0fa). Larger banks move the
+# section's Q-enhanced peak down and take the cascade's cutoff down most at slow: 4% larger
+# read +4.56% at slow and -2.10% at fast, 7% larger +3.07% and -2.80%. 5% leaves room at
+# slow for mismatch and at fast for seeds whose search lands one code higher.
+FIFTH_PREDISTORTION = 1.05
+
 
 def fifth_target():
     """Return the zeros, poles and gain of the fifth-order prototype, ripple edge at 1 rad/s."""
@@ -302,7 +310,7 @@ def fifth_section(scale_pf, ratio):
     scale = 1.0 / (R_UNIT * 2 * math.pi * FIFTH_EDGE_HZ)
     ideal = fifth_banks(ladder, scale)
     fit_tt = OPAMP_FITS[("tt", FIFTH_BIAS_SCALE)]
-    fitted = fit_fifth_banks(ladder, scale, fit_tt)
+    fitted = fit_fifth_banks(ladder, scale, fit_tt) * FIFTH_PREDISTORTION
     bank_names = ("c1", "l2", "c3", "l4", "c5", "c2", "c4")
     print(f"  banks at code 7, op-amp fitted at tt at {FIFTH_BIAS_SCALE} of the bias:")
     for name, plain, value in zip(bank_names, ideal, fitted):
