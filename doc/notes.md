@@ -107,6 +107,20 @@ The banks have no layout, so the area stays an estimate. It meets the budget onl
 | The tune bench read the replica node at 7,508.7 fF at codes 0, 7 and 15 (tt, commit f5f1e1c). | With dis parked high after the search, the discharge switch shorts the node and every bit is on. | A series source on dis, like the code overrides, which the replica reading takes to -vdd: -191, -208 and -226 fF against the bank at tt (commit 9b2c64d). |
 | The search plot labelled bit 3 kept and the held code 15, where the search held 7 (make plots, commit 64cad5d). | `measure/search.py` read the trial code one period after each latch edge. Since the decision register (design review F7) the decision reaches the trial code 1.5 periods after it. | Each bit is read at the next comparison's edge and the last half a period after done, and a test builds searches with both delays. |
 
+## Fifth-order section
+
+The fifth-order section follows the third-order section on the same held code. Its ladder is the fifth-order elliptic prototype of 0.1 dB ripple and 55 dB stopband with its ripple edge at 4.2 MHz, fitted by `sizing/ladder_banks.py`: C1 = 0.9456, L2 = 1.1018, C2 = 0.2429, C3 = 1.7612, L4 = 1.2783, C4 = 0.0878 and C5 = 1.0761 (R = 1, ripple edge at 1 rad/s), zeros at 8.119 and 12.539 MHz, pole pairs at 3.559 MHz (Q 0.99) and 4.538 MHz (Q 4.03). The banks are then fitted with the op-amp's two-pole gain at tt at 0.8 of the bias in every integrator, and made 5% larger. Each entry names the run that gave its figures; the op-amp is extracted in every bench.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The ladder fitted with the higher zero in its first series branch, and the stopband's weight at 0.01 against the passband's, gave 75.9 dB of cascade stopband at tt and 71.6 dB at slow, with 0.68 dB of peaking at slow (the sizing's model of both sections with the fitted op-amps, commit aade621). | The fit matched the passband alone, and the finite op-amp gain at 8 to 20 MHz fills the zeros. | The mirror-image ladder, with the lower zero first, and a weight of 0.1: 77.8 dB at tt, 74.2 dB at slow and 0.59 dB of peaking in the model; on transistors 80.0, 79.4 and 80.5 dB at tt, slow and fast and 0.36 dB of peaking at slow (cascade tune bench, commit aade621, the op-amp before its rework). |
+| The fifth-order section's integrators 4 and 5 read a gain margin of -37.4 and -41.7 dB at tt (cascade stability bench, commit aade621). | Their loop passes -180 degrees at 3.5 to 4.5 MHz with 24 to 37 dB of gain, through the outer loops at the 4.54 MHz pole pair of Q 4.03, and turns back before its 0 dB crossing near 90 MHz. `measure.loop_gain` took every -180 degree crossing as a gain margin. | `measure.loop_gain` takes a -180 degree crossing above 0 dB as a lower margin, which it prints beside the loop, and the gain margin from the crossings below 0 dB: 12.67 and 10.95 dB for those two loops, with 28.8 and 35.9 dB to lose in band. A test holds a loop of known upper and lower margins. |
+| The op-amp's rework for gain margin left the cascade's cutoff at +6.02% at slow, against +4.61% before it (cascade tune bench, commits 076c0fa and aade621). | The reworked op-amp's gain at 4 MHz is 36.9 dB at -109 degrees at tt and 32.6 dB at -110 degrees at slow (opamp_gain bench at 8 uA, commit eb2bfd6), where the first one had 38.5 dB at -102 degrees and 34.3 dB at -103 degrees. The bank code scales frequency only, so the Q that the slower op-amps add at slow stays. | Attempts, each refitted at tt: bias 1.0 in the model moved slow by -1.0% and is over the power row; half or none of the beta capacitors moved it by -0.6 and -1.2% in the model and would cost integrators 2 and 4 their phase margin; a fit that also weighs the gain at slow against tt moved it by -2% in the model only with C2 at 0.27 of its ideal value, and was not taken. Taken: every fifth-order bank 5% larger, which moves the section's peak down (+4.09% at slow and -2.30% at fast, commit 7ce89e2). 4% read +4.56% and -2.10%, 7% read +3.07% and -2.80%. |
+| The cascade's start-up bench at tt and its latched start-up bench at slow stopped with "done did not rise" (commits f037635 and a56e905). | The same decks, run again as they were, failed the same way, with code bit 3 rising when done should have and done staying low. Saving a few more vectors, the logic-side outputs among them, gave a normal search (code 7 at tt, code 1 at slow). The cause lies in the co-simulation and was not found. | The cascade's start-up benches save the search logic's outputs. A run whose search fails still stops on the missing done, so it can never pass. |
+| The cascade noise bench read 69.1 nV/rtHz at slow, 55.6 at tt (commit a56e905). | Resistor noise at 125 C. | None needed: the specification names tt for noise. |
+
+### Time of the cascade's configuration
+
 ## Layout
 
 | Failure | Cause | Fix |
