@@ -3,7 +3,7 @@ Cascade IM3 bench
 .param supply_initial={vdd} supply_ramp=1n reset_release=40n start_time=100n tone_amplitude=0.1
 .include $ROOT/benches/include/cascade_fixture.inc
 .include $ROOT/benches/include/solver.inc
-.include $ROOT/benches/include/cascade_banks.control
+.include $ROOT/benches/include/cascade_search.control
 .include $ROOT/benches/include/tuning.control
 .control
 * hold the clock, whose edges only cut the time steps now

@@ -4,7 +4,7 @@ Cascade noise bench
 .include $ROOT/benches/include/cascade_fixture.inc
 * the usual truncation tolerance, without KLU, which ngspice's noise analysis refuses
 .options xtrtol=7
-.include $ROOT/benches/include/cascade_banks.control
+.include $ROOT/benches/include/cascade_search.control
 .include $ROOT/benches/include/tuning.control
 .control
 * input-referred density at 1 MHz, at the cascade's output

@@ -3,7 +3,7 @@ Cascade power bench
 .param supply_initial={vdd} supply_ramp=1n reset_release=40n start_time=100n tone_amplitude=0
 .include $ROOT/benches/include/cascade_fixture.inc
 .include $ROOT/benches/include/solver.inc
-.include $ROOT/benches/include/cascade_banks.control
+.include $ROOT/benches/include/cascade_search.control
 .control
 set num_threads=1
 set extra_saves = ( i(vsupply) )

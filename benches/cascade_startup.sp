@@ -3,7 +3,7 @@ Cascade start-up bench
 .param supply_initial=0 supply_ramp=5u reset_release=5.5u start_time=6u tone_amplitude=0
 .include $ROOT/benches/include/cascade_fixture.inc
 .include $ROOT/benches/include/solver.inc
-.include $ROOT/benches/include/cascade_banks.control
+.include $ROOT/benches/include/cascade_search.control
 .include $ROOT/benches/include/cascade_outputs.control
 .control
 set num_threads=1

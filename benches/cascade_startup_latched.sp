@@ -20,7 +20,7 @@ Cascade start-up bench from the third-order section's latched state
 .ic v(xdut.xlpf.xopamp2.x1)=0.05 v(xdut.xlpf.xopamp2.x2)=0.05
 .ic v(xdut.xlpf.xopamp3.x1)=0.05 v(xdut.xlpf.xopamp3.x2)=0.05
 
-.include $ROOT/benches/include/cascade_banks.control
+.include $ROOT/benches/include/cascade_search.control
 .include $ROOT/benches/include/cascade_outputs.control
 .control
 set num_threads=1
