@@ -11,10 +11,11 @@ alter @vclock[pulse] = [ 0 0 0 1n 1n 1 2 ]
 
 * tones with the code held
 * 2 us settling and a 5 us window, whole periods of both tones and of their 200 kHz
-* spacing, as the third-order bench
+* spacing, as the third-order bench. A 4 ns step read IM3 within 0.01 dB of 2 ns at tt and
+* fast (-81.76 and -68.71 dBc, commits e1981c0 and 6cf2dd3 against 42c0ecd).
 if $?im3_step
 else
-  set im3_step = 2e-9
+  set im3_step = 4e-9
 end
 tran $im3_step 7u 2u $im3_step
 linearize v(outp) v(outn)
