@@ -186,7 +186,7 @@ The configuration must run in 12 minutes on 8 cores. One run of each bench at tt
 | cascade_startup_latched | 200 s | 3 |
 | fault c4_coupling_straight | as cascade_ac | 3 |
 
-That is about 11,000 CPU seconds, 23 minutes on 8 cores at this load, against the 12 minutes asked: the configuration is over its time until its runs are shortened or merged. The cutoff rows read the ac bench, which saves 30 runs. A stability bench that also wrote the response would save 30 more, about 6 minutes, but would merge the two benches that the plan keeps apart.
+That is about 11,000 CPU seconds, 23 minutes on 8 cores at this load, against the 12 minutes asked. The first cascade tune run, with the machine lightly loaded, took 63 s at 2 ns, half of the 130 s above, so an unloaded run may come near 12 minutes; until a whole run is timed the configuration stands as over its time. The cutoff rows read the ac bench, which saves 30 runs. A stability bench that also wrote the response would save 30 more, about 6 minutes, but would merge the two benches that the plan keeps apart.
 
 ## Layout
 
