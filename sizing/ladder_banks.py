@@ -312,7 +312,8 @@ def fifth_section(scale_pf, ratio):
     fit_tt = OPAMP_FITS[("tt", FIFTH_BIAS_SCALE)]
     fitted = fit_fifth_banks(ladder, scale, fit_tt) * FIFTH_PREDISTORTION
     bank_names = ("c1", "l2", "c3", "l4", "c5", "c2", "c4")
-    print(f"  banks at code 7, op-amp fitted at tt at {FIFTH_BIAS_SCALE} of the bias:")
+    print(f"  banks at code 7, op-amp fitted at tt at {FIFTH_BIAS_SCALE} of the bias, "
+          f"then {(FIFTH_PREDISTORTION - 1) * 100:+.1f}% for the corner spread:")
     for name, plain, value in zip(bank_names, ideal, fitted):
         print(f"    {name}: ideal {plain * 1e12:.4f} pF, fitted {value * 1e12:.4f} pF ({(value / plain - 1) * 100:+.2f} %)")
 
