@@ -169,7 +169,7 @@ The fifth-order section follows the third-order section on the same held code. I
 | The fifth-order section's integrators 4 and 5 read a gain margin of -37.4 and -41.7 dB at tt (cascade stability bench, commit aade621). | Their loop passes -180 degrees at 3.5 to 4.5 MHz with 24 to 37 dB of gain, through the outer loops at the 4.54 MHz pole pair of Q 4.03, and turns back before its 0 dB crossing near 90 MHz. `measure.loop_gain` took every -180 degree crossing as a gain margin. | `measure.loop_gain` takes a -180 degree crossing above 0 dB as a lower margin, which it prints beside the loop, and the gain margin from the crossings below 0 dB: 12.67 and 10.95 dB for those two loops, with 28.8 and 35.9 dB to lose in band. A test holds a loop of known upper and lower margins. |
 | The op-amp's rework for gain margin left the cascade's cutoff at +6.02% at slow, against +4.61% before it (cascade tune bench, commits 076c0fa and aade621). | The reworked op-amp's gain at 4 MHz is 36.9 dB at -109 degrees at tt and 32.6 dB at -110 degrees at slow (opamp_gain bench at 8 uA, commit eb2bfd6), where the first one had 38.5 dB at -102 degrees and 34.3 dB at -103 degrees. The bank code scales frequency only, so the Q that the slower op-amps add at slow stays. | Attempts, each refitted at tt: bias 1.0 in the model moved slow by -1.0% and is over the power row; half or none of the beta capacitors moved it by -0.6 and -1.2% in the model and would cost integrators 2 and 4 their phase margin; a fit that also weighs the gain at slow against tt moved it by -2% in the model only with C2 at 0.27 of its ideal value, and was not taken. Taken: every fifth-order bank 5% larger, which moves the section's peak down (+4.09% at slow and -2.30% at fast, commit 7ce89e2). 4% read +4.56% and -2.10%, 7% read +3.07% and -2.80%. |
 | The cascade's start-up bench at tt and its latched start-up bench at slow stopped with "done did not rise" (commits f037635 and a56e905). | The same decks, run again as they were, failed the same way, with code bit 3 rising when done should have and done staying low. Saving a few more vectors, the logic-side outputs among them, gave a normal search (code 7 at tt, code 1 at slow). The cause lies in the co-simulation and was not found. | The cascade's start-up benches save the search logic's outputs. A run whose search fails still stops on the missing done, so it can never pass. |
-| The fault planted as the C4 bank into integrator 5 wired straight first met every row at tt but stopband: 69.1 dB with 0.52 dB of peaking, and 68.7 dB, 0.83 dB and +5.55% at slow (cascade ac bench on the patched copy, commit f037635). | The sampled rows would rerun 30 runs for one fault. | A nominal stopband row of the project's own, cascade_function, at every corner without mismatch, which the fault fails. |
+| The fault planted as the C4 bank into integrator 5 wired straight first met every row at tt but stopband: 69.1 dB with 0.52 dB of peaking, and 68.7 dB, 0.83 dB and +5.55% at slow (cascade ac bench on the patched copy, commit f037635). | The sampled rows would rerun 30 runs for one fault. | A nominal stopband row of the project's own, cascade_function, at every corner without mismatch. On the final banks the fault reads 67.97, 67.39 and 68.40 dB at tt, slow and fast, against 77.77, 77.07 and 78.40 dB without it (cascade ac bench, commit 432ff30). |
 
 ### Time of the cascade's configuration
 
