@@ -107,3 +107,33 @@ The plan was reviewed by reading and arithmetic before any design work, and agai
      - moderate
      - The tuning transient takes a 2 ns maximum step and ends 60 ns after done (at 2.65 us at the latest, which holds the time-out). The filter benches run on KLU with ngspice's usual truncation tolerance (xtrtol = 7), and the IM3 bench reads its tones in a second transient with the held code, 2 us of settling and a 5 us window at a 1 ns step. The filter benches simulate the extracted op-amp with its parallel fingers merged, which took a tune run from 330 s back to 101 s of CPU time. Runs that show the figures did not move are in the datasheet's Run time section.
      - The CI time in the datasheet's Run time section.
+   * - G1
+     - The signed-off differential loops kept 3.99 dB of gain margin at fast_slow_passives (op-amp 1), 4.9 dB at slow_cold and 5.75 to 6.38 dB at fast over 30 seeds, because Rz's zero near 170 MHz held the loop gain within 3 dB of unity from 230 to 565 MHz.
+     - serious
+     - Rz falls from 1.25 kohm to 470 ohm, so the stretch above its zero sits near -11 dB and the zero lies above the second pole, and CC1, CC2 (1.79 pF) and R1 (1.88 kohm) buy the phase margin back. The op-amp is drawn again (9,788 um2). Both configurations hold a gain-margin row of the project's own, at least 10 dB at every corner with 10 seeds: ``gain_margin`` in ``signoff/lpf.toml`` and ``cascade_gain_margin`` in ``signoff/cascade.toml``. The attempts are in the design notes.
+     - The stability bench prints gm_db for every op-amp, and ``gain_margin`` reads its least at tt, slow and fast with 10 seeds in every sign-off run. ``make crossing`` at commit 0abf259 reads at least 10.76 dB (fast_slow_passives) at every crossing, and ``make montecarlo`` the spread over 30 seeds (datasheet, sections Crossings and Monte Carlo).
+   * - G2
+     - The specification's fifth-order section in cascade was not built, and ``signoff/pending`` did not list it.
+     - moderate
+     - A row with a key of no colon stood in the pending list until the section was built and its configuration ran.
+     - ``signoff/pending``, read at each landing. The row came off once ``signoff/cascade.toml`` ran whole.
+   * - G3
+     - The model's soft limit, fitted to the op-amp's DC transfer, read 7.3 V, so the model's IM3 lay 29 to 35 dB below the transistors' (-124 against -91 dBc at 100 mV, tt).
+     - moderate
+     - The soft limit is gone. The model lumps its distortion into each op-amp's error voltage, a cubic term fitted from the transistor filter at 100 mV, and into the banks' off-bit keepers, whose law is fitted to a DC sweep of the keeper at each corner. A transistor split showed that the keepers, not the op-amps, make most of the filter's third-order product.
+     - ``make model-im3``, which fails when the model lies more than 3 dB from the transistors at 50, 100 or 200 mV at tt: within 2.0 dB at commit a69c3ed (model and extracted op-amp). ``tests/test_model_fit.py`` holds the fits.
+   * - C1
+     - The fifth-order section's main pole pair has Q 4.03, so the op-amps' phase lag at 3 to 5 MHz lifts its gain near the band edge, which the shared code can't correct: +6.9% of cascade cutoff at slow and 0.71 dB of peaking at 0.75 bias, as planned.
+     - serious
+     - ``sizing/ladder_banks.py`` fits the fifth-order banks with the op-amp's two-pole gain at tt at 0.80 of the bias in every integrator, and makes every fifth-order bank 5% larger, which centres the cascade's cutoff between slow and fast. It prints the section's gain at 4 MHz at tt, slow and fast and the ideal cascade's figures beside the fitted one's.
+     - The sizing script (make sizing), and the cascade rows ``cascade_cutoff`` and ``cascade_peaking`` at tt, slow and fast with 10 seeds in every sign-off run of ``signoff/cascade.toml``. ``make crossing`` runs the cascade's tune, ac and stability benches at every crossing, slow_passives_70c among them.
+   * - C2
+     - The plan put the signed-off op-amp unchanged into the fifth-order section and added gain-margin rows that every seed at fast missed by 3.6 dB or more.
+     - serious
+     - The op-amp's compensation was reworked first (G1) and checked alone at 7.5, 8.9 and 10 uA, then the fifth-order ladder was fitted to the reworked op-amp's gain.
+     - The opamp bench at 7.5 and 8.9 uA (at least 12.0 dB and 52.6 deg at fast, commit 87f5e5a, extracted op-amp), and ``cascade_gain_margin`` over all eight op-amps at tt, slow and fast with 10 seeds.
+   * - C3
+     - The fifth-order section's noise was under-budgeted: its resistors give 3R of thermal noise and its op-amps 34 nV/rtHz at 0.75 bias, 44 nV/rtHz in all against a budget of 35, 56 nV/rtHz for the cascade.
+     - moderate
+     - The budget is 45 nV/rtHz for the fifth-order section and 57 nV/rtHz for the cascade, and the fifth-order bias is 0.80 of the third-order section's.
+     - The cascade noise bench prints each section's share and the row ``cascade_noise`` holds the total at tt: 55.7 nV/rtHz, 34.7 from the third-order section and 43.6 from the fifth-order section (commit e1981c0, extracted op-amps).

@@ -1,24 +1,27 @@
 # Self-tuned channel-select filter
 
-This IP is a fully differential third-order elliptic active-RC low-pass section for the baseband of a digital-broadcast receiver, on IHP SG13G2. It has a 4 MHz -3 dB cutoff and 0.1 dB of passband ripple. An on-chip passive-integrator loop measures an RC replica against the reference clock and sets a 4-bit capacitor code, so that the cutoff holds within ±5% over process, 1.08 to 1.32 V and -40 to 125 C.
+This IP is an eighth-order elliptic channel-select low-pass filter for the baseband of a digital-broadcast receiver, on IHP SG13G2. A fully differential third-order active-RC section is followed in cascade by a fifth-order section, as in the CMMB elliptic filter paper (its Section 2, Fig. 1). The third-order section pre-attenuates the adjacent channels and sets the 4 MHz -3 dB cutoff with 0.1 dB of ripple, and the fifth-order section adds the selectivity, at least 70 dB from 8 to 20 MHz. An on-chip passive-integrator loop measures an RC replica against the reference clock and sets one 4-bit capacitor code for every bank of both sections, so that the cutoff holds within ±5% over process, 1.08 to 1.32 V and -40 to 125 C.
 
-The section simulates a doubly terminated LC ladder with three leapfrog integrators (the CMMB elliptic filter paper, Section 2). Each integrator uses a two-stage Miller op-amp whose compensation capacitor is split in two, with a resistor from the midpoint to ground, which extends the gain-bandwidth at the same current (the same paper, Section 3.1). The tuning search is a SystemVerilog SAR that runs with the transistors through ngspice's d_cosim.
+Each section simulates a doubly terminated LC ladder with leapfrog integrators, three in the third-order section and five in the fifth-order section. Each integrator uses the same drawn two-stage Miller op-amp, whose compensation capacitor is split in two with a resistor from the midpoint to ground, which extends the gain-bandwidth at the same current (the same paper, Section 3.1). The fifth-order section's op-amps run at 0.80 of the third-order section's bias. The tuning search is a SystemVerilog SAR that runs with the transistors through ngspice's d_cosim.
 
 ```
-      vref  clk  rst_n  start                         ibias
-        |    |     |      |                             |
-   +----v----v-----v------v---------------+      +------v------+
-   | tuner                                |      | bias mirror |--> 10 uA to each op-amp
-   |  replica R_int, C_int bank, threshold|      | vcm divider |--> vcm = 0.30 vdd
-   |  clocked comparator, tune_sar (SV)   |      +-------------+
-   |  std-cell drivers                    |
+      vref  clk  rst_n  start                                 ibias
+        |    |     |      |                                     |
+   +----v----v-----v------v---------------+      +--------------v--------------+
+   | tuner                                |      | bias mirrors, vcm divider   |
+   |  replica R_int, C_int bank, threshold|      |  10 uA to each lpf3 op-amp  |--> vcm = 0.30 vdd
+   |  clocked comparator, tune_sar (SV)   |      |  8 uA to each lpf5 op-amp   |
+   |  std-cell drivers                    |      +-----------------------------+
    +------------------+-------------------+
-                      | code<3:0> (held), done
-   inp/inn  +---------v-------------------------------------------+  outp/outn
-   -------->| lpf3: three op-amps, rppd unit resistors,           |---------->
-            | cap_cmim banks in every integrator and in C2        |
-            +-----------------------------------------------------+
+                      | code<3:0> (held), done, to every bank of both sections
+   inp/inn  +---------v----------------+  mid  +-------------------------------+  outp/outn
+   -------->| lpf3: three op-amps,     |------>| lpf5: five op-amps, R/2 input,|---------->
+            | banks in every integrator|       | banks in every integrator,    |
+            | and in C2                |       | C2 and C4 coupling banks      |
+            +--------------------------+       +-------------------------------+
 ```
+
+The eighth-order filter's top level is `spice/lpf8_top.spice` and is signed off by `signoff/cascade.toml`. The third-order section alone, with its own top level `spice/lpf_top.spice` and the same ports, is signed off by `signoff/lpf.toml` against the specification's locked limits, and the drawn op-amp by `signoff/opamp.toml`.
 
 ## Ports
 

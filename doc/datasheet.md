@@ -412,7 +412,7 @@ The last attempt left the filter's common-mode margin at the slow_fast_passives 
 
 ## Behavioural model
 
-`model/lpf3.va` is a Verilog-A model of the filter section for fast system runs. It writes the leapfrog section's three state equations with ddt(), in differential quantities, and reads the held code from four inputs through a smooth step around vdd/2. Each op-amp is its fitted DC gain and two poles, followed by a soft output limit (vlimit tanh) for intermodulation. The common mode is ideal, and the capacitance of wires, junctions and op-amp inputs at the virtual grounds is left out. You compile it with `make model`, which writes `build/model/lpf3.osdi`, and every run of `signoff/lpf.toml` loads it through `[spice] osdi`.
+`model/lpf3.va` is a Verilog-A model of the filter section for fast system runs. It writes the leapfrog section's three state equations with ddt(), in differential quantities, and reads the held code from four inputs through a smooth step around vdd/2. Each op-amp is its fitted DC gain and two poles. The model lumps its distortion into two blocks: each op-amp's error voltage, which grows with the cube of its output, and the banks' off bits, whose keeper PMOS sees the whole output swing through the bits' capacitors and bends with it. Each side of each bank has one off-bit node, tied to its op-amp output by the off bits' capacitance and to the virtual ground by their keepers in the EKV form. The common mode is ideal, and the capacitance of wires, junctions and op-amp inputs at the virtual grounds is left out. You compile it with `make model`, which writes `build/model/lpf3.osdi`, and every run of `signoff/lpf.toml` loads it through `[spice] osdi`.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -428,7 +428,8 @@ The last attempt left the filter's common-mode margin at the slow_fast_passives 
 | c13_fixed, c13_unit, l2_fixed, l2_unit, c2_fixed, c2_unit | C0 and dC of each bank | each bank's capacitance at 4 MHz at all 16 codes, by a straight-line fit |
 | c_cross2 | capacitance across integrator 2's virtual grounds | the section's own cross capacitors at 4 MHz |
 | gain_dc, pole1_hz, pole2_hz | op-amp's DC gain and two poles | the extracted op-amp's output over input in the heaviest lossy integrator, gain at 10 kHz, poles fitted from 2 to 8 MHz |
-| v_limit | op-amp's soft output limit | the op-amp's transfer over 0.4 V of differential output (records only) |
+| error_cubic | op-amp's error voltage for each cubic volt of output | the transistor filter at tt with two 100 mV tones at the model's code nearest 4 MHz, each op-amp's error voltage less what its gain explains (records only; the default is that fit) |
+| keeper_current, keeper_pinch, keeper_slope | the off-bit keeper's EKV law | a DC sweep of the banks' own keeper line at each corner |
 | v_smooth | width of the code inputs' step | fixed at 20 mV |
 
 An instance is a line such as `nfilter inp inn outp outn vcm code0 code1 code2 code3 vdd 0 fitted`, with `.model fitted lpf3_model` and the parameters. The model bench writes one at each corner in its run folder (`parameters.txt`).
@@ -502,28 +503,28 @@ From a tune at 25 C the cutoff moves +0.86% at -40 C and -2.27% at 125 C on the 
 
 ### IM3 against tone amplitude
 
-`make model-im3` (also the last step of `make model-records`) fits the op-amp's soft output limit to its transfer over 0.4 V of differential output at tt, runs the model with tones of 1 and 1.2 MHz at its code nearest 4 MHz (7), and runs the im3 bench on the transistors at the tone amplitudes listed. Both take the worse third-order product over the last 5 us of a 7 us transient (a second transient with the held code after the search, on the transistors), and the model runs again with its limit raised to 1 MV, which gives the numerical floor of its transient. The model line and the transistor points come from `make model-records` at commit 64cad5d, with the extracted op-amp.
+`make model-im3` (also the last step of `make model-records`) fits the op-amps' cubic term from the transistor filter at tt with two 100 mV tones at the model's code nearest 4 MHz (7), runs the model with tones of 1 and 1.2 MHz at that code, and runs the im3 bench on the transistors at the tone amplitudes listed. Both take the worse third-order product over the last 5 us of a 7 us transient (a second transient with the held code after the search, on the transistors), and the model runs again with its distortion terms off, which gives the numerical floor of its transient. The target fails when the model lies more than 3 dB from the transistors at 50, 100 or 200 mV. The figures come from `make model-im3` at commit a69c3ed, with the reworked op-amp extracted.
 
-| Tone amplitude, each | Model | Model's floor | Transistors |
-|---|---|---|---|
-| 25 mV | -148.4 dBc | -177.6 dBc | -115.6 dBc |
-| 50 mV | -136.4 dBc | -177.7 dBc | -101.9 dBc |
-| 100 mV | -124.4 dBc | -177.6 dBc | -91.2 dBc |
-| 200 mV | -112.3 dBc | -177.6 dBc | -83.7 dBc |
-| 400 mV | -100.2 dBc | -177.7 dBc | -31.5 dBc |
+| Tone amplitude, each | Model | Model's floor | Transistors | Model less transistors |
+|---|---|---|---|---|
+| 25 mV | -114.5 dBc | -177.4 dBc | -115.5 dBc | +1.0 dB |
+| 50 mV | -100.8 dBc | -177.4 dBc | -101.8 dBc | +1.0 dB |
+| 100 mV | -90.2 dBc | -177.4 dBc | -91.1 dBc | +1.0 dB |
+| 200 mV | -81.6 dBc | -177.4 dBc | -83.6 dBc | +2.0 dB |
+| 400 mV | -76.0 dBc | -177.4 dBc | -31.2 dBc | the outputs clip |
 
 | Step | Model slope | Transistor slope |
 |---|---|---|
-| 25 to 50 mV | 1.99 dB per dB | 2.27 dB per dB |
-| 50 to 100 mV | 2.00 dB per dB | 1.77 dB per dB |
-| 100 to 200 mV | 2.00 dB per dB | 1.25 dB per dB |
-| 200 to 400 mV | 2.01 dB per dB | 8.67 dB per dB |
+| 25 to 50 mV | 2.27 dB per dB | 2.28 dB per dB |
+| 50 to 100 mV | 1.77 dB per dB | 1.77 dB per dB |
+| 100 to 200 mV | 1.43 dB per dB | 1.26 dB per dB |
+| 200 to 400 mV | 0.92 dB per dB | 8.69 dB per dB |
 
 ![IM3 against tone amplitude, model line and transistor points](plots/model_im3.png)
 
-The plot is written by `make model-im3` from the runs above. The fit gives a limit of 7.30 V with a DC gain of 694, where the 8 kohm design's op-amp gave 1.39 V with 649 (commit 0bc00df): the op-amp's transfer over 0.4 V now bends so little that the tanh fit reads a limit far beyond the supply, and the model's IM3 lies 29 to 35 dB below the transistors' up to 200 mV. Use the model for cutoff, peaking and stopband, not for intermodulation. The transistors rise by 2.3 dB per dB from 25 to 50 mV and by less above, 1.8 and 1.3 dB per dB up to 200 mV. No floor of the transistor transient shows down to -116 dBc at 25 mV. With 400 mV tones the outputs clip.
+The plot is written by `make model-im3` from the runs above. A split of the transistor filter's lower product at 100 mV by each op-amp's input-referred distortion and its transfer to the output gave -100.9 dBc from the three op-amps together and -89.1 dBc from the rest, and a copy with every bank keeper replaced by a 1 Gohm resistor read -100.9 dBc (decks at tt outside the project's benches, code 7, extracted op-amp). That is why the model lumps most of its distortion into the banks' off bits. Their share falls as the code rises, so IM3 depends on the held code: at 100 mV the model reads -75.2 dBc at code 0 and -100.8 dBc at code 15 at tt. You can use the model for intermodulation up to 200 mV a tone. It has no hard output swing, so above about 330 mV, where the transistor outputs clip, it reads far too low.
 
-The first cut's sign-off (commit 1abe373, schematic, op-amp from its schematic and vcm at its earlier level) read -84.8 dBc at 100 mV. The transistor points here are of the present design with the extracted op-amp.
+At slow (code 1) and fast (code 14) the model with its cubic term from tt reads -85.0 and -75.9 dBc at 100 mV, against -83.8 and -77.4 dBc from the im3 bench at those corners (commit a69c3ed).
 
 ### What the model misses
 
@@ -531,7 +532,7 @@ The first cut's sign-off (commit 1abe373, schematic, op-amp from its schematic a
 |---|---|---|
 | Cutoff below the transistors' at all codes but one | up to 0.75%, within the 3% of model_agreement; 0.04% above them at fast, code 8 | the capacitance at the virtual grounds and the op-amp's 4 to 6% fit error from 2 to 8 MHz, both left out or approximate |
 | Stopband deeper than the transistors' | 0.3 to 0.6 dB at the nearest code | not traced |
-| IM3 far below the transistors' | 29 to 35 dB below them from 25 to 200 mV | the limit is fitted to the op-amp's DC transfer alone, which bends too little over 0.4 V for the fit, so distortion at 1 MHz and in other blocks is not in it |
+| IM3 above the transistors' at 200 mV | 2.0 dB at tt, within the 3 dB of make model-im3 | the cubic term is fitted at 100 mV and the keeper law at DC, and the transistors' slope flattens from 100 to 200 mV sooner than the model's |
 | No hard output swing | 69 dB at 400 mV | the outputs clip on the transistors |
 | Drift at slow and fast | not run | the drift runs cover tt |
 
