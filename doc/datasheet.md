@@ -110,17 +110,21 @@ You drive vref through the port's 100 ohm. Each further 100 ohm of reference imp
 
 ## Crossings
 
-`make crossing` runs every block bench, the headroom bench and the tune, stability, startup and startup_latched benches once at each crossing of `benches/crossing.toml`, and prints one table of every figure. The crossings slow_cold_cm_low and slow_cold_cm_high are slow_cold with the input common mode 50 mV below and above 0.30 vdd. The table below holds the main figures of `make crossing CROSSING_JOBS=6` at commit 9b2c64d, with the 9.6 kohm unit resistor and the 9,007 um2 op-amp layout, with the op-amp extracted (capacitance only, parallel fingers merged) and every other block on the schematic, without mismatch.
+`make crossing` runs every block bench, the headroom bench and the tune, stability, startup and startup_latched benches of the third-order section, and the cascade's tune, ac and stability benches, once at each crossing of `benches/crossing.toml`, and prints one table of every figure. The crossings slow_cold_cm_low and slow_cold_cm_high are slow_cold with the input common mode 50 mV below and above 0.30 vdd. Every run has the op-amp extracted (capacitance only, parallel fingers merged) and every other block on the schematic, without mismatch.
+
+### Third-order section
+
+The table below holds the main figures of `make crossing CROSSING_JOBS=2` at commit 0abf259, with the reworked op-amp (9,788 um2) and the 1.9% bank pre-distortion.
 
 | Bench | Crossing | Figures |
 |---|---|---|
-| opamp | slow_cold | noise_nv 7.977, dc_gain_db 60.26, inv_a_real_pct 0.2571, gbw_mhz 466.4 |
-| opamp | fast_hot_low | noise_nv 11.2, dc_gain_db 41.9, inv_a_real_pct -0.4257, gbw_mhz 208.4 |
-| opamp | slow_fast_passives | noise_nv 11.65, dc_gain_db 51.69, inv_a_real_pct 0.1332, gbw_mhz 201.3 |
-| opamp | fast_slow_passives | noise_nv 7.634, dc_gain_db 59.87, inv_a_real_pct 0.228, gbw_mhz 499.4 |
-| opamp | slow_passives_70c | noise_nv 10.23, dc_gain_db 54.49, inv_a_real_pct 0.297, gbw_mhz 311.4 |
-| opamp | slow_cold_cm_low | noise_nv 7.977, dc_gain_db 60.26, inv_a_real_pct 0.2571, gbw_mhz 466.4 |
-| opamp | slow_cold_cm_high | noise_nv 7.977, dc_gain_db 60.26, inv_a_real_pct 0.2571, gbw_mhz 466.4 |
+| opamp | slow_cold | noise_nv 7.977, dc_gain_db 60.26, inv_a_real_pct 0.4764, gbw_mhz 226.2 |
+| opamp | fast_hot_low | noise_nv 11.2, dc_gain_db 41.9, inv_a_real_pct -0.2398, gbw_mhz 142.7 |
+| opamp | slow_fast_passives | noise_nv 11.65, dc_gain_db 51.69, inv_a_real_pct 0.3285, gbw_mhz 138.2 |
+| opamp | fast_slow_passives | noise_nv 7.634, dc_gain_db 59.87, inv_a_real_pct 0.4326, gbw_mhz 248.1 |
+| opamp | slow_passives_70c | noise_nv 10.23, dc_gain_db 54.49, inv_a_real_pct 0.5756, gbw_mhz 157.9 |
+| opamp | slow_cold_cm_low | noise_nv 7.977, dc_gain_db 60.26, inv_a_real_pct 0.4764, gbw_mhz 226.2 |
+| opamp | slow_cold_cm_high | noise_nv 7.977, dc_gain_db 60.26, inv_a_real_pct 0.4764, gbw_mhz 226.2 |
 | opamp_headroom | slow_cold | headroom_mv 65.45 |
 | opamp_headroom | fast_hot_low | headroom_mv -8.649 |
 | opamp_headroom | slow_fast_passives | headroom_mv 66.67 |
@@ -135,13 +139,13 @@ You drive vref through the port's 100 ohm. Each further 100 ohm of reference imp
 | comparator_offset | slow_passives_70c | offset_mv -0.2038 |
 | comparator_offset | slow_cold_cm_low | offset_mv -0.0959 |
 | comparator_offset | slow_cold_cm_high | offset_mv -0.0959 |
-| bank_switch | slow_cold | overdrive_bit0_mv 350.2, ron_c_bit0_ns 0.0851 |
-| bank_switch | fast_hot_low | overdrive_bit0_mv 549.4, ron_c_bit0_ns 0.1008 |
-| bank_switch | slow_fast_passives | overdrive_bit0_mv 457.6, ron_c_bit0_ns 0.1281 |
-| bank_switch | fast_slow_passives | overdrive_bit0_mv 602.5, ron_c_bit0_ns 0.04568 |
-| bank_switch | slow_passives_70c | overdrive_bit0_mv 544.3, ron_c_bit0_ns 0.0941 |
-| bank_switch | slow_cold_cm_low | overdrive_bit0_mv 350.2, ron_c_bit0_ns 0.0851 |
-| bank_switch | slow_cold_cm_high | overdrive_bit0_mv 350.2, ron_c_bit0_ns 0.0851 |
+| bank_switch | slow_cold | overdrive_bit0_mv 350.2, ron_c_bit0_ns 0.08582 |
+| bank_switch | fast_hot_low | overdrive_bit0_mv 549.4, ron_c_bit0_ns 0.1016 |
+| bank_switch | slow_fast_passives | overdrive_bit0_mv 457.6, ron_c_bit0_ns 0.1291 |
+| bank_switch | fast_slow_passives | overdrive_bit0_mv 602.5, ron_c_bit0_ns 0.04611 |
+| bank_switch | slow_passives_70c | overdrive_bit0_mv 544.3, ron_c_bit0_ns 0.0949 |
+| bank_switch | slow_cold_cm_low | overdrive_bit0_mv 350.2, ron_c_bit0_ns 0.08582 |
+| bank_switch | slow_cold_cm_high | overdrive_bit0_mv 350.2, ron_c_bit0_ns 0.08582 |
 | replica_capacitance | slow_cold | difference_code7_ff -154.6 |
 | replica_capacitance | fast_hot_low | difference_code7_ff 116.8 |
 | replica_capacitance | slow_fast_passives | difference_code7_ff -148.2 |
@@ -149,13 +153,13 @@ You drive vref through the port's 100 ohm. Each further 100 ohm of reference imp
 | replica_capacitance | slow_passives_70c | difference_code7_ff -55.59 |
 | replica_capacitance | slow_cold_cm_low | difference_code7_ff -154.6 |
 | replica_capacitance | slow_cold_cm_high | difference_code7_ff -154.6 |
-| ladder | slow_cold | fc_mhz 3.345, dc_gain_db -0.1888, peaking_db 0.1255, stopband_db 29.63 |
-| ladder | fast_hot_low | fc_mhz 4.828, dc_gain_db -0.3957, peaking_db 0.2358, stopband_db 23.31 |
-| ladder | slow_fast_passives | fc_mhz 4.882, dc_gain_db -0.2598, peaking_db 0.3111, stopband_db 23.04 |
-| ladder | fast_slow_passives | fc_mhz 3.332, dc_gain_db -0.1876, peaking_db 0.05919, stopband_db 29.71 |
-| ladder | slow_passives_70c | fc_mhz 3.289, dc_gain_db -0.2072, peaking_db 0.15, stopband_db 29.54 |
-| ladder | slow_cold_cm_low | fc_mhz 3.345, dc_gain_db -0.1904, peaking_db 0.1255, stopband_db 29.63 |
-| ladder | slow_cold_cm_high | fc_mhz 3.345, dc_gain_db -0.1872, peaking_db 0.1255, stopband_db 29.63 |
+| ladder | slow_cold | fc_mhz 3.332, dc_gain_db -0.1888, peaking_db 0.1707, stopband_db 29.43 |
+| ladder | fast_hot_low | fc_mhz 4.826, dc_gain_db -0.3957, peaking_db 0.3216, stopband_db 23.48 |
+| ladder | slow_fast_passives | fc_mhz 4.884, dc_gain_db -0.2598, peaking_db 0.4121, stopband_db 23.17 |
+| ladder | fast_slow_passives | fc_mhz 3.317, dc_gain_db -0.1876, peaking_db 0.09596, stopband_db 29.53 |
+| ladder | slow_passives_70c | fc_mhz 3.279, dc_gain_db -0.2072, peaking_db 0.2072, stopband_db 29.29 |
+| ladder | slow_cold_cm_low | fc_mhz 3.332, dc_gain_db -0.1904, peaking_db 0.1707, stopband_db 29.43 |
+| ladder | slow_cold_cm_high | fc_mhz 3.332, dc_gain_db -0.1872, peaking_db 0.1707, stopband_db 29.43 |
 | tuner | slow_cold | code 2, margin_last_mv -4.386 |
 | tuner | fast_hot_low | code 13, margin_last_mv 4.886 |
 | tuner | slow_fast_passives | code 13, margin_last_mv 7.282 |
@@ -163,20 +167,20 @@ You drive vref through the port's 100 ohm. Each further 100 ohm of reference imp
 | tuner | slow_passives_70c | code 1, margin_last_mv 11.42 |
 | tuner | slow_cold_cm_low | code 2, margin_last_mv -4.386 |
 | tuner | slow_cold_cm_high | code 2, margin_last_mv -4.386 |
-| tune | slow_cold | code 2, gate_errors 0, difference_code7_ff -315.3, fc_mhz 4.012, fc_error_pct 0.2949, dc_gain_db -0.1896, peaking_db 0.17, stopband_db 29.54 |
-| tune | fast_hot_low | code 13, gate_errors 0, difference_code7_ff 68.97, fc_mhz 4.019, fc_error_pct 0.4804, dc_gain_db -0.4077, peaking_db 0.1793, stopband_db 29.23 |
-| tune | slow_fast_passives | code 13, gate_errors 0, difference_code7_ff -220.5, fc_mhz 4.061, fc_error_pct 1.517, dc_gain_db -0.2619, peaking_db 0.233, stopband_db 29.19 |
-| tune | fast_slow_passives | code 2, gate_errors 0, difference_code7_ff -282.1, fc_mhz 3.982, fc_error_pct -0.4407, dc_gain_db -0.2515, peaking_db 0.06519, stopband_db 29.62 |
-| tune | slow_passives_70c | code 1, gate_errors 0, difference_code7_ff -55.94, fc_mhz 4.112, fc_error_pct 2.805, dc_gain_db -0.2294, peaking_db 0.2143, stopband_db 29.42 |
-| tune | slow_cold_cm_low | code 2, gate_errors 0, difference_code7_ff -46.65, fc_mhz 4.012, fc_error_pct 0.2883, dc_gain_db -0.1913, peaking_db 0.17, stopband_db 29.54 |
-| tune | slow_cold_cm_high | code 2, gate_errors 0, difference_code7_ff -46.65, fc_mhz 4.012, fc_error_pct 0.3007, dc_gain_db -0.1881, peaking_db 0.1699, stopband_db 29.54 |
-| stability | slow_cold | code 2, gate_errors 0, pm_deg 68.18, gm_db 4.941, cm_pm_deg 65.62, cm_gm_db 21.16 |
-| stability | fast_hot_low | code 13, gate_errors 0, pm_deg 59.7, gm_db 10.44, cm_pm_deg 53.4, cm_gm_db 23.12 |
-| stability | slow_fast_passives | code 13, gate_errors 0, pm_deg 58.52, gm_db 10.73, cm_pm_deg 51.51, cm_gm_db 22.7 |
-| stability | fast_slow_passives | code 2, gate_errors 0, pm_deg 65.62, gm_db 3.992, cm_pm_deg 68.51, cm_gm_db 20.29 |
-| stability | slow_passives_70c | code 1, gate_errors 0, pm_deg 68.06, gm_db 7.03, cm_pm_deg 63.96, cm_gm_db 22.79 |
-| stability | slow_cold_cm_low | code 2, gate_errors 0, pm_deg 68.18, gm_db 4.961, cm_pm_deg 65.62, cm_gm_db 21.16 |
-| stability | slow_cold_cm_high | code 2, gate_errors 0, pm_deg 68.18, gm_db 4.926, cm_pm_deg 65.62, cm_gm_db 21.15 |
+| tune | slow_cold | code 2, gate_errors 0, difference_code7_ff -46.73, fc_mhz 4.006, fc_error_pct 0.1429, dc_gain_db -0.1895, peaking_db 0.2362, stopband_db 29.32 |
+| tune | fast_hot_low | code 13, gate_errors 0, difference_code7_ff 68.97, fc_mhz 4.007, fc_error_pct 0.179, dc_gain_db -0.4078, peaking_db 0.2383, stopband_db 28.92 |
+| tune | slow_fast_passives | code 13, gate_errors 0, difference_code7_ff -220.5, fc_mhz 4.051, fc_error_pct 1.263, dc_gain_db -0.2618, peaking_db 0.3021, stopband_db 28.84 |
+| tune | fast_slow_passives | code 2, gate_errors 0, difference_code7_ff -282.1, fc_mhz 3.973, fc_error_pct -0.6736, dc_gain_db -0.2516, peaking_db 0.1153, stopband_db 29.42 |
+| tune | slow_passives_70c | code 1, gate_errors 0, difference_code7_ff -55.94, fc_mhz 4.115, fc_error_pct 2.879, dc_gain_db -0.2293, peaking_db 0.3042, stopband_db 29.14 |
+| tune | slow_cold_cm_low | code 2, gate_errors 0, difference_code7_ff -46.65, fc_mhz 4.005, fc_error_pct 0.1352, dc_gain_db -0.1912, peaking_db 0.236, stopband_db 29.32 |
+| tune | slow_cold_cm_high | code 2, gate_errors 0, difference_code7_ff -46.65, fc_mhz 4.006, fc_error_pct 0.1497, dc_gain_db -0.188, peaking_db 0.2361, stopband_db 29.32 |
+| stability | slow_cold | code 2, gate_errors 0, pm_deg 64.49, gm_db 11.72, cm_pm_deg 60.47, cm_gm_db 25.53 |
+| stability | fast_hot_low | code 13, gate_errors 0, pm_deg 56.67, gm_db 15.29, cm_pm_deg 52.34, cm_gm_db 19.82 |
+| stability | slow_fast_passives | code 13, gate_errors 0, pm_deg 55.66, gm_db 15.56, cm_pm_deg 50.48, cm_gm_db 19.36 |
+| stability | fast_slow_passives | code 2, gate_errors 0, pm_deg 64.69, gm_db 10.76, cm_pm_deg 62.68, cm_gm_db 25.54 |
+| stability | slow_passives_70c | code 1, gate_errors 0, pm_deg 62.86, gm_db 13.77, cm_pm_deg 59.92, cm_gm_db 24.08 |
+| stability | slow_cold_cm_low | code 2, gate_errors 0, pm_deg 64.49, gm_db 11.74, cm_pm_deg 60.46, cm_gm_db 25.53 |
+| stability | slow_cold_cm_high | code 2, gate_errors 0, pm_deg 64.49, gm_db 11.71, cm_pm_deg 60.47, cm_gm_db 25.52 |
 | startup | slow_cold | code 2, gate_errors 0, cm_error_mv 2.873 |
 | startup | fast_hot_low | code 13, gate_errors 0, cm_error_mv 9.949 |
 | startup | slow_fast_passives | code 13, gate_errors 0, cm_error_mv 7.274 |
@@ -184,25 +188,25 @@ You drive vref through the port's 100 ohm. Each further 100 ohm of reference imp
 | startup | slow_passives_70c | code 1, gate_errors 0, cm_error_mv 4.957 |
 | startup | slow_cold_cm_low | code 2, gate_errors 0, cm_error_mv 4.221 |
 | startup | slow_cold_cm_high | code 2, gate_errors 0, cm_error_mv 2.868 |
-| startup_latched | slow_cold | code 2, gate_errors 0, held_cm_mv 491.3, cm_error_mv 2.873 |
-| startup_latched | fast_hot_low | code 13, gate_errors 0, held_cm_mv 362.5, cm_error_mv 9.95 |
-| startup_latched | slow_fast_passives | code 13, gate_errors 0, held_cm_mv 451.7, cm_error_mv 7.274 |
-| startup_latched | fast_slow_passives | code 2, gate_errors 0, held_cm_mv 421, cm_error_mv 1.951 |
-| startup_latched | slow_passives_70c | code 1, gate_errors 0, held_cm_mv 420.8, cm_error_mv 4.961 |
-| startup_latched | slow_cold_cm_low | code 2, gate_errors 0, held_cm_mv 474.5, cm_error_mv 4.22 |
-| startup_latched | slow_cold_cm_high | code 2, gate_errors 0, held_cm_mv 499.6, cm_error_mv 2.868 |
+| startup_latched | slow_cold | code 2, gate_errors 0, held_cm_mv 491.1, cm_error_mv 2.873 |
+| startup_latched | fast_hot_low | code 13, gate_errors 0, held_cm_mv 362.5, cm_error_mv 9.951 |
+| startup_latched | slow_fast_passives | code 13, gate_errors 0, held_cm_mv 451.7, cm_error_mv 7.275 |
+| startup_latched | fast_slow_passives | code 2, gate_errors 0, held_cm_mv 420.9, cm_error_mv 1.951 |
+| startup_latched | slow_passives_70c | code 1, gate_errors 0, held_cm_mv 420.7, cm_error_mv 4.96 |
+| startup_latched | slow_cold_cm_low | code 2, gate_errors 0, held_cm_mv 475.2, cm_error_mv 4.218 |
+| startup_latched | slow_cold_cm_high | code 2, gate_errors 0, held_cm_mv 499.9, cm_error_mv 2.869 |
 
-The opamp, opamp_headroom, comparator_offset, bank_switch, replica_capacitance and tuner benches take no input common mode, so their slow_cold_cm_low and slow_cold_cm_high figures equal slow_cold's. The ladder bench holds code 7 without tuning. Every filter bench reaches done, and the tuned cutoff, stopband, peaking and both loop margins meet their rows at every crossing.
+The opamp, opamp_headroom, comparator_offset, bank_switch, replica_capacitance and tuner benches take no input common mode, so their slow_cold_cm_low and slow_cold_cm_high figures equal slow_cold's. The ladder bench holds code 7 without tuning. Every filter bench reaches done, and the tuned cutoff, stopband, peaking, both loop margins and the gain margin meet their rows at every crossing. The least gain margin is 10.76 dB, at fast_slow_passives on op-amp 1, where the signed-off op-amp kept 3.99 dB.
 
 The figures below miss a limit or a budget of the plan at a crossing. Each stands in `signoff/pending`.
 
 | Bench | Crossing | Figure | Limit |
 |---|---|---|---|
 | opamp_headroom | fast_hot_low | headroom_mv -8.6 mV, first-stage NMOS loads | the plan's 50 mV |
-| opamp | fast_hot_low, slow_fast_passives | gbw_mhz 208 and 201, dc_gain_db 41.9 at fast_hot_low, inv_a_real_pct -0.43% there | the plan's 300 MHz, 55 dB and 0.33% |
-| stability | slow_fast_passives | cm_pm_deg 51.5 deg | cm_phase_margin's 50 deg is met, the plan's 55 deg is not |
+| opamp | every crossing | gbw_mhz 138 to 248, dc_gain_db 41.9 at fast_hot_low, inv_a_real_pct up to 0.58% (slow_passives_70c) | the plan's 300 MHz, 55 dB and 0.33% |
+| stability | slow_fast_passives | cm_pm_deg 50.5 deg | cm_phase_margin's 50 deg is met, the plan's 55 deg is not |
 
-The differential loops keep a gain margin of 4.0 dB at fast_slow_passives and 4.9 dB at slow_cold (stability bench, op-amp 1, whose loop gain stays within 3 dB of unity from its crossing near 200 MHz to about 560 MHz). No row of the specification reads the gain margin, so it is stated here for your own loop budget.
+@CASCADE_CROSSING@
 
 ## Monte Carlo
 
