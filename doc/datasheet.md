@@ -1,8 +1,10 @@
-# Datasheet of the self-tuned 4 MHz elliptic low-pass filter
+# Datasheet of the self-tuned 4 MHz elliptic channel-select filter
 
-The filter is a fully differential third-order elliptic active-RC section on IHP SG13G2, with 0.1 dB of passband ripple, a transmission zero near 8.4 MHz and a -3 dB cutoff of 4 MHz. It simulates a doubly terminated LC ladder with three leapfrog integrators (the CMMB elliptic filter paper, Section 2). Every integrator capacitor and both C2 coupling capacitors are 4-bit binary cap_cmim banks, C = C0 + n dC, with dC at 3.25% and C0 at 0.772 of the value at code 7. A tuning loop sets the code from an RC replica and the 24 MHz reference clock after each start.
+The filter is an eighth-order elliptic low-pass filter on IHP SG13G2: a fully differential third-order active-RC section followed in cascade by a fifth-order section, both tuned by one loop (the CMMB elliptic filter paper, Section 2). The third-order section sets the -3 dB cutoff of 4 MHz with 0.1 dB of passband ripple and a transmission zero near 8.4 MHz, and the fifth-order section adds at least 70 dB of attenuation from 8 to 20 MHz, with its zeros at 8.1 and 12.5 MHz. Each section simulates a doubly terminated LC ladder with leapfrog integrators. Every integrator capacitor and every coupling capacitor is a 4-bit binary cap_cmim bank, C = C0 + n dC, with dC at 3.25% and C0 at 0.772 of the value at code 7. A tuning loop sets the one code for every bank of both sections from an RC replica and the 24 MHz reference clock after each start.
 
-Every figure on this page names the bench, corner and commit that made it. Each figure also says where it comes from. Filter figures come from transistors with the op-amp extracted from its layout (capacitance only, parallel fingers merged) and every other block on the schematic, with the kit's junction areas and estimated wire loads, unless a line names the schematic alone. The section Op-amp layout holds the extracted op-amp by itself, the section Logic the SAR's routed layout, and the section Behavioural model the Verilog-A model.
+You use the eighth-order filter through `spice/lpf8_top.spice`, signed off by `signoff/cascade.toml`. The third-order section alone has its own top level, `spice/lpf_top.spice`, with the same ports, and is signed off by `signoff/lpf.toml` against the specification's locked limits. Most sections of this page describe the third-order section and the tuning loop, which the cascade shares. The section Fifth-order section describes what the cascade adds.
+
+Every figure on this page names the bench, corner and commit that made it. Each figure also says where it comes from. Filter figures come from transistors with every op-amp extracted from its layout (capacitance only, parallel fingers merged) and every other block on the schematic, with the kit's junction areas and estimated wire loads, unless a line names the schematic alone. The section Op-amp layout holds the extracted op-amp by itself, the section Logic the SAR's routed layout, and the section Behavioural model the Verilog-A model.
 
 ## Operating conditions
 
@@ -18,15 +20,42 @@ Every figure on this page names the bench, corner and commit that made it. Each 
 
 ## Normal operation
 
-After power-up, hold rst_n low until the supply and ibias are settled, then release it. The held code is 0 while rst_n is low, which puts the cutoff at 5.24 MHz at typical (the model bench's transistor filter at code 0, tt, commit 64cad5d, extracted op-amp). A rising edge of start, taken after a two-flop synchronizer on clk, begins a search, so hold start high for at least two reference periods. Each of the four bits takes 12 reference periods: 2 to discharge the replica capacitor, 8 to charge it through the replica resistor from vref, 1 to compare the replica voltage with a fixed fraction of vref, and 1 to update the trial code. done rises 50 or 51 periods after start (50.6 periods, 2.109 us, tune bench at tt, commit 4bba5b7), and the held code on code<3:0> then drives every bank. The code stays until the next start or reset.
+After power-up, hold rst_n low until the supply and ibias are settled, then release it. The held code is 0 while rst_n is low, which puts the third-order section's cutoff at 5.25 MHz at typical (the model bench's transistor filter at code 0, tt, commit 562638c, extracted op-amp). A rising edge of start, taken after a two-flop synchronizer on clk, begins a search, so hold start high for at least two reference periods. Each of the four bits takes 12 reference periods: 2 to discharge the replica capacitor, 8 to charge it through the replica resistor from vref, 1 to compare the replica voltage with a fixed fraction of vref, and 1 to update the trial code. done rises 50 or 51 periods after start (50.6 periods, 2.109 us, tune bench at tt, commit 4bba5b7), and the held code on code<3:0> then drives every bank. The code stays until the next start or reset.
 
 The comparator decides whether the replica's RC is below the target t/RC near 1 at the end of the 333 ns window. The replica's fixed capacitance is C0 - dC/2, less the comparator's input, so that the search rounds to the nearest code. The filter banks are 0.9% larger than the replica's copy, which centres the tuned cutoff at typical against the op-amps' gain at 4 MHz and the parasitics.
 
 ![Tuning search at tt](plots/search.png)
 
-The plot shows one search at tt: the replica node against the comparator threshold, and the trial code below. Each label gives the bit under test, the trial code, the replica node less the threshold at the latch edge, and whether the bit was kept. Bit 3 is cleared at -5.8 mV, and bits 2, 1 and 0 are kept at +35.9, +14.7 and +4.6 mV, which holds code 7. The plot is made by `make plots` (search bench of `benches/datasheet.toml`, tt, no mismatch, commit 64cad5d, extracted op-amp).
+The plot shows one search at tt: the replica node against the comparator threshold, and the trial code below. Each label gives the bit under test, the trial code, the replica node less the threshold at the latch edge, and whether the bit was kept. Bit 3 is cleared at -5.7 mV, and bits 2, 1 and 0 are kept at +35.5, +14.6 and +4.6 mV, which holds code 7. The plot is made by `make plots` (search bench of `benches/datasheet.toml`, tt, no mismatch, commit 562638c, extracted op-amp).
 
 ## Performance
+
+### Eighth-order filter
+
+All rows below come from `signoff run signoff/cascade.toml` at commit @CASCADE_COMMIT@, with all eight op-amps extracted. Rows with mismatch ran 10 fixed seeds at each of tt, slow (ss, 1.08 V, 125 C, passives wcs) and fast (ff, 1.32 V, -40 C, passives bcs). Every row is the project's own, with the limits of the plan's table of the cascade's rows. The verdict was SIGNOFF PASS.
+
+| Quantity | Limit | tt | Worst | Bench |
+|---|---|---|---|---|
+| -3 dB cutoff error after tuning | within ±5% | -1.07 to -0.77% | -4.37% at fast, seed 6 (code 15) | cascade_ac |
+| Stopband, least attenuation 8 to 20 MHz | at least 70 dB | 77.68 dB | 77.02 dB at slow | cascade_ac |
+| Passband peaking below 3.6 MHz | at most 0.6 dB | 0.048 dB | 0.463 dB at slow | cascade_ac |
+| IM3, tones of 100 mV peak at 1 and 1.2 MHz | at most -60 dBc | -81.8 dBc | -68.7 dBc at fast | cascade_im3 |
+| Input-referred noise at 1 MHz | at most 60 nV/rtHz | 55.7 nV/rtHz | | cascade_noise |
+| Differential loop phase margin, each of the eight op-amps | at least 50 deg | 59.6 deg | 57.5 deg at fast | cascade_stability |
+| Common-mode loop phase margin, each of the eight op-amps | at least 50 deg | 57.2 deg | 54.2 deg at fast | cascade_stability |
+| Differential loop gain margin, each of the eight op-amps | at least 10 dB | 13.45 dB | 11.91 dB at fast | cascade_stability |
+| Supply power, tuning loop running | at most 8.0 mW | 7.60 mW | | cascade_power |
+| Output common-mode error after a 5 us supply ramp | at most 50 mV | 3.5 mV | 7.3 mV at slow | cascade_startup |
+| The same, with the third-order section started latched near vdd | at most 50 mV | 3.5 mV | 7.3 mV at slow | cascade_startup_latched |
+| Bank gates that disagree with the held code | 0 | 0 | 0 at every corner | cascade_ac |
+| Cutoff error, stretch | within ±3% | -1.07 to -0.77% | missed at slow, +3.86 to +4.17% in every seed, and at fast seed 6, -4.37% | cascade_ac |
+| IM3, stretch | at most -70 dBc | -81.8 dBc | | cascade_im3 |
+
+The tt column gives the worst of the ten seeds at tt where the row has mismatch. The cutoff, stopband and peaking rows read one AC response after each search, in the cascade_ac bench. At fast the cascade's gain falls from DC all the way to 3.6 MHz, so the peaking reads 0 dB in every seed.
+
+At fast the loop holds code 14 in nine seeds and code 15 in seed 6, whose cutoff lies a code step below the others (-4.37% against -2.31 to -2.51%). The cutoff at slow sits 4% high in every seed. The third-order section is +1.9% there, and the fifth-order section's main pole pair, of Q 4.03, lifts the band edge further with the op-amps' larger phase lag at slow, which the code cannot take out because it scales frequency only. The design notes keep the attempts at it. The stretch row stays unmet and is listed in `signoff/pending`.
+
+### Third-order section
 
 All rows below come from `signoff run signoff/lpf.toml` inside one clean-clone run of `.ci/run` at commit 8f9c873, with the extracted op-amp. Rows with mismatch ran 10 fixed seeds at each of tt, slow (ss, 1.08 V, 125 C, passives wcs) and fast (ff, 1.32 V, -40 C, passives bcs). The verdict was SIGNOFF PASS.
 
@@ -50,7 +79,97 @@ The noise figure is an estimate from .noise, because the tuning loop is clocked 
 
 ![Input-referred noise after tuning at tt](plots/noise.png)
 
-The density comes from the noise_sweep bench of `benches/datasheet.toml`, a .noise run from 1 kHz to 10 MHz at 40 points a decade after a tuning search (tt, no mismatch, commit 64cad5d, extracted op-amp), and is drawn by `make plots`. It includes the two 100 ohm source resistors. It reads 50.5 nV/rtHz at 100 kHz and 34.7 nV/rtHz at 1 MHz. Over the passband it integrates to 85.2 uV rms from 1 kHz to 4 MHz, and to 80.3 uV rms from 100 kHz to 4 MHz. Above the passband the input-referred density rises, because the gain falls towards the transmission zero near 8.4 MHz.
+The density comes from the noise_sweep bench of `benches/datasheet.toml`, a .noise run from 1 kHz to 10 MHz at 40 points a decade after a tuning search (tt, no mismatch, commit 562638c, extracted op-amp), and is drawn by `make plots`. It includes the two 100 ohm source resistors. It reads 50.5 nV/rtHz at 100 kHz and 34.7 nV/rtHz at 1 MHz. Over the passband it integrates to 85.5 uV rms from 1 kHz to 4 MHz, and to 80.6 uV rms from 100 kHz to 4 MHz. Above the passband the input-referred density rises, because the gain falls towards the transmission zero near 8.4 MHz.
+
+## Fifth-order section
+
+The fifth-order section in `spice/lpf5.spice` simulates a doubly terminated ladder of shunt C1, series L2 with C2 across it, shunt C3, series L4 with C4 across it and shunt C5, with five leapfrog integrators built like those of the third-order section. C2 and C4 are cross-coupled capacitor banks, between the outputs of integrators 1 and 3 and of integrators 3 and 5. Its input resistors are R/2 a side, which makes its DC gain 0 dB and loads the third-order section's outputs with 9.6 kohm differential, close to the 10 kohm of that port. Integrators 2 and 4 have only their L bank as feedback, so two 0.84 pF capacitors across each of their pairs of virtual grounds take their feedback factor down, as in the third-order section's integrator 2. The top level `spice/lpf8_top.spice` joins the two sections, the tuner, both bias blocks and the vcm divider, with the ports of `spice/lpf_top.spice`.
+
+### Prototype and banks
+
+`sizing/ladder_banks.py` fits the ladder to a fifth-order elliptic response of 0.1 dB ripple and 55 dB of stopband with its ripple edge at 4.2 MHz, so that the section loses nothing at 4 MHz and the cascade's cutoff stays the third-order section's. You rerun it with `make sizing`, and `sizing/ladder_banks.py --write` writes the bank cells from it.
+
+| Element | Prototype value, R = 1, ripple edge 1 rad/s |
+|---|---|
+| C1 | 0.9456 |
+| L2 | 1.1018 |
+| C2, across L2 | 0.2429 |
+| C3 | 1.7612 |
+| L4 | 1.2783 |
+| C4, across L4 | 0.0878 |
+| C5 | 1.0761 |
+
+The transmission zeros lie at 8.119 and 12.539 MHz, and the pole pairs at 3.559 MHz (Q 0.99) and 4.538 MHz (Q 4.03). The lower zero comes first, in the branch of L2.
+
+The op-amps' phase lag at 3 to 5 MHz lifts the gain of a pole pair of Q 4.03 near the band edge, and the shared code cannot correct it, because it scales frequency only (design review C1). So the script fits each bank with the op-amp's two-pole gain in every integrator, fitted at tt at the section's bias (A0 554, poles at 0.570 and 7.81 MHz, opamp_gain bench at 8 uA, commit eb2bfd6, extracted op-amp), and then makes every bank 5% larger, which moves the section's peak down at slow. Each bank is built of one unit capacitor, 3.25% of its value at code 7: 23 fixed units and a trim capacitor, and bits of 1, 2, 4 and 8 units, as in the third-order banks.
+
+| Bank | Capacitor at code 7, ideal integrators | Capacitor at code 7, fitted and +5% | Unit capacitor | Code 0 to 15 |
+|---|---|---|---|---|
+| bank5_c1, C1 + C2 | 4.691 pF | 4.206 pF | 136.9 fF | 3.248 to 5.301 pF |
+| bank5_l2, L2 | 4.349 pF | 7.583 pF | 246.8 fF | 5.855 to 9.558 pF |
+| bank5_c3, C2 + C3 + C4 | 8.257 pF | 6.178 pF | 201.1 fF | 4.771 to 7.787 pF |
+| bank5_l4, L4 | 5.046 pF | 5.523 pF | 179.8 fF | 4.265 to 6.962 pF |
+| bank5_c5, C4 + C5 | 4.594 pF | 3.012 pF | 98.0 fF | 2.326 to 3.796 pF |
+| bank5_c2, C2 coupling | 0.959 pF | 0.621 pF | 20.2 fF | 0.479 to 0.782 pF |
+| bank5_c4, C4 coupling | 0.347 pF | 0.386 pF | 12.6 fF | 0.298 to 0.486 pF |
+
+Every bit's switch is sized for R_on C of 0.124 ns at tt. The script also prints the cascade's figures from the same linear model, with ideal and with fitted op-amps (commit 562638c, not a transistor run):
+
+| Op-amps in the model | Cutoff | Peaking below 3.6 MHz | Least attenuation, 8 to 20 MHz |
+|---|---|---|---|
+| Ideal | 4.004 MHz | 0.002 dB | 86.4 dB |
+| Fitted at tt | 4.012 MHz | 0.180 dB | 73.5 dB |
+| Fitted at slow | 4.175 MHz | 0.730 dB | 67.5 dB |
+| Fitted at fast | 3.910 MHz | 0 dB | 76.5 dB |
+
+The model holds both sections at code 7 with no parasitics, and it is harsher at slow than the transistors, which read 0.46 dB of peaking and 77.0 dB of stopband there with the loop's code. The design notes keep the fits that came before this one.
+
+### Bias and power
+
+The bias block `cells/bias5.spice` mirrors the bias cell's reference diode into one output for each of the five op-amps, 6.4 um of its 8 um at the same 4 um length. Each fifth-order op-amp then runs at 8 uA, 0.80 of the third-order section's 10 uA, inside the plan's 0.75 (noise and Q) to 0.89 (power).
+
+| Part | Power at tt, tuning loop running | Run |
+|---|---|---|
+| Third-order section, tuning loop, bias and vcm divider | @THIRD_POWER@ mW | power bench of `signoff/lpf.toml`, tt, @THIRD_POWER_RUN@ |
+| Fifth-order section and its bias, the difference | @FIFTH_POWER@ mW | |
+| Eighth-order filter | 7.60 mW | cascade_power bench, tt, commit @CASCADE_COMMIT@ |
+
+The SAR logic's switching power of the section Logic adds 55.9 uW during a search.
+
+### Noise of each section
+
+The cascade_noise bench runs .noise twice after the search: once at the cascade's output and once at the third-order section's output, both input-referred. The fifth-order section's share is the rest, because the third-order section's gain is 0 dB at 1 MHz (tt, commit @CASCADE_COMMIT@, extracted op-amps).
+
+| Part | Input-referred density at 1 MHz | Share of the noise power |
+|---|---|---|
+| Third-order section | 34.70 nV/rtHz | 39% |
+| Fifth-order section | 43.58 nV/rtHz | 61% |
+| Eighth-order filter | 55.71 nV/rtHz | |
+
+The plan's budget was 35 and 45 nV/rtHz, 57 nV/rtHz in all.
+
+### Response
+
+![Tuned eighth-order filter at three corners](plots/cascade_response.png)
+
+The plot is made and written by `make plots` (cascade_tune bench at tt, slow and fast, no mismatch, commit 562638c, extracted op-amps). The tuned cutoffs are 3.966, 4.164 and 3.908 MHz, with 77.77, 77.07 and 78.40 dB of stopband. At every corner the least attenuation from 8 to 20 MHz lies between the upper zero and 20 MHz.
+
+### Start-up
+
+The cascade_startup bench ramps the supply, ibias and vref over 5 us, as the third-order section's startup bench does. The cascade_startup_latched bench starts the third-order section's op-amps latched, with their outputs near vdd, and holds the input common mode at the supply for 1 us, so the fifth-order section's inputs see the latched section's outputs. Neither section stays latched (commit @CASCADE_COMMIT@, extracted op-amps).
+
+| Bench | Corner | Code | Third-order output common mode, held | Fifth-order output common mode, then | Error at the end, third-order | Error at the end, fifth-order |
+|---|---|---|---|---|---|---|
+| cascade_startup | tt | 7 | | | 3.5 mV | 3.0 mV |
+| cascade_startup | slow | 1 | | | 7.3 mV | 6.0 mV |
+| cascade_startup | fast | 14 | | | 1.9 mV | 1.6 mV |
+| cascade_startup_latched | tt | 7 | 1178 mV | 469 mV | 3.5 mV | 3.0 mV |
+| cascade_startup_latched | slow | 1 | 1059 mV | 476 mV | 7.3 mV | 6.0 mV |
+| cascade_startup_latched | fast | 14 | 1297 mV | 435 mV | 1.9 mV | 1.6 mV |
+
+### Planted fault
+
+The cascade's configuration applies `tests/faults/c4_coupling_straight.patch` to a copy, which wires the C4 coupling bank into integrator 5 straight where it must be crossed. The row cascade_function, the nominal stopband at every corner, catches it: 67.39 dB at slow against the 70 dB limit, and 67.97 and 68.40 dB at tt and fast (signoff run at commit @CASCADE_COMMIT@), against 77.07 to 78.40 dB without the fault.
 
 ## Tuning over corners and crossings
 
@@ -75,15 +194,15 @@ The tune bench also reads the replica node's capacitance at codes 0, 7 and 15 be
 
 ![Tuned response at three corners](plots/response_corners.png)
 
-The plot is made and written by `make plots` (tune bench at tt, 25 C, slow, 125 C, and fast, -40 C, no mismatch, commit 64cad5d, extracted op-amp). The tuned cutoffs are 4.015, 4.076 and 4.044 MHz, with 29.46, 29.27 and 29.58 dB of stopband.
+The plot is made and written by `make plots` (tune bench at tt, 25 C, slow, 125 C, and fast, -40 C, no mismatch, commit 562638c, extracted op-amp). The tuned cutoffs are 4.005, 4.085 and 4.022 MHz, with 29.21, 28.94 and 29.38 dB of stopband.
 
-`make plots` also runs the tune bench at each of tt, slow and fast with the temperature set to -40, 25 and 125 C (`--at temp=-40,25,125`). Process, supply and passives stay those of the corner. The table gives the held code and the cutoff error of each run (no mismatch, commit 64cad5d, extracted op-amp).
+`make plots` also runs the tune bench at each of tt, slow and fast with the temperature set to -40, 25 and 125 C (`--at temp=-40,25,125`). Process, supply and passives stay those of the corner. The table gives the held code and the cutoff error of each run (no mismatch, commit 562638c, extracted op-amp).
 
 | Corner | -40 C | 25 C | 125 C |
 |---|---|---|---|
-| tt | 7, +1.16% | 7, +0.39% | 6, +1.68% |
-| slow | 2, +0.29% | 2, -0.40% | 1, +1.90% |
-| fast | 14, +1.09% | 14, +0.30% | 13, +0.26% |
+| tt | 7, +0.79% | 7, +0.12% | 6, +1.60% |
+| slow | 2, +0.14% | 2, -0.43% | 1, +2.13% |
+| fast | 14, +0.55% | 14, -0.16% | 13, -0.07% |
 
 ![Tuned code against corner and temperature](plots/codes.png)
 
@@ -206,32 +325,57 @@ The figures below miss a limit or a budget of the plan at a crossing. Each stand
 | opamp | every crossing | gbw_mhz 138 to 248, dc_gain_db 41.9 at fast_hot_low, inv_a_real_pct up to 0.58% (slow_passives_70c) | the plan's 300 MHz, 55 dB and 0.33% |
 | stability | slow_fast_passives | cm_pm_deg 50.5 deg | cm_phase_margin's 50 deg is met, the plan's 55 deg is not |
 
-@CASCADE_CROSSING@
+### Eighth-order filter
+
+The table below holds the cascade's figures of `make crossing CROSSING_BENCHES=cascade_tune,cascade_ac,cascade_stability CROSSING_JOBS=8` at commit 562638c, with all eight op-amps extracted. The cascade_ac bench reads the same response as cascade_tune and printed the same figures at every crossing, so its rows are left out.
+
+| Bench | Crossing | Figures |
+|---|---|---|
+| cascade_tune | slow_cold | code 2, t_done_ns 2109, gate_errors 0, fc_mhz 3.97, fc_error_pct -0.7392, dc_gain_db -0.2361, peaking_db 0.04745, stopband_db 78.37 |
+| cascade_tune | fast_hot_low | code 13, t_done_ns 2109, gate_errors 0, fc_mhz 3.994, fc_error_pct -0.1433, dc_gain_db -0.7481, peaking_db 0.0859, stopband_db 76.63 |
+| cascade_tune | slow_fast_passives | code 13, t_done_ns 2109, gate_errors 0, fc_mhz 4.067, fc_error_pct 1.669, dc_gain_db -0.3806, peaking_db 0.1924, stopband_db 76.26 |
+| cascade_tune | fast_slow_passives | code 2, t_done_ns 2109, gate_errors 0, fc_mhz 3.868, fc_error_pct -3.296, dc_gain_db -0.3953, peaking_db 0, stopband_db 78.84 |
+| cascade_tune | slow_passives_70c | code 1, t_done_ns 2109, gate_errors 0, fc_mhz 4.132, fc_error_pct 3.294, dc_gain_db -0.3476, peaking_db 0.2233, stopband_db 77.8 |
+| cascade_tune | slow_cold_cm_low | code 2, t_done_ns 2109, gate_errors 0, fc_mhz 3.97, fc_error_pct -0.7451, dc_gain_db -0.2377, peaking_db 0.04749, stopband_db 78.38 |
+| cascade_tune | slow_cold_cm_high | code 2, t_done_ns 2109, gate_errors 0, fc_mhz 3.971, fc_error_pct -0.7332, dc_gain_db -0.2345, peaking_db 0.04746, stopband_db 78.37 |
+| cascade_stability | slow_cold | code 2, t_done_ns 2109, gate_errors 0, pm_deg 64.16, gm_db 11.66, cm_pm_deg 61.05, cm_gm_db 25.09 |
+| cascade_stability | fast_hot_low | code 13, t_done_ns 2109, gate_errors 0, pm_deg 56.84, gm_db 15.44, cm_pm_deg 53.34, cm_gm_db 19.5 |
+| cascade_stability | slow_fast_passives | code 13, t_done_ns 2109, gate_errors 0, pm_deg 55.78, gm_db 15.71, cm_pm_deg 51.95, cm_gm_db 19.14 |
+| cascade_stability | fast_slow_passives | code 2, t_done_ns 2109, gate_errors 0, pm_deg 64.61, gm_db 10.7, cm_pm_deg 62.72, cm_gm_db 25.17 |
+| cascade_stability | slow_passives_70c | code 1, t_done_ns 2109, gate_errors 0, pm_deg 62.92, gm_db 13.79, cm_pm_deg 60.31, cm_gm_db 23.7 |
+| cascade_stability | slow_cold_cm_low | code 2, t_done_ns 2109, gate_errors 0, pm_deg 64.16, gm_db 11.68, cm_pm_deg 61.05, cm_gm_db 25.09 |
+| cascade_stability | slow_cold_cm_high | code 2, t_done_ns 2109, gate_errors 0, pm_deg 64.16, gm_db 11.65, cm_pm_deg 61.05, cm_gm_db 25.09 |
+
+Every run reaches done, and the cutoff, stopband, peaking and the three loop margins meet the cascade's rows at every crossing. The cutoff spans -3.30% at fast_slow_passives to +3.29% at slow_passives_70c, and the least gain margin is 10.70 dB at fast_slow_passives. The least common-mode margin, 51.95 deg at slow_fast_passives, meets the 50 deg row but not the plan's 55 deg, as in the third-order section.
 
 ## Monte Carlo
 
-`make montecarlo MONTECARLO_JOBS=8` runs the tune and stability benches with 30 fixed mismatch seeds at each of tt, slow and fast, outside CI, and prints each figure's spread. The run below is at commit 64cad5d, with the 9.6 kohm unit resistor and the extracted op-amp. Every figure of every seed meets its row, and gate_errors is 0 in all 180 runs.
+`make montecarlo MONTECARLO_JOBS=8` runs the third-order section's tune and stability benches with 30 fixed mismatch seeds at each of tt, slow and fast, outside CI, and prints each figure's spread. The run below is at commit 562638c, with the reworked op-amp (9,788 um2) extracted. It took 8 min 35 s with nothing else running. Every figure of every seed meets its row, and gate_errors is 0 in all 180 runs.
 
 | Figure | Corner | Mean | Sigma | Least | Most |
 |---|---|---|---|---|---|
-| Cutoff error | tt | +0.300% | 0.077% | +0.137% | +0.438% |
-| Cutoff error | slow | +1.812% | 0.079% | +1.646% | +1.947% |
-| Cutoff error | fast | +0.842% | 0.613% | -1.425% | +1.141% |
-| Stopband | tt | 29.46 dB | 0.02 dB | 29.42 dB | 29.50 dB |
-| Stopband | slow | 29.27 dB | 0.02 dB | 29.23 dB | 29.30 dB |
-| Stopband | fast | 29.58 dB | 0.02 dB | 29.54 dB | 29.61 dB |
-| Peaking | tt | 0.168 dB | 0.003 dB | 0.159 dB | 0.175 dB |
-| Peaking | slow | 0.293 dB | 0.004 dB | 0.284 dB | 0.302 dB |
-| Peaking | fast | 0.083 dB | 0.008 dB | 0.073 dB | 0.111 dB |
-| Differential phase margin | tt | 64.2 deg | 0.18 deg | 63.7 deg | 64.6 deg |
-| Differential phase margin | slow | 67.4 deg | 0.17 deg | 67.0 deg | 67.7 deg |
-| Differential phase margin | fast | 60.5 deg | 0.19 deg | 60.0 deg | 61.0 deg |
-| Common-mode phase margin | tt | 60.6 deg | 0.52 deg | 59.2 deg | 61.6 deg |
-| Common-mode phase margin | slow | 61.1 deg | 0.43 deg | 60.0 deg | 61.9 deg |
-| Common-mode phase margin | fast | 57.8 deg | 0.62 deg | 56.1 deg | 59.1 deg |
-| Differential gain margin | fast | 6.11 dB | 0.14 dB | 5.75 dB | 6.38 dB |
+| Cutoff error | tt | +0.055% | 0.082% | -0.139% | +0.192% |
+| Cutoff error | slow | +2.060% | 0.087% | +1.852% | +2.209% |
+| Cutoff error | fast | +0.245% | 0.746% | -2.051% | +0.622% |
+| Stopband | tt | 29.21 dB | 0.02 dB | 29.16 dB | 29.26 dB |
+| Stopband | slow | 28.94 dB | 0.02 dB | 28.89 dB | 28.99 dB |
+| Stopband | fast | 29.38 dB | 0.02 dB | 29.33 dB | 29.43 dB |
+| Peaking | tt | 0.227 dB | 0.005 dB | 0.213 dB | 0.235 dB |
+| Peaking | slow | 0.410 dB | 0.006 dB | 0.392 dB | 0.421 dB |
+| Peaking | fast | 0.117 dB | 0.010 dB | 0.103 dB | 0.150 dB |
+| Differential phase margin | tt | 59.95 deg | 0.19 deg | 59.58 deg | 60.34 deg |
+| Differential phase margin | slow | 62.35 deg | 0.16 deg | 62.02 deg | 62.65 deg |
+| Differential phase margin | fast | 57.66 deg | 0.21 deg | 57.23 deg | 58.13 deg |
+| Common-mode phase margin | tt | 57.31 deg | 0.46 deg | 56.36 deg | 58.39 deg |
+| Common-mode phase margin | slow | 57.95 deg | 0.37 deg | 57.22 deg | 58.78 deg |
+| Common-mode phase margin | fast | 54.90 deg | 0.57 deg | 53.73 deg | 56.23 deg |
+| Differential gain margin | tt | 13.58 dB | 0.11 dB | 13.37 dB | 13.86 dB |
+| Differential gain margin | slow | 15.11 dB | 0.09 dB | 14.95 dB | 15.35 dB |
+| Differential gain margin | fast | 12.09 dB | 0.14 dB | 11.85 dB | 12.52 dB |
 
-The code is 7 in every seed at tt and 1 at slow. At fast it is 14 in 28 seeds and 15 in two (mean 14.07), and the seeds at code 15 sit one code step below the others, down to -1.43%. The run did not read how close those seeds' replicas lie to the boundary between the two codes.
+The code is 7 in every seed at tt and 1 at slow. At fast it is 14 in 27 seeds and 15 in three (mean 14.1), and the seeds at code 15 sit one code step below the others, down to -2.05%. Before the op-amp's rework the same run gave a gain margin of 5.75 to 6.38 dB at fast (commit 64cad5d).
+
+The cascade has no Monte Carlo run of its own beyond its sign-off's 10 seeds at each corner, in the section Performance.
 
 ## Current budget
 
@@ -277,39 +421,39 @@ The power row under Performance and the whole-filter row of the current budget c
 
 ## Figures of merit
 
-The figures below hold at tt, with the extracted op-amp and every other block on the schematic. N = 3 is the filter's order, fc the tuned -3 dB cutoff and P the supply power after done, with the tuning loop idle but biased. The dynamic range DR is the rms of one tone at the level that gives -60 dBc IM3, against the integrated input noise from 1 kHz to 4 MHz, as a power ratio. You can rerun every figure with `make merit`.
+The figures below are the third-order section's, at tt, with the extracted op-amp and every other block on the schematic. The eighth-order filter's were not run, because its IM3 at large tones has no record. N = 3 is the section's order, fc the tuned -3 dB cutoff and P the supply power after done, with the tuning loop idle but biased. The dynamic range DR is the rms of one tone at the level that gives -60 dBc IM3, against the integrated input noise from 1 kHz to 4 MHz, as a power ratio. You can rerun every figure with `make merit`.
 
 | Figure | Value | Run |
 |---|---|---|
-| P, supply power after done | 3.377 mW | power bench (idle_mw), tt, commit 64cad5d, extracted op-amp |
-| fc, tuned cutoff | 4.015 MHz, code 7 | tune bench, tt, commit 64cad5d, extracted op-amp |
-| Input noise, 1 kHz to 4 MHz | 85.2 uV rms | noise_sweep bench, tt, commit 64cad5d, extracted op-amp |
-| Tone level for -60 dBc IM3, each tone | 332 mV peak | im3 bench, tt, commit 64cad5d, extracted op-amp |
-| Energy per pole, P/(N fc) | 280 pJ | from the rows above |
-| Dynamic range, DR | 68.8 dB | from the rows above |
-| Figure of merit, P/(N fc DR) | 37.0 aJ | from the rows above |
+| P, supply power after done | 3.377 mW | power bench (idle_mw), tt, commit 562638c, extracted op-amp |
+| fc, tuned cutoff | 4.005 MHz, code 7 | tune bench, tt, commit 562638c, extracted op-amp |
+| Input noise, 1 kHz to 4 MHz | 85.5 uV rms | noise_sweep bench, tt, commit 562638c, extracted op-amp |
+| Tone level for -60 dBc IM3, each tone | 330 mV peak | im3 bench, tt, commit 562638c, extracted op-amp |
+| Energy per pole, P/(N fc) | 281 pJ | from the rows above |
+| Dynamic range, DR | 68.7 dB | from the rows above |
+| Figure of merit, P/(N fc DR) | 37.6 aJ | from the rows above |
 
-The rows above come from `make merit` at commit 64cad5d, which runs the im3 bench at tt with tones of 300, 330 and 360 mV peak each. The 200 and 400 mV points come from `make model-records` at the same commit.
+The rows above come from `make merit` at commit 562638c, with the reworked op-amp, which runs the im3 bench at tt with tones of 300, 330 and 360 mV peak each. The 200 and 400 mV points come from `make model-records` at the same commit.
 
 | Tone, peak each | 200 mV | 300 mV | 330 mV | 360 mV | 400 mV |
 |---|---|---|---|---|---|
-| IM3 | -83.7 dBc | -72.3 dBc | -61.0 dBc | -44.1 dBc | -31.5 dBc |
+| IM3 | -83.6 dBc | -71.1 dBc | -60.2 dBc | -43.8 dBc | -31.2 dBc |
 
-IM3 rises about 2 dB for each dB of tone up to 300 mV, then steeply, as the filter begins to clip. At 400 mV the output held third-order products of 10 to 22 mV near 3 MHz in the 8 kohm design (commit f286699). The level of -60 dBc is interpolated in dB between 330 and 360 mV, so it lies at the onset of clipping and not on the third-order slope. Against the 8 kohm design (34.2 aJ, commit aadea8c) the 9.6 kohm unit resistor raised the integrated noise from 81.8 to 85.2 uV rms. The SAR's switching power is not included.
+IM3 rises about 2 dB for each dB of tone up to 300 mV, then steeply, as the filter begins to clip. At 400 mV the output held third-order products of 10 to 22 mV near 3 MHz in the 8 kohm design (commit f286699). The level of -60 dBc is interpolated in dB between 330 and 360 mV, so it lies at the onset of clipping and not on the third-order slope. Against the 8 kohm design (34.2 aJ, commit aadea8c) the 9.6 kohm unit resistor raised the integrated noise from 81.8 to 85.2 uV rms. The reworked op-amp took the figure of merit from 37.0 aJ (commit 64cad5d) to 37.6 aJ. The SAR's switching power is not included.
 
 ## Area
 
-The passive area is summed from the netlists by `sizing/area.py`, with 24% for MIM enclosure and spacing and an estimated 50% for rppd heads and spacing, and `sizing/mim_array.py` recounts the MIM overhead of each array from the kit's rules. Both run with `make sizing` (commit eeea000). Only the op-amp is drawn (see Op-amp layout).
+The passive area is summed from the netlists by `sizing/area.py`, with 24% for MIM enclosure and spacing and an estimated 50% for rppd heads and spacing, and `sizing/mim_array.py` recounts the MIM overhead of each array from the kit's rules. Both run with `make sizing` (commit 562638c), for the third-order section's top level, the fifth-order section and the eighth-order top level. Only the op-amp is drawn (see Op-amp layout), so every other figure is an estimate.
 
-| Part | Area |
-|---|---|
-| Banks, C2 banks, replica, threshold, vcm divider and unit resistors, 24% MIM overhead | 0.0566 mm2 |
-| The same with the banks drawn as dense arrays on a shared plate | 0.0569 mm2 |
-| The same with the banks placed as the kit's PCells side by side | 0.0629 mm2 |
-| Passives inside the three op-amps | 0.022 mm2 |
-| Drawn op-amp, each (see Op-amp layout) | 9,007 um2 |
+| Part | Third-order section (lpf_top) | Fifth-order section (lpf5) | Eighth-order filter (lpf8_top) |
+|---|---|---|---|
+| Passives outside the op-amps, 24% MIM overhead | 0.0570 mm2 | 0.0671 mm2 | 0.1241 mm2 |
+| The same with the banks drawn as dense arrays on a shared plate | 0.0571 mm2 | 0.0673 mm2 | 0.1244 mm2 |
+| The same with the banks placed as the kit's PCells side by side | 0.0633 mm2 | 0.0757 mm2 | 0.1390 mm2 |
+| Drawn op-amps, 9,788 um2 each | 3, 0.0294 mm2 | 5, 0.0489 mm2 | 8, 0.0783 mm2 |
+| Passives outside the op-amps with the drawn op-amps | 0.0863 mm2 | 0.1160 mm2 | 0.2024 mm2 |
 
-The plan's 0.06 mm2 holds for the passives if you draw the banks as dense arrays. The 9.6 kohm unit resistor brought them there from 0.0664 mm2 at 8 kohm, and costs 1.5 nV/rtHz of input noise (34.70 against 33.16 nV/rtHz at tt, noise bench, extracted op-amp). The design notes keep the attempts.
+The tuner, replica, threshold and vcm divider count once, in the third-order section's column and in the eighth-order column. The fifth-order column holds its section alone, with the four 0.84 pF capacitors across the virtual grounds of integrators 2 and 4 and its input resistors. The plan's 0.06 mm2 for the third-order section's passives holds if you draw the banks as dense arrays. The 9.6 kohm unit resistor brought them there from 0.0664 mm2 at 8 kohm, and costs 1.5 nV/rtHz of input noise (34.70 against 33.16 nV/rtHz at tt, noise bench, extracted op-amp). The design notes keep the attempts.
 
 ## Run time
 
@@ -374,29 +518,31 @@ The transistors stand in one column at the top left, 61.6 um wide and 65.7 um ta
 | Input pair and start-up clamp, with the CMFB error pair beside them | NWell on tail and on ctail, ntap rings one well spacing apart | two rows in common centroid (ABBAAB over BAABBA), the clamp pair beside; the CMFB pair mirrored side by side |
 | First-stage loads with the CMFB diodes, output drivers with the cross-coupled pair | substrate, ptap ring on vss | loads interdigitated with the diodes at the ends, drivers in ABBA order with the cross-coupled pair side by side in the middle |
 
-Every row ends in two dummy fingers on its source net, and its Metal3 rails run over its own diffusion. The resistors lie along x in bands below the transistors, inside a ptap ring, 84.5 by 30.2 um. Each band holds one unit resistor and at most one short resistor (Rz or R1) on its right, R2 has the bottom band to itself, and the p side's bands sit low and the n side's high. The Miller and sensing capacitors lie over the transistors and the resistors, the p side on the left and the n side on the right: CC11 and CC12 at the top, CC21 and CC22 below, the two sensing capacitors at the bottom. A channel of Metal4 spines, one for each net, joins the Metal3 rails of the transistors and resistors and the Metal5 rails of the capacitors. The two sides' nets sit at the two ends of the channel and of each row's rails, which kept the extracted coupling between x1 and x2 at 4.7 fF (opamp bench netlist, fast, commit 1110b5b) against 54.7 fF with the rails in name order (commit bec5711). Every port is labelled on its spine in the top cell, and the substrate has one ground, vss.
+Every row ends in two dummy fingers on its source net, and its Metal3 rails run over its own diffusion. The resistors lie along x in bands below the transistors, inside a ptap ring. Each band holds one unit resistor and at most Rz on its right. R2 and each R1 have bands of their own, each R1's between the two bands of the sensing node cms, where no joined unit-resistor heads pass, and the p side's bands sit low and the n side's high. The Miller and sensing capacitors lie over the transistors and the resistors, the p side on the left and the n side on the right: CC11 and CC12 at the top, CC21 and CC22 below, the two sensing capacitors at the bottom. A channel of Metal4 spines, one for each net, joins the Metal3 rails of the transistors and resistors and the Metal5 rails of the capacitors. The two sides' nets sit at the two ends of the channel and of each row's rails, which kept the extracted coupling between x1 and x2 at 4.7 fF (opamp bench netlist, fast, commit 1110b5b) against 54.7 fF with the rails in name order (commit bec5711). Every port is labelled on its spine in the top cell, and the substrate has one ground, vss.
 
 | Port | Label |
 |---|---|
 | inp, inn, outp, outn, vcm, cms, cmg, ib, vdd, vss | Metal4 (50/25), at the top of the net's spine |
 
-All results below come from commit 28cb0ca. The extracted column is `signoff sim signoff/opamp.toml opamp --corner tt,slow,fast`, on the netlist that Magic extracted (capacitance only), and the schematic column the same bench with `--schematic`. `signoff run signoff/opamp.toml` gave SIGNOFF PASS at the same layout.
+The compensation was reworked for gain margin (design review G1). Rz went from 1.25 kohm to 470 ohm, so that its zero lies above the second pole and the loop gain above it sits near -11 dB, and CC1 and CC2 of 1.79 pF (34.5 um) and R1 of 1.88 kohm bought the phase margin back. The design notes keep the attempts.
+
+The layout results below come from `signoff run signoff/opamp.toml` at commit @OPAMP_COMMIT@, inside the clean-clone run of `.ci/run`. The bench results come from commit 562638c, whose op-amp is the same. The extracted columns are `signoff sim signoff/opamp.toml opamp --corner tt,slow,fast`, on the netlist that Magic extracted (capacitance only), and the schematic columns the same bench with `--schematic`.
 
 | Item | Result |
 |---|---|
-| Drawn area | 91.5 by 98.4 um, 9,007 um2 |
-| DRC, the kit's KLayout deck | 0 errors (density and antenna rules not run) |
-| LVS, Magic and netgen | match |
-| Extracted wiring capacitance, as sign-off sums it | 1,005 fF |
-| Planted fault, CC11 with its plates reversed | caught by LVS |
+| Drawn area | 93.9 by 104.2 um, 9,788 um2 |
+| DRC, the kit's KLayout deck | @OPAMP_DRC@ |
+| LVS, Magic and netgen | @OPAMP_LVS@ |
+| Extracted wiring capacitance, as sign-off sums it | @OPAMP_WIRING@ |
+| Planted fault, CC11 with its plates reversed | @OPAMP_FAULT@ |
 
-| Corner | Phase margin, extracted | Phase margin, schematic | Loaded GBW, extracted | Loaded GBW, schematic |
-|---|---|---|---|---|
-| tt | 57.9 deg | 60.6 deg | 321 MHz | 409 MHz |
-| slow | 62.7 deg | 65.6 deg | 212 MHz | 261 MHz |
-| fast | 51.7 deg | 53.6 deg | 417 MHz | 533 MHz |
+| Corner | Phase margin, extracted | Phase margin, schematic | Gain margin, extracted | Gain margin, schematic | Loaded GBW, extracted | Loaded GBW, schematic |
+|---|---|---|---|---|---|---|
+| tt | 56.3 deg | 57.9 deg | 12.8 dB | 12.8 dB | 181 MHz | 198 MHz |
+| slow | 59.1 deg | 60.7 deg | 14.5 dB | 14.7 dB | 125 MHz | 135 MHz |
+| fast | 52.5 deg | 54.0 deg | 11.3 dB | 11.2 dB | 242 MHz | 270 MHz |
 
-The limit is 50 degrees at every corner (opamp bench, op-amp alone in the heaviest lossy integrator with its next stage as load). The wiring takes about a fifth of the loaded GBW, and the plan's 300 MHz at slow is not met (see the pending list).
+The limit is 50 degrees at every corner (opamp bench, op-amp alone in the heaviest lossy integrator with its next stage as load). The wiring takes about a tenth of the loaded GBW. The rework traded GBW for gain margin: before it the extracted op-amp had 321, 212 and 417 MHz and 57.9, 62.7 and 51.7 deg at tt, slow and fast (commit 28cb0ca). The plan's 300 MHz is not met at any corner (see the pending list). At 7.5 and 8.9 uA, either side of the fifth-order section's 8 uA, the op-amp alone keeps at least 51.8 deg and 11.7 dB at fast (opamp bench on Magic's netlist, commit b6396f9). The design notes hold the table at each bias.
 
 ![Op-amp layout](plots/opamp_layout.png)
 
@@ -442,72 +588,72 @@ An instance is a line such as `nfilter inp inn outp outn vcm code0 code1 code2 c
 
 The model bench (`benches/model.sh`, run by `signoff sim signoff/lpf.toml model`) simulates the blocks at the corner through the configured netlist, with the op-amp extracted, fits the parameters, and runs the model and the transistor filter at every code with the same port load. It prints fc_error_pct, the largest cutoff difference over the 16 codes, so that the code which the loop chooses is among them without a tuning search. It also prints the model's own cutoff, peaking and stopband at its code nearest 4 MHz, which the row model_cutoff of the project's own holds within the specification's ±5%. One corner takes about 16 s of CPU time on this machine.
 
-The runs below are `make model-records` (the corners part, `--out build/model-records/corners`) at commit 64cad5d. The model column comes from the model fitted at that corner, and the transistor column from the same bench's filter deck, with the extracted op-amp and the banks, resistors and bias from the schematic, at the same code. The transistors' peaking and stopband come from the tune bench of the clean-clone sign-off run at commit 8f9c873 (no mismatch), which chose the same codes.
+The runs below are `make model-records` (the corners part, `--out build/model-records/corners`) at commit 562638c, with the reworked op-amp. The model column comes from the model fitted at that corner, and the transistor column from the same bench's filter deck, with the extracted op-amp and the banks, resistors and bias from the schematic, at the same code. The transistors' peaking and stopband come from the tune bench of `make plots` at the same commit (no mismatch), which chose the same codes.
 
 | Corner | fc_error_pct, worst code | Model's code nearest 4 MHz | Model cutoff | Transistor cutoff, same code | Model peaking, transistors | Model stopband, transistors |
 |---|---|---|---|---|---|---|
-| tt | 0.54% (code 1) | 7 | 3.995 MHz | 4.015 MHz | 0.17, 0.17 dB | 29.9, 29.5 dB |
-| slow | 0.75% (code 0) | 1 | 4.045 MHz | 4.075 MHz | 0.30, 0.29 dB | 29.9, 29.3 dB |
-| fast | 0.41% (code 15) | 14 | 4.035 MHz | 4.043 MHz | 0.11, 0.08 dB | 29.9, 29.6 dB |
+| tt | 0.29% (code 12) | 7 | 3.995 MHz | 4.004 MHz | 0.26, 0.23 dB | 28.9, 29.2 dB |
+| slow | 0.40% (code 12) | 1 | 4.071 MHz | 4.084 MHz | 0.47, 0.41 dB | 27.3, 28.9 dB |
+| fast | 0.33% (code 12) | 14 | 4.010 MHz | 4.022 MHz | 0.13, 0.11 dB | 29.3, 29.4 dB |
 
 The limit of model_agreement is 3%. The model's code nearest 4 MHz is the code that the loop chose in the tune bench at each of the three corners (7, 1 and 14).
 
 | Fitted parameter | tt | slow | fast |
 |---|---|---|---|
 | r_unit | 9.599 kohm | 10.771 kohm | 8.565 kohm |
-| c13_fixed, c13_unit | 4.601 pF, 194.2 fF | 5.060 pF, 213.4 fF | 4.143 pF, 175.0 fF |
-| l2_fixed, l2_unit | 4.354 pF, 183.7 fF | 4.789 pF, 201.9 fF | 3.920 pF, 165.6 fF |
-| c2_fixed, c2_unit | 538.9 fF, 22.91 fF | 592.6 fF, 25.08 fF | 488.7 fF, 20.61 fF |
+| c13_fixed, c13_unit | 4.647 pF, 196.0 fF | 5.111 pF, 215.5 fF | 4.184 pF, 176.7 fF |
+| l2_fixed, l2_unit | 4.398 pF, 185.6 fF | 4.836 pF, 203.9 fF | 3.959 pF, 167.2 fF |
+| c2_fixed, c2_unit | 544.3 fF, 23.14 fF | 598.5 fF, 25.34 fF | 493.5 fF, 20.83 fF |
 | c_cross2 | 1.671 pF | 1.838 pF | 1.504 pF |
 | gain_dc | 695 | 411 | 917 |
-| pole1_hz, pole2_hz | 0.648, 10.5 MHz | 0.696, 9.7 MHz | 0.705, 11.8 MHz |
-| op-amp fit, worst magnitude error from 2 to 8 MHz | 5.6% | 6.4% | 4.5% |
+| pole1_hz, pole2_hz | 0.564, 7.75 MHz | 0.597, 7.38 MHz | 0.624, 8.54 MHz |
+| op-amp fit, worst magnitude error from 2 to 8 MHz | 7.3% | 7.6% | 6.4% |
 
-No bank strays more than 1.6 fF from its straight line at any code.
+No bank strays more than 1.6 fF from its straight line at any code. The reworked op-amp's second pole lies lower than the first op-amp's (10.5 MHz at tt, commit 64cad5d), and its two-pole fit is a little worse.
 
 ### Response at every code
 
-Cutoff of the model and of the transistors at each code, from the same run.
+Cutoff of the model and of the transistors at each code, from the same run (commit 562638c).
 
 | Code | tt model | tt transistors | slow model | slow transistors | fast model | fast transistors |
 |---|---|---|---|---|---|---|
-| 0 | 5.213 MHz | 5.241 MHz | 4.222 MHz | 4.254 MHz | 6.485 MHz | 6.485 MHz |
-| 1 | 4.994 MHz | 5.021 MHz | 4.045 MHz | 4.075 MHz | 6.214 MHz | 6.225 MHz |
-| 2 | 4.794 MHz | 4.819 MHz | 3.882 MHz | 3.910 MHz | 5.965 MHz | 5.972 MHz |
-| 3 | 4.610 MHz | 4.634 MHz | 3.732 MHz | 3.759 MHz | 5.734 MHz | 5.751 MHz |
-| 4 | 4.438 MHz | 4.460 MHz | 3.594 MHz | 3.618 MHz | 5.522 MHz | 5.524 MHz |
-| 5 | 4.280 MHz | 4.302 MHz | 3.465 MHz | 3.489 MHz | 5.326 MHz | 5.337 MHz |
-| 6 | 4.133 MHz | 4.152 MHz | 3.346 MHz | 3.367 MHz | 5.142 MHz | 5.151 MHz |
-| 7 | 3.995 MHz | 4.015 MHz | 3.234 MHz | 3.255 MHz | 4.971 MHz | 4.989 MHz |
-| 8 | 3.866 MHz | 3.883 MHz | 3.131 MHz | 3.149 MHz | 4.811 MHz | 4.809 MHz |
-| 9 | 3.747 MHz | 3.763 MHz | 3.033 MHz | 3.051 MHz | 4.661 MHz | 4.668 MHz |
-| 10 | 3.633 MHz | 3.649 MHz | 2.941 MHz | 2.958 MHz | 4.521 MHz | 4.526 MHz |
-| 11 | 3.527 MHz | 3.542 MHz | 2.855 MHz | 2.871 MHz | 4.388 MHz | 4.403 MHz |
-| 12 | 3.427 MHz | 3.441 MHz | 2.774 MHz | 2.789 MHz | 4.263 MHz | 4.265 MHz |
-| 13 | 3.332 MHz | 3.347 MHz | 2.697 MHz | 2.712 MHz | 4.146 MHz | 4.156 MHz |
-| 14 | 3.242 MHz | 3.256 MHz | 2.624 MHz | 2.638 MHz | 4.035 MHz | 4.043 MHz |
-| 15 | 3.157 MHz | 3.171 MHz | 2.556 MHz | 2.569 MHz | 3.930 MHz | 3.946 MHz |
+| 0 | 5.244 MHz | 5.251 MHz | 4.255 MHz | 4.268 MHz | 6.485 MHz | 6.493 MHz |
+| 1 | 5.019 MHz | 5.026 MHz | 4.071 MHz | 4.084 MHz | 6.219 MHz | 6.227 MHz |
+| 2 | 4.812 MHz | 4.820 MHz | 3.902 MHz | 3.916 MHz | 5.962 MHz | 5.970 MHz |
+| 3 | 4.624 MHz | 4.632 MHz | 3.749 MHz | 3.761 MHz | 5.736 MHz | 5.745 MHz |
+| 4 | 4.445 MHz | 4.455 MHz | 3.604 MHz | 3.618 MHz | 5.505 MHz | 5.515 MHz |
+| 5 | 4.284 MHz | 4.294 MHz | 3.473 MHz | 3.486 MHz | 5.317 MHz | 5.326 MHz |
+| 6 | 4.134 MHz | 4.143 MHz | 3.351 MHz | 3.363 MHz | 5.128 MHz | 5.137 MHz |
+| 7 | 3.995 MHz | 4.004 MHz | 3.237 MHz | 3.249 MHz | 4.964 MHz | 4.974 MHz |
+| 8 | 3.861 MHz | 3.872 MHz | 3.130 MHz | 3.142 MHz | 4.776 MHz | 4.792 MHz |
+| 9 | 3.740 MHz | 3.751 MHz | 3.031 MHz | 3.043 MHz | 4.638 MHz | 4.651 MHz |
+| 10 | 3.625 MHz | 3.635 MHz | 2.937 MHz | 2.949 MHz | 4.494 MHz | 4.507 MHz |
+| 11 | 3.519 MHz | 3.528 MHz | 2.851 MHz | 2.861 MHz | 4.371 MHz | 4.382 MHz |
+| 12 | 3.416 MHz | 3.426 MHz | 2.768 MHz | 2.779 MHz | 4.231 MHz | 4.245 MHz |
+| 13 | 3.321 MHz | 3.331 MHz | 2.690 MHz | 2.700 MHz | 4.124 MHz | 4.135 MHz |
+| 14 | 3.230 MHz | 3.240 MHz | 2.617 MHz | 2.627 MHz | 4.010 MHz | 4.022 MHz |
+| 15 | 3.146 MHz | 3.155 MHz | 2.548 MHz | 2.557 MHz | 3.915 MHz | 3.924 MHz |
 
 ### Cutoff drift after a tune at 25 C
 
-The search runs once, and rppd moves with temperature while cap_cmim does not (design review F10). The runs below hold code 7, the code nearest 4 MHz at 25 C, from -40 to 125 C at tt and 1.2 V: `make model-records` (the drift part, `--at temp=...`, `--out build/model-records/drift`) at commit 64cad5d. Both columns of drift come from the same bench, the model refitted to its blocks at each temperature and the transistor filter at code 7.
+The search runs once, and rppd moves with temperature while cap_cmim does not (design review F10). The runs below hold code 7, the code nearest 4 MHz at 25 C, from -40 to 125 C at tt and 1.2 V: `make model-records` (the drift part, `--at temp=...`, `--out build/model-records/drift`) at commit 562638c. Both columns of drift come from the same bench, the model refitted to its blocks at each temperature and the transistor filter at code 7.
 
 | Temperature | Model cutoff | Error from 4 MHz | Drift from 25 C, model | Drift from 25 C, transistors | Model code nearest 4 MHz there |
 |---|---|---|---|---|---|
-| -40 C | 4.0291 MHz | +0.73% | +0.86% | +0.76% | 7 |
-| -15 C | 4.0180 MHz | +0.45% | +0.58% | +0.51% | 7 |
-| 0 C | 4.0100 MHz | +0.25% | +0.38% | +0.34% | 7 |
-| 25 C | 3.9949 MHz | -0.13% | +0.00% | +0.00% | 7 |
-| 50 C | 3.9777 MHz | -0.56% | -0.43% | -0.41% | 7 |
-| 75 C | 3.9580 MHz | -1.05% | -0.92% | -0.87% | 7 |
-| 100 C | 3.9352 MHz | -1.62% | -1.49% | -1.40% | 7 |
-| 125 C | 3.9043 MHz | -2.39% | -2.27% | -2.05% | 6 |
+| -40 C | 4.0240 MHz | +0.60% | +0.73% | +0.68% | 7 |
+| -15 C | 4.0147 MHz | +0.37% | +0.50% | +0.47% | 7 |
+| 0 C | 4.0078 MHz | +0.20% | +0.33% | +0.31% | 7 |
+| 25 C | 3.9948 MHz | -0.13% | +0.00% | +0.00% | 7 |
+| 50 C | 3.9794 MHz | -0.52% | -0.39% | -0.37% | 7 |
+| 75 C | 3.9615 MHz | -0.96% | -0.83% | -0.79% | 7 |
+| 100 C | 3.9403 MHz | -1.49% | -1.36% | -1.28% | 7 |
+| 125 C | 3.9112 MHz | -2.22% | -2.09% | -1.92% | 6 |
 
-From a tune at 25 C the cutoff moves +0.86% at -40 C and -2.27% at 125 C on the model (+0.76% and -2.05% on the transistors). The slope grows with temperature: the 50 C from 75 to 125 C move the model's cutoff 1.35%. So run a search after each power-up, and again whenever the die temperature has moved more than 50 C since the last search. Between searches the drift then stays within 1.4%, and with the worst tuned error recorded on this page (+2.81% at slow_passives_70c) the cutoff stays within 4.3% of 4 MHz. These runs cover tt alone; the drift at the slow and fast corners was not run.
+From a tune at 25 C the cutoff moves +0.73% at -40 C and -2.09% at 125 C on the model (+0.68% and -1.92% on the transistors). The slope grows with temperature: the 50 C from 75 to 125 C move the model's cutoff 1.26%. So run a search after each power-up, and again whenever the die temperature has moved more than 50 C since the last search. Between searches the drift then stays within 1.3%, and with the worst tuned error of the third-order section recorded on this page (+2.88% at slow_passives_70c) the cutoff stays within 4.2% of 4 MHz. The eighth-order filter's drift was not run. Its worst tuned error, -4.37% at fast and -40 C, leaves 0.63% to the -5% limit, which this tt drift of the third-order section would use up on warming by about 55 C. So search the eighth-order filter again after each move of 25 C, until its own drift is run. These runs cover tt alone; the drift at the slow and fast corners was not run.
 
 ### IM3 against tone amplitude
 
-`make model-im3` (also the last step of `make model-records`) fits the op-amps' cubic term from the transistor filter at tt with two 100 mV tones at the model's code nearest 4 MHz (7), runs the model with tones of 1 and 1.2 MHz at that code, and runs the im3 bench on the transistors at the tone amplitudes listed. Both take the worse third-order product over the last 5 us of a 7 us transient (a second transient with the held code after the search, on the transistors), and the model runs again with its distortion terms off, which gives the numerical floor of its transient. The target fails when the model lies more than 3 dB from the transistors at 50, 100 or 200 mV. The figures come from `make model-im3` at commit a69c3ed, with the reworked op-amp extracted.
+`make model-im3` (also the last step of `make model-records`) fits the op-amps' cubic term from the transistor filter at tt with two 100 mV tones at the model's code nearest 4 MHz (7), runs the model with tones of 1 and 1.2 MHz at that code, and runs the im3 bench on the transistors at the tone amplitudes listed. Both take the worse third-order product over the last 5 us of a 7 us transient (a second transient with the held code after the search, on the transistors), and the model runs again with its distortion terms off, which gives the numerical floor of its transient. The target fails when the model lies more than 3 dB from the transistors at 50, 100 or 200 mV. The figures come from `make model-im3` at commit 562638c (the same as at commit a69c3ed), with the reworked op-amp extracted.
 
 | Tone amplitude, each | Model | Model's floor | Transistors | Model less transistors |
 |---|---|---|---|---|

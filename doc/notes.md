@@ -173,7 +173,7 @@ The fifth-order section follows the third-order section on the same held code. I
 
 ### Time of the cascade's configuration
 
-The configuration must run in 12 minutes on 8 cores. One run of each bench at tt, timed by the wall clock while two or three other runs shared the machine, gave the table below. The search transient takes a 5 ns step and the tones a 4 ns step, each read against 2 ns.
+The plan budgets 12 minutes on 8 cores for the configuration. One run of each bench at tt, timed by the wall clock while two or three other runs shared the machine, gave the table below. The search transient takes a 5 ns step and the tones a 4 ns step, each read against 2 ns.
 
 | Bench | Run at tt | Runs in the configuration |
 |---|---|---|
@@ -186,7 +186,9 @@ The configuration must run in 12 minutes on 8 cores. One run of each bench at tt
 | cascade_startup_latched | 200 s | 3 |
 | fault c4_coupling_straight | as cascade_ac | 3 |
 
-That is about 11,000 CPU seconds, 23 minutes on 8 cores at this load, against the 12 minutes asked. The first cascade tune run, with the machine lightly loaded, took 63 s at 2 ns, half of the 130 s above, so an unloaded run may come near 12 minutes; until a whole run is timed the configuration stands as over its time. The cutoff rows read the ac bench, which saves 30 runs. A stability bench that also wrote the response would save 30 more, about 6 minutes, but would merge the two benches that the plan keeps apart.
+That is about 11,000 CPU seconds, 23 minutes on 8 cores at this load, against the plan's 12 minutes. The first cascade tune run, with the machine lightly loaded, took 63 s at 2 ns, half of the 130 s above, so an unloaded run may come near 12 minutes; until a whole run is timed the configuration stands as over its time. The cutoff rows read the ac bench, which saves 30 runs. A stability bench that also wrote the response would save 30 more, about 6 minutes, but would merge the two benches that the plan keeps apart.
+
+A whole `signoff run signoff/cascade.toml` at commit 562638c, with nothing else running, took 9 min 26 s: 520 s for the rows and 46 s for the planted fault, with 67 minutes of CPU time, and ended in SIGNOFF PASS. The time of the loaded runs above came from the load.
 
 ## Layout
 
