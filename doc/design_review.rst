@@ -111,7 +111,7 @@ The plan was reviewed by reading and arithmetic before any design work, and agai
      - The signed-off differential loops kept 3.99 dB of gain margin at fast_slow_passives (op-amp 1), 4.9 dB at slow_cold and 5.75 to 6.38 dB at fast over 30 seeds, because Rz's zero near 170 MHz held the loop gain within 3 dB of unity from 230 to 565 MHz.
      - serious
      - Rz falls from 1.25 kohm to 470 ohm, so the stretch above its zero sits near -11 dB and the zero lies above the second pole, and CC1, CC2 (1.79 pF) and R1 (1.88 kohm) buy the phase margin back. The op-amp is drawn again (9,788 um2). Both configurations hold a gain-margin row of the project's own, at least 10 dB at every corner with 10 seeds: ``gain_margin`` in ``signoff/lpf.toml`` and ``cascade_gain_margin`` in ``signoff/cascade.toml``. The attempts are in the design notes.
-     - The stability bench prints gm_db for every op-amp, and ``gain_margin`` reads its least at tt, slow and fast with 10 seeds in every sign-off run. ``make crossing`` at commit 0abf259 reads at least 10.76 dB (fast_slow_passives) at every crossing, and ``make montecarlo`` the spread over 30 seeds (datasheet, sections Crossings and Monte Carlo).
+     - The stability bench prints gm_db for every op-amp, and ``gain_margin`` reads its least at tt, slow and fast with 10 seeds in every sign-off run. ``make crossing`` at commit 0abf259 reads at least 10.76 dB (fast_slow_passives) at every crossing, and ``make montecarlo`` at commit 562638c at least 13.37, 14.95 and 11.85 dB at tt, slow and fast over 30 seeds (datasheet, sections Crossings and Monte Carlo, extracted op-amp).
    * - G2
      - The specification's fifth-order section in cascade was not built, and ``signoff/pending`` did not list it.
      - moderate
@@ -126,7 +126,7 @@ The plan was reviewed by reading and arithmetic before any design work, and agai
      - The fifth-order section's main pole pair has Q 4.03, so the op-amps' phase lag at 3 to 5 MHz lifts its gain near the band edge, which the shared code can't correct: +6.9% of cascade cutoff at slow and 0.71 dB of peaking at 0.75 bias, as planned.
      - serious
      - ``sizing/ladder_banks.py`` fits the fifth-order banks with the op-amp's two-pole gain at tt at 0.80 of the bias in every integrator, and makes every fifth-order bank 5% larger, which centres the cascade's cutoff between slow and fast. It prints the section's gain at 4 MHz at tt, slow and fast and the ideal cascade's figures beside the fitted one's.
-     - The sizing script (make sizing), and the cascade rows ``cascade_cutoff`` and ``cascade_peaking`` at tt, slow and fast with 10 seeds in every sign-off run of ``signoff/cascade.toml``. ``make crossing`` runs the cascade's tune, ac and stability benches at every crossing, slow_passives_70c among them.
+     - The sizing script (make sizing), and the cascade rows ``cascade_cutoff`` and ``cascade_peaking`` at tt, slow and fast with 10 seeds in every sign-off run of ``signoff/cascade.toml``. ``make crossing`` runs the cascade's tune, ac and stability benches at every crossing, slow_passives_70c among them. ``signoff run signoff/cascade.toml`` at commit 562638c reads a cutoff of +3.86 to +4.17% at slow and down to -4.37% at fast, and at most 0.46 dB of peaking (extracted op-amps), so the ±5% row is met and the ±3% stretch row is not.
    * - C2
      - The plan put the signed-off op-amp unchanged into the fifth-order section and added gain-margin rows that every seed at fast missed by 3.6 dB or more.
      - serious

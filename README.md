@@ -41,10 +41,16 @@ The eighth-order filter's top level is `spice/lpf8_top.spice` and is signed off 
 
 You need the tools of this machine (ngspice 45 with d_cosim, Icarus Verilog 13, OpenVAF, Yosys, OpenROAD with the flow scripts in `$FLOW_HOME`, KLayout, Magic and Netgen, Python 3 with NumPy) and the project's sign-off command `signoff`, which judges every figure against the specification. `signoff` is a tool the project needs, not part of it. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails is listed in `signoff/pending`.
 
-To tune the filter at the typical corner, print the code and the cutoff, and draw the response to `build/response_tt.png`, run:
+To tune the third-order section at the typical corner, print the code and the cutoff, and draw its response to `build/response_tt.png`, run:
 
 ```
 make tune
+```
+
+`make tune` also builds the op-amp's extracted netlist and the filter's model, which every configuration loads. Then, to tune the eighth-order filter at the typical corner and print its code, cutoff, peaking and stopband, run:
+
+```
+signoff sim signoff/cascade.toml cascade_tune --corner tt --samples 0
 ```
 
 To run the tests and the whole sign-off, which is the test command of CI, run:
@@ -60,10 +66,10 @@ Other targets run records that are too long for CI, each written into the datash
 | Target | What it does |
 |---|---|
 | `make layout` | draws the op-amp into `build/gds/opamp.gds` and its picture |
-| `make plots` | the datasheet's plots of the tuned response, the code, the search and the noise |
-| `make merit` | energy per pole, dynamic range and figure of merit |
-| `make crossing` | every block bench and the filter benches at each crossing of `benches/crossing.toml` |
-| `make montecarlo` | the tune and stability benches with 30 seeds at tt, slow and fast |
+| `make plots` | the datasheet's plots of the tuned response of the third-order section and of the cascade, the code, the search and the noise |
+| `make merit` | the third-order section's energy per pole, dynamic range and figure of merit |
+| `make crossing` | every block bench, the third-order section's filter benches and the cascade's tune, ac and stability benches at each crossing of `benches/crossing.toml` |
+| `make montecarlo` | the third-order section's tune and stability benches with 30 seeds at tt, slow and fast |
 | `make model`, `make model-records`, `make model-im3` | the Verilog-A model, its response at every code, its drift and IM3 against tone amplitude |
 | `make flow`, `make logic_power` | the SAR through the kit's stock OpenROAD flow, and its power from the routed netlist |
 
@@ -71,51 +77,80 @@ Every filter bench first runs the tuning search with the SAR in co-simulation, w
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` at commit 8f9c873, which took 707 s on this machine's 8 cores. `signoff run signoff/lpf.toml` and `signoff run signoff/opamp.toml` both ended in SIGNOFF PASS. Every filter figure comes from transistors with the op-amp extracted from its layout (capacitance only, parallel fingers merged) and every other block on the schematic; sign-off prints such rows as met on the schematic, because the other blocks have no layout. Rows with mismatch ran 10 fixed seeds at each corner. The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, 125 C, rppd and cap_cmim wcs) and fast (ff, 1.32 V, -40 C, bcs).
+The figures below come from one clean-clone run of `.ci/run` at commit e13202f, which took 1288 s (21.5 minutes) on this machine's 8 cores with nothing else running. `signoff run` ended in SIGNOFF PASS for `signoff/cascade.toml`, `signoff/lpf.toml` and `signoff/opamp.toml`. Every filter figure comes from transistors with every op-amp extracted from its layout (capacitance only, parallel fingers merged) and every other block on the schematic; sign-off prints such rows as met on the schematic, because the other blocks have no layout. Rows with mismatch ran 10 fixed seeds at each corner. The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, 125 C, rppd and cap_cmim wcs) and fast (ff, 1.32 V, -40 C, bcs).
+
+### Eighth-order filter
+
+Every row of `signoff/cascade.toml` is the project's own, with the limits of the plan. The cutoff, stopband and peaking rows read one AC response after each search, in the cascade_ac bench.
 
 | Row | Limit | Bench | tt | Worst, corner | Status |
 |---|---|---|---|---|---|
-| function_typical, cutoff error | within ±5% | tune | +0.39% (code 7) | | met |
-| function, cutoff error | within ±5% | tune | +0.39% | +1.90%, slow (code 1) | met |
-| cutoff, with mismatch | within ±5% | tune | +0.18 to +0.40% | +1.92%, slow | met |
-| stopband, 8 to 20 MHz | at least 24 dB | ac | 29.46 to 29.48 dB | 29.26 dB, slow | met |
-| peaking below 3.6 MHz | at most 0.6 dB | ac | 0.17 dB | 0.30 dB, slow | met |
-| im3, two 100 mV tones | at most -60 dBc | im3 | -91.3 to -90.8 dBc | -77.3 dBc, fast | met |
-| noise at 1 MHz | at most 60 nV/rtHz | noise | 34.6 to 34.8 nV/rtHz | | met |
-| phase_margin, differential | at least 50 deg | stability | 63.7 deg | 60.0 deg, fast | met |
-| cm_phase_margin | at least 50 deg | stability | 60.0 deg | 57.2 deg, fast | met |
-| power, tuning loop running | at most 4.5 mW | power | 3.31 to 3.40 mW | | met |
+| cascade_cutoff, with mismatch | within ±5% | cascade_ac | -1.07 to -0.77% (code 7) | -4.37%, fast, seed 6 (code 15) | met |
+| cascade_stopband, 8 to 20 MHz | at least 70 dB | cascade_ac | 77.68 to 77.86 dB | 77.02 dB, slow | met |
+| cascade_peaking below 3.6 MHz | at most 0.6 dB | cascade_ac | 0.027 to 0.048 dB | 0.463 dB, slow | met |
+| cascade_im3, two 100 mV tones | at most -60 dBc | cascade_im3 | -81.8 dBc | -68.7 dBc, fast | met |
+| cascade_noise at 1 MHz | at most 60 nV/rtHz | cascade_noise | 55.7 nV/rtHz | | met |
+| cascade_phase_margin, eight op-amps | at least 50 deg | cascade_stability | 59.6 deg | 57.5 deg, fast | met |
+| cascade_cm_phase_margin, eight op-amps | at least 50 deg | cascade_stability | 57.2 deg | 54.2 deg, fast | met |
+| cascade_gain_margin, eight op-amps | at least 10 dB | cascade_stability | 13.45 dB | 11.91 dB, fast | met |
+| cascade_power, tuning loop running | at most 8.0 mW | cascade_power | 7.60 mW | | met |
+| cascade_startup, output common-mode error | at most 50 mV | cascade_startup | 3.5 mV | 7.3 mV, slow | met |
+| startup_latched, third-order section latched | at most 50 mV | cascade_startup_latched | 3.5 mV | 7.3 mV, slow | met |
+| gate_levels | 0 | cascade_ac | 0 | 0 at every corner | met |
+| cascade_function, nominal stopband | at least 70 dB | cascade_ac | 77.77 dB | 77.07 dB, slow | met |
+| cascade_cutoff_stretch | within ±3% | cascade_ac | -1.07 to -0.77% | +4.17%, slow; -4.37%, fast | missed (stretch, pending) |
+| cascade_im3_stretch | at most -70 dBc | cascade_im3 | -81.8 dBc | | met (stretch) |
+
+The planted fault c4_coupling_straight, the C4 coupling bank wired straight into integrator 5, fails cascade_function with 67.39 dB at slow. The fifth-order section's op-amps run at 8 uA, 0.80 of the third-order section's bias.
+
+### Third-order section
+
+The rows marked as the project's own are the project's; every other row is the specification's, with its locked limits. The last row comes from `signoff/opamp.toml`.
+
+| Row | Limit | Bench | tt | Worst, corner | Status |
+|---|---|---|---|---|---|
+| function_typical, cutoff error | within ±5% | tune | +0.12% (code 7) | | met |
+| function, cutoff error | within ±5% | tune | +0.12% | +2.13%, slow (code 1) | met |
+| cutoff, with mismatch | within ±5% | tune | -0.08 to +0.19% | +2.21%, slow | met |
+| stopband, 8 to 20 MHz | at least 24 dB | ac | 29.19 to 29.25 dB | 28.92 dB, slow | met |
+| peaking below 3.6 MHz | at most 0.6 dB | ac | 0.22 to 0.23 dB | 0.42 dB, slow | met |
+| im3, two 100 mV tones | at most -60 dBc | im3 | -91.6 to -90.9 dBc | -77.3 dBc, fast | met |
+| noise at 1 MHz | at most 60 nV/rtHz | noise | 34.7 to 34.8 nV/rtHz | | met |
+| phase_margin, differential | at least 50 deg | stability | 59.7 deg | 57.4 deg, fast | met |
+| cm_phase_margin | at least 50 deg | stability | 56.6 deg | 54.0 deg, fast | met |
+| power, tuning loop running | at most 4.5 mW | power | 3.26 to 3.44 mW | | met |
 | startup, output common-mode error | at most 50 mV | startup | 3.5 mV | 7.3 mV, slow | met |
-| model_agreement, model against transistors | within 3% | model | 0.54% | 0.75%, slow | met |
+| model_agreement, model against transistors | within 3% | model | 0.29% | 0.40%, slow | met |
 | logic_bench, failed checks | 0 | sar_bench | 0 of 102 cases | | met |
 | logic_reset, unknown outputs | 0 | sar_reset | 0 of 1968 checks | | met |
 | route_violations | 0 | sar_flow | 0 | | met |
 | setup_slack, slow and fast, 5% derate | at least 0 ns | sar_flow | 3.03 ns | | met |
 | hold_slack, slow and fast, 5% derate | at least 0 ns | sar_flow | 0.19 ns | | met |
-| cutoff_stretch | within ±3% | tune | +0.18 to +0.40% | +1.92%, slow | met (stretch) |
-| im3_stretch | at most -70 dBc | im3 | -91.2 dBc | | met (stretch) |
+| cutoff_stretch | within ±3% | tune | -0.08 to +0.19% | +2.21%, slow | met (stretch) |
+| im3_stretch | at most -70 dBc | im3 | -91.1 dBc | | met (stretch) |
+| gain_margin, project's own | at least 10 dB | stability | 13.50 dB | 12.00 dB, fast | met |
 | gate_levels, project's own | 0 | tune | 0 | 0 at every corner | met |
 | startup_latched, project's own | at most 50 mV | startup_latched | 3.5 mV | 7.3 mV, slow | met |
 | opamp_headroom, project's own | at least 50 mV | opamp_headroom | 169 mV | 66.7 mV, slow | met |
-| model_cutoff, project's own | within ±5% | model | -0.13% | +1.12%, slow | met |
-| opamp.toml phase margin, op-amp alone, extracted | at least 50 deg | opamp | 57.9 deg | 51.7 deg, fast | met |
+| model_cutoff, project's own | within ±5% | model | -0.13% | +1.77%, slow | met |
+| opamp.toml phase margin, op-amp alone, extracted | at least 50 deg | opamp | 56.3 deg | 52.5 deg, fast | met |
 
-The same run caught every planted fault: sar_inverted_decision (logic_bench, 102 failures), bank_c13_fixed_units_lost (model_cutoff, +5.65% at fast), code_reversed (function_typical, -18.6%), comparator_stuck_low (function_typical, +31.1%), c2_bit_cut (gate_levels, 2 at fast), and in the op-amp's configuration miller_plates_reversed (LVS). The op-amp's layout has 0 DRC errors, matches its schematic and takes 9,007 um2. A clean clone of commit c46bce5, which changes only the search plot's reading, its test and documents, passed `.ci/run` again in 636 s with every row figure the same.
+The same run caught every planted fault: sar_inverted_decision (logic_bench, 102 failures), bank_c13_fixed_units_lost (model_cutoff, +5.48% at fast), code_reversed (function_typical, -19.0%), comparator_stuck_low (function_typical, +31.3%), c2_bit_cut (gate_levels, 2 at fast), c4_coupling_straight in the cascade's configuration (cascade_function, 67.39 dB at slow), and in the op-amp's configuration miller_plates_reversed (LVS). The op-amp's layout, with its compensation reworked for gain margin, has 0 DRC errors, matches its schematic and takes 9,788 um2.
 
-`signoff/pending` lists what is still open, all of it the project's own items and none a row of the specification: the op-amp's headroom at one crossing and its gain, bandwidth, noise and common-mode margin budgets. The datasheet in `doc/datasheet.md` has the corners, crossings, Monte Carlo spreads, the model and the logic, and `doc/design_review.rst` the design review with the test that covers each case.
+`signoff/pending` lists what is still open, all of it the project's own items and none a row of the specification: the cascade's stretch cutoff row, the op-amp's headroom at one crossing and its gain, bandwidth, noise and common-mode margin budgets. The datasheet in `doc/datasheet.md` has the fifth-order section, the corners, crossings, Monte Carlo spreads, the model and the logic, and `doc/design_review.rst` the design review with the test that covers each case.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf blocks, one subcircuit a file |
-| `spice/` | the filter section, the tuner and the top level |
+| `spice/` | the two filter sections, the tuner and the two top levels |
 | `rtl/` | the tuning search and its co-simulation wrapper |
 | `flow/` | the SAR's run through the stock OpenROAD flow and its power estimate |
-| `model/` | the filter's Verilog-A model |
+| `model/` | the third-order section's Verilog-A model |
 | `layout/` | the op-amp's layout script, its finger merge and its picture |
 | `benches/` | ngspice decks; `benches/include/` holds the fixture and the tuning run that every filter bench shares |
 | `measure/` | measurements, model fits and plots, with their tests in `tests/` |
 | `sizing/` | gm/ID tables (`make gmid`), the op-amp and bank sizing and the area estimates (`make sizing`) |
-| `signoff/` | the configuration, the copy of the specification's limits and the pending list |
+| `signoff/` | the configurations, the copies of the specification's limits and the pending list |
 | `doc/` | datasheet, design review table and design notes |

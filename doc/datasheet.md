@@ -22,7 +22,7 @@ Every figure on this page names the bench, corner and commit that made it. Each 
 
 After power-up, hold rst_n low until the supply and ibias are settled, then release it. The held code is 0 while rst_n is low, which puts the third-order section's cutoff at 5.25 MHz at typical (the model bench's transistor filter at code 0, tt, commit 562638c, extracted op-amp). A rising edge of start, taken after a two-flop synchronizer on clk, begins a search, so hold start high for at least two reference periods. Each of the four bits takes 12 reference periods: 2 to discharge the replica capacitor, 8 to charge it through the replica resistor from vref, 1 to compare the replica voltage with a fixed fraction of vref, and 1 to update the trial code. done rises 50 or 51 periods after start (50.6 periods, 2.109 us, tune bench at tt, commit 4bba5b7), and the held code on code<3:0> then drives every bank. The code stays until the next start or reset.
 
-The comparator decides whether the replica's RC is below the target t/RC near 1 at the end of the 333 ns window. The replica's fixed capacitance is C0 - dC/2, less the comparator's input, so that the search rounds to the nearest code. The filter banks are 0.9% larger than the replica's copy, which centres the tuned cutoff at typical against the op-amps' gain at 4 MHz and the parasitics.
+The comparator decides whether the replica's RC is below the target t/RC near 1 at the end of the 333 ns window. The replica's fixed capacitance is C0 - dC/2, less the comparator's input, so that the search rounds to the nearest code. The third-order section's banks are 1.9% larger than the replica's copy, which centres the tuned cutoff at typical against the op-amps' gain at 4 MHz and the parasitics. The fifth-order section's banks are fitted with the op-amps' gain and then made 5% larger, as the section Fifth-order section describes.
 
 ![Tuning search at tt](plots/search.png)
 
@@ -32,7 +32,7 @@ The plot shows one search at tt: the replica node against the comparator thresho
 
 ### Eighth-order filter
 
-All rows below come from `signoff run signoff/cascade.toml` at commit @CASCADE_COMMIT@, with all eight op-amps extracted. Rows with mismatch ran 10 fixed seeds at each of tt, slow (ss, 1.08 V, 125 C, passives wcs) and fast (ff, 1.32 V, -40 C, passives bcs). Every row is the project's own, with the limits of the plan's table of the cascade's rows. The verdict was SIGNOFF PASS.
+All rows below come from `signoff run signoff/cascade.toml` inside one clean-clone run of `.ci/run` at commit e13202f, with all eight op-amps extracted. A run of the same configuration at commit 562638c, whose circuits are the same, gave the same figures. Rows with mismatch ran 10 fixed seeds at each of tt, slow (ss, 1.08 V, 125 C, passives wcs) and fast (ff, 1.32 V, -40 C, passives bcs). Every row is the project's own, with the limits of the plan's table of the cascade's rows. The verdict was SIGNOFF PASS.
 
 | Quantity | Limit | tt | Worst | Bench |
 |---|---|---|---|---|
@@ -53,24 +53,25 @@ All rows below come from `signoff run signoff/cascade.toml` at commit @CASCADE_C
 
 The tt column gives the worst of the ten seeds at tt where the row has mismatch. The cutoff, stopband and peaking rows read one AC response after each search, in the cascade_ac bench. At fast the cascade's gain falls from DC all the way to 3.6 MHz, so the peaking reads 0 dB in every seed.
 
-At fast the loop holds code 14 in nine seeds and code 15 in seed 6, whose cutoff lies a code step below the others (-4.37% against -2.31 to -2.51%). The cutoff at slow sits 4% high in every seed. The third-order section is +1.9% there, and the fifth-order section's main pole pair, of Q 4.03, lifts the band edge further with the op-amps' larger phase lag at slow, which the code cannot take out because it scales frequency only. The design notes keep the attempts at it. The stretch row stays unmet and is listed in `signoff/pending`.
+At fast the loop holds code 14 in nine seeds and code 15 in seed 6, whose cutoff lies a code step below the others (-4.37% against -2.31 to -2.51%). The cutoff at slow sits 4% high in every seed. The third-order section alone is +2.1% there, and the fifth-order section's main pole pair, of Q 4.03, lifts the band edge further with the op-amps' larger phase lag at slow, which the code cannot take out because it scales frequency only. The design notes keep the attempts at it. The stretch row stays unmet and is listed in `signoff/pending`.
 
 ### Third-order section
 
-All rows below come from `signoff run signoff/lpf.toml` inside one clean-clone run of `.ci/run` at commit 8f9c873, with the extracted op-amp. Rows with mismatch ran 10 fixed seeds at each of tt, slow (ss, 1.08 V, 125 C, passives wcs) and fast (ff, 1.32 V, -40 C, passives bcs). The verdict was SIGNOFF PASS.
+All rows below come from `signoff run signoff/lpf.toml` inside one clean-clone run of `.ci/run` at commit e13202f, with the reworked op-amp extracted. Rows with mismatch ran 10 fixed seeds at each of tt, slow (ss, 1.08 V, 125 C, passives wcs) and fast (ff, 1.32 V, -40 C, passives bcs). The verdict was SIGNOFF PASS.
 
 | Quantity | Limit | tt | Worst | Bench |
 |---|---|---|---|---|
-| -3 dB cutoff error after tuning | within ±5% | +0.18 to +0.40% | +1.92% at slow | tune |
-| Stopband, least attenuation 8 to 20 MHz | at least 24 dB | 29.46 dB | 29.26 dB at slow | ac |
-| Passband peaking below 3.6 MHz | at most 0.6 dB | 0.17 dB | 0.30 dB at slow | ac |
-| IM3, tones of 100 mV peak at 1 and 1.2 MHz | at most -60 dBc | -90.8 dBc | -77.3 dBc at fast | im3 |
+| -3 dB cutoff error after tuning | within ±5% | -0.08 to +0.19% | +2.21% at slow | tune |
+| Stopband, least attenuation 8 to 20 MHz | at least 24 dB | 29.19 dB | 28.92 dB at slow | ac |
+| Passband peaking below 3.6 MHz | at most 0.6 dB | 0.23 dB | 0.42 dB at slow | ac |
+| IM3, tones of 100 mV peak at 1 and 1.2 MHz | at most -60 dBc | -90.9 dBc | -77.3 dBc at fast | im3 |
 | Input-referred noise at 1 MHz | at most 60 nV/rtHz | 34.8 nV/rtHz | | noise |
-| Differential loop phase margin, each op-amp in the filter | at least 50 deg | 63.7 deg | 60.0 deg at fast | stability |
-| Common-mode loop phase margin, each op-amp in the filter | at least 50 deg | 60.0 deg | 57.2 deg at fast | stability |
-| Supply power, tuning loop running | at most 4.5 mW | 3.40 mW | | power |
+| Differential loop phase margin, each op-amp in the filter | at least 50 deg | 59.7 deg | 57.4 deg at fast | stability |
+| Common-mode loop phase margin, each op-amp in the filter | at least 50 deg | 56.6 deg | 54.0 deg at fast | stability |
+| Differential loop gain margin, each op-amp in the filter, the project's own row | at least 10 dB | 13.50 dB | 12.00 dB at fast | stability |
+| Supply power, tuning loop running | at most 4.5 mW | 3.44 mW | | power |
 | Output common-mode error after a 5 us supply ramp | at most 50 mV | 3.5 mV | 7.3 mV at slow | startup |
-| Model's cutoff against the transistors | within 3% | 0.54% | 0.75% at slow | model |
+| Model's cutoff against the transistors | within 3% | 0.29% | 0.40% at slow | model |
 | Search time, start to done | 60 periods | 50.6 periods (2.109 us) | | tune |
 
 The tt column gives the worst of the ten seeds at tt where the row has mismatch.
@@ -130,15 +131,15 @@ The bias block `cells/bias5.spice` mirrors the bias cell's reference diode into 
 
 | Part | Power at tt, tuning loop running | Run |
 |---|---|---|
-| Third-order section, tuning loop, bias and vcm divider | @THIRD_POWER@ mW | power bench of `signoff/lpf.toml`, tt, @THIRD_POWER_RUN@ |
-| Fifth-order section and its bias, the difference | @FIFTH_POWER@ mW | |
-| Eighth-order filter | 7.60 mW | cascade_power bench, tt, commit @CASCADE_COMMIT@ |
+| Third-order section, tuning loop, bias and vcm divider | 3.37 mW | power bench of `signoff/lpf.toml`, tt, no mismatch, commit 562638c (`make merit`), extracted op-amp |
+| Fifth-order section and its bias, the difference | 4.23 mW | |
+| Eighth-order filter | 7.60 mW | cascade_power bench, tt, clean-clone sign-off run at commit e13202f, extracted op-amps |
 
 The SAR logic's switching power of the section Logic adds 55.9 uW during a search.
 
 ### Noise of each section
 
-The cascade_noise bench runs .noise twice after the search: once at the cascade's output and once at the third-order section's output, both input-referred. The fifth-order section's share is the rest, because the third-order section's gain is 0 dB at 1 MHz (tt, commit @CASCADE_COMMIT@, extracted op-amps).
+The cascade_noise bench runs .noise twice after the search: once at the cascade's output and once at the third-order section's output, both input-referred. The fifth-order section's share is the rest, because the third-order section's gain is 0 dB at 1 MHz (tt, commit e13202f, extracted op-amps).
 
 | Part | Input-referred density at 1 MHz | Share of the noise power |
 |---|---|---|
@@ -156,7 +157,7 @@ The plot is made and written by `make plots` (cascade_tune bench at tt, slow and
 
 ### Start-up
 
-The cascade_startup bench ramps the supply, ibias and vref over 5 us, as the third-order section's startup bench does. The cascade_startup_latched bench starts the third-order section's op-amps latched, with their outputs near vdd, and holds the input common mode at the supply for 1 us, so the fifth-order section's inputs see the latched section's outputs. Neither section stays latched (commit @CASCADE_COMMIT@, extracted op-amps).
+The cascade_startup bench ramps the supply, ibias and vref over 5 us, as the third-order section's startup bench does. The cascade_startup_latched bench starts the third-order section's op-amps latched, with their outputs near vdd, and holds the input common mode at the supply for 1 us, so the fifth-order section's inputs see the latched section's outputs. Neither section stays latched (commit e13202f, extracted op-amps).
 
 | Bench | Corner | Code | Third-order output common mode, held | Fifth-order output common mode, then | Error at the end, third-order | Error at the end, fifth-order |
 |---|---|---|---|---|---|---|
@@ -169,28 +170,28 @@ The cascade_startup bench ramps the supply, ibias and vref over 5 us, as the thi
 
 ### Planted fault
 
-The cascade's configuration applies `tests/faults/c4_coupling_straight.patch` to a copy, which wires the C4 coupling bank into integrator 5 straight where it must be crossed. The row cascade_function, the nominal stopband at every corner, catches it: 67.39 dB at slow against the 70 dB limit, and 67.97 and 68.40 dB at tt and fast (signoff run at commit @CASCADE_COMMIT@), against 77.07 to 78.40 dB without the fault.
+The cascade's configuration applies `tests/faults/c4_coupling_straight.patch` to a copy, which wires the C4 coupling bank into integrator 5 straight where it must be crossed. The row cascade_function, the nominal stopband at every corner, catches it: 67.39 dB at slow against the 70 dB limit, and 67.97 and 68.40 dB at tt and fast (signoff run at commit e13202f), against 77.07 to 78.40 dB without the fault.
 
 ## Tuning over corners and crossings
 
-Each run below is the tune bench without mismatch, with the extracted op-amp. The first three come from the clean-clone sign-off run at commit 8f9c873. The crossings come from `make crossing` (`benches/crossing.toml`) at commit 9b2c64d, whose circuits are those of 8f9c873.
+Each run below is the tune bench without mismatch, with the reworked op-amp extracted. The first three come from the clean-clone sign-off run at commit e13202f. The crossings come from `make crossing` (`benches/crossing.toml`) at commit 0abf259, whose third-order circuits are those of e13202f.
 
 | Corner | Process, vdd, temperature, passives | Code | Cutoff error | Stopband | Peaking |
 |---|---|---|---|---|---|
-| tt | tt, 1.2 V, 25 C, typical | 7 | +0.39% | 29.46 dB | 0.17 dB |
-| slow | ss, 1.08 V, 125 C, wcs | 1 | +1.90% | 29.27 dB | 0.29 dB |
-| fast | ff, 1.32 V, -40 C, bcs | 14 | +1.09% | 29.58 dB | 0.08 dB |
-| slow_cold | ss, 1.08 V, -40 C, wcs | 2 | +0.29% | 29.54 dB | 0.17 dB |
-| fast_hot_low | ff, 1.08 V, 125 C, bcs | 13 | +0.48% | 29.23 dB | 0.18 dB |
-| slow_fast_passives | ss, 1.08 V, 125 C, bcs | 13 | +1.52% | 29.19 dB | 0.23 dB |
-| fast_slow_passives | ff, 1.32 V, -40 C, wcs | 2 | -0.44% | 29.62 dB | 0.07 dB |
-| slow_passives_70c | tt, 1.2 V, 70 C, wcs | 1 | +2.81% | 29.42 dB | 0.21 dB |
-| slow_cold_cm_low | slow_cold, input common mode -50 mV | 2 | +0.29% | 29.54 dB | 0.17 dB |
-| slow_cold_cm_high | slow_cold, input common mode +50 mV | 2 | +0.30% | 29.54 dB | 0.17 dB |
+| tt | tt, 1.2 V, 25 C, typical | 7 | +0.12% | 29.21 dB | 0.23 dB |
+| slow | ss, 1.08 V, 125 C, wcs | 1 | +2.13% | 28.94 dB | 0.41 dB |
+| fast | ff, 1.32 V, -40 C, bcs | 14 | +0.55% | 29.38 dB | 0.11 dB |
+| slow_cold | ss, 1.08 V, -40 C, wcs | 2 | +0.14% | 29.32 dB | 0.24 dB |
+| fast_hot_low | ff, 1.08 V, 125 C, bcs | 13 | +0.18% | 28.92 dB | 0.24 dB |
+| slow_fast_passives | ss, 1.08 V, 125 C, bcs | 13 | +1.26% | 28.84 dB | 0.30 dB |
+| fast_slow_passives | ff, 1.32 V, -40 C, wcs | 2 | -0.67% | 29.42 dB | 0.12 dB |
+| slow_passives_70c | tt, 1.2 V, 70 C, wcs | 1 | +2.88% | 29.14 dB | 0.30 dB |
+| slow_cold_cm_low | slow_cold, input common mode -50 mV | 2 | +0.14% | 29.32 dB | 0.24 dB |
+| slow_cold_cm_high | slow_cold, input common mode +50 mV | 2 | +0.15% | 29.32 dB | 0.24 dB |
 
-The slow_passives_70c run is the case of design review R2 (RC factor near 1.22). At slow_cold the bank switches keep 350 mV of overdrive, and R_on C of each bit is at most 0.085 ns against 0.2 ns (bank_switch bench, same crossing run, schematic).
+The slow_passives_70c run is the case of design review R2 (RC factor near 1.22). At slow_cold the bank switches keep 350 mV of overdrive, and R_on C of each bit is at most 0.086 ns against 0.2 ns (bank_switch bench, same crossing run, schematic).
 
-The tune bench also reads the replica node's capacitance at codes 0, 7 and 15 beside a filter bank's (design review R4). At tt the replica is 4413, 5754 and 7289 fF against 4604, 5962 and 7514 fF for the bank, a nearly constant offset of -191 to -226 fF: dC/2, the 0.9% pre-distortion and the comparator's input (clean-clone sign-off run at commit 8f9c873). The node sits at its rest level in this reading, not at the threshold, with dis held low for it.
+The tune bench also reads the replica node's capacitance at codes 0, 7 and 15 beside a filter bank's (design review R4). At tt the replica is 4413, 5754 and 7289 fF against 4604, 5962 and 7514 fF for the bank, a nearly constant offset of -191 to -226 fF: dC/2, the 1.9% pre-distortion and the comparator's input (clean-clone sign-off run at commit e13202f). The node sits at its rest level in this reading, not at the threshold, with dis held low for it.
 
 ![Tuned response at three corners](plots/response_corners.png)
 
@@ -210,7 +211,7 @@ The code falls by one step from 25 to 125 C at every corner. rppd's resistance r
 
 ## Start-up
 
-You can ramp the supply, ibias and vref together from 0 V. The startup bench ramps all three over 5 us, with the input common mode at 0.30 of the ramping supply, then releases rst_n and starts a search. The startup_latched bench starts from the state in which the first cut latched, with every op-amp output at vdd - 70 mV and the op-amp inputs at 0.68 vdd, and holds the input common mode at the supply for the first microsecond. In both, done rises and the filter returns to its common mode. The runs below come from the clean-clone sign-off run at commit 8f9c873, with the extracted op-amp.
+You can ramp the supply, ibias and vref together from 0 V. The startup bench ramps all three over 5 us, with the input common mode at 0.30 of the ramping supply, then releases rst_n and starts a search. The startup_latched bench starts from the state in which the first cut latched, with every op-amp output at vdd - 70 mV and the op-amp inputs at 0.68 vdd, and holds the input common mode at the supply for the first microsecond. In both, done rises and the filter returns to its common mode. The runs below are the third-order section's, from the clean-clone sign-off run at commit e13202f, with the reworked op-amp extracted. The section Fifth-order section gives the cascade's.
 
 | Bench | Corner | Code | Output common mode at start | Output common mode with the input at the supply | Output common-mode error at the end |
 |---|---|---|---|---|---|
@@ -381,11 +382,13 @@ The cascade has no Monte Carlo run of its own beyond its sign-off's 10 seeds at 
 
 | Block | Current at tt | Run |
 |---|---|---|
-| Each op-amp | 0.85 mA | opamp bench, tt, commit 28cb0ca, extracted op-amp |
+| Each op-amp of the third-order section, 10 uA of bias | 0.85 mA | opamp bench, tt, commit 562638c, extracted op-amp |
 | Tuning loop, analog part, during the search | 31.6 uA | tuner bench, tt, commit 758f803 |
-| Whole filter, tuning loop running | 2.83 mA (3.40 mW), the worst of 10 seeds | power bench, tt, clean-clone sign-off run at commit 8f9c873, extracted op-amp |
+| Third-order section with the tuning loop running | 2.86 mA (3.44 mW), the worst of 10 seeds | power bench, tt, clean-clone sign-off run at commit e13202f, extracted op-amp |
+| The same, without mismatch | 2.81 mA (3.37 mW) | power bench, tt, commit 562638c (`make merit`), extracted op-amp |
+| Eighth-order filter with the tuning loop running | 6.33 mA (7.60 mW) | cascade_power bench, tt, commit e13202f, extracted op-amps |
 
-The SAR logic's switching power is not seen in co-simulation and is not included here. The section Logic gives it from the routed netlist, 55.9 uW during a search.
+The fifth-order section with its bias takes the difference of the two runs without mismatch, 3.52 mA, about 0.70 mA for each of its op-amps at 8 uA. The SAR logic's switching power is not seen in co-simulation and is not included here. The section Logic gives it from the routed netlist, 55.9 uW during a search.
 
 ## Logic
 
@@ -494,17 +497,18 @@ The second transient's runs in this table are without xtrtol. With it, the im3 b
 
 ### Sign-off time in CI
 
-`signoff run` uses every core it may run on, and one ngspice run takes one core, so CI runs 8 at once. The filter configuration makes 150 filter runs (tune 33, ac 30, im3 31, noise 10, stability 30, power 10, startup 3, startup_latched 3), three runs each of the model and headroom benches, the logic benches and the flow, and its planted faults rerun their rows.
+`signoff run` uses every core it may run on, and one ngspice run takes one core, so CI runs 8 at once. The third-order section's configuration makes 150 filter runs (tune 33, ac 30, im3 31, noise 10, stability 30, power 10, startup 3, startup_latched 3), three runs each of the model and headroom benches, the logic benches and the flow, and its planted faults rerun their rows. The cascade's configuration makes 74 cascade runs (cascade_ac 33, cascade_stability 30, cascade_im3 3, cascade_startup 3, cascade_startup_latched 3, cascade_noise 1, cascade_power 1), and its planted fault reruns cascade_ac at three corners.
 
-| Clean-clone run of `.ci/run` | Commit | Spec group of lpf | Faults of lpf | Whole run |
-|---|---|---|---|---|
-| Before the transients were sized, drawn op-amp | landing of the previous revision | | | 4000 s |
-| KLU, stop after done, xtrtol, second IM3 transient at 1 ns | 678eb9c | 1642 s | 191 s | 1896 s |
-| Tones at 2 ns with the idle clock held | 446b8ee | 1328 s | 169 s | 1555 s (25.9 min) |
-| 9.6 kohm unit resistor, 9,007 um2 op-amp, dis parked high after the search | 8f9c873 | 593 s | 79 s | 707 s (11.8 min) |
-| The search plot's reading and documents | c46bce5 | 525 s | 79 s | 636 s (10.6 min) |
+| Clean-clone run of `.ci/run` | Commit | Rows of lpf | Faults of lpf | Rows of cascade | Fault of cascade | Whole run |
+|---|---|---|---|---|---|---|
+| Before the transients were sized, drawn op-amp | landing of the previous revision | | | | | 4000 s |
+| KLU, stop after done, xtrtol, second IM3 transient at 1 ns | 678eb9c | 1642 s | 191 s | | | 1896 s |
+| Tones at 2 ns with the idle clock held | 446b8ee | 1328 s | 169 s | | | 1555 s (25.9 min) |
+| 9.6 kohm unit resistor, 9,007 um2 op-amp, dis parked high after the search | 8f9c873 | 593 s | 79 s | | | 707 s (11.8 min) |
+| The search plot's reading and documents | c46bce5 | 525 s | 79 s | | | 636 s (10.6 min) |
+| Reworked op-amp, gain_margin row, eighth-order cascade | e13202f | 542 s | 71 s | 577 s | 50 s | 1288 s (21.5 min) |
 
-The clean-clone runs were on this machine with nothing else running, HOME empty, and ended in SIGNOFF PASS for both configurations. The run at 8f9c873 took less than half the time of 446b8ee's, and most of that gain lies in the machine, not in the design: run alone the same day, the im3 bench at tt took 33 s of wall time at commit 6c4c042 and 35 s at 360b9b9, against 89 s recorded earlier for 446b8ee's deck with two runs at once. The 4000 s is the time that CI reported for the landing before these changes. The im3 runs took 44% of the CPU time at 678eb9c.
+The clean-clone runs were on this machine with nothing else running, HOME empty, and ended in SIGNOFF PASS for every configuration. The run at 8f9c873 took less than half the time of 446b8ee's, and most of that gain lies in the machine, not in the design: run alone the same day, the im3 bench at tt took 33 s of wall time at commit 6c4c042 and 35 s at 360b9b9, against 89 s recorded earlier for 446b8ee's deck with two runs at once. The 4000 s is the time that CI reported for the landing before these changes. The im3 runs took 44% of the CPU time at 678eb9c. At e13202f the cascade's configuration took 10 min 27 s of the whole run, within the plan's 12 minutes, and the whole run 21.5 minutes, within 30.
 
 ## Op-amp layout
 
@@ -526,15 +530,15 @@ Every row ends in two dummy fingers on its source net, and its Metal3 rails run 
 
 The compensation was reworked for gain margin (design review G1). Rz went from 1.25 kohm to 470 ohm, so that its zero lies above the second pole and the loop gain above it sits near -11 dB, and CC1 and CC2 of 1.79 pF (34.5 um) and R1 of 1.88 kohm bought the phase margin back. The design notes keep the attempts.
 
-The layout results below come from `signoff run signoff/opamp.toml` at commit @OPAMP_COMMIT@, inside the clean-clone run of `.ci/run`. The bench results come from commit 562638c, whose op-amp is the same. The extracted columns are `signoff sim signoff/opamp.toml opamp --corner tt,slow,fast`, on the netlist that Magic extracted (capacitance only), and the schematic columns the same bench with `--schematic`.
+The layout results below come from `signoff run signoff/opamp.toml` at commit e13202f, inside the clean-clone run of `.ci/run`. The bench results come from commit 562638c, whose op-amp is the same. The extracted columns are `signoff sim signoff/opamp.toml opamp --corner tt,slow,fast`, on the netlist that Magic extracted (capacitance only), and the schematic columns the same bench with `--schematic`.
 
 | Item | Result |
 |---|---|
 | Drawn area | 93.9 by 104.2 um, 9,788 um2 |
-| DRC, the kit's KLayout deck | @OPAMP_DRC@ |
-| LVS, Magic and netgen | @OPAMP_LVS@ |
-| Extracted wiring capacitance, as sign-off sums it | @OPAMP_WIRING@ |
-| Planted fault, CC11 with its plates reversed | @OPAMP_FAULT@ |
+| DRC, the kit's KLayout deck | 0 errors (density and antenna rules not run) |
+| LVS, Magic and netgen | match, 38 devices and 10 ports |
+| Extracted wiring capacitance, as sign-off sums it | 1,037 fF |
+| Planted fault, CC11 with its plates reversed | caught by LVS |
 
 | Corner | Phase margin, extracted | Phase margin, schematic | Gain margin, extracted | Gain margin, schematic | Loaded GBW, extracted | Loaded GBW, schematic |
 |---|---|---|---|---|---|---|
@@ -558,11 +562,11 @@ The first floorplan, with the rails in channels above each row and the resistors
 | Resistors in bands below the transistors, under the capacitors (in use) | d83d6c4 | 8,588 um2 with 8 kohm units | 58.6, 63.4, 52.4 deg | 60.0, 56.2 deg | 50.3 deg |
 | Rail, spine and capacitor pitches and gaps down to the kit's rules | e1fedc2 | 7,916 um2 | 58.3, 63.1, 52.2 deg | 59.7, 55.6 deg | 49.7 deg |
 
-The last attempt left the filter's common-mode margin at the slow_fast_passives crossing under the 50 deg row (stability bench, `benches/crossing.toml`), so the layout in use is the second, which took 9,007 um2 once the unit resistor became 9.6 kohm (the resistor bands grow with it). The x1 to outp coupling rose from 29.2 to 36.8 fF from the first floorplan to the third.
+The last attempt left the filter's common-mode margin at the slow_fast_passives crossing under the 50 deg row (stability bench, `benches/crossing.toml`), so the layout in use is the second, which took 9,007 um2 once the unit resistor became 9.6 kohm (the resistor bands grow with it), and 9,788 um2 once the compensation was reworked, with the larger CC1 and CC2 and a band for each R1. The x1 to outp coupling rose from 29.2 to 36.8 fF from the first floorplan to the third.
 
 ## Behavioural model
 
-`model/lpf3.va` is a Verilog-A model of the filter section for fast system runs. It writes the leapfrog section's three state equations with ddt(), in differential quantities, and reads the held code from four inputs through a smooth step around vdd/2. Each op-amp is its fitted DC gain and two poles. The model lumps its distortion into two blocks: each op-amp's error voltage, which grows with the cube of its output, and the banks' off bits, whose keeper PMOS sees the whole output swing through the bits' capacitors and bends with it. Each side of each bank has one off-bit node, tied to its op-amp output by the off bits' capacitance and to the virtual ground by their keepers in the EKV form. The common mode is ideal, and the capacitance of wires, junctions and op-amp inputs at the virtual grounds is left out. You compile it with `make model`, which writes `build/model/lpf3.osdi`, and every run of `signoff/lpf.toml` loads it through `[spice] osdi`.
+`model/lpf3.va` is a Verilog-A model of the third-order section for fast system runs. The fifth-order section has no model yet, so system runs of the eighth-order filter need its transistors. It writes the leapfrog section's three state equations with ddt(), in differential quantities, and reads the held code from four inputs through a smooth step around vdd/2. Each op-amp is its fitted DC gain and two poles. The model lumps its distortion into two blocks: each op-amp's error voltage, which grows with the cube of its output, and the banks' off bits, whose keeper PMOS sees the whole output swing through the bits' capacitors and bends with it. Each side of each bank has one off-bit node, tied to its op-amp output by the off bits' capacitance and to the virtual ground by their keepers in the EKV form. The common mode is ideal, and the capacitance of wires, junctions and op-amp inputs at the virtual grounds is left out. You compile it with `make model`, which writes `build/model/lpf3.osdi`, and every run of `signoff/lpf.toml` loads it through `[spice] osdi`.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -680,13 +684,13 @@ At slow (code 1) and fast (code 14) the model with its cubic term from tt reads 
 
 | Miss | Size | Cause, as far as these runs show |
 |---|---|---|
-| Cutoff below the transistors' at all codes but one | up to 0.75%, within the 3% of model_agreement; 0.04% above them at fast, code 8 | the capacitance at the virtual grounds and the op-amp's 4 to 6% fit error from 2 to 8 MHz, both left out or approximate |
-| Stopband deeper than the transistors' | 0.3 to 0.6 dB at the nearest code | not traced |
+| Cutoff below the transistors' at every code | up to 0.40% (slow), within the 3% of model_agreement | the capacitance at the virtual grounds and the op-amp's 4 to 6% fit error from 2 to 8 MHz, both left out or approximate |
+| Stopband shallower and peaking higher than the transistors' | 0.1 to 1.6 dB of stopband and up to 0.06 dB of peaking at the nearest code, most at slow (make model-records, commit 562638c) | not traced; before the rework of the op-amp the model's stopband was 0.3 to 0.6 dB deeper |
 | IM3 above the transistors' at 200 mV | 2.0 dB at tt, within the 3 dB of make model-im3 | the cubic term is fitted at 100 mV and the keeper law at DC, and the transistors' slope flattens from 100 to 200 mV sooner than the model's |
 | No hard output swing | 69 dB at 400 mV | the outputs clip on the transistors |
 | Drift at slow and fast | not run | the drift runs cover tt |
 
-The planted fault bank_c13_fixed_units_lost was run with `signoff sim signoff/lpf.toml model --corner tt,slow,fast` on a patched copy of commit 701090b, not through the faults check of a whole `signoff run`. The bench read a C0 of 3.659, 4.025 and 3.294 pF for that bank at tt, slow and fast, model_agreement stayed within 0.55 to 1.16%, and model_cutoff read -1.16% at tt (code 10), -0.14% at slow (code 4) and +5.64% at fast (code 15), which fails the row at fast.
+The planted fault bank_c13_fixed_units_lost drops fixed units of the bank of integrators 1 and 3 in a patched copy. In the clean-clone run at commit e13202f the faults check of `signoff run signoff/lpf.toml` caught it by model_cutoff, which read +5.48% at fast, outside the ±5% row; the three corners' figures ran from -1.05 to +5.48%.
 
 ## Special cases
 
@@ -697,3 +701,4 @@ The planted fault bank_c13_fixed_units_lost was run with `signoff sim signoff/lp
 | an unknown code bit | the logic outputs drive it at vdd/2, and every bench fails |
 | a bank gate that disagrees with the held code | the bench prints the count as gate_errors and analyses with the levels the banks really see, and the row gate_levels fails at any count above 0 |
 | power-up with the op-amp outputs latched near vdd | the filter returns to its common mode, and the search runs as usual (startup_latched bench) |
+| power-up with the third-order section's outputs latched near vdd, in the eighth-order filter | the fifth-order section does not latch, both sections return to their common mode, and the search runs as usual (cascade_startup_latched bench) |
