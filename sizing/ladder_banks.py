@@ -9,6 +9,9 @@ import numpy
 from scipy import optimize, signal
 
 ROOT = Path(__file__).resolve().parent.parent
+# Read response figures as the benches do
+sys.path.insert(0, str(ROOT))
+from measure.response import cutoff_hz, peaking_db, stopband_db  # noqa: E402  (after the path)
 
 # Elliptic prototype, R = 1 ohm, -3 dB at 1 rad/s
 C1 = 1.2594
@@ -97,8 +100,6 @@ BETA_PF = 0.84
 BETA_VG_F = 4 * BETA_PF * 1e-12
 
 # Figures of the cascade
-PASSBAND_EDGE_HZ = 3.6e6
-STOPBAND_HZ = (8e6, 20e6)
 HIGH_SHARE = 1.05
 
 # Weight of the stopband's log gain against the passband's relative complex error
@@ -269,16 +270,7 @@ def fit_fifth_banks(ladder, scale, fit):
 def response_figures(freq, gain):
     """Return the cutoff, the peaking below 3.6 MHz and the least attenuation from 8 to 20 MHz."""
     gain_db = 20 * numpy.log10(numpy.abs(gain))
-    level = gain_db[0] - 3.0
-    index = int(numpy.argmax(gain_db < level))
-    if index == 0:
-        raise RuntimeError("the gain never falls 3 dB")
-    share = (gain_db[index - 1] - level) / (gain_db[index - 1] - gain_db[index])
-    cutoff = math.exp(math.log(freq[index - 1]) + share * (math.log(freq[index]) - math.log(freq[index - 1])))
-    peaking = max(0.0, float(numpy.max(gain_db[freq <= PASSBAND_EDGE_HZ]) - gain_db[0]))
-    inside = (freq >= STOPBAND_HZ[0]) & (freq <= STOPBAND_HZ[1])
-    stopband = float(gain_db[0] - numpy.max(gain_db[inside]))
-    return cutoff, peaking, stopband
+    return cutoff_hz(freq, gain_db), peaking_db(freq, gain_db), float(stopband_db(freq, gain_db))
 
 
 def cascade_gain(third, fifth, freq, third_fit, fifth_fit, share=1.0):
