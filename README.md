@@ -77,7 +77,7 @@ Every filter bench first runs the tuning search with the SAR in co-simulation, w
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` at commit e13202f, which took 1288 s (21.5 minutes) on this machine's 8 cores with nothing else running. `signoff run` ended in SIGNOFF PASS for `signoff/cascade.toml`, `signoff/lpf.toml` and `signoff/opamp.toml`. The commits after e13202f change documents, the wording of `signoff/pending`, and the sizing script's reading of its cascade figures, which now calls the benches' own measurements and prints the same output. Every filter figure comes from transistors with every op-amp extracted from its layout (capacitance only, parallel fingers merged) and every other block on the schematic; sign-off prints such rows as met on the schematic, because the other blocks have no layout. Rows with mismatch ran 10 fixed seeds at each corner. The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, 125 C, rppd and cap_cmim wcs) and fast (ff, 1.32 V, -40 C, bcs).
+The figures below come from one clean-clone run of `.ci/run` at commit e13202f, which took 1288 s (21.5 minutes) on this machine's 8 cores with nothing else running. `signoff run` ended in SIGNOFF PASS for `signoff/cascade.toml`, `signoff/lpf.toml` and `signoff/opamp.toml`. The commits after e13202f change documents, the wording of `signoff/pending`, and the sizing script's reading of its cascade figures, which now calls the benches' own measurements and prints the same output. A clean-clone run of `.ci/run` at commit f05d608 gave SIGNOFF PASS for all three configurations with every row figure the same, in 1477 s (24.6 minutes). Every filter figure comes from transistors with every op-amp extracted from its layout (capacitance only, parallel fingers merged) and every other block on the schematic; sign-off prints such rows as met on the schematic, because the other blocks have no layout. Rows with mismatch ran 10 fixed seeds at each corner. The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, 125 C, rppd and cap_cmim wcs) and fast (ff, 1.32 V, -40 C, bcs).
 
 ### Eighth-order filter
 

@@ -507,8 +507,9 @@ The second transient's runs in this table are without xtrtol. With it, the im3 b
 | 9.6 kohm unit resistor, 9,007 um2 op-amp, dis parked high after the search | 8f9c873 | 593 s | 79 s | | | 707 s (11.8 min) |
 | The search plot's reading and documents | c46bce5 | 525 s | 79 s | | | 636 s (10.6 min) |
 | Reworked op-amp, gain_margin row, eighth-order cascade | e13202f | 542 s | 71 s | 577 s | 50 s | 1288 s (21.5 min) |
+| The sizing's cascade figures read by the benches' measurements, and documents | f05d608 | 644 s | 84 s | 642 s | 57 s | 1477 s (24.6 min) |
 
-The clean-clone runs were on this machine with nothing else running, HOME empty, and ended in SIGNOFF PASS for every configuration. The run at 8f9c873 took less than half the time of 446b8ee's, and most of that gain lies in the machine, not in the design: run alone the same day, the im3 bench at tt took 33 s of wall time at commit 6c4c042 and 35 s at 360b9b9, against 89 s recorded earlier for 446b8ee's deck with two runs at once. The 4000 s is the time that CI reported for the landing before these changes. The im3 runs took 44% of the CPU time at 678eb9c. At e13202f the cascade's configuration took 10 min 27 s of the whole run, within the plan's 12 minutes, and the whole run 21.5 minutes, within 30.
+The clean-clone runs were on this machine with nothing else running, HOME empty, and ended in SIGNOFF PASS for every configuration. The run at 8f9c873 took less than half the time of 446b8ee's, and most of that gain lies in the machine, not in the design: run alone the same day, the im3 bench at tt took 33 s of wall time at commit 6c4c042 and 35 s at 360b9b9, against 89 s recorded earlier for 446b8ee's deck with two runs at once. The 4000 s is the time that CI reported for the landing before these changes. The im3 runs took 44% of the CPU time at 678eb9c. At e13202f the cascade's configuration took 10 min 27 s of the whole run, within the plan's 12 minutes, and the whole run 21.5 minutes, within 30. The run at f05d608, with the same circuits and the same figures, took 11 min 39 s for the cascade and 24.6 minutes in all, so the same work varies by about 15% from run to run on this machine, and the cascade's configuration has little room left under 12 minutes.
 
 ## Op-amp layout
 
