@@ -45,7 +45,7 @@ test: deps sar
 
 # Op-amp layout from the kit's PCells, and its picture doc/plots/opamp_layout.png
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
-LAYOUT_SOURCES := layout/opamp.py layout/pcell.py cells/opamp.spice cells/unit_res.spice
+LAYOUT_SOURCES := layout/opamp.py layout/drawing.py layout/pcell.py cells/opamp.spice cells/unit_res.spice
 layout: deps
 	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTHON) layout/opamp.py
 	@mkdir -p doc/plots
