@@ -203,8 +203,9 @@ class Layout:
             python = os.environ.get("PYTHON_EXE", "python3")
             arguments = [f"{key}={value}" for key, value in params.items()]
 
-            # Write beside the cache and rename, so that two scripts never read half a file
-            partial = f"{path}.{os.getpid()}.partial"
+            # Write beside the cache and rename, so that two scripts never read half a file.
+            # KLayout takes the format from the name, so the partial file ends in .gds too.
+            partial = f"{path[:-4]}_{os.getpid()}_partial.gds"
             subprocess.run([python, os.path.join(ROOT, "layout", "pcell.py"), partial, device, name]
                            + arguments, check=True)
             os.replace(partial, path)

@@ -29,9 +29,11 @@ PERIMETER_FF = 0.04
 # Bank of integrators 1 and 3, as the replica copies it
 UNIT_C13_UM = 11.27
 
-# Pre-distortion of every filter bank against the replica, for the op-amps' and the
-# parasitics' typical cutoff shift (+1.9% at code 7, tune bench at tt)
-PREDISTORTION = 1.019
+# Pre-distortion of every filter bank against the replica, for the op-amps' typical cutoff
+# shift. It was 1.019 with estimated wire loads; the drawn banks' own plate and node
+# parasitics, extracted, lowered the tuned cutoff by 1.46% at tt (tune bench), and take
+# that part of the shift themselves.
+PREDISTORTION = 1.0043
 C0_C13_PF = 4.5625
 FIXED_UNITS = 23
 TYPICAL_CODE = 7

@@ -112,14 +112,7 @@ cwire_inn2 inn2 vss 15f
 cwire_inp3 inp3 vss 15f
 cwire_inn3 inn3 vss 15f
 
-* Wire estimates, op-amp outputs across the banks
-* The op-amp's own wiring comes with its extracted layout.
-cwire_out1p out1p vss 40f
-cwire_out1n out1n vss 40f
-cwire_out2p out2p vss 30f
-cwire_out2n out2n vss 30f
-cwire_outp outp vss 40f
-cwire_outn outn vss 40f
+* The op-amps' own wiring and the banks' plate lines come with their extracted layouts.
 
 * Wire estimates, code lines to ten banks
 cwire_code0 code0 vss 100f
