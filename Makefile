@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps sar gmid sizing test check signoff tune plots merit crossing montecarlo layout clean
+.PHONY: all deps sar gmid sizing test check signoff tune plots merit crossing montecarlo layout extracted clean
 
 comma := ,
 space := $(subst ,, )
@@ -43,23 +43,44 @@ test: deps sar
 	@echo "running SAR tests"
 	bash tests/sar/run.sh
 
-# Op-amp layout from the kit's PCells, and its picture doc/plots/opamp_layout.png
+# Block layouts from the kit's PCells, and their pictures in doc/plots
+# Each block's script reads its sizes from its cell, so a resize there is a rerun of make layout.
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
-LAYOUT_SOURCES := layout/opamp.py layout/drawing.py layout/pcell.py cells/opamp.spice cells/unit_res.spice
+DRAWN := opamp bank_c13 bank_l2 bank_c2 replica comparator
+DRAWING := layout/drawing.py layout/pcell.py
+ARRAY := layout/capacitor_array.py
+DRAW = PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTHON)
 layout: deps
-	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTHON) layout/opamp.py
+	$(DRAW) layout/opamp.py
+	$(DRAW) layout/bank.py bank_c13
+	$(DRAW) layout/bank.py bank_l2
+	$(DRAW) layout/bank.py bank_c2
+	$(DRAW) layout/replica.py
+	$(DRAW) layout/comparator.py
 	@mkdir -p doc/plots
-	$(KLAYOUT_PYTHON) layout/picture.py build/gds/opamp.gds doc/plots/opamp_layout.png 640
-build/gds/opamp.gds: $(LAYOUT_SOURCES) | deps
-	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTHON) layout/opamp.py
+	@for block in $(DRAWN); do \
+		$(KLAYOUT_PYTHON) layout/picture.py build/gds/$$block.gds doc/plots/$${block}_layout.png 640 || exit 1; \
+	done
+build/gds/opamp.gds: layout/opamp.py cells/opamp.spice cells/unit_res.spice $(DRAWING) | deps
+	$(DRAW) layout/opamp.py
+build/gds/bank_%.gds: layout/bank.py cells/bank_%.spice $(ARRAY) $(DRAWING) | deps
+	$(DRAW) layout/bank.py bank_$*
+build/gds/replica.gds: layout/replica.py cells/replica.spice cells/unit_res.spice $(ARRAY) $(DRAWING) | deps
+	$(DRAW) layout/replica.py
+build/gds/comparator.gds: layout/comparator.py cells/comparator.spice $(DRAWING) | deps
+	$(DRAW) layout/comparator.py
 
-# Extracted op-amp with its parallel fingers merged, for the filter benches
-build/extracted/opamp_merged.spice: build/gds/opamp.gds layout/merge_fingers.py
-	$(SIGNOFF) extract signoff/opamp.toml opamp
-	$(PYTHON) layout/merge_fingers.py build/extracted/opamp.spice $@
+# Extracted blocks with their parallel fingers merged, for the filter benches
+# Magic's netlist has every finger as a device of its own; each block's own configuration
+# runs the match and writes it.
+EXTRACTED := $(DRAWN:%=build/extracted/%_merged.spice)
+extracted: $(EXTRACTED)
+build/extracted/%_merged.spice: build/gds/%.gds layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # Sign-off of every configuration
-signoff: sar build/gds/opamp.gds build/extracted/opamp_merged.spice
+signoff: sar $(EXTRACTED)
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "signing off $$config"; \
@@ -76,7 +97,7 @@ signoff: sar build/gds/opamp.gds build/extracted/opamp_merged.spice
 check: test sizing signoff
 
 # Tuned filter at typical
-tune: deps sar build/extracted/opamp_merged.spice
+tune: deps sar $(EXTRACTED)
 	$(SIGNOFF) sim signoff/lpf.toml tune --corner tt --samples 0 --out build/tune
 	$(PYTHON) -m measure.plot_response build/response_tt.png tt=build/tune/spec/tune/tt/response.txt
 
@@ -90,7 +111,7 @@ PLOT_RUNS := build/plots
 RESPONSE_RUNS := tt=$(PLOT_RUNS)/codes/spec/tune/tt_temp_25.0/response.txt \
 	slow=$(PLOT_RUNS)/codes/spec/tune/slow_temp_125.0/response.txt \
 	fast=$(PLOT_RUNS)/codes/spec/tune/fast_temp_-40.0/response.txt
-plots: layout deps sar build/extracted/opamp_merged.spice
+plots: layout deps sar $(EXTRACTED)
 	@echo "running the tune bench at $(PLOT_CORNERS), each at $(PLOT_TEMPS) C"
 	$(SIGNOFF) sim signoff/lpf.toml tune --corner $(subst $(space),$(comma),$(PLOT_CORNERS)) --samples 0 \
 		--at temp=$(subst $(space),$(comma),$(PLOT_TEMPS)) -j $(PLOT_JOBS) --out $(PLOT_RUNS)/codes
@@ -118,7 +139,7 @@ plots: layout deps sar build/extracted/opamp_merged.spice
 # clip near ground, so the amplitudes sit close together around that onset.
 MERIT_AMPLITUDES ?= 0.3,0.33,0.36
 MERIT_RUNS := build/merit
-merit: deps sar build/extracted/opamp_merged.spice
+merit: deps sar $(EXTRACTED)
 	@echo "running tune, power and the noise sweep at tt"
 	$(SIGNOFF) sim signoff/lpf.toml tune power --corner tt --samples 0 -j 2 --out $(MERIT_RUNS)/tt
 	$(SIGNOFF) sim benches/datasheet.toml noise_sweep --corner tt --samples 0 --out $(MERIT_RUNS)/noise
@@ -131,10 +152,10 @@ merit: deps sar build/extracted/opamp_merged.spice
 
 # Crossing runs outside sign-off, recorded in the datasheet
 # Each bench runs once at each crossing, two runs at a time
-CROSSING_BENCHES := opamp,opamp_headroom,comparator_offset,bank_switch,replica_capacitance,ladder,tuner,tune,stability,startup,startup_latched,cascade_tune,cascade_ac,cascade_stability
+CROSSING_BENCHES := opamp,opamp_headroom,comparator_offset,bank_switch,bank_switch_l2,bank_switch_c2,replica_capacitance,ladder,tuner,tune,ac,stability,startup,startup_latched,cascade_tune,cascade_ac,cascade_stability
 CROSSING_JOBS ?= 2
 CROSSINGS := slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives,slow_passives_70c,slow_cold_cm_low,slow_cold_cm_high
-crossing: deps sar build/extracted/opamp_merged.spice
+crossing: deps sar $(EXTRACTED)
 	@echo "running $(CROSSING_BENCHES) at $(CROSSINGS)"
 	@status=0; \
 	$(SIGNOFF) sim benches/crossing.toml $(subst $(comma),$(space),$(CROSSING_BENCHES)) \
@@ -189,7 +210,7 @@ MODEL_IM3_AMPLITUDES := 0.025 0.05 0.1 0.2 0.4
 MODEL_TRANSISTOR_AMPLITUDES := 0.025,0.05,0.1,0.2,0.4
 MODEL_JOBS ?= 2
 .PHONY: model-records model-im3
-model-records: deps sar build/model/lpf3.osdi build/extracted/opamp_merged.spice
+model-records: deps sar build/model/lpf3.osdi $(EXTRACTED)
 	@echo "model and transistors at every code, tt, slow and fast"
 	$(SIGNOFF) sim signoff/lpf.toml model --corner tt,slow,fast --samples 0 -j $(MODEL_JOBS) --out build/model-records/corners
 	$(PYTHON) -m measure.model_records corners build/model-records/corners
@@ -203,14 +224,14 @@ model-records: deps sar build/model/lpf3.osdi build/extracted/opamp_merged.spice
 # runs take about a minute each, so they are kept until you remove
 # build/model-records/im3-transistors.
 MODEL_IM3_CHECKED := 0.05,0.1,0.2
-model-im3: deps sar build/model/lpf3.osdi build/extracted/opamp_merged.spice build/model-records/im3-transistors/.done
+model-im3: deps sar build/model/lpf3.osdi $(EXTRACTED) build/model-records/im3-transistors/.done
 	@echo "IM3 on the model at $(MODEL_IM3_AMPLITUDES) V"
 	MODEL_IM3_AMPLITUDES="$(MODEL_IM3_AMPLITUDES)" $(SIGNOFF) sim signoff/lpf.toml model --corner tt --samples 0 --out build/model-records/im3-model
 	@mkdir -p doc/plots
 	$(PYTHON) -m measure.model_records im3 build/model-records/im3-model/spec/model/tt/command.log build/model-records/im3-transistors \
 		--plot doc/plots/model_im3.png --title "IM3 at tt, model line and transistor points (extracted op-amp)" \
 		--check $(MODEL_IM3_CHECKED) --within 3
-build/model-records/im3-transistors/.done: | deps sar build/extracted/opamp_merged.spice
+build/model-records/im3-transistors/.done: | deps sar $(EXTRACTED)
 	@echo "IM3 on the transistors at $(MODEL_TRANSISTOR_AMPLITUDES) V"
 	$(SIGNOFF) sim signoff/lpf.toml im3 --corner tt --samples 0 --at tone_amplitude=$(MODEL_TRANSISTOR_AMPLITUDES) -j $(MODEL_JOBS) --out build/model-records/im3-transistors
 	@touch $@

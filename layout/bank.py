@@ -16,7 +16,7 @@ import sys
 from collections import Counter
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from capacitor_array import CapacitorArray, kit_cell  # noqa: E402
+from capacitor_array import CapacitorArray  # noqa: E402
 from drawing import (ACTIV, CONT, GATPOLY, METAL, PSD, RAIL, RAIL_PITCH, RESISTOR_GAP,  # noqa: E402
                      RESISTOR_RING_GAP, RING, RING_GAP, SPINE, STUB, VIA, VIA_SIZE, WIRE, Layout, boxes,
                      microns, read_ports, read_subcircuit, segment, snap, transistor_row)
@@ -84,7 +84,7 @@ class Bank:
 
             # Shared drains, the sources at the ends toward the virtual ground
             strips = ["bottom" if index % 2 == 0 else f"node{bit}" for index in range(count + 1)]
-            kit_cell(self.layout, "nmos", w=f"{snap(width * count):g}u", l=f"{length:g}u", ng=str(count))
+            self.layout.pcell("nmos", w=f"{snap(width * count):g}u", l=f"{length:g}u", ng=str(count))
             segments.append(segment(self.layout, "nmos", width, length, [f"gate{bit}"] * count, strips))
 
         # Measure the row at x = 0, then place it
@@ -139,7 +139,7 @@ class Bank:
         cells = []
         for devices in bits:
             keeper = devices["keeper"]
-            cells.append(kit_cell(self.layout, "pmos", w=f"{microns(keeper['w']):g}u",
+            cells.append(self.layout.pcell("pmos", w=f"{microns(keeper['w']):g}u",
                                   l=f"{microns(keeper['l']):g}u", ng=keeper.get("ng", "1")))
         activ = boxes(cells[0], ACTIV)
         length = max(box[2] for box in activ) - min(box[0] for box in activ)
@@ -200,7 +200,7 @@ class Bank:
         cells = []
         for devices in bits:
             gate = devices["gate"]
-            cells.append(kit_cell(self.layout, "rppd", w=f"{microns(gate['w']):g}u", l=f"{microns(gate['l']):g}u",
+            cells.append(self.layout.pcell("rppd", w=f"{microns(gate['w']):g}u", l=f"{microns(gate['l']):g}u",
                                   b="0"))
         implant = boxes(cells[0], PSD)
         x0 = min(box[0] for box in implant)

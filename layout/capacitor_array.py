@@ -9,12 +9,10 @@
 # one strip, and a Metal4 line in the middle column gap joins the strips of all rows.
 import math
 import os
-import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import METAL, MIM, PCELLS, ROOT, TOPMETAL_SPACE, TOPMETAL_WIDTH, VIA, boxes, snap  # noqa: E402
+from drawing import METAL, MIM, TOPMETAL_SPACE, TOPMETAL_WIDTH, VIA, boxes, snap  # noqa: E402
 
 # Rule values in um, from the kit's layout rules
 METAL5_SPACE = 0.21        # M5.b
@@ -31,25 +29,6 @@ TRUNK_PITCH = 1.0
 TRUNK_GAP = 1.5            # array's left edge to its first trunk
 PLATE_LINE = 1.0           # Metal4 line that joins the bottom-plate strips
 PLATE_EXIT = 2.0           # that line's reach below the array
-
-
-def kit_cell(layout, device, **params):
-    """Return the gdstk cell of one kit PCell, drawn once into the shared cache.
-
-    Layout.pcell names its partial file *.partial, which KLayout cannot write, so this
-    draws a missing cell under a .gds name first and lets Layout.pcell read the cache."""
-    text = "_".join(f"{key}{value}" for key, value in sorted(params.items()))
-    name = re.sub(r"[^A-Za-z0-9_]", "p", f"{device}_{text}")
-    path = os.path.join(PCELLS, name + ".gds")
-    if not os.path.exists(path):
-        os.makedirs(PCELLS, exist_ok=True)
-        python = os.environ.get("PYTHON_EXE", "python3")
-        partial = f"{path[:-4]}.{os.getpid()}.gds"
-        arguments = [f"{key}={value}" for key, value in params.items()]
-        subprocess.run([python, os.path.join(ROOT, "layout", "pcell.py"), partial, device, name] + arguments,
-                       check=True)
-        os.replace(partial, path)
-    return layout.pcell(device, **params)
 
 
 def arrange(groups, rows, columns, trim=None, dummy="vss"):
@@ -178,8 +157,8 @@ class CapacitorArray:
         self.grid = [ring] + [[dummy] + row + [dummy] for row in inner] + [ring]
         nets = [net for net, _ in groups] + ([trim[0]] if trim and trim[0] not in dict(groups) else [])
         self.order = order or [dummy] + nets
-        self.unit = kit_cell(layout, "cmim", w=f"{side:g}u", l=f"{side:g}u")
-        self.trim_cell = kit_cell(layout, "cmim", w=f"{trim[1]:g}u", l=f"{trim[1]:g}u") if trim else None
+        self.unit = layout.pcell("cmim", w=f"{side:g}u", l=f"{side:g}u")
+        self.trim_cell = layout.pcell("cmim", w=f"{trim[1]:g}u", l=f"{trim[1]:g}u") if trim else None
 
         # Unit geometry from the PCell
         self.mim = boxes(self.unit, MIM)[0]

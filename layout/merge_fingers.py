@@ -5,6 +5,12 @@
 # four times as long. Fingers that share all four nets, model and length are one device
 # with ng fingers, as the schematic writes it: their widths and junction areas add, and
 # every extracted capacitor and resistor is kept as it is.
+#
+# Magic also leaves the body of every rppd on a floating net of its own, which signoff holds
+# with a 1e15 ohm resistor. The kit's rppd model already puts the body's capacitance to the
+# substrate at both ends, so that net carries a second copy of it, joined to nothing. In a
+# filter run with several drawn blocks those floating nets stalled the tuning transient
+# ("timestep too small"), so the body nets and their capacitors are dropped here.
 
 import re
 import sys
@@ -27,6 +33,24 @@ def value(text):
 def spice(number, unit):
     """Write a number in the unit given (u for lengths, p for areas)."""
     return f"{number / SCALE[unit]:.6g}{unit}"
+
+
+def drop_resistor_bodies(lines):
+    """Return the lines without the floating rppd bodies, their count and their capacitance in fF."""
+    bodies = {line.split()[1] for line in lines if line.startswith("Rfloat")}
+    resistors = sum(1 for line in lines if line.startswith("X") and len(line.split()) > 4
+                    and line.split()[4] == "rppd")
+    if len(bodies) != resistors:
+        raise ValueError(f"{len(bodies)} floating nets against {resistors} rppd, so some are no resistor body")
+    kept, dropped = [], 0.0
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "CR" and any(net in bodies for net in words[1:3]):
+            if words[0][0] == "C":
+                dropped += value(words[3])
+            continue
+        kept.append(line)
+    return kept, len(bodies), dropped * 1e15
 
 
 def merge(lines):
@@ -98,6 +122,7 @@ def main(argv):
     try:
         with open(source, encoding="ascii") as handle:
             lines = handle.read().splitlines()
+        lines, bodies, dropped_fF = drop_resistor_bodies(lines)
         merged, before, after = merge(lines)
     except (OSError, KeyError, ValueError) as error:
         print(f"merge_fingers: error: {error}", file=sys.stderr)
@@ -107,6 +132,7 @@ def main(argv):
         return 1
     with open(target, "w", encoding="ascii") as handle:
         handle.write("\n".join(merged) + "\n")
+    print(f"merge_fingers: {bodies} floating rppd bodies dropped with {dropped_fF:.1f} fF")
     print(f"merge_fingers: {before} MOS fingers merged into {after} devices, written to {target}")
     return 0
 

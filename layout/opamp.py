@@ -9,7 +9,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import (ACTIV, METAL, MODULE_GAP, PSD, RAIL, RAIL_PITCH, RESISTOR_GAP,  # noqa: E402
+from drawing import (METAL, MODULE_GAP, PSD, RAIL, RAIL_PITCH, RESISTOR_GAP,  # noqa: E402
                      RESISTOR_RING_GAP, RING, RING_GAP, SPINE, SPINE_PITCH, STUB, TOPMETAL_WIDTH,
                      UPPER_PITCH, UPPER_RAIL, VIA, VIA_SIZE, WELL_TO_PTAP, WIRE, Layout, boxes,
                      microns, read_ports, read_subcircuit, single, transistor_row, units,

@@ -19,7 +19,7 @@ view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.t
 view.max_hier()
 view.zoom_fit()
 
-# Keep the picture's shape that of the cell
+# Keep the picture's shape that of the cell, its longer side at size
 box = view.active_cellview().cell.dbbox()
-height = max(200, int(size * box.height() / box.width()))
-view.save_image(target, size, height)
+scale = size / max(box.width(), box.height())
+view.save_image(target, max(200, int(box.width() * scale)), max(200, int(box.height() * scale)))

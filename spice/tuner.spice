@@ -2,9 +2,12 @@
 .subckt tuner vref clk rst_n start code0 code1 code2 code3 done ib vdd vss
 
 * Analog core
-xreplica vref vc gate0 gate1 gate2 gate3 dis_gate integrate_gate vdd vss replica
+* The replica holds the comparator's input at vth while it discharges and integrates, and
+* joins it to the node when both end, so the comparator's input is no part of the
+* integrating capacitance. Sharing charge with an input at vth keeps the sign of vc - vth.
+xreplica vref vc sense vth gate0 gate1 gate2 gate3 dis_gate integrate_gate vdd vss replica
 xthreshold vref vth vss threshold
-xcomparator vc vth latch_gate decision ib vdd vss comparator
+xcomparator sense vth latch_gate decision ib vdd vss comparator
 
 * Replica probe point
 * A zero-valued source where the tune bench injects a test current to read the replica

@@ -2,7 +2,7 @@
 
 import pytest
 
-from layout.merge_fingers import main, merge
+from layout.merge_fingers import drop_resistor_bodies, main, merge
 
 CASES = __file__.rsplit("/", 1)[0] + "/cases"
 
@@ -53,3 +53,18 @@ def test_garbled_value_fails(tmp_path):
 
 def test_missing_file_fails(tmp_path):
     assert main(["merge", str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 1
+
+
+def test_floating_resistor_bodies_are_dropped():
+    with open(f"{CASES}/extracted_bodies.spice", encoding="ascii") as handle:
+        kept, bodies, dropped = drop_resistor_bodies(handle.read().splitlines())
+    assert bodies == 2 and dropped == pytest.approx(6.1)
+    assert "C0 middle vss 2f" in kept
+    assert not any("body_" in line for line in kept)
+
+
+def test_a_floating_net_that_is_no_resistor_body_fails():
+    # One floating net more than there are resistors
+    lines = ["X0 a b vss rppd l=1u w=1u", "Rfloat0 n1 0 1e15", "Rfloat1 n2 0 1e15"]
+    with pytest.raises(ValueError):
+        drop_resistor_bodies(lines)
