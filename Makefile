@@ -74,18 +74,27 @@ build/gds/comparator.gds: layout/comparator.py cells/comparator.spice $(DRAWING)
 # Magic's netlist has every finger as a device of its own; each block's own configuration
 # runs the match and writes it.
 EXTRACTED := $(DRAWN:%=build/extracted/%_merged.spice)
+.SECONDARY: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/extracted/%.spice)
 extracted: $(EXTRACTED)
 build/extracted/%_merged.spice: build/gds/%.gds layout/merge_fingers.py
 	$(SIGNOFF) extract signoff/$*.toml $*
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # Sign-off of every configuration
+# The configurations run at once, each to its own log, so that one configuration's serial
+# steps and last runs leave no core idle; each log is printed whole once it ends.
 signoff: sar $(EXTRACTED)
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "signing off $$config"; \
-		$(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-		verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
+		( $(SIGNOFF) run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; \
+		  echo "ended $$config: $$(tail -n 1 build/signoff-$$(basename $$config .toml).log)" ) & \
+	done; \
+	wait; \
+	for config in $(CONFIGS); do \
+		log=build/signoff-$$(basename $$config .toml).log; \
+		echo "log of $$config"; cat $$log; \
+		verdict=$$(tail -n 1 $$log); \
 		case "$$verdict" in \
 			"SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
 			*) echo "$$config: $$verdict"; status=1 ;; \

@@ -12,9 +12,12 @@ cd "$SIGNOFF_DIR"
 
 # Banks' keeper
 # Every bit of every bank has a keeper, and the model takes one keeper law for all of them.
+# A drawn bank's extracted netlist numbers its devices, so its keeper is found by its nets:
+# a PMOS from a bit's node to the bottom port, gated by that bit's gate line.
 keeper_line() {
     local lines devices
-    lines=$(grep -E '^xkeeper[0-9]+ ' "$SIGNOFF_NETLIST") || { echo "error: no keeper in the banks" >&2; exit 1; }
+    lines=$(grep -E '^(xkeeper[0-9]+|X[0-9]+ node[0-9]+ gate[0-9]+ bottom bottom sg13_lv_pmos) ' "$SIGNOFF_NETLIST") \
+        || { echo "error: no keeper in the banks" >&2; exit 1; }
     devices=$(echo "$lines" | awk '{ $1 = $2 = $3 = ""; print }' | sort -u | wc -l)
     [ "$devices" -eq 1 ] || { echo "error: the banks' keepers differ, and the model has one keeper law" >&2; exit 1; }
     # name the bit's node and gate as the keeper deck drives them

@@ -137,3 +137,33 @@ The plan was reviewed by reading and arithmetic before any design work, and agai
      - moderate
      - The budget is 45 nV/rtHz for the fifth-order section and 57 nV/rtHz for the cascade, and the fifth-order bias is 0.80 of the third-order section's.
      - The cascade noise bench prints each section's share and the row ``cascade_noise`` holds the total at tt: 55.7 nV/rtHz, 34.7 from the third-order section and 43.6 from the fifth-order section (commit e1981c0, extracted op-amps).
+   * - L1
+     - The drawn banks add capacitance between the op-amp output and the virtual ground that the estimated wire loads did not hold, and the tuned cutoff fell from +0.12% to -1.34% at tt.
+     - moderate
+     - The banks' pre-distortion against the replica falls from 1.019 to 1.0043, since the extracted banks now carry their own parasitics.
+     - The tune bench in every sign-off run of ``signoff/lpf.toml``, with every bank extracted (function_typical at tt).
+   * - L2
+     - An off bit of the replica leaves its bus's capacitance to vss on the integrating node, which an off bit of a filter bank does not put between the op-amp output and the virtual ground, so the replica stops tracking the banks away from code 7.
+     - moderate
+     - The replica's array is drawn without shield lines, its dummy buses stand 2 um from the node's plates, and a small trim on bit 3 evens the steps.
+     - The row ``replica_capacitance`` in ``signoff/replica.toml``, at codes 0, 7 and 15 at every corner. Still missed by +0.93% and -0.89% at code 0 at fast and slow, and listed in ``signoff/pending``.
+   * - L3
+     - The comparator's input, 280 fF that does not follow cap_cmim's corners, sat on the replica node through the whole window.
+     - moderate
+     - The replica holds the comparator's input at vth until the window ends and then joins it to the node, which keeps the sign of vc - vth.
+     - ``replica_capacitance`` reads the node without the comparator during the charge, and the tune bench at every corner and crossing returns the code.
+   * - L4
+     - A comparator drawn with unequal wiring on its two latch sides shows an offset of -2.9 mV without mismatch.
+     - serious
+     - Each pair's spines are mirrored about the comparator's axis, with rails on their own side.
+     - The row ``comparator_offset`` in ``signoff/comparator.toml``, within 3 mV at every corner with 10 seeds, on the extracted comparator.
+   * - L5
+     - Magic leaves every rppd body on a floating net of its own, a second copy of the capacitance that the kit's rppd model holds, and with the drawn tuner extracted KLU stopped the search where the replica's switches change.
+     - moderate
+     - ``layout/merge_fingers.py`` drops the floating bodies from the netlists that the filter benches simulate, and the filter decks use Sparse.
+     - ``tests/test_merge_fingers.py``, and every filter bench of both configurations at every corner with the drawn blocks extracted.
+   * - L6
+     - A top-bit unit of a bank left off its plate line loses an eighth of the top bit with no row of the filter failing at once.
+     - moderate
+     - Each bank's configuration of kind analog runs LVS on its drawn array.
+     - The planted fault ``bank_unit_off_plate_line`` in ``signoff/bank_c13.toml``, caught by LVS.

@@ -4,7 +4,7 @@ The filter is an eighth-order elliptic low-pass filter on IHP SG13G2: a fully di
 
 You use the eighth-order filter through `spice/lpf8_top.spice`, signed off by `signoff/cascade.toml`. The third-order section alone has its own top level, `spice/lpf_top.spice`, with the same ports, and is signed off by `signoff/lpf.toml` against the specification's locked limits. Most sections of this page describe the third-order section and the tuning loop, which the cascade shares. The section Fifth-order section describes what the cascade adds.
 
-Every figure on this page names the bench, corner and commit that made it. Each figure also says where it comes from. Filter figures come from transistors with every op-amp extracted from its layout (capacitance only, parallel fingers merged) and every other block on the schematic, with the kit's junction areas and estimated wire loads, unless a line names the schematic alone. The section Op-amp layout holds the extracted op-amp by itself, the section Logic the SAR's routed layout, and the section Behavioural model the Verilog-A model.
+Every figure on this page names the bench, corner and commit that made it. Each figure also says where it comes from. From commit 6402d96 on, filter figures come from transistors with every op-amp, the third-order section's banks, the replica and the comparator extracted from their layouts (capacitance only, parallel fingers merged), and the fifth-order section's banks, the bias, the vcm divider, the threshold divider and the standard cells on the schematic, with the kit's junction areas and estimated wire loads. Figures of earlier commits had only the op-amps extracted, and say "extracted op-amp". The sections Op-amp layout and Drawn banks, replica and comparator hold each drawn block by itself, the section Logic the SAR's routed layout, and the section Behavioural model the Verilog-A model.
 
 ## Operating conditions
 
@@ -22,7 +22,7 @@ Every figure on this page names the bench, corner and commit that made it. Each 
 
 After power-up, hold rst_n low until the supply and ibias are settled, then release it. The held code is 0 while rst_n is low, which puts the third-order section's cutoff at 5.25 MHz at typical (the model bench's transistor filter at code 0, tt, commit 562638c, extracted op-amp). A rising edge of start, taken after a two-flop synchronizer on clk, begins a search, so hold start high for at least two reference periods. Each of the four bits takes 12 reference periods: 2 to discharge the replica capacitor, 8 to charge it through the replica resistor from vref, 1 to compare the replica voltage with a fixed fraction of vref, and 1 to update the trial code. done rises 50 or 51 periods after start (50.6 periods, 2.109 us, tune bench at tt, commit 4bba5b7), and the held code on code<3:0> then drives every bank. The code stays until the next start or reset.
 
-The comparator decides whether the replica's RC is below the target t/RC near 1 at the end of the 333 ns window. The replica's fixed capacitance is C0 - dC/2, less the comparator's input, so that the search rounds to the nearest code. The third-order section's banks are 1.9% larger than the replica's copy, which centres the tuned cutoff at typical against the op-amps' gain at 4 MHz and the parasitics. The fifth-order section's banks are fitted with the op-amps' gain and then made 5% larger, as the section Fifth-order section describes.
+The comparator decides whether the replica's RC is below the target t/RC near 1 at the end of the 333 ns window. Its input is held at the threshold until the window ends and then joins the replica node. The replica's fixed capacitance is set so that the search rounds to the nearest code. The third-order section's banks are 0.43% larger than the replica's copy, which centres the tuned cutoff at typical against the op-amps' gain at 4 MHz, and the drawn banks' own parasitics take the rest. The fifth-order section's banks are fitted with the op-amps' gain and then made 5% larger, as the section Fifth-order section describes.
 
 ![Tuning search at tt](plots/search.png)
 
@@ -191,7 +191,7 @@ Each run below is the tune bench without mismatch, with the reworked op-amp extr
 
 The slow_passives_70c run is the case of design review R2 (RC factor near 1.22). At slow_cold the bank switches keep 350 mV of overdrive, and R_on C of each bit is at most 0.086 ns against 0.2 ns (bank_switch bench, same crossing run, schematic).
 
-The tune bench also reads the replica node's capacitance at codes 0, 7 and 15 beside a filter bank's (design review R4). At tt the replica is 4413, 5754 and 7289 fF against 4604, 5962 and 7514 fF for the bank, a nearly constant offset of -191 to -226 fF: dC/2, the 1.9% pre-distortion and the comparator's input (clean-clone sign-off run at commit e13202f). The node sits at its rest level in this reading, not at the threshold, with dis held low for it.
+The tune bench also reads the replica node's capacitance at codes 0, 7 and 15 beside a filter bank's nominal value (design review R4). At tt the replica reads 4727, 6076 and 7617 fF against 4604, 5962 and 7514 fF for the bank's nominal (tune bench, tt, before commit 6402d96, drawn blocks extracted). The reading holds the comparator's input, which the compare period joins to the node, and the node sits at its rest level, not at the threshold, with dis held low for it. The replica's own row, from its charge up to the threshold, is in the section Drawn banks, replica and comparator.
 
 ![Tuned response at three corners](plots/response_corners.png)
 
@@ -446,7 +446,21 @@ IM3 rises about 2 dB for each dB of tone up to 300 mV, then steeply, as the filt
 
 ## Area
 
-The passive area is summed from the netlists by `sizing/area.py`, with 24% for MIM enclosure and spacing and an estimated 50% for rppd heads and spacing, and `sizing/mim_array.py` recounts the MIM overhead of each array from the kit's rules. Both run with `make sizing` (commit 562638c), for the third-order section's top level, the fifth-order section and the eighth-order top level. Only the op-amp is drawn (see Op-amp layout), so every other figure is an estimate.
+The third-order section's op-amps, banks, replica and comparator are drawn, and their areas below are the drawn outlines (`signoff run` of each block's configuration inside the clean-clone run of `.ci/run` at commit 6402d96).
+
+| Drawn block | Each | Count in the third-order section | Area |
+|---|---|---|---|
+| opamp | 9,788 um2 | 3 | 0.0294 mm2 |
+| bank_c13 | 20,737 um2 | 4 | 0.0829 mm2 |
+| bank_l2 | 19,986 um2 | 2 | 0.0400 mm2 |
+| bank_c2 | 6,672 um2 | 4 | 0.0267 mm2 |
+| replica | 23,477 um2 | 1 | 0.0235 mm2 |
+| comparator | 4,697 um2 | 1 | 0.0047 mm2 |
+| All drawn blocks | | | 0.2072 mm2 |
+
+The drawn banks take 0.150 mm2, against 0.057 mm2 that the estimate below gives for every passive part outside the op-amps, so the plan's 0.06 mm2 of passives is missed by the banks alone (listed in `signoff/pending`). Only a quarter of a bank's outline is MIM: bank_c13 holds 4,940 um2 of plate in 20,737 um2. The dummy ring takes 33 of its 72 slots, the units stand 1.8 um apart for the wide-Metal5 and TopMetal1 spaces, and every pair of rows has a gap of buses and shields between them. The unit resistors of the integrators, the threshold divider, the vcm divider, the bias and the wiring between blocks are not drawn, and the fifth-order section's banks are estimates too.
+
+The estimate sums the passives from the netlists with `sizing/area.py`, with 24% for MIM enclosure and spacing and an estimated 50% for rppd heads and spacing, and `sizing/mim_array.py` recounts the MIM overhead of each array from the kit's rules. Both run with `make sizing` (commit 562638c), for the third-order section's top level, the fifth-order section and the eighth-order top level.
 
 | Part | Third-order section (lpf_top) | Fifth-order section (lpf5) | Eighth-order filter (lpf8_top) |
 |---|---|---|---|
@@ -456,7 +470,7 @@ The passive area is summed from the netlists by `sizing/area.py`, with 24% for M
 | Drawn op-amps, 9,788 um2 each | 3, 0.0294 mm2 | 5, 0.0489 mm2 | 8, 0.0783 mm2 |
 | Passives outside the op-amps with the drawn op-amps | 0.0863 mm2 | 0.1160 mm2 | 0.2024 mm2 |
 
-The tuner, replica, threshold and vcm divider count once, in the third-order section's column and in the eighth-order column. The fifth-order column holds its section alone, with the four 0.84 pF capacitors across the virtual grounds of integrators 2 and 4 and its input resistors. The plan's 0.06 mm2 for the third-order section's passives holds if you draw the banks as dense arrays. The 9.6 kohm unit resistor brought them there from 0.0664 mm2 at 8 kohm, and costs 1.5 nV/rtHz of input noise (34.70 against 33.16 nV/rtHz at tt, noise bench, extracted op-amp). The design notes keep the attempts.
+The tuner, replica, threshold and vcm divider count once, in the third-order section's column and in the eighth-order column. The fifth-order column holds its section alone, with the four 0.84 pF capacitors across the virtual grounds of integrators 2 and 4 and its input resistors. The 9.6 kohm unit resistor brought the estimate from 0.0664 mm2 at 8 kohm, and costs 1.5 nV/rtHz of input noise (34.70 against 33.16 nV/rtHz at tt, noise bench, extracted op-amp). The design notes keep the attempts. The estimate at commit 562638c holds the banks' earlier units of 11.375, 11.065 and 3.865 um.
 
 ## Run time
 
@@ -564,6 +578,83 @@ The first floorplan, with the rails in channels above each row and the resistors
 | Rail, spine and capacitor pitches and gaps down to the kit's rules | e1fedc2 | 7,916 um2 | 58.3, 63.1, 52.2 deg | 59.7, 55.6 deg | 49.7 deg |
 
 The last attempt left the filter's common-mode margin at the slow_fast_passives crossing under the 50 deg row (stability bench, `benches/crossing.toml`), so the layout in use is the second, which took 9,007 um2 once the unit resistor became 9.6 kohm (the resistor bands grow with it), and 9,788 um2 once the compensation was reworked, with the larger CC1 and CC2 and a band for each R1. The x1 to outp coupling rose from 29.2 to 36.8 fF from the first floorplan to the third.
+
+## Drawn banks, replica and comparator
+
+Beside the op-amp, the three banks of the third-order section, the tuning replica and the comparator are drawn. Each has a short script in `layout/` that reads every size and net from its cell and holds only its floorplan: `layout/bank.py` for the three banks, `layout/replica.py` and `layout/comparator.py`. The kit's rules, the schematic reader, PCell generation and the drawing helpers sit in `layout/drawing.py`, and the MIM unit-cell array that the banks and the replica share sits in `layout/capacitor_array.py`. You rebuild every drawn block and its picture with `make layout`. The fifth-order section's banks, the bias, the vcm divider and the threshold divider are not drawn.
+
+Each drawn block has a configuration of kind analog with one row of the project's own, judged on Magic's extracted netlist (capacitance only) at tt, slow and fast. The results below come from `signoff run` of each configuration inside the clean-clone run of `.ci/run` at commit 6402d96.
+
+| Block | Outline | Area | DRC | LVS | Wiring | Row | Worst | Status |
+|---|---|---|---|---|---|---|---|---|
+| bank_c13 | 150.4 by 137.9 um | 20,737 um2 | 0 errors | match | 557 fF | R_on C of bit 3 at most 0.2 ns | 0.154 ns at slow | met |
+| bank_l2 | 147.6 by 135.4 um | 19,986 um2 | 0 errors | match | 514 fF | R_on C of bit 3 at most 0.2 ns | 0.146 ns at slow | met |
+| bank_c2 | 91.3 by 73.1 um | 6,672 um2 | 0 errors | match | 290 fF | R_on C of bit 3 at most 0.2 ns | 0.190 ns at slow | met |
+| replica | 163.7 by 143.4 um | 23,477 um2 | 0 errors | match | 593 fF | integrating capacitance within 0.5% of (K + n) units at codes 0, 7 and 15 | +0.93% at fast, code 0 | missed, pending |
+| comparator | 40.6 by 115.8 um | 4,697 um2 | 0 errors | match | 373 fF | offset within 3 mV, 10 seeds | -2.13 mV at fast | met |
+| opamp | 93.9 by 104.2 um | 9,788 um2 | 0 errors | match | 1,037 fF | phase margin at least 50 deg | 52.5 deg at fast | met |
+
+DRC is the kit's KLayout deck on one thread, without density and antenna rules. The wiring is the extracted capacitance that sign-off sums. The planted fault bank_unit_off_plate_line, one unit of bank_c13's top bit left off its plate line, is caught by LVS in the bank's configuration.
+
+### Banks
+
+Each bank is an array of one cmim unit cell. Every bit's units sit in pairs of slots mirrored about the array's centre, the trim and bit 0 share the centre pair, and a ring of dummy units surrounds the array, with spare slots at the corners. bank_c13 and bank_l2 take 8 by 9 slots with 33 dummies, bank_c2 7 by 10 slots with 31 dummies. Both plates of every dummy lie on vss, so LVS drops them.
+
+The kit's cmim has its bottom plate on Metal5 and its top plate on TopMetal1 through TopVia1. Every bottom plate faces the bank's top port, the op-amp output, and every top plate the virtual-ground side: the fixed units and the trim straight to the bottom port, each bit's units to its switch node. The bottom plate's capacitance to substrate then loads the op-amp output, which the op-amp drives, and not the virtual ground, where it would add to the integrating node and move the cutoff. Each unit's top plate reaches its bit's TopMetal1 bus through a tab, and a vss shield line runs between two buses, which took the coupling between node2 and node3 of bank_c13 from 46 to 12 fF. The switches, their keepers in an NWell tied to the bottom port, and the gate resistors stand at the array's left, its virtual-ground end.
+
+The drawn banks' own plate lines and node buses lowered the tuned cutoff by 1.46% at tt, against the estimated wire loads they replace. Their pre-distortion against the replica is therefore 1.0043 in place of 1.019, with units of 11.295, 10.985 and 3.835 um (`sizing/ladder_banks.py`).
+
+| Bank, bit | tt | slow | fast |
+|---|---|---|---|
+| bank_c13, bits 0 to 3 | 0.080, 0.079, 0.077, 0.075 ns | 0.170, 0.166, 0.159, 0.154 ns | 0.041, 0.043, 0.043, 0.042 ns |
+| bank_l2, bits 0 to 3 | 0.076, 0.076, 0.073, 0.071 ns | 0.162, 0.157, 0.151, 0.146 ns | 0.039, 0.041, 0.041, 0.040 ns |
+| bank_c2, bits 0 to 3 | 0.130, 0.113, 0.097, 0.092 ns | 0.277, 0.238, 0.202, 0.190 ns | 0.058, 0.054, 0.049, 0.049 ns |
+
+The table gives R_on C of each bit, from the admittance into the virtual-ground port at 100 MHz with the output at 0.3 vdd and the virtual ground 25 mV above it (bank_switch bench, extracted). The row holds bit 3. bank_c2's smaller bits lie above 0.2 ns at slow, because their switch nodes' wiring is as large as a 23 fF unit; they carry 1 to 4 units of 23 fF, and at 4 MHz each adds at most 0.007 rad of phase to its own branch.
+
+### Replica
+
+The replica's integrating bank uses bank_c13's slots and the same array, with the replica's own unit of 11.27 um, since the filter banks stay 0.43% larger than the replica's copy. Here the common Metal5 plate is the integrating node vc, and the top plates go to vss for the fixed part and to the bits' switches at the ground end. The array has no shield lines, and its dummy buses stand 2 um from the vc strips, since in the replica an off bit leaves its bus's capacitance to vss on vc. The resistor string, the integrate switch with its inverter, the discharge switch and the bit switches stand at the array's left.
+
+The replica holds the comparator's input at vth through discharge and integration and joins it to vc only when both have ended, through a transmission gate that a NOR of integrate and dis closes (ports sense and vth). Sharing charge between vc and an input at exactly vth keeps the sign of vc - vth, so the decision stands, while the comparator's 280 fF, which does not follow cap_cmim's corners, leaves the integrating capacitance. The NOR's PMOS pair is 1 um long, so the race of dis and integrate at the window's start cannot pulse the switch closed.
+
+The designed capacitance is (K + n) unit cells with K = 23.57, the charge reading of the replica before it was drawn, with which the search returns code 7 at tt. The replica_capacitance bench charges the node from 0 V with an ideal current, with integrate held and the comparator on sense, and reads the charge where vc meets the threshold, against one unit cell charged the same way at the same corner.
+
+| Corner | Code 0 | Code 7 | Code 15 |
+|---|---|---|---|
+| tt | -0.04% | +0.00% | +0.02% |
+| slow | -0.89% | -0.68% | -0.46% |
+| fast | +0.93% | +0.76% | +0.53% |
+
+The row's limit is 0.5%, so it is missed at slow and fast and stands in `signoff/pending`. About 2 units on vc do not follow cap_cmim's ±10%: the resistor string's 103 fF, which an ideal current counts in full, 150 fF from vc to vss, and 30 fF of couplings and junctions. The design notes keep eight attempts, which took the worst from +2.65% to +0.93%. The tuned cutoff, which is what the replica is for, holds within the specification at every corner and crossing (sections Performance and Crossings).
+
+### Comparator
+
+The comparator's input pair is a cross-quad in two rows with dummies. Each 290 um preamplifier load is eight rppd bars of 36.25 um in series, and the two loads are interleaved ABBA. The regenerative pair, both cross-coupled pairs and every reset are mirrored about the comparator's axis, and so are the spines and rails of each pair, each on its own side. That symmetry took the offset without mismatch from -2.9 to -0.08 mV at tt.
+
+| Corner | Least | Most | Mean | Sigma |
+|---|---|---|---|---|
+| tt | -1.87 mV | +1.25 mV | -0.09 mV | 0.95 mV |
+| slow | -1.86 mV | +1.38 mV | -0.01 mV | 1.01 mV |
+| fast | -2.13 mV | +1.32 mV | -0.28 mV | 1.04 mV |
+
+Each line is 10 seeds of the comparator_offset bench, which ramps the non-inverting input past the threshold divider's output at 0.083 mV a decision and takes the offset in the middle of the band where the decision settles. With 30 seeds at tt the sigma is 0.75 mV, within the plan's 1.0 mV (`signoff sim signoff/comparator.toml comparator_offset --corner tt --samples 30`, before commit 6402d96, extracted). The decision takes 2.2 to 2.6 ns at tt and 3.8 to 4.3 ns at slow, against the 41.5 ns latch phase.
+
+### Extracted blocks in the filter benches
+
+Every filter bench of both configurations simulates the drawn blocks from netlists that `make` writes from Magic's: `layout/merge_fingers.py` merges the parallel fingers, and drops the floating net on which Magic leaves each rppd body, a second copy of the capacitance that the kit's rppd model already puts at both ends of the resistor. That takes 187, 115 and 100 fF of such floating capacitance from the op-amp, the replica and the comparator, and 3 fF from each bank. With the replica and the comparator extracted, the KLU solver stopped the search where the replica's switches change, so the filter decks use Sparse (`benches/include/solver.inc`).
+
+![bank_c13 layout](plots/bank_c13_layout.png)
+
+![bank_l2 layout](plots/bank_l2_layout.png)
+
+![bank_c2 layout](plots/bank_c2_layout.png)
+
+![Replica layout](plots/replica_layout.png)
+
+![Comparator layout](plots/comparator_layout.png)
+
+The pictures are drawn from the GDS by KLayout and written by `make layout`.
 
 ## Behavioural model
 

@@ -206,6 +206,50 @@ A whole `signoff run signoff/cascade.toml` at commit 562638c, with nothing else 
 | With the 9.6 kohm unit resistor DRC found 2 M3.b notches in the op-amp (merge commit c3ecf65, 9,007 um2). | A resistor head's via stack stood 0.555 um from its spine, so the 0.3 um rail left a 0.165 um notch between the two via pads. | A rail shorter than 1.2 um takes the via pads' height (commit f5f1e1c): DRC 0, LVS match. |
 | The op-amp with CC1 and CC2 of 34 um and R1 of 6 um measured 10,045 um2, over the plan's 10,000 (make layout, attempt 6 of the gain-margin attempts). | R1 shared a band with a unit resistor, so a longer R1 widened the resistor block, and the capacitor rows reach left of that block, so both add to the width. | Each R1 has a band of its own, between the two bands of the sensing node cms, where no joined unit-resistor heads pass, p side low and n side high: 9,591 um2 with 34 um capacitors, 9,788 um2 with the 34.5 um ones in use (commit 87f5e5a), DRC 0, LVS match. |
 
+## Drawn banks, replica and comparator
+
+Each entry names the run that gave its figures. Runs marked "before commit X" ran on the working tree that became that commit.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Every new PCell failed with "Cannot determine format from filename". | `layout/drawing.py` wrote each PCell to a file ending in `.partial`, and KLayout takes the format from the name. | The partial file ends in `.gds` and is renamed into the cache once written. |
+| DRC found TM1.a and MIM.e errors at the top-plate tabs of the first bank. | A tab's centre was off the 5 nm grid, so the tab sat 5 nm off its via pad. | Tab centres are snapped. |
+| DRC found M5.f errors between the Metal5 plates and the buses. | Plates wider than 5 um need 0.6 um beside them, and the plates stood 0.3 um from the buses. | A MIM gap of 1.8 um, and the dummy bus 0.6 um from the plates. |
+| DRC found TM1.b errors in bank_c13. | The kit's cmim draws TopMetal1 only 15 nm inside the MIM, so top plates stood 1.53 um apart. | The MIM gap follows from the TopMetal1 space. |
+| DRC found TM1.b errors in bank_c2 once its unit became 3.835 um (before commit 4f2d0f1). | Two tabs of neighbouring columns stood 1.635 um apart, because the tab pitch was exactly the rule and the snapped tab centres lost 5 nm. | The tab pitch keeps a 10 nm spare. |
+| bank_c13 coupled 46 fF between node2 and node3, which adds to the off state. | Neighbouring buses stood 0.21 um apart. | A vss shield line between two buses, 0.6 um from each: 12 fF. |
+| bank_c2's bit 3 read an R_on C of 0.2025 ns at slow. | The node's capacitance to shield lines 0.21 um away. | The shields 0.6 um away: 0.192 ns. Bits 0 to 2 of bank_c2 still read 0.20 to 0.28 ns at slow, because their wiring is as large as a 23 fF unit; the row holds bit 3. |
+| With the three banks extracted the tuned cutoff fell from +0.12% to -1.34% at tt (tune bench, before commit 4f2d0f1). | The drawn banks' plate lines and node buses add capacitance between the op-amp output and the virtual ground, which the 1.9% pre-distortion against the replica had taken as estimated wire loads. | The banks' pre-distortion falls to 1.0043 (units of 11.295, 10.985 and 3.835 um): +0.12% at tt again (tune bench, commit 4f2d0f1). |
+| The extracted comparator read -2.9 mV of offset without mismatch, against -0.15 mV on the schematic (comparator_offset bench, tt). | outb carried 38.8 fF of wiring against outa's 30.7 fF, because the b side's rails and spines were longer and ran beside vss. | Each pair's spines mirrored about the comparator's axis, with rails on their own side: -0.82 mV. |
+| The comparator still read -0.82 mV. | With the pairs side by side in one channel, one pair's second net sat nearer the next pair's first net. | The mirrored spines for every pair, and a quiet rail below and above the stacked outa and outb rails: -0.08 mV. |
+| Near the threshold the comparator's decision went high, low and high again over 0.17 mV of ramp, which the old bench's single check missed. | The latch remembers its last decision by about one ramp step. | The bench takes the offset in the middle of that band and fails a band over 1 mV. |
+| The replica's charge reading of its unit varied from 192.6 to 193.4 fF between codes. | The comparator's preamplifier tail lifts vth by 2 to 3.5 mV during the ramp. | The unit is read against vth at the start, and the replica against vth where vc meets it. |
+| The drawn replica read 25.0 units at code 7 at tt, against K = 23.57. | 164 fF on vc from the bottom-plate strips and the bits' bus capacitance of 28 to 77 fF. | 20 units and a 3.55 um trim in the fixed part, in bank_c13's slots. |
+| Removing fixed units moved the replica's readings by up to 0.6 unit. | The array took its rows from the unit count, so the bits left bank_c13's slots. | The replica takes bank_c13's column count and keeps a trim, so the grid stays six rows. |
+| The replica row missed at every corner: +1.09, -0.03 and -0.90% at tt, -0.17, -0.94 and -1.55% at slow, +2.65, +1.09 and -0.10% at fast (codes 0, 7 and 15; signoff run signoff/replica.toml before commit 6402d96). | About 3.3 units on vc do not follow cap_cmim's corners: the comparator's input 280 fF, the resistor string 109 fF, the plates and wires 164 fF. The off bits leave their buses' capacitance on vc, so C(n) rises 0.61 unit short of 15 units from code 0 to 15. | Eight attempts, below. |
+| A 1 um NMOS sample switch measured 60 kohm at ss, -40 C, 1.08 V. | Its Vgs is 0.58 V there. | A transmission gate, 6 um NMOS and 8 um PMOS. |
+| With the sample switch, the replica bench's charge joined the comparator to vc. | The sample switch closes while integrate and dis are both low, as the bench held them. | The bench holds integrate high and lets the replica's vref port float. |
+| With the drawn replica and comparator both extracted, the tune bench stopped with "timestep too small" at tt at 1 ns, at slow at 272 ns and at fast at 294 ns, and only there (before commit 6402d96). | The stops sit where the replica's sample and hold switches change. Magic leaves each rppd body on a floating net, and the same decks with Sparse in place of KLU ran through at tt, slow and fast; with KLU, removing those nets or the fully shorted dummies moved the stop to another corner. | The filter decks use Sparse, and the finger merge drops the floating rppd bodies, whose capacitance the kit's rppd model already holds at both ends. A tune at tt, slow and fast took 38, 42 and 46 s with three runs at once. |
+| The replica's sample gate, a NOR of integrate and dis, could pulse high at the window's start. | dis falls as integrate rises, from one clock edge. | The NOR's PMOS pair is 1 um long, which rises in about 2 ns and swallows such a pulse. |
+
+### Attempts at the replica's capacitance row
+
+The row holds the replica's charge-based capacitance within 0.5% of (K + n) unit cells at codes 0, 7 and 15 at every corner. Each line gives codes 0, 7 and 15 in percent, from the extracted replica with `signoff run signoff/replica.toml` or `signoff sim` at one corner, before commit 6402d96 unless it names another.
+
+| Attempt | tt | slow | fast |
+|---|---|---|---|
+| The schematic as it stood before drawing, 21 units and a 7.28 um trim, comparator on vc | +0.11, +0.01, -0.05 | -0.57, -0.52, -0.48 | +0.96, +0.66, +0.46 |
+| The array's own arrangement in place of bank_c13's slots (tt only) | spread 0.40 unit | not run | not run |
+| Dummy units and buses on vc, which straightens bit 3 and adds to what does not scale | not recorded | not recorded | worst +4.32 |
+| A replica twice as large, 42 units and three resistors, on the schematic | not run | -0.30 at code 0 | +0.40 at code 0 |
+| The drawn replica, 20 units and a 3.55 um trim | +1.09, -0.03, -0.90 | -0.17, -0.94, -1.55 | +2.65, +1.09, -0.10 |
+| 1. The comparator's input held at vth until the window ends, trim 6.45 um | +1.15, +0.01, -0.87 | +0.15, -0.71, -1.38 | +2.30, +0.81, -0.33 |
+| 2. No shield lines between the replica's buses | -0.18, -0.10, -0.89 | -1.07, -0.81, -1.40 | +0.83, +0.69, -0.35 |
+| 3. Dummy buses 2 um from the vc strips, trim 7.89 um | -0.04, +0.00, -0.82 | -0.88, -0.67, -1.29 | +0.91, +0.74, -0.31 |
+| 4. A 6.5 um trim on bit 3, fixed trim 7.58 um (in use, commit 6402d96) | -0.04, +0.00, +0.02 | -0.89, -0.68, -0.46 | +0.93, +0.76, +0.53 |
+
+The code dependence is gone, and what remains is about 2 units on vc that do not follow cap_cmim's ±10%: the resistor string's 103 fF, which a charge from an ideal source counts in full, 150 fF from vc to vss (39 fF of it the MIM perimeter that Magic adds beside the kit's cmim model, which holds it already, the rest mostly the Metal5 strips to substrate) and 30 fF of couplings and junctions. Even with no parasitics from the array, about 0.9 unit would stay, near ±0.4%. Top plates on vc would need a new array mode and were estimated at ±0.7%, not drawn. The row stays in `signoff/pending`.
+
 ## Logic
 
 | Failure | Cause | Fix |
