@@ -81,20 +81,14 @@ build/extracted/%_merged.spice: build/gds/%.gds layout/merge_fingers.py
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # Sign-off of every configuration
-# The configurations run at once, each to its own log, so that one configuration's serial
-# steps and last runs leave no core idle; each log is printed whole once it ends.
+# One at a time: two at once oversubscribe the cores, and a clean-clone run took 34.6 min
+# that way against 31.2 min one after another (commits 327b4f7 and 6402d96).
 signoff: sar $(EXTRACTED)
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "signing off $$config"; \
-		( $(SIGNOFF) run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; \
-		  echo "ended $$config: $$(tail -n 1 build/signoff-$$(basename $$config .toml).log)" ) & \
-	done; \
-	wait; \
-	for config in $(CONFIGS); do \
-		log=build/signoff-$$(basename $$config .toml).log; \
-		echo "log of $$config"; cat $$log; \
-		verdict=$$(tail -n 1 $$log); \
+		$(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+		verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
 		case "$$verdict" in \
 			"SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
 			*) echo "$$config: $$verdict"; status=1 ;; \

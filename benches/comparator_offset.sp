@@ -7,11 +7,11 @@ xbiasdiode bias_diode bias_diode 0 0 sg13_lv_nmos w=4u l=2u
 xbiasmirror ib bias_diode 0 0 sg13_lv_nmos w=4u l=2u
 
 * Threshold on the inverting input, a slow ramp on the other
-* The ramp rises 8 mV in 8 us, 0.083 mV a decision at 12 MHz, 3% of the 3 mV limit
+* The ramp rises 8 mV in 4 us, 0.167 mV a decision at 12 MHz, 6% of the 3 mV limit
 xthreshold vref vth 0 threshold
 * Drive the ramp stiffly; in the tuner the latch's kick lands on the replica node
 * after the decision is taken, and a soft source here would carry it into the next one
-vramp inp 0 pwl(0 0.496 8u 0.504)
+vramp inp 0 pwl(0 0.496 4u 0.504)
 
 * Latch clock, 12 MHz with 100 ps edges from a kit buffer
 vclock clock_source 0 pulse(0 {vdd} 40n 100p 100p 41.5n 83.333n)
@@ -22,11 +22,11 @@ cload decision 0 5f
 .control
 set num_threads=1
 save v(inp) v(vth) v(decision) v(latch)
-tran 2n 8u
+tran 2n 4u
 let supply = @vsupply[dc]
 let half = supply / 2
 let period = 83.333n
-let stop = 8u
+let stop = 4u
 let slope = 8m / stop
 
 * First latch edge

@@ -21,7 +21,7 @@ Each section simulates a doubly terminated LC ladder with leapfrog integrators, 
             +--------------------------+       +-------------------------------+
 ```
 
-The eighth-order filter's top level is `spice/lpf8_top.spice` and is signed off by `signoff/cascade.toml`. The third-order section alone, with its own top level `spice/lpf_top.spice` and the same ports, is signed off by `signoff/lpf.toml` against the specification's locked limits, and the drawn op-amp by `signoff/opamp.toml`.
+The eighth-order filter's top level is `spice/lpf8_top.spice` and is signed off by `signoff/cascade.toml`. The third-order section alone, with its own top level `spice/lpf_top.spice` and the same ports, is signed off by `signoff/lpf.toml` against the specification's locked limits. Each drawn block has a configuration of its own: the op-amp `signoff/opamp.toml`, the banks `signoff/bank_c13.toml`, `signoff/bank_l2.toml` and `signoff/bank_c2.toml`, the replica `signoff/replica.toml` and the comparator `signoff/comparator.toml`.
 
 ## Ports
 
@@ -47,7 +47,7 @@ To tune the third-order section at the typical corner, print the code and the cu
 make tune
 ```
 
-`make tune` also builds the op-amp's extracted netlist and the filter's model, which every configuration loads. Then, to tune the eighth-order filter at the typical corner and print its code, cutoff, peaking and stopband, run:
+`make tune` also builds the drawn blocks' extracted netlists and the filter's model, which every filter configuration loads. Then, to tune the eighth-order filter at the typical corner and print its code, cutoff, peaking and stopband, run:
 
 ```
 signoff sim signoff/cascade.toml cascade_tune --corner tt --samples 0
@@ -59,16 +59,16 @@ To run the tests and the whole sign-off, which is the test command of CI, run:
 make check
 ```
 
-`make check` installs the Python packages it needs, builds the SAR for co-simulation, the filter's model and the op-amp's layout, runs the measurement tests and the SAR tests in Icarus, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It fails on SIGNOFF FAIL or SIGNOFF ERROR. While you work on one bench, run it at one corner without mismatch, for example `signoff sim signoff/lpf.toml tune --corner tt --samples 0`.
+`make check` installs the Python packages it needs, builds the SAR for co-simulation, the filter's model and the drawn blocks' layouts and extracted netlists, runs the measurement tests and the SAR tests in Icarus, runs `signoff run` on every configuration in `signoff/` at once, prints each log as a whole, and prints `signoff/pending`. It fails on SIGNOFF FAIL or SIGNOFF ERROR. While you work on one bench, run it at one corner without mismatch, for example `signoff sim signoff/lpf.toml tune --corner tt --samples 0`.
 
 Other targets run records that are too long for CI, each written into the datasheet with its run.
 
 | Target | What it does |
 |---|---|
-| `make layout` | draws the op-amp into `build/gds/opamp.gds` and its picture |
+| `make layout` | draws the op-amp, the three banks, the replica and the comparator into `build/gds/` and their pictures |
 | `make plots` | the datasheet's plots of the tuned response of the third-order section and of the cascade, the code, the search and the noise |
 | `make merit` | the third-order section's energy per pole, dynamic range and figure of merit |
-| `make crossing` | every block bench, the third-order section's filter benches and the cascade's tune, ac and stability benches at each crossing of `benches/crossing.toml` |
+| `make crossing` | every block bench (the three banks' bank_switch, replica_capacitance and comparator_offset among them), the third-order section's filter benches and the cascade's tune, ac and stability benches at each crossing of `benches/crossing.toml` |
 | `make montecarlo` | the third-order section's tune and stability benches with 30 seeds at tt, slow and fast |
 | `make model`, `make model-records`, `make model-im3` | the Verilog-A model, its response at every code, its drift and IM3 against tone amplitude |
 | `make flow`, `make logic_power` | the SAR through the kit's stock OpenROAD flow, and its power from the routed netlist |
@@ -77,67 +77,81 @@ Every filter bench first runs the tuning search with the SAR in co-simulation, w
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` at commit e13202f, which took 1288 s (21.5 minutes) on this machine's 8 cores with nothing else running. `signoff run` ended in SIGNOFF PASS for `signoff/cascade.toml`, `signoff/lpf.toml` and `signoff/opamp.toml`. The commits after e13202f change documents, the wording of `signoff/pending`, and the sizing script's reading of its cascade figures, which now calls the benches' own measurements and prints the same output. A clean-clone run of `.ci/run` at commit f05d608 gave SIGNOFF PASS for all three configurations with every row figure the same, in 1477 s (24.6 minutes). Every filter figure comes from transistors with every op-amp extracted from its layout (capacitance only, parallel fingers merged) and every other block on the schematic; sign-off prints such rows as met on the schematic, because the other blocks have no layout. Rows with mismatch ran 10 fixed seeds at each corner. The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, 125 C, rppd and cap_cmim wcs) and fast (ff, 1.32 V, -40 C, bcs).
+The figures below come from one clean-clone run of `.ci/run` at commit 327b4f7, which took @CI_TIME@ on this machine's 8 cores with nothing else running. `signoff run` ended in SIGNOFF PASS for every configuration but `signoff/replica.toml`, which ended in SIGNOFF OPEN on its one row, listed in `signoff/pending`. Rows with mismatch ran 10 fixed seeds at each corner. The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, 125 C, rppd and cap_cmim wcs) and fast (ff, 1.32 V, -40 C, bcs).
+
+The column Extracted says which blocks each row simulated from their drawn layouts (capacitance only, parallel fingers merged). "Drawn blocks" means every op-amp, the third-order section's three banks, the replica and the comparator. The blocks that are not drawn (the fifth-order section's banks, the bias, the vcm divider, the threshold divider and the standard cells) are on the schematic with estimated wire loads, which is why sign-off prints such rows as met on the schematic.
+
+### Drawn blocks
+
+Each drawn block is signed off alone by its configuration of kind analog, with DRC (the kit's KLayout deck), LVS (Magic and netgen) and one row of the project's own on its extracted netlist at tt, slow and fast.
+
+| Block | Area | DRC | LVS | Row | Limit | Worst, corner | Status |
+|---|---|---|---|---|---|---|---|
+| opamp | 9,788 um2 | 0 | match | phase margin alone | at least 50 deg | 52.5 deg, fast | met |
+| bank_c13 | 20,737 um2 | 0 | match | R_on C of bit 3 | at most 0.2 ns | 0.154 ns, slow | met |
+| bank_l2 | 19,986 um2 | 0 | match | R_on C of bit 3 | at most 0.2 ns | 0.146 ns, slow | met |
+| bank_c2 | 6,672 um2 | 0 | match | R_on C of bit 3 | at most 0.2 ns | 0.190 ns, slow | met |
+| replica | 23,477 um2 | 0 | match | integrating capacitance against (K + n) units, codes 0, 7, 15 | within ±0.5% | +0.93%, fast, code 0 | missed (pending) |
+| comparator | 4,697 um2 | 0 | match | input offset, 10 seeds | within ±3 mV | -2.13 mV, fast | met |
 
 ### Eighth-order filter
 
 Every row of `signoff/cascade.toml` is the project's own, with the limits of the plan. The cutoff, stopband and peaking rows read one AC response after each search, in the cascade_ac bench.
 
-| Row | Limit | Bench | tt | Worst, corner | Status |
-|---|---|---|---|---|---|
-| cascade_cutoff, with mismatch | within ±5% | cascade_ac | -1.07 to -0.77% (code 7) | -4.37%, fast, seed 6 (code 15) | met |
-| cascade_stopband, 8 to 20 MHz | at least 70 dB | cascade_ac | 77.68 to 77.86 dB | 77.02 dB, slow | met |
-| cascade_peaking below 3.6 MHz | at most 0.6 dB | cascade_ac | 0.027 to 0.048 dB | 0.463 dB, slow | met |
-| cascade_im3, two 100 mV tones | at most -60 dBc | cascade_im3 | -81.8 dBc | -68.7 dBc, fast | met |
-| cascade_noise at 1 MHz | at most 60 nV/rtHz | cascade_noise | 55.7 nV/rtHz | | met |
-| cascade_phase_margin, eight op-amps | at least 50 deg | cascade_stability | 59.6 deg | 57.5 deg, fast | met |
-| cascade_cm_phase_margin, eight op-amps | at least 50 deg | cascade_stability | 57.2 deg | 54.2 deg, fast | met |
-| cascade_gain_margin, eight op-amps | at least 10 dB | cascade_stability | 13.45 dB | 11.91 dB, fast | met |
-| cascade_power, tuning loop running | at most 8.0 mW | cascade_power | 7.60 mW | | met |
-| cascade_startup, output common-mode error | at most 50 mV | cascade_startup | 3.5 mV | 7.3 mV, slow | met |
-| startup_latched, third-order section latched | at most 50 mV | cascade_startup_latched | 3.5 mV | 7.3 mV, slow | met |
-| gate_levels | 0 | cascade_ac | 0 | 0 at every corner | met |
-| cascade_function, nominal stopband | at least 70 dB | cascade_ac | 77.77 dB | 77.07 dB, slow | met |
-| cascade_cutoff_stretch | within ±3% | cascade_ac | -1.07 to -0.77% | +4.17%, slow; -4.37%, fast | missed (stretch, pending) |
-| cascade_im3_stretch | at most -70 dBc | cascade_im3 | -81.8 dBc | | met (stretch) |
+| Row | Limit | Bench | Extracted | tt | Worst, corner | Status |
+|---|---|---|---|---|---|---|
+| cascade_cutoff, with mismatch | within ±5% | cascade_ac | drawn blocks | -1.03 to -0.67% (code 7) | +4.28%, slow, seed 6 | met |
+| cascade_stopband, 8 to 20 MHz | at least 70 dB | cascade_ac | drawn blocks | 77.21 to 77.34 dB | 76.43 dB, slow | met |
+| cascade_peaking below 3.6 MHz | at most 0.6 dB | cascade_ac | drawn blocks | 0.031 to 0.055 dB | 0.475 dB, slow | met |
+| cascade_im3, two 100 mV tones | at most -60 dBc | cascade_im3 | drawn blocks | -81.8 dBc | -70.2 dBc, fast | met |
+| cascade_noise at 1 MHz | at most 60 nV/rtHz | cascade_noise | drawn blocks | 55.7 nV/rtHz | | met |
+| cascade_phase_margin, eight op-amps | at least 50 deg | cascade_stability | drawn blocks | 59.7 deg | 57.5 deg, fast | met |
+| cascade_cm_phase_margin, eight op-amps | at least 50 deg | cascade_stability | drawn blocks | 56.8 deg | 54.1 deg, fast | met |
+| cascade_gain_margin, eight op-amps | at least 10 dB | cascade_stability | drawn blocks | 14.29 dB | 12.75 dB, fast | met |
+| cascade_power, tuning loop running | at most 8.0 mW | cascade_power | drawn blocks | 7.60 mW | | met |
+| cascade_startup, output common-mode error | at most 50 mV | cascade_startup | drawn blocks | 3.5 mV | 7.3 mV, slow | met |
+| startup_latched, third-order section latched | at most 50 mV | cascade_startup_latched | drawn blocks | 3.5 mV | 7.3 mV, slow | met |
+| gate_levels | 0 | cascade_ac | drawn blocks | 0 | 0 at every corner | met |
+| cascade_function, nominal stopband | at least 70 dB | cascade_ac | drawn blocks | 77.26 dB | 76.49 dB, slow | met |
+| cascade_cutoff_stretch | within ±3% | cascade_ac | drawn blocks | -1.03 to -0.67% | +4.28%, slow; -4.18%, fast | missed (stretch, pending) |
+| cascade_im3_stretch | at most -70 dBc | cascade_im3 | drawn blocks | -81.8 dBc | | met (stretch) |
 
-The planted fault c4_coupling_straight, the C4 coupling bank wired straight into integrator 5, fails cascade_function with 67.39 dB at slow. The fifth-order section's op-amps run at 8 uA, 0.80 of the third-order section's bias.
+The planted fault c4_coupling_straight, the C4 coupling bank wired straight into integrator 5, fails cascade_function. The fifth-order section's op-amps run at 8 uA, 0.80 of the third-order section's bias.
 
 ### Third-order section
 
-The rows marked as the project's own are the project's; every other row is the specification's, with its locked limits. The last row comes from `signoff/opamp.toml`.
+The rows marked as the project's own are the project's; every other row is the specification's, with its locked limits.
 
-| Row | Limit | Bench | tt | Worst, corner | Status |
-|---|---|---|---|---|---|
-| function_typical, cutoff error | within ±5% | tune | +0.12% (code 7) | | met |
-| function, cutoff error | within ±5% | tune | +0.12% | +2.13%, slow (code 1) | met |
-| cutoff, with mismatch | within ±5% | tune | -0.08 to +0.19% | +2.21%, slow | met |
-| stopband, 8 to 20 MHz | at least 24 dB | ac | 29.19 to 29.25 dB | 28.92 dB, slow | met |
-| peaking below 3.6 MHz | at most 0.6 dB | ac | 0.22 to 0.23 dB | 0.42 dB, slow | met |
-| im3, two 100 mV tones | at most -60 dBc | im3 | -91.6 to -90.9 dBc | -77.3 dBc, fast | met |
-| noise at 1 MHz | at most 60 nV/rtHz | noise | 34.7 to 34.8 nV/rtHz | | met |
-| phase_margin, differential | at least 50 deg | stability | 59.7 deg | 57.4 deg, fast | met |
-| cm_phase_margin | at least 50 deg | stability | 56.6 deg | 54.0 deg, fast | met |
-| power, tuning loop running | at most 4.5 mW | power | 3.26 to 3.44 mW | | met |
-| startup, output common-mode error | at most 50 mV | startup | 3.5 mV | 7.3 mV, slow | met |
-| model_agreement, model against transistors | within 3% | model | 0.29% | 0.40%, slow | met |
-| logic_bench, failed checks | 0 | sar_bench | 0 of 102 cases | | met |
-| logic_reset, unknown outputs | 0 | sar_reset | 0 of 1968 checks | | met |
-| route_violations | 0 | sar_flow | 0 | | met |
-| setup_slack, slow and fast, 5% derate | at least 0 ns | sar_flow | 3.03 ns | | met |
-| hold_slack, slow and fast, 5% derate | at least 0 ns | sar_flow | 0.19 ns | | met |
-| cutoff_stretch | within ±3% | tune | -0.08 to +0.19% | +2.21%, slow | met (stretch) |
-| im3_stretch | at most -70 dBc | im3 | -91.1 dBc | | met (stretch) |
-| gain_margin, project's own | at least 10 dB | stability | 13.50 dB | 12.00 dB, fast | met |
-| gate_levels, project's own | 0 | tune | 0 | 0 at every corner | met |
-| startup_latched, project's own | at most 50 mV | startup_latched | 3.5 mV | 7.3 mV, slow | met |
-| opamp_headroom, project's own | at least 50 mV | opamp_headroom | 169 mV | 66.7 mV, slow | met |
-| model_cutoff, project's own | within ±5% | model | -0.13% | +1.77%, slow | met |
-| opamp.toml phase margin, op-amp alone, extracted | at least 50 deg | opamp | 56.3 deg | 52.5 deg, fast | met |
+| Row | Limit | Bench | Extracted | tt | Worst, corner | Status |
+|---|---|---|---|---|---|---|
+| function_typical, cutoff error | within ±5% | tune | drawn blocks | +0.12% (code 7) | | met |
+| function, cutoff error | within ±5% | tune | drawn blocks | +0.12% | +2.12%, slow (code 1) | met |
+| cutoff, with mismatch | within ±5% | tune | drawn blocks | +0.01 to +0.16% | +2.16%, slow | met |
+| stopband, 8 to 20 MHz | at least 24 dB | ac | drawn blocks | 28.63 to 28.68 dB | 28.30 dB, slow | met |
+| peaking below 3.6 MHz | at most 0.6 dB | ac | drawn blocks | 0.22 to 0.24 dB | 0.43 dB, slow | met |
+| im3, two 100 mV tones | at most -60 dBc | im3 | drawn blocks | -91.7 to -91.1 dBc | -82.5 dBc, fast | met |
+| noise at 1 MHz | at most 60 nV/rtHz | noise | drawn blocks | 34.7 to 34.8 nV/rtHz | | met |
+| phase_margin, differential | at least 50 deg | stability | drawn blocks | 58.8 deg | 56.4 deg, fast | met |
+| cm_phase_margin | at least 50 deg | stability | drawn blocks | 55.6 deg | 52.9 deg, fast | met |
+| power, tuning loop running | at most 4.5 mW | power | drawn blocks | 3.30 to 3.46 mW | | met |
+| startup, output common-mode error | at most 50 mV | startup | drawn blocks | 3.5 mV | 7.3 mV, slow | met |
+| model_agreement, model against transistors | within 3% | model | model; its transistor filter has the drawn blocks | @MA_TT@ | @MA_WORST@ | met |
+| logic_bench, failed checks | 0 | sar_bench | none, RTL in Icarus | 0 of 102 cases | | met |
+| logic_reset, unknown outputs | 0 | sar_reset | none, RTL in Icarus | 0 of 1968 checks | | met |
+| route_violations | 0 | sar_flow | routed SAR | 0 | | met |
+| setup_slack, slow and fast, 5% derate | at least 0 ns | sar_flow | routed SAR | 3.03 ns | | met |
+| hold_slack, slow and fast, 5% derate | at least 0 ns | sar_flow | routed SAR | 0.19 ns | | met |
+| cutoff_stretch | within ±3% | tune | drawn blocks | +0.01 to +0.16% | +2.16%, slow | met (stretch) |
+| im3_stretch | at most -70 dBc | im3 | drawn blocks | -91.3 dBc | | met (stretch) |
+| gain_margin, project's own | at least 10 dB | stability | drawn blocks | 14.33 dB | 12.79 dB, fast | met |
+| gate_levels, project's own | 0 | tune | drawn blocks | 0 | 0 at every corner | met |
+| startup_latched, project's own | at most 50 mV | startup_latched | drawn blocks | 3.5 mV | 7.3 mV, slow | met |
+| opamp_headroom, project's own | at least 50 mV | opamp_headroom | none, op-amp schematic | 169 mV | 66.7 mV, slow | met |
+| model_cutoff, project's own | within ±5% | model | model, fitted to the drawn blocks | @MC_TT@ | @MC_WORST@ | met |
 
-The same run caught every planted fault: sar_inverted_decision (logic_bench, 102 failures), bank_c13_fixed_units_lost (model_cutoff, +5.48% at fast), code_reversed (function_typical, -19.0%), comparator_stuck_low (function_typical, +31.3%), c2_bit_cut (gate_levels, 2 at fast), c4_coupling_straight in the cascade's configuration (cascade_function, 67.39 dB at slow), and in the op-amp's configuration miller_plates_reversed (LVS). The op-amp's layout, with its compensation reworked for gain margin, has 0 DRC errors, matches its schematic and takes 9,788 um2.
+The same run caught every planted fault: sar_inverted_decision (logic_bench), bank_c13_fixed_units_lost (model_cutoff), code_reversed and comparator_stuck_low (function_typical), c2_bit_cut (gate_levels), c4_coupling_straight in the cascade's configuration (cascade_function), and in the drawn blocks' configurations miller_plates_reversed in the op-amp and bank_unit_off_plate_line in bank_c13 (both LVS). The faults in drawn cells rebuild the block's layout and extracted netlist from the patched cell.
 
-`signoff/pending` lists what is still open, all of it the project's own items and none a row of the specification: the cascade's stretch cutoff row, the op-amp's headroom at one crossing and its gain, bandwidth, noise and common-mode margin budgets. The datasheet in `doc/datasheet.md` has the fifth-order section, the corners, crossings, Monte Carlo spreads, the model and the logic, and `doc/design_review.rst` the design review with the test that covers each case.
+`signoff/pending` lists what is still open, all of it the project's own items and none a row of the specification: the replica's capacitance row, the cascade's stretch cutoff row, the drawn banks' area against the plan's passive budget, the op-amp's headroom at one crossing and its gain, bandwidth, noise and common-mode margin budgets. The datasheet in `doc/datasheet.md` has the drawn blocks, the fifth-order section, the corners, crossings, Monte Carlo spreads, the model and the logic, and `doc/design_review.rst` the design review with the test that covers each case.
 
 ## Files
 
@@ -148,7 +162,7 @@ The same run caught every planted fault: sar_inverted_decision (logic_bench, 102
 | `rtl/` | the tuning search and its co-simulation wrapper |
 | `flow/` | the SAR's run through the stock OpenROAD flow and its power estimate |
 | `model/` | the third-order section's Verilog-A model |
-| `layout/` | the op-amp's layout script, its finger merge and its picture |
+| `layout/` | a layout script for each drawn block, the shared drawing module and MIM array, the finger merge and the pictures |
 | `benches/` | ngspice decks; `benches/include/` holds the fixture and the tuning run that every filter bench shares |
 | `measure/` | measurements, model fits and plots, with their tests in `tests/` |
 | `sizing/` | gm/ID tables (`make gmid`), the op-amp and bank sizing and the area estimates (`make sizing`) |

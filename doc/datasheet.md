@@ -32,46 +32,46 @@ The plot shows one search at tt: the replica node against the comparator thresho
 
 ### Eighth-order filter
 
-All rows below come from `signoff run signoff/cascade.toml` inside one clean-clone run of `.ci/run` at commit e13202f, with all eight op-amps extracted. A run of the same configuration at commit 562638c, whose circuits are the same, gave the same figures. Rows with mismatch ran 10 fixed seeds at each of tt, slow (ss, 1.08 V, 125 C, passives wcs) and fast (ff, 1.32 V, -40 C, passives bcs). Every row is the project's own, with the limits of the plan's table of the cascade's rows. The verdict was SIGNOFF PASS.
+All rows below come from `signoff run signoff/cascade.toml` inside one clean-clone run of `.ci/run` at commit 327b4f7, with every drawn block extracted: all eight op-amps, the third-order section's banks, the replica and the comparator. The first clean-clone run at commit 6402d96, whose circuits are the same, gave the same figures. Rows with mismatch ran 10 fixed seeds at each of tt, slow (ss, 1.08 V, 125 C, passives wcs) and fast (ff, 1.32 V, -40 C, passives bcs). Every row is the project's own, with the limits of the plan's table of the cascade's rows. The verdict was SIGNOFF PASS.
 
 | Quantity | Limit | tt | Worst | Bench |
 |---|---|---|---|---|
-| -3 dB cutoff error after tuning | within ±5% | -1.07 to -0.77% | -4.37% at fast, seed 6 (code 15) | cascade_ac |
-| Stopband, least attenuation 8 to 20 MHz | at least 70 dB | 77.68 dB | 77.02 dB at slow | cascade_ac |
-| Passband peaking below 3.6 MHz | at most 0.6 dB | 0.048 dB | 0.463 dB at slow | cascade_ac |
-| IM3, tones of 100 mV peak at 1 and 1.2 MHz | at most -60 dBc | -81.8 dBc | -68.7 dBc at fast | cascade_im3 |
+| -3 dB cutoff error after tuning | within ±5% | -1.03 to -0.67% | +4.28% at slow, seed 6 | cascade_ac |
+| Stopband, least attenuation 8 to 20 MHz | at least 70 dB | 77.21 dB | 76.43 dB at slow | cascade_ac |
+| Passband peaking below 3.6 MHz | at most 0.6 dB | 0.055 dB | 0.475 dB at slow | cascade_ac |
+| IM3, tones of 100 mV peak at 1 and 1.2 MHz | at most -60 dBc | -81.8 dBc | -70.2 dBc at fast | cascade_im3 |
 | Input-referred noise at 1 MHz | at most 60 nV/rtHz | 55.7 nV/rtHz | | cascade_noise |
-| Differential loop phase margin, each of the eight op-amps | at least 50 deg | 59.6 deg | 57.5 deg at fast | cascade_stability |
-| Common-mode loop phase margin, each of the eight op-amps | at least 50 deg | 57.2 deg | 54.2 deg at fast | cascade_stability |
-| Differential loop gain margin, each of the eight op-amps | at least 10 dB | 13.45 dB | 11.91 dB at fast | cascade_stability |
+| Differential loop phase margin, each of the eight op-amps | at least 50 deg | 59.7 deg | 57.5 deg at fast | cascade_stability |
+| Common-mode loop phase margin, each of the eight op-amps | at least 50 deg | 56.8 deg | 54.1 deg at fast | cascade_stability |
+| Differential loop gain margin, each of the eight op-amps | at least 10 dB | 14.29 dB | 12.75 dB at fast | cascade_stability |
 | Supply power, tuning loop running | at most 8.0 mW | 7.60 mW | | cascade_power |
 | Output common-mode error after a 5 us supply ramp | at most 50 mV | 3.5 mV | 7.3 mV at slow | cascade_startup |
 | The same, with the third-order section started latched near vdd | at most 50 mV | 3.5 mV | 7.3 mV at slow | cascade_startup_latched |
 | Bank gates that disagree with the held code | 0 | 0 | 0 at every corner | cascade_ac |
-| Cutoff error, stretch | within ±3% | -1.07 to -0.77% | missed at slow, +3.86 to +4.17% in every seed, and at fast seed 6, -4.37% | cascade_ac |
+| Cutoff error, stretch | within ±3% | -1.03 to -0.67% | missed at slow, up to +4.28%, and at fast, down to -4.18% | cascade_ac |
 | IM3, stretch | at most -70 dBc | -81.8 dBc | | cascade_im3 |
 
-The tt column gives the worst of the ten seeds at tt where the row has mismatch. The cutoff, stopband and peaking rows read one AC response after each search, in the cascade_ac bench. At fast the cascade's gain falls from DC all the way to 3.6 MHz, so the peaking reads 0 dB in every seed.
+The tt column gives the worst of the ten seeds at tt where the row has mismatch. The cutoff, stopband and peaking rows read one AC response after each search, in the cascade_ac bench. At fast the cascade's gain falls from DC all the way to 3.6 MHz, so the peaking reads 0 dB there.
 
-At fast the loop holds code 14 in nine seeds and code 15 in seed 6, whose cutoff lies a code step below the others (-4.37% against -2.31 to -2.51%). The cutoff at slow sits 4% high in every seed. The third-order section alone is +2.1% there, and the fifth-order section's main pole pair, of Q 4.03, lifts the band edge further with the op-amps' larger phase lag at slow, which the code cannot take out because it scales frequency only. The design notes keep the attempts at it. The stretch row stays unmet and is listed in `signoff/pending`.
+Against the run with only the op-amps drawn (commit e13202f), the drawn blocks moved the worst cutoff from +4.17 to +4.28% at slow and from -4.37 to -4.18% at fast, the stopband from 77.02 to 76.43 dB, IM3 at fast from -68.7 to -70.2 dBc and the gain margin from 11.91 to 12.75 dB. The cutoff at slow sits near 4% high in every seed. The third-order section alone is +2.1% there, and the fifth-order section's main pole pair, of Q 4.03, lifts the band edge further with the op-amps' larger phase lag at slow, which the code cannot take out because it scales frequency only. The design notes keep the attempts at it. The stretch row stays unmet and is listed in `signoff/pending`.
 
 ### Third-order section
 
-All rows below come from `signoff run signoff/lpf.toml` inside one clean-clone run of `.ci/run` at commit e13202f, with the reworked op-amp extracted. Rows with mismatch ran 10 fixed seeds at each of tt, slow (ss, 1.08 V, 125 C, passives wcs) and fast (ff, 1.32 V, -40 C, passives bcs). The verdict was SIGNOFF PASS.
+All rows below come from `signoff run signoff/lpf.toml` inside one clean-clone run of `.ci/run` at commit 327b4f7, with every drawn block extracted: the three op-amps, the banks, the replica and the comparator. Rows with mismatch ran 10 fixed seeds at each of tt, slow (ss, 1.08 V, 125 C, passives wcs) and fast (ff, 1.32 V, -40 C, passives bcs). The verdict was SIGNOFF PASS.
 
 | Quantity | Limit | tt | Worst | Bench |
 |---|---|---|---|---|
-| -3 dB cutoff error after tuning | within ±5% | -0.08 to +0.19% | +2.21% at slow | tune |
-| Stopband, least attenuation 8 to 20 MHz | at least 24 dB | 29.19 dB | 28.92 dB at slow | ac |
-| Passband peaking below 3.6 MHz | at most 0.6 dB | 0.23 dB | 0.42 dB at slow | ac |
-| IM3, tones of 100 mV peak at 1 and 1.2 MHz | at most -60 dBc | -90.9 dBc | -77.3 dBc at fast | im3 |
+| -3 dB cutoff error after tuning | within ±5% | +0.01 to +0.16% | +2.16% at slow | tune |
+| Stopband, least attenuation 8 to 20 MHz | at least 24 dB | 28.63 dB | 28.30 dB at slow | ac |
+| Passband peaking below 3.6 MHz | at most 0.6 dB | 0.24 dB | 0.43 dB at slow | ac |
+| IM3, tones of 100 mV peak at 1 and 1.2 MHz | at most -60 dBc | -91.1 dBc | -82.5 dBc at fast | im3 |
 | Input-referred noise at 1 MHz | at most 60 nV/rtHz | 34.8 nV/rtHz | | noise |
-| Differential loop phase margin, each op-amp in the filter | at least 50 deg | 59.7 deg | 57.4 deg at fast | stability |
-| Common-mode loop phase margin, each op-amp in the filter | at least 50 deg | 56.6 deg | 54.0 deg at fast | stability |
-| Differential loop gain margin, each op-amp in the filter, the project's own row | at least 10 dB | 13.50 dB | 12.00 dB at fast | stability |
-| Supply power, tuning loop running | at most 4.5 mW | 3.44 mW | | power |
+| Differential loop phase margin, each op-amp in the filter | at least 50 deg | 58.8 deg | 56.4 deg at fast | stability |
+| Common-mode loop phase margin, each op-amp in the filter | at least 50 deg | 55.6 deg | 52.9 deg at fast | stability |
+| Differential loop gain margin, each op-amp in the filter, the project's own row | at least 10 dB | 14.33 dB | 12.79 dB at fast | stability |
+| Supply power, tuning loop running | at most 4.5 mW | 3.46 mW | | power |
 | Output common-mode error after a 5 us supply ramp | at most 50 mV | 3.5 mV | 7.3 mV at slow | startup |
-| Model's cutoff against the transistors | within 3% | 0.29% | 0.40% at slow | model |
+| Model's cutoff against the transistors | within 3% | @MA_TT@ | @MA_WORST@ | model |
 | Search time, start to done | 60 periods | 50.6 periods (2.109 us) | | tune |
 
 The tt column gives the worst of the ten seeds at tt where the row has mismatch.
