@@ -77,7 +77,7 @@ Every filter bench first runs the tuning search with the SAR in co-simulation, w
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` at commit 327b4f7, which took @CI_TIME@ on this machine's 8 cores with nothing else running. `signoff run` ended in SIGNOFF PASS for every configuration but `signoff/replica.toml`, which ended in SIGNOFF OPEN on its one row, listed in `signoff/pending`. Rows with mismatch ran 10 fixed seeds at each corner. The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, 125 C, rppd and cap_cmim wcs) and fast (ff, 1.32 V, -40 C, bcs).
+The figures below come from one clean-clone run of `.ci/run` at commit 98edf35, which took 1682 s (28.0 minutes) on this machine's 8 cores with nothing else running, the configurations one after another. `signoff run` ended in SIGNOFF PASS for every configuration but `signoff/replica.toml`, which ended in SIGNOFF OPEN on its one row, listed in `signoff/pending`. Rows with mismatch ran 10 fixed seeds at each corner. The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, 125 C, rppd and cap_cmim wcs) and fast (ff, 1.32 V, -40 C, bcs).
 
 The column Extracted says which blocks each row simulated from their drawn layouts (capacitance only, parallel fingers merged). "Drawn blocks" means every op-amp, the third-order section's three banks, the replica and the comparator. The blocks that are not drawn (the fifth-order section's banks, the bias, the vcm divider, the threshold divider and the standard cells) are on the schematic with estimated wire loads, which is why sign-off prints such rows as met on the schematic.
 
@@ -92,7 +92,7 @@ Each drawn block is signed off alone by its configuration of kind analog, with D
 | bank_l2 | 19,986 um2 | 0 | match | R_on C of bit 3 | at most 0.2 ns | 0.146 ns, slow | met |
 | bank_c2 | 6,672 um2 | 0 | match | R_on C of bit 3 | at most 0.2 ns | 0.190 ns, slow | met |
 | replica | 23,477 um2 | 0 | match | integrating capacitance against (K + n) units, codes 0, 7, 15 | within ±0.5% | +0.93%, fast, code 0 | missed (pending) |
-| comparator | 4,697 um2 | 0 | match | input offset, 10 seeds | within ±3 mV | -2.13 mV, fast | met |
+| comparator | 4,697 um2 | 0 | match | input offset, 10 seeds | within ±3 mV | -2.22 mV, fast | met |
 
 ### Eighth-order filter
 
@@ -135,7 +135,7 @@ The rows marked as the project's own are the project's; every other row is the s
 | cm_phase_margin | at least 50 deg | stability | drawn blocks | 55.6 deg | 52.9 deg, fast | met |
 | power, tuning loop running | at most 4.5 mW | power | drawn blocks | 3.30 to 3.46 mW | | met |
 | startup, output common-mode error | at most 50 mV | startup | drawn blocks | 3.5 mV | 7.3 mV, slow | met |
-| model_agreement, model against transistors | within 3% | model | model; its transistor filter has the drawn blocks | @MA_TT@ | @MA_WORST@ | met |
+| model_agreement, model against transistors | within 3% | model | model; its transistor filter has the drawn blocks | 0.63% | 0.79%, slow | met |
 | logic_bench, failed checks | 0 | sar_bench | none, RTL in Icarus | 0 of 102 cases | | met |
 | logic_reset, unknown outputs | 0 | sar_reset | none, RTL in Icarus | 0 of 1968 checks | | met |
 | route_violations | 0 | sar_flow | routed SAR | 0 | | met |
@@ -147,7 +147,7 @@ The rows marked as the project's own are the project's; every other row is the s
 | gate_levels, project's own | 0 | tune | drawn blocks | 0 | 0 at every corner | met |
 | startup_latched, project's own | at most 50 mV | startup_latched | drawn blocks | 3.5 mV | 7.3 mV, slow | met |
 | opamp_headroom, project's own | at least 50 mV | opamp_headroom | none, op-amp schematic | 169 mV | 66.7 mV, slow | met |
-| model_cutoff, project's own | within ±5% | model | model, fitted to the drawn blocks | @MC_TT@ | @MC_WORST@ | met |
+| model_cutoff, project's own | within ±5% | model | model, fitted to the drawn blocks | -0.21% | +1.40%, slow | met |
 
 The same run caught every planted fault: sar_inverted_decision (logic_bench), bank_c13_fixed_units_lost (model_cutoff), code_reversed and comparator_stuck_low (function_typical), c2_bit_cut (gate_levels), c4_coupling_straight in the cascade's configuration (cascade_function), and in the drawn blocks' configurations miller_plates_reversed in the op-amp and bank_unit_off_plate_line in bank_c13 (both LVS). The faults in drawn cells rebuild the block's layout and extracted netlist from the patched cell.
 

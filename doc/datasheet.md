@@ -32,7 +32,7 @@ The plot shows one search at tt: the replica node against the comparator thresho
 
 ### Eighth-order filter
 
-All rows below come from `signoff run signoff/cascade.toml` inside one clean-clone run of `.ci/run` at commit 327b4f7, with every drawn block extracted: all eight op-amps, the third-order section's banks, the replica and the comparator. The first clean-clone run at commit 6402d96, whose circuits are the same, gave the same figures. Rows with mismatch ran 10 fixed seeds at each of tt, slow (ss, 1.08 V, 125 C, passives wcs) and fast (ff, 1.32 V, -40 C, passives bcs). Every row is the project's own, with the limits of the plan's table of the cascade's rows. The verdict was SIGNOFF PASS.
+All rows below come from `signoff run signoff/cascade.toml` inside one clean-clone run of `.ci/run` at commit 98edf35, with every drawn block extracted: all eight op-amps, the third-order section's banks, the replica and the comparator. The clean-clone run at commit 6402d96, whose filter circuits are the same, gave the same figures. Rows with mismatch ran 10 fixed seeds at each of tt, slow (ss, 1.08 V, 125 C, passives wcs) and fast (ff, 1.32 V, -40 C, passives bcs). Every row is the project's own, with the limits of the plan's table of the cascade's rows. The verdict was SIGNOFF PASS.
 
 | Quantity | Limit | tt | Worst | Bench |
 |---|---|---|---|---|
@@ -57,7 +57,7 @@ Against the run with only the op-amps drawn (commit e13202f), the drawn blocks m
 
 ### Third-order section
 
-All rows below come from `signoff run signoff/lpf.toml` inside one clean-clone run of `.ci/run` at commit 327b4f7, with every drawn block extracted: the three op-amps, the banks, the replica and the comparator. Rows with mismatch ran 10 fixed seeds at each of tt, slow (ss, 1.08 V, 125 C, passives wcs) and fast (ff, 1.32 V, -40 C, passives bcs). The verdict was SIGNOFF PASS.
+All rows below come from `signoff run signoff/lpf.toml` inside one clean-clone run of `.ci/run` at commit 98edf35, with every drawn block extracted: the three op-amps, the banks, the replica and the comparator. The run at commit 6402d96 gave the same figures but for the model's two rows, whose bench could not yet find the keeper in an extracted bank. Rows with mismatch ran 10 fixed seeds at each of tt, slow (ss, 1.08 V, 125 C, passives wcs) and fast (ff, 1.32 V, -40 C, passives bcs). The verdict was SIGNOFF PASS.
 
 | Quantity | Limit | tt | Worst | Bench |
 |---|---|---|---|---|
@@ -71,7 +71,7 @@ All rows below come from `signoff run signoff/lpf.toml` inside one clean-clone r
 | Differential loop gain margin, each op-amp in the filter, the project's own row | at least 10 dB | 14.33 dB | 12.79 dB at fast | stability |
 | Supply power, tuning loop running | at most 4.5 mW | 3.46 mW | | power |
 | Output common-mode error after a 5 us supply ramp | at most 50 mV | 3.5 mV | 7.3 mV at slow | startup |
-| Model's cutoff against the transistors | within 3% | @MA_TT@ | @MA_WORST@ | model |
+| Model's cutoff against the transistors | within 3% | 0.63% | 0.79% at slow | model |
 | Search time, start to done | 60 periods | 50.6 periods (2.109 us) | | tune |
 
 The tt column gives the worst of the ten seeds at tt where the row has mismatch.
@@ -174,22 +174,36 @@ The cascade's configuration applies `tests/faults/c4_coupling_straight.patch` to
 
 ## Tuning over corners and crossings
 
-Each run below is the tune bench without mismatch, with the reworked op-amp extracted. The first three come from the clean-clone sign-off run at commit e13202f. The crossings come from `make crossing` (`benches/crossing.toml`) at commit 0abf259, whose third-order circuits are those of e13202f.
+Each run below is the tune bench without mismatch, with every drawn block extracted. The first three come from `signoff sim signoff/lpf.toml tune --corner tt,slow,fast --samples 0` at commit 98edf35, the crossings from `make crossing` (`benches/crossing.toml`) at the same commit.
 
 | Corner | Process, vdd, temperature, passives | Code | Cutoff error | Stopband | Peaking |
 |---|---|---|---|---|---|
-| tt | tt, 1.2 V, 25 C, typical | 7 | +0.12% | 29.21 dB | 0.23 dB |
-| slow | ss, 1.08 V, 125 C, wcs | 1 | +2.13% | 28.94 dB | 0.41 dB |
-| fast | ff, 1.32 V, -40 C, bcs | 14 | +0.55% | 29.38 dB | 0.11 dB |
-| slow_cold | ss, 1.08 V, -40 C, wcs | 2 | +0.14% | 29.32 dB | 0.24 dB |
-| fast_hot_low | ff, 1.08 V, 125 C, bcs | 13 | +0.18% | 28.92 dB | 0.24 dB |
-| slow_fast_passives | ss, 1.08 V, 125 C, bcs | 13 | +1.26% | 28.84 dB | 0.30 dB |
-| fast_slow_passives | ff, 1.32 V, -40 C, wcs | 2 | -0.67% | 29.42 dB | 0.12 dB |
-| slow_passives_70c | tt, 1.2 V, 70 C, wcs | 1 | +2.88% | 29.14 dB | 0.30 dB |
-| slow_cold_cm_low | slow_cold, input common mode -50 mV | 2 | +0.14% | 29.32 dB | 0.24 dB |
-| slow_cold_cm_high | slow_cold, input common mode +50 mV | 2 | +0.15% | 29.32 dB | 0.24 dB |
+| tt | tt, 1.2 V, 25 C, typical | 7 | +0.12% | 28.65 dB | 0.23 dB |
+| slow | ss, 1.08 V, 125 C, wcs | 1 | +2.12% | 28.31 dB | 0.42 dB |
+| fast | ff, 1.32 V, -40 C, bcs | 14 | +0.88% | 28.95 dB | 0.13 dB |
+| slow_cold | ss, 1.08 V, -40 C, wcs | 2 | -0.16% | 28.67 dB | 0.24 dB |
+| fast_hot_low | ff, 1.08 V, 125 C, bcs | 13 | +0.39% | 28.43 dB | 0.25 dB |
+| slow_fast_passives | ss, 1.08 V, 125 C, bcs | 13 | +1.47% | 28.34 dB | 0.31 dB |
+| fast_slow_passives | ff, 1.32 V, -40 C, wcs | 2 | -0.85% | 28.78 dB | 0.13 dB |
+| slow_passives_70c | tt, 1.2 V, 70 C, wcs | 2 | -1.59% | 28.51 dB | 0.29 dB |
+| slow_cold_cm_low | slow_cold, input common mode -50 mV | 2 | -0.17% | 28.67 dB | 0.24 dB |
+| slow_cold_cm_high | slow_cold, input common mode +50 mV | 2 | -0.15% | 28.67 dB | 0.24 dB |
 
-The slow_passives_70c run is the case of design review R2 (RC factor near 1.22). At slow_cold the bank switches keep 350 mV of overdrive, and R_on C of each bit is at most 0.086 ns against 0.2 ns (bank_switch bench, same crossing run, schematic).
+With only the op-amps extracted (commits e13202f and 0abf259) the same runs read +0.55% at fast, +2.88% at slow_passives_70c (code 1) and about 0.6 dB more stopband at every corner.
+
+The slow_passives_70c run is the case of design review R2 (RC factor near 1.22). The drawn blocks at each crossing, from the same `make crossing` run (extracted, no mismatch):
+
+| Crossing | R_on C of bit 3, bank_c13, bank_l2, bank_c2 | bank_c2 bit 0 | Replica error, codes 0, 7, 15 | Comparator offset |
+|---|---|---|---|---|
+| slow_cold | 0.085, 0.081, 0.109 ns | 0.171 ns | -1.07, -0.77, -0.51% | -0.06 mV |
+| fast_hot_low | 0.103, 0.098, 0.129 ns | 0.179 ns | +1.14, +0.84, +0.48% | -0.24 mV |
+| slow_fast_passives | 0.130, 0.123, 0.166 ns | 0.251 ns | +0.75, +0.61, +0.41% | -0.06 mV |
+| fast_slow_passives | 0.048, 0.046, 0.057 ns | 0.068 ns | -0.96, -0.70, -0.45% | -0.10 mV |
+| slow_passives_70c | 0.095, 0.090, 0.116 ns | 0.161 ns | -0.95, -0.70, -0.45% | -0.08 mV |
+| slow_cold_cm_low | 0.085, 0.081, 0.109 ns | 0.171 ns | -1.07, -0.77, -0.51% | -0.06 mV |
+| slow_cold_cm_high | 0.085, 0.081, 0.109 ns | 0.171 ns | -1.07, -0.77, -0.51% | -0.06 mV |
+
+Every bank's bit 3 stays under 0.2 ns at every crossing. The replica misses its 0.5% at the crossings as at slow and fast, up to +1.14% at fast_hot_low, while the tuned cutoff stays within 1.6% of 4 MHz at every crossing.
 
 The tune bench also reads the replica node's capacitance at codes 0, 7 and 15 beside a filter bank's nominal value (design review R4). At tt the replica reads 4727, 6076 and 7617 fF against 4604, 5962 and 7514 fF for the bank's nominal (tune bench, tt, before commit 6402d96, drawn blocks extracted). The reading holds the comparator's input, which the compare period joins to the node, and the node sits at its rest level, not at the threshold, with dis held low for it. The replica's own row, from its charge up to the threshold, is in the section Drawn banks, replica and comparator.
 
@@ -231,6 +245,8 @@ You drive vref through the port's 100 ohm. Each further 100 ohm of reference imp
 ## Crossings
 
 `make crossing` runs every block bench, the headroom bench and the tune, stability, startup and startup_latched benches of the third-order section, and the cascade's tune, ac and stability benches, once at each crossing of `benches/crossing.toml`, and prints one table of every figure. The crossings slow_cold_cm_low and slow_cold_cm_high are slow_cold with the input common mode 50 mV below and above 0.30 vdd. Every run has the op-amp extracted (capacitance only, parallel fingers merged) and every other block on the schematic, without mismatch.
+
+The tables below are of commit 0abf259 and earlier, before the banks, replica and comparator were drawn. At commit 98edf35 `make crossing` reran the bank_switch, replica_capacitance, comparator_offset, tune and ac benches with every drawn block extracted; the section Tuning over corners and crossings holds those figures.
 
 ### Third-order section
 
@@ -446,7 +462,7 @@ IM3 rises about 2 dB for each dB of tone up to 300 mV, then steeply, as the filt
 
 ## Area
 
-The third-order section's op-amps, banks, replica and comparator are drawn, and their areas below are the drawn outlines (`signoff run` of each block's configuration inside the clean-clone run of `.ci/run` at commit 6402d96).
+The third-order section's op-amps, banks, replica and comparator are drawn, and their areas below are the drawn outlines (`signoff run` of each block's configuration inside the clean-clone run of `.ci/run` at commit 98edf35).
 
 | Drawn block | Each | Count in the third-order section | Area |
 |---|---|---|---|
@@ -522,8 +538,11 @@ The second transient's runs in this table are without xtrtol. With it, the im3 b
 | The search plot's reading and documents | c46bce5 | 525 s | 79 s | | | 636 s (10.6 min) |
 | Reworked op-amp, gain_margin row, eighth-order cascade | e13202f | 542 s | 71 s | 577 s | 50 s | 1288 s (21.5 min) |
 | The sizing's cascade figures read by the benches' measurements, and documents | f05d608 | 644 s | 84 s | 642 s | 57 s | 1477 s (24.6 min) |
+| Banks, replica and comparator drawn and extracted in every filter bench, Sparse, five more configurations; the model bench failed at once | 6402d96 | 656 s | 89 s | 816 s | 60 s | 1874 s (31.2 min) |
+| The same, every configuration at once | 327b4f7 | | | | | 2077 s (34.6 min) |
+| One configuration after another again, the comparator's ramp in 4 us | 98edf35 | 611 s | 82 s | 765 s | 61 s | 1682 s (28.0 min) |
 
-The clean-clone runs were on this machine with nothing else running, HOME empty, and ended in SIGNOFF PASS for every configuration. The run at 8f9c873 took less than half the time of 446b8ee's, and most of that gain lies in the machine, not in the design: run alone the same day, the im3 bench at tt took 33 s of wall time at commit 6c4c042 and 35 s at 360b9b9, against 89 s recorded earlier for 446b8ee's deck with two runs at once. The 4000 s is the time that CI reported for the landing before these changes. The im3 runs took 44% of the CPU time at 678eb9c. At e13202f the cascade's configuration took 10 min 27 s of the whole run, within the plan's 12 minutes, and the whole run 21.5 minutes, within 30. The run at f05d608, with the same circuits and the same figures, took 11 min 39 s for the cascade and 24.6 minutes in all, so the same work varies by about 15% from run to run on this machine, and the cascade's configuration has little room left under 12 minutes.
+The clean-clone runs were on this machine with nothing else running, HOME empty, and ended in SIGNOFF PASS for every configuration. The run at 8f9c873 took less than half the time of 446b8ee's, and most of that gain lies in the machine, not in the design: run alone the same day, the im3 bench at tt took 33 s of wall time at commit 6c4c042 and 35 s at 360b9b9, against 89 s recorded earlier for 446b8ee's deck with two runs at once. The 4000 s is the time that CI reported for the landing before these changes. The im3 runs took 44% of the CPU time at 678eb9c. At e13202f the cascade's configuration took 10 min 27 s of the whole run, within the plan's 12 minutes, and the whole run 21.5 minutes, within 30. The run at f05d608, with the same circuits and the same figures, took 11 min 39 s for the cascade and 24.6 minutes in all, so the same work varies by about 15% from run to run on this machine, and the cascade's configuration has little room left under 12 minutes. With the drawn banks, replica and comparator extracted, the cascade's configuration takes 13 min 46 s (98edf35), over the plan's 12 minutes, and the whole run 28.0 minutes, within 30. The five configurations of the drawn blocks take about 2 minutes together, the comparator's 55 s of it. Run all at once, the configurations oversubscribed the cores, and each filter run took about a quarter longer than one after another. The filter decks use Sparse since the replica and comparator are extracted, because KLU stopped their search; a cascade_stability run at tt took 84 s with KLU and 88 s with Sparse (two runs at once, commit 327b4f7's files), so the solver costs little. The drawn blocks' netlists cost about 12% of that run: 74 s with none of them extracted.
 
 ## Op-amp layout
 
@@ -583,7 +602,7 @@ The last attempt left the filter's common-mode margin at the slow_fast_passives 
 
 Beside the op-amp, the three banks of the third-order section, the tuning replica and the comparator are drawn. Each has a short script in `layout/` that reads every size and net from its cell and holds only its floorplan: `layout/bank.py` for the three banks, `layout/replica.py` and `layout/comparator.py`. The kit's rules, the schematic reader, PCell generation and the drawing helpers sit in `layout/drawing.py`, and the MIM unit-cell array that the banks and the replica share sits in `layout/capacitor_array.py`. You rebuild every drawn block and its picture with `make layout`. The fifth-order section's banks, the bias, the vcm divider and the threshold divider are not drawn.
 
-Each drawn block has a configuration of kind analog with one row of the project's own, judged on Magic's extracted netlist (capacitance only) at tt, slow and fast. The results below come from `signoff run` of each configuration inside the clean-clone run of `.ci/run` at commit 6402d96.
+Each drawn block has a configuration of kind analog with one row of the project's own, judged on Magic's extracted netlist (capacitance only) at tt, slow and fast. The results below come from `signoff run` of each configuration inside the clean-clone run of `.ci/run` at commit 98edf35.
 
 | Block | Outline | Area | DRC | LVS | Wiring | Row | Worst | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -591,7 +610,7 @@ Each drawn block has a configuration of kind analog with one row of the project'
 | bank_l2 | 147.6 by 135.4 um | 19,986 um2 | 0 errors | match | 514 fF | R_on C of bit 3 at most 0.2 ns | 0.146 ns at slow | met |
 | bank_c2 | 91.3 by 73.1 um | 6,672 um2 | 0 errors | match | 290 fF | R_on C of bit 3 at most 0.2 ns | 0.190 ns at slow | met |
 | replica | 163.7 by 143.4 um | 23,477 um2 | 0 errors | match | 593 fF | integrating capacitance within 0.5% of (K + n) units at codes 0, 7 and 15 | +0.93% at fast, code 0 | missed, pending |
-| comparator | 40.6 by 115.8 um | 4,697 um2 | 0 errors | match | 373 fF | offset within 3 mV, 10 seeds | -2.13 mV at fast | met |
+| comparator | 40.6 by 115.8 um | 4,697 um2 | 0 errors | match | 373 fF | offset within 3 mV, 10 seeds | -2.22 mV at fast | met |
 | opamp | 93.9 by 104.2 um | 9,788 um2 | 0 errors | match | 1,037 fF | phase margin at least 50 deg | 52.5 deg at fast | met |
 
 DRC is the kit's KLayout deck on one thread, without density and antenna rules. The wiring is the extracted capacitance that sign-off sums. The planted fault bank_unit_off_plate_line, one unit of bank_c13's top bit left off its plate line, is caught by LVS in the bank's configuration.
@@ -634,11 +653,11 @@ The comparator's input pair is a cross-quad in two rows with dummies. Each 290 u
 
 | Corner | Least | Most | Mean | Sigma |
 |---|---|---|---|---|
-| tt | -1.87 mV | +1.25 mV | -0.09 mV | 0.95 mV |
-| slow | -1.86 mV | +1.38 mV | -0.01 mV | 1.01 mV |
-| fast | -2.13 mV | +1.32 mV | -0.28 mV | 1.04 mV |
+| tt | -1.87 mV | +1.24 mV | -0.10 mV | 0.95 mV |
+| slow | -1.86 mV | +1.42 mV | -0.02 mV | 1.03 mV |
+| fast | -2.22 mV | +1.23 mV | -0.34 mV | 1.03 mV |
 
-Each line is 10 seeds of the comparator_offset bench, which ramps the non-inverting input past the threshold divider's output at 0.083 mV a decision and takes the offset in the middle of the band where the decision settles. With 30 seeds at tt the sigma is 0.75 mV, within the plan's 1.0 mV (`signoff sim signoff/comparator.toml comparator_offset --corner tt --samples 30`, before commit 6402d96, extracted). The decision takes 2.2 to 2.6 ns at tt and 3.8 to 4.3 ns at slow, against the 41.5 ns latch phase.
+Each line is 10 seeds of the comparator_offset bench, which ramps the non-inverting input past the threshold divider's output at 0.167 mV a decision and takes the offset in the middle of the band where the decision settles. With the earlier ramp of 0.083 mV a decision the same seeds read -2.13 mV at worst, and 30 seeds at tt gave a sigma of 0.75 mV, within the plan's 1.0 mV (`signoff sim signoff/comparator.toml comparator_offset --corner tt --samples 30`, before commit 6402d96, extracted). The decision takes 2.2 to 2.6 ns at tt and 3.8 to 4.3 ns at slow, against the 41.5 ns latch phase.
 
 ### Extracted blocks in the filter benches
 
