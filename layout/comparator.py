@@ -7,10 +7,10 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import (ACTIV, METAL, PSD, RAIL, RAIL_PITCH, RESISTOR_GAP,  # noqa: E402
-                     RESISTOR_RING_GAP, RING, RING_GAP, SPINE, SPINE_PITCH, STUB, VIA, VIA_SIZE,
-                     WELL_TO_PTAP, WIRE, Layout, boxes, microns, read_ports, read_subcircuit, single,
-                     transistor_row, units, with_dummies)
+from drawing import (ACTIV, METAL, PSD, RAIL, RAIL_PITCH, RESISTOR_GAP, RESISTOR_RING_GAP, RING,  # noqa: E402
+                     RING_GAP, SPINE, SPINE_PITCH, VIA, VIA_SIZE, WELL_TO_PTAP, Layout, boxes,
+                     microns, read_ports, read_subcircuit, single, transistor_row, units,
+                     with_dummies)
 from drawing import segment as kit_segment  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -149,15 +149,7 @@ def module(floor, rows, well, axis):
         rail_y = {net: value for net, value, _, _ in rails}
 
         # Stubs up or down to the rails
-        for net, stub_x, stub_y in landings:
-            rail = rail_y[net]
-            low, high = min(stub_y, rail - 0.15), max(stub_y + 0.3, rail + 0.15)
-
-            # Keep a stub beside its rail over the Metal2 minimum area
-            if high - low < STUB:
-                low, high = (low, low + STUB) if rail < stub_y + 0.15 else (high - STUB, high)
-            DRAW.metal(2, stub_x - WIRE / 2, low, stub_x + WIRE / 2, high)
-            DRAW.square(VIA[2], stub_x, rail, VIA_SIZE)
+        DRAW.stubs(landings, rail_y)
         placed.append((left_edge, right_edge, rails))
         row_top = max(row_top + 0.6, max(value for _, value, _, _ in rails) + RAIL / 2)
         y = row_top + 0.4 + 0.9

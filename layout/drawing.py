@@ -154,6 +154,18 @@ class Drawing:
                 y = snap(bottom + row * CONTACT_PITCH)
                 self.square(CONT, x, y, CONTACT)
 
+    def stubs(self, landings, rail_y):
+        """Metal2 stubs from each (net, x, y) landing to its net's Metal3 rail, with the via."""
+        for net, stub_x, stub_y in landings:
+            rail = rail_y[net]
+            low, high = min(stub_y, rail - 0.15), max(stub_y + 0.3, rail + 0.15)
+
+            # Keep a stub beside its rail over the Metal2 minimum area
+            if high - low < STUB:
+                low, high = (low, low + STUB) if rail < stub_y + 0.15 else (high - STUB, high)
+            self.metal(2, stub_x - WIRE / 2, low, stub_x + WIRE / 2, high)
+            self.square(VIA[2], stub_x, rail, VIA_SIZE)
+
     def place(self, child, x, y, rotation=0):
         self.cell.add(gdstk.Reference(child, (snap(x), snap(y)), rotation=rotation))
 

@@ -9,11 +9,10 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import (METAL, MODULE_GAP, PSD, RAIL, RAIL_PITCH, RESISTOR_GAP,  # noqa: E402
-                     RESISTOR_RING_GAP, RING, RING_GAP, SPINE, SPINE_PITCH, STUB, TOPMETAL_WIDTH,
-                     UPPER_PITCH, UPPER_RAIL, VIA, VIA_SIZE, WELL_TO_PTAP, WIRE, Layout, boxes,
-                     microns, read_ports, read_subcircuit, single, transistor_row, units,
-                     with_dummies)
+from drawing import (METAL, MODULE_GAP, PSD, RAIL, RAIL_PITCH, RESISTOR_GAP, RESISTOR_RING_GAP,  # noqa: E402
+                     RING, RING_GAP, SPINE, SPINE_PITCH, TOPMETAL_WIDTH, UPPER_PITCH, UPPER_RAIL,
+                     VIA_SIZE, WELL_TO_PTAP, Layout, boxes, microns, read_ports, read_subcircuit,
+                     single, transistor_row, units, with_dummies)
 from drawing import segment as kit_segment  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -73,15 +72,7 @@ def module(x, floor, rows, source, kind):
         rail_y = {net: y0 + 0.3 + index * RAIL_PITCH for index, net in enumerate(order)}
 
         # Stubs up or down to the rails
-        for net, stub_x, stub_y in nets:
-            rail = rail_y[net]
-            low, high = min(stub_y, rail - 0.15), max(stub_y + 0.3, rail + 0.15)
-
-            # Keep a stub beside its rail over the Metal2 minimum area
-            if high - low < STUB:
-                low, high = (low, low + STUB) if rail < stub_y + 0.15 else (high - STUB, high)
-            DRAW.metal(2, stub_x - WIRE / 2, low, stub_x + WIRE / 2, high)
-            DRAW.square(VIA[2], stub_x, rail, VIA_SIZE)
+        DRAW.stubs(nets, rail_y)
         placed.append((nets, x0, x1, (y0 + bar_bottom, y0 - 0.3), rail_y))
         row_top = max(y1 + 0.6, max(rail_y.values()) + RAIL / 2)
         y = row_top + 0.4 - bar_bottom

@@ -23,9 +23,9 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from capacitor_array import CapacitorArray, choose_columns  # noqa: E402
-from drawing import (METAL, PSD, RAIL, RAIL_PITCH, RESISTOR_GAP, RESISTOR_RING_GAP,  # noqa: E402
-                     RING, RING_GAP, SPINE, SPINE_PITCH, STUB, TOPMETAL_WIDTH, VIA, VIA_SIZE, WELL_TO_PTAP,
-                     WIRE, Layout, boxes, microns, read_ports, read_subcircuit, single, snap, transistor_row)
+from drawing import (METAL, PSD, RAIL, RAIL_PITCH, RESISTOR_GAP, RESISTOR_RING_GAP, RING, RING_GAP,  # noqa: E402
+                     SPINE, SPINE_PITCH, TOPMETAL_WIDTH, VIA, VIA_SIZE, WELL_TO_PTAP, WIRE, Layout,
+                     boxes, microns, read_ports, read_subcircuit, single, snap, transistor_row)
 from drawing import segment as kit_segment  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -84,15 +84,7 @@ def module(x, floor, rows, kind):
         rail_y[source] = (bar[0] + bar[1]) / 2 if source != ring_net else y0 + 0.3 + len(order) * RAIL_PITCH
 
         # Stubs up or down to the rails
-        for net, stub_x, stub_y in nets:
-            rail = rail_y[net]
-            low, high = min(stub_y, rail - 0.15), max(stub_y + 0.3, rail + 0.15)
-
-            # Keep a stub beside its rail over the Metal2 minimum area
-            if high - low < STUB:
-                low, high = (low, low + STUB) if rail < stub_y + 0.15 else (high - STUB, high)
-            DRAW.metal(2, stub_x - WIRE / 2, low, stub_x + WIRE / 2, high)
-            DRAW.square(VIA[2], stub_x, rail, VIA_SIZE)
+        DRAW.stubs(nets, rail_y)
         placed.append((nets, x0, x1, bar, rail_y, source))
         row_top = max(y1 + 0.6, max(rail_y.values()) + RAIL / 2)
         y = row_top + 0.4 - bar_bottom
