@@ -49,8 +49,6 @@ RAILS = []         # (net, y, x_start) on Metal3, each runs right to its spine o
 
 
 def segment(kind, width, length, gates, strips):
-    # Draw the PCell through the array's helper, which names its partial file for KLayout
-    LAYOUT.pcell(kind, w=f"{snap(width * len(gates)):g}u", l=f"{length:g}u", ng=str(len(gates)))
     return kit_segment(LAYOUT, kind, width, length, gates, strips)
 
 
