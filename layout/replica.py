@@ -25,7 +25,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from capacitor_array import CapacitorArray, choose_columns  # noqa: E402
 from drawing import (METAL, PSD, RAIL, RAIL_PITCH, RESISTOR_GAP, RESISTOR_RING_GAP, RING, RING_GAP,  # noqa: E402
                      SPINE, SPINE_PITCH, TOPMETAL_WIDTH, VIA, VIA_SIZE, WELL_TO_PTAP, WIRE, Layout,
-                     boxes, microns, read_ports, read_subcircuit, single, snap, transistor_row)
+                     boxes, microns, read_ports, read_subcircuit, single, transistor_row)
 from drawing import segment as kit_segment  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
