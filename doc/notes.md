@@ -231,6 +231,9 @@ Each entry names the run that gave its figures. Runs marked "before commit X" ra
 | With the sample switch, the replica bench's charge joined the comparator to vc. | The sample switch closes while integrate and dis are both low, as the bench held them. | The bench holds integrate high and lets the replica's vref port float. |
 | With the drawn replica and comparator both extracted, the tune bench stopped with "timestep too small" at tt at 1 ns, at slow at 272 ns and at fast at 294 ns, and only there (before commit 6402d96). | The stops sit where the replica's sample and hold switches change. Magic leaves each rppd body on a floating net, and the same decks with Sparse in place of KLU ran through at tt, slow and fast; with KLU, removing those nets or the fully shorted dummies moved the stop to another corner. | The filter decks use Sparse, and the finger merge drops the floating rppd bodies, whose capacitance the kit's rppd model already holds at both ends. A tune at tt, slow and fast took 38, 42 and 46 s with three runs at once. |
 | The replica's sample gate, a NOR of integrate and dis, could pulse high at the window's start. | dis falls as integrate rises, from one clock edge. | The NOR's PMOS pair is 1 um long, which rises in about 2 ns and swallows such a pulse. |
+| The model bench stopped with "no keeper in the banks" in the clean-clone run at commit 6402d96, so model_agreement and model_cutoff had no value and the fault bank_c13_fixed_units_lost could catch nothing. | The bench found the keeper by its schematic name, and an extracted bank numbers its devices. | `benches/model.sh` finds the keeper by its nets, a PMOS from a bit's node to the bottom port gated by that bit's gate line: 0.63% and -0.21% at tt (clean-clone run at commit 98edf35). |
+| The faults comparator_stuck_low and bank_c13_fixed_units_lost patch a cell, which the filter benches no longer simulated once the block was extracted. | The filter benches read the block's extracted netlist. | Both faults rebuild the block's layout and extracted netlist from the patched cell, since each layout script draws what its cell says; both are caught at 98edf35. |
+| The clean-clone run took 31.2 minutes at commit 6402d96, and 34.6 minutes at 327b4f7 with every configuration run at once. | The drawn blocks' netlists, the comparator's 30 runs, and at 327b4f7 two configurations of 8 runs each on 8 cores, which made every run about a quarter slower. | One configuration after another, and the comparator's ramp in 4 us at 0.167 mV a decision: 28.0 minutes at 98edf35. The cascade's configuration takes 13 min 46 s there, over the plan's 12 minutes, and stands in `signoff/pending`. |
 
 ### Attempts at the replica's capacitance row
 
