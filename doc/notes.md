@@ -233,7 +233,7 @@ Each entry names the run that gave its figures. Runs marked "before commit X" ra
 | The replica's sample gate, a NOR of integrate and dis, could pulse high at the window's start. | dis falls as integrate rises, from one clock edge. | The NOR's PMOS pair is 1 um long, which rises in about 2 ns and swallows such a pulse. |
 | The model bench stopped with "no keeper in the banks" in the clean-clone run at commit 6402d96, so model_agreement and model_cutoff had no value and the fault bank_c13_fixed_units_lost could catch nothing. | The bench found the keeper by its schematic name, and an extracted bank numbers its devices. | `benches/model.sh` finds the keeper by its nets, a PMOS from a bit's node to the bottom port gated by that bit's gate line: 0.63% and -0.21% at tt (clean-clone run at commit 98edf35). |
 | The faults comparator_stuck_low and bank_c13_fixed_units_lost patch a cell, which the filter benches no longer simulated once the block was extracted. | The filter benches read the block's extracted netlist. | Both faults rebuild the block's layout and extracted netlist from the patched cell, since each layout script draws what its cell says; both are caught at 98edf35. |
-| The clean-clone run took 31.2 minutes at commit 6402d96, and 34.6 minutes at 327b4f7 with every configuration run at once. | The drawn blocks' netlists, the comparator's 30 runs, and at 327b4f7 two configurations of 8 runs each on 8 cores, which made every run about a quarter slower. | One configuration after another, and the comparator's ramp in 4 us at 0.167 mV a decision: 28.0 minutes at 98edf35. The cascade's configuration takes 13 min 46 s there, over the plan's 12 minutes, and stands in `signoff/pending`. |
+| The clean-clone run took 31.2 minutes at commit 6402d96, and 34.6 minutes at 327b4f7 with every configuration run at once. | The drawn blocks' netlists, the comparator's 30 runs, and at 327b4f7 two configurations of 8 runs each on 8 cores, which made every run about a quarter slower. | One configuration after another, and the comparator's ramp in 4 us at 0.167 mV a decision: 28.0 minutes at 98edf35, and 30.7 minutes at 1031031 with the same work. A cascade_ac run at slow took the same time with a 5 ns in place of a 2 ns tuning step and with 200 in place of 400 AC points a decade (53 to 56 s, three runs at once), because the search's events set its steps, so neither was taken. The cascade's configuration takes 13 min 46 s at 98edf35, over the plan's 12 minutes, and stands in `signoff/pending`. |
 
 ### Attempts at the replica's capacitance row
 
