@@ -77,7 +77,7 @@ Every filter bench first runs the tuning search with the SAR in co-simulation, w
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` at commit 98edf35, which took 1682 s (28.0 minutes) on this machine's 8 cores with nothing else running, the configurations one after another. A clean-clone run of commit 1031031, whose circuits and layouts are the same, gave every row figure the same in 1842 s (30.7 minutes), so the whole run sits at the 30 minutes that the plan allows, and `signoff/pending` lists it. `signoff run` ended in SIGNOFF PASS for every configuration but `signoff/replica.toml`, which ended in SIGNOFF OPEN on its one row, listed in `signoff/pending`. Rows with mismatch ran 10 fixed seeds at each corner. The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, 125 C, rppd and cap_cmim wcs) and fast (ff, 1.32 V, -40 C, bcs).
+The figures below come from one clean-clone run of `.ci/run` at commit 98edf35, which took 1682 s (28.0 minutes) on this machine's 8 cores with nothing else running, the configurations one after another. A clean-clone run of commit 1031031, whose circuits and layouts are the same, gave every row figure the same in 1842 s (30.7 minutes), and one of commit e2c4765 in 1985 s (33.1 minutes), so the whole run is over the 30 minutes that the plan allows in two of three runs, and `signoff/pending` lists it. `signoff run` ended in SIGNOFF PASS for every configuration but `signoff/replica.toml`, which ended in SIGNOFF OPEN on its one row, listed in `signoff/pending`. Rows with mismatch ran 10 fixed seeds at each corner. The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, 125 C, rppd and cap_cmim wcs) and fast (ff, 1.32 V, -40 C, bcs).
 
 The column Extracted says which blocks each row simulated from their drawn layouts (capacitance only, parallel fingers merged). "Drawn blocks" means every op-amp, the third-order section's three banks, the replica and the comparator. The blocks that are not drawn (the fifth-order section's banks, the bias, the vcm divider, the threshold divider and the standard cells) are on the schematic with estimated wire loads, which is why sign-off prints such rows as met on the schematic.
 

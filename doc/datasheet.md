@@ -542,6 +542,7 @@ The second transient's runs in this table are without xtrtol. With it, the im3 b
 | The same, every configuration at once | 327b4f7 | | | | | 2077 s (34.6 min) |
 | One configuration after another again, the comparator's ramp in 4 us | 98edf35 | 611 s | 82 s | 765 s | 61 s | 1682 s (28.0 min) |
 | Documents and the shared stub drawing, the same circuits and layouts | 1031031 | 714 s | 88 s | 800 s | 68 s | 1842 s (30.7 min) |
+| The op-amp's fault rebuilds its GDS alone | e2c4765 | | | | 74 s | 1985 s (33.1 min) |
 
 The clean-clone runs were on this machine with nothing else running, HOME empty, and ended in SIGNOFF PASS for every configuration. The run at 8f9c873 took less than half the time of 446b8ee's, and most of that gain lies in the machine, not in the design: run alone the same day, the im3 bench at tt took 33 s of wall time at commit 6c4c042 and 35 s at 360b9b9, against 89 s recorded earlier for 446b8ee's deck with two runs at once. The 4000 s is the time that CI reported for the landing before these changes. The im3 runs took 44% of the CPU time at 678eb9c. At e13202f the cascade's configuration took 10 min 27 s of the whole run, within the plan's 12 minutes, and the whole run 21.5 minutes, within 30. The run at f05d608, with the same circuits and the same figures, took 11 min 39 s for the cascade and 24.6 minutes in all, so the same work varies by about 15% from run to run on this machine, and the cascade's configuration has little room left under 12 minutes. With the drawn banks, replica and comparator extracted, the cascade's configuration takes 13 min 46 s (98edf35), over the plan's 12 minutes, and the whole run 28.0 minutes, within 30, but 30.7 minutes at 1031031 with the same work, so the whole run sits at the limit. The five configurations of the drawn blocks take about 2 minutes together, the comparator's 55 s of it. Run all at once, the configurations oversubscribed the cores, and each filter run took about a quarter longer than one after another. The filter decks use Sparse since the replica and comparator are extracted, because KLU stopped their search; a cascade_stability run at tt took 84 s with KLU and 88 s with Sparse (two runs at once, commit 327b4f7's files), so the solver costs little. The drawn blocks' netlists cost about 12% of that run: 74 s with none of them extracted.
 
