@@ -1,12 +1,11 @@
 """Two-tone intermodulation"""
 
-import argparse
 import math
 import sys
 
 import numpy
 
-from measure.table import TableError, read_columns, run_table
+from measure.table import TableError, read_columns, table_main
 
 TONE_LOW_HZ = 1.0e6
 TONE_HIGH_HZ = 1.2e6
@@ -63,24 +62,16 @@ def im3_dbc(time, signal, low_hz=TONE_LOW_HZ, high_hz=TONE_HIGH_HZ):
     return max(lower, upper), tone_low, tone_high
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Print the two-tone IM3 of a transient output")
-    parser.add_argument("table", nargs="?", help="wrdata file of time and differential output")
-    arguments = parser.parse_args(argv)
+def figures(path):
+    """Return the tones and the worse product of one wrdata table of time and output."""
+    time, signal = read_columns(path, ["time", "vout"])
+    time, signal = last_window(time, signal)
+    worst, tone_low, tone_high = im3_dbc(time, signal)
+    return {"tone_low_mv": 1e3 * tone_low, "tone_high_mv": 1e3 * tone_high, "im3_dbc": worst}
 
-    # Print the figures
-    try:
-        path = run_table(arguments.table, "im3.txt")
-        time, signal = read_columns(path, ["time", "vout"])
-        time, signal = last_window(time, signal)
-        worst, tone_low, tone_high = im3_dbc(time, signal)
-    except TableError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print(f"tone_low_mv = {1e3 * tone_low:.6g}")
-    print(f"tone_high_mv = {1e3 * tone_high:.6g}")
-    print(f"im3_dbc = {worst:.6g}")
-    return 0
+
+def main(argv=None):
+    return table_main(argv, "Print the two-tone IM3 of a transient output", "wrdata file of time and differential output", "im3.txt", figures)
 
 
 if __name__ == "__main__":
