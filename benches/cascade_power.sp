@@ -6,18 +6,12 @@ Cascade power bench
 .include $ROOT/benches/include/cascade_search.control
 .control
 set num_threads=1
+
+* whole search window at the deck's own tolerance, for the power reading
 set extra_saves = ( i(vsupply) )
 set tune_whole_window
+set keep_reltol
 .endc
 .include $ROOT/benches/include/tuning.control
-.control
-* average over the search and after it
-setplot tran1
-meas tran supply_current avg i(vsupply) from=$&t_start to=$tune_stop
-meas tran idle_current avg i(vsupply) from=$&t_done to=$tune_stop
-let total_mw = -supply_current * supply * 1e3
-let idle_mw = -idle_current * supply * 1e3
-echo "total_mw = $&total_mw"
-echo "idle_mw = $&idle_mw"
-.endc
+.include $ROOT/benches/include/power.control
 .end
