@@ -119,43 +119,44 @@ plots: layout deps sar $(EXTRACTED)
 	$(SIGNOFF) sim signoff/lpf.toml tune --corner $(subst $(space),$(comma),$(PLOT_CORNERS)) --samples 0 \
 		--at temp=$(subst $(space),$(comma),$(PLOT_TEMPS)) -j $(PLOT_JOBS) --out $(PLOT_RUNS)/codes
 	$(PYTHON) -m measure.plot_response doc/plots/response_corners.png \
-		--title "Tuned response at three corners (extracted op-amp)" $(RESPONSE_RUNS)
-	$(PYTHON) -m measure.plot_codes doc/plots/codes.png --title "Tuned code at three corners (extracted op-amp)" \
+		--title "Tuned response at three corners (drawn blocks extracted)" $(RESPONSE_RUNS)
+	$(PYTHON) -m measure.plot_codes doc/plots/codes.png --title "Tuned code at three corners (drawn blocks extracted)" \
 		$(foreach corner,$(PLOT_CORNERS),$(foreach temp,$(PLOT_TEMPS),$(corner),$(temp)=$(PLOT_RUNS)/codes/spec/tune/$(corner)_temp_$(temp).0))
 	@echo "running the search and noise sweep at tt"
 	$(SIGNOFF) sim benches/datasheet.toml search noise_sweep --corner tt --samples 0 -j $(PLOT_JOBS) \
 		--out $(PLOT_RUNS)/datasheet
 	$(PYTHON) -m measure.plot_search doc/plots/search.png $(PLOT_RUNS)/datasheet/spec/search/tt/search.txt \
-		--title "Tuning search at tt (extracted op-amp)"
+		--title "Tuning search at tt (drawn blocks extracted)"
 	$(PYTHON) -m measure.plot_noise doc/plots/noise.png $(PLOT_RUNS)/datasheet/spec/noise_sweep/tt/noise.txt \
-		--title "Input-referred noise after tuning at tt (extracted op-amp)"
+		--title "Input-referred noise after tuning at tt (drawn blocks extracted)"
 	@echo "running the cascade's tune bench at $(PLOT_CORNERS)"
 	$(SIGNOFF) sim signoff/cascade.toml cascade_tune --corner $(subst $(space),$(comma),$(PLOT_CORNERS)) --samples 0 \
 		-j $(PLOT_JOBS) --out $(PLOT_RUNS)/cascade
 	$(PYTHON) -m measure.plot_response doc/plots/cascade_response.png --floor -110 \
-		--title "Tuned eighth-order cascade at three corners (extracted op-amps)" \
+		--title "Tuned eighth-order cascade at three corners (drawn blocks extracted)" \
 		$(foreach corner,$(PLOT_CORNERS),$(corner)=$(PLOT_RUNS)/cascade/spec/cascade_tune/$(corner)/response.txt)
 
 # Figures of merit at tt, recorded in the datasheet
-# The im3 bench runs at each tone amplitude (peak, each tone), and the level of -60 dBc is
-# interpolated between the two runs that bracket it. IM3 rises steeply once the outputs
-# clip near ground, so the amplitudes sit close together around that onset.
+# The tuned bench runs at each tone amplitude (peak, each tone), and the level of -60 dBc
+# is interpolated between the two runs that bracket it. IM3 rises steeply once the outputs
+# clip near ground, so the amplitudes sit close together around that onset. Power and
+# cutoff come from the first run, whose search runs without tones as every run's does.
 MERIT_AMPLITUDES ?= 0.3,0.33,0.36
 MERIT_RUNS := build/merit
+MERIT_FIRST = $(MERIT_RUNS)/tuned/spec/tuned/tt_im3_amplitude_$(firstword $(subst $(comma),$(space),$(MERIT_AMPLITUDES)))
 merit: deps sar $(EXTRACTED)
-	@echo "running tune, power and the noise sweep at tt"
-	$(SIGNOFF) sim signoff/lpf.toml tune power --corner tt --samples 0 -j 2 --out $(MERIT_RUNS)/tt
+	@echo "running the tuned bench at tt with tones of $(MERIT_AMPLITUDES) V"
+	$(SIGNOFF) sim signoff/lpf.toml tuned --corner tt --samples 0 --at im3_amplitude=$(MERIT_AMPLITUDES) -j 3 \
+		--out $(MERIT_RUNS)/tuned
+	@echo "running the noise sweep at tt"
 	$(SIGNOFF) sim benches/datasheet.toml noise_sweep --corner tt --samples 0 --out $(MERIT_RUNS)/noise
-	@echo "running im3 at tt with tones of $(MERIT_AMPLITUDES) V"
-	$(SIGNOFF) sim signoff/lpf.toml im3 --corner tt --samples 0 --at tone_amplitude=$(MERIT_AMPLITUDES) -j 2 \
-		--out $(MERIT_RUNS)/im3
-	$(PYTHON) -m measure.merit --power $(MERIT_RUNS)/tt/spec/power/tt --tune $(MERIT_RUNS)/tt/spec/tune/tt \
+	$(PYTHON) -m measure.merit --power $(MERIT_FIRST) --tune $(MERIT_FIRST) \
 		--noise $(MERIT_RUNS)/noise/spec/noise_sweep/tt \
-		$(foreach amplitude,$(subst $(comma),$(space),$(MERIT_AMPLITUDES)),$(amplitude)=$(MERIT_RUNS)/im3/spec/im3/tt_tone_amplitude_$(amplitude))
+		$(foreach amplitude,$(subst $(comma),$(space),$(MERIT_AMPLITUDES)),$(amplitude)=$(MERIT_RUNS)/tuned/spec/tuned/tt_im3_amplitude_$(amplitude))
 
 # Crossing runs outside sign-off, recorded in the datasheet
 # Each bench runs once at each crossing, two runs at a time
-CROSSING_BENCHES := opamp,opamp_headroom,comparator_offset,bank_switch,bank_switch_l2,bank_switch_c2,replica_capacitance,ladder,tuner,tune,ac,stability,startup,startup_latched,cascade_tune,cascade_ac,cascade_stability
+CROSSING_BENCHES := opamp,opamp_headroom,comparator_offset,bank_switch,bank_switch_l2,bank_switch_c2,replica_capacitance,ladder,tuner,tune,tuned,startup,startup_latched,cascade_tune,cascade_tuned
 CROSSING_JOBS ?= 2
 CROSSINGS := slow_cold,fast_hot_low,slow_fast_passives,fast_slow_passives,slow_passives_70c,slow_cold_cm_low,slow_cold_cm_high
 crossing: deps sar $(EXTRACTED)
@@ -168,8 +169,9 @@ crossing: deps sar $(EXTRACTED)
 	exit $$status
 
 # Monte Carlo outside CI, fixed seeds
-# Give MONTECARLO_SAMPLES=3 MONTECARLO_CORNERS=tt for a short run
-MONTECARLO_BENCHES := tune,stability
+# The tuned bench prints the cutoff, stopband, peaking, margins, noise, power and IM3 of
+# each seed after one search. Give MONTECARLO_SAMPLES=3 MONTECARLO_CORNERS=tt for a short run.
+MONTECARLO_BENCHES := tuned
 MONTECARLO_SAMPLES ?= 30
 MONTECARLO_CORNERS ?= tt,slow,fast
 MONTECARLO_JOBS ?= 2
@@ -224,7 +226,7 @@ model-records: deps sar build/model/lpf3.osdi $(EXTRACTED)
 
 # IM3 against tone amplitude, model line and transistor points, doc/plots/model_im3.png
 # The model must lie within 3 dB of the transistors at 50, 100 and 200 mV. The transistor
-# runs take about a minute each, so they are kept until you remove
+# points are tuned bench runs of about a minute each, so they are kept until you remove
 # build/model-records/im3-transistors.
 MODEL_IM3_CHECKED := 0.05,0.1,0.2
 model-im3: deps sar build/model/lpf3.osdi $(EXTRACTED) build/model-records/im3-transistors/.done
@@ -232,9 +234,9 @@ model-im3: deps sar build/model/lpf3.osdi $(EXTRACTED) build/model-records/im3-t
 	MODEL_IM3_AMPLITUDES="$(MODEL_IM3_AMPLITUDES)" $(SIGNOFF) sim signoff/lpf.toml model --corner tt --samples 0 --out build/model-records/im3-model
 	@mkdir -p doc/plots
 	$(PYTHON) -m measure.model_records im3 build/model-records/im3-model/spec/model/tt/command.log build/model-records/im3-transistors \
-		--plot doc/plots/model_im3.png --title "IM3 at tt, model line and transistor points (extracted op-amp)" \
+		--plot doc/plots/model_im3.png --title "IM3 at tt, model line and transistor points (drawn blocks extracted)" \
 		--check $(MODEL_IM3_CHECKED) --within 3
 build/model-records/im3-transistors/.done: | deps sar $(EXTRACTED)
 	@echo "IM3 on the transistors at $(MODEL_TRANSISTOR_AMPLITUDES) V"
-	$(SIGNOFF) sim signoff/lpf.toml im3 --corner tt --samples 0 --at tone_amplitude=$(MODEL_TRANSISTOR_AMPLITUDES) -j $(MODEL_JOBS) --out build/model-records/im3-transistors
+	$(SIGNOFF) sim signoff/lpf.toml tuned --corner tt --samples 0 --at im3_amplitude=$(MODEL_TRANSISTOR_AMPLITUDES) -j $(MODEL_JOBS) --out build/model-records/im3-transistors
 	@touch $@

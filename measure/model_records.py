@@ -13,7 +13,7 @@ from measure.response import TARGET_HZ
 from measure.table import TableError, read_columns
 
 TEMPERATURE_FOLDER = re.compile(r"^(?P<corner>\w+?)_temp_(?P<temp>-?[0-9.]+)$")
-AMPLITUDE_FOLDER = re.compile(r"^tt_tone_amplitude_(?P<volts>[0-9.]+)$")
+AMPLITUDE_FOLDER = re.compile(r"^tt_im3_amplitude_(?P<volts>[0-9.]+)$")
 
 
 def read_codes(path):
@@ -95,7 +95,7 @@ def drift_table(folder, reference_temp=25.0, target_hz=TARGET_HZ):
 def transistor_im3(folder):
     """Return (amplitude in volts, IM3 in dBc) of each transistor im3 run under folder."""
     points = []
-    for path in glob.glob(os.path.join(folder, "spec", "im3", "*", "im3.txt")):
+    for path in glob.glob(os.path.join(folder, "spec", "tuned", "*", "im3.txt")):
         match = AMPLITUDE_FOLDER.match(os.path.basename(os.path.dirname(path)))
         if not match:
             continue
