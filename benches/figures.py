@@ -94,17 +94,81 @@ def statistics_table(spec, benches, corners):
     return failed
 
 
+def run_seconds(folder):
+    # take a run's wall time from its command file to its log, deck and command benches alike
+    for stem in ("run", "command"):
+        command, log = folder / f"{stem}.log.cmd", folder / f"{stem}.log"
+        if command.is_file() and log.is_file():
+            return log.stat().st_mtime - command.stat().st_mtime
+    return None
+
+
+def cost_table(spec, benches):
+    # print the runs and core-seconds of each bench, and their sum
+    failed = 0
+    total_runs, total_seconds = 0, 0.0
+    print("| Bench | Runs | Core-seconds | Mean of a run |")
+    print("|---|---|---|---|")
+    for bench in benches:
+        folders = sorted(p for p in (spec / bench).glob("*") if p.is_dir())
+        seconds = [run_seconds(folder) for folder in folders]
+        if not folders or None in seconds:
+            print(f"| {bench} | FAILED (a run folder without its log) | | |", flush=True)
+            failed += 1
+            continue
+        total_runs += len(seconds)
+        total_seconds += sum(seconds)
+        print(f"| {bench} | {len(seconds)} | {sum(seconds):.0f} | {sum(seconds) / len(seconds):.0f} s |", flush=True)
+    print(f"| all | {total_runs} | {total_seconds:.0f} | |")
+    return failed
+
+
+def compare_table(first, second, benches, corners, keep):
+    # print each run's figures from two spec folders side by side, and count the runs that differ
+    failed = differing = 0
+    print("| Bench | Run | " + " | ".join(f"{name}, first | {name}, second" for name in keep) + " |")
+    print("|---|---|" + "---|---|" * len(keep))
+    for bench in benches:
+        runs = sorted({p.name for p in (first / bench).glob("*") if p.is_dir() and p.name.split("_sample_")[0] in corners},
+                      key=lambda name: (corners.index(name.split("_sample_")[0]), int(name.partition("_sample_")[2] or 0)))
+        if not runs:
+            print(f"| {bench} | FAILED (no run in the first folder) |", flush=True)
+            failed += 1
+        for run in runs:
+            one, error_one = read_run(first / bench / run)
+            two, error_two = read_run(second / bench / run)
+            if error_one or error_two or any(name not in one or name not in two for name in keep):
+                print(f"| {bench} | {run} | FAILED ({error_one or error_two or 'a figure is missing'}) |", flush=True)
+                failed += 1
+                continue
+            cells = " | ".join(f"{number(one[name])} | {number(two[name])}" for name in keep)
+            if any(number(one[name]) != number(two[name]) for name in keep):
+                differing += 1
+            print(f"| {bench} | {run} | {cells} |", flush=True)
+    print(f"{differing} runs differ in a figure at four digits")
+    return failed
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["crossing", "statistics"])
+    parser.add_argument("mode", choices=["crossing", "statistics", "cost", "compare"])
     parser.add_argument("spec", type=pathlib.Path, help="spec folder of a signoff sim run")
     parser.add_argument("--benches", required=True)
-    parser.add_argument("--corners", required=True)
+    parser.add_argument("--corners", default="", help="corners of the crossing and statistics tables")
     parser.add_argument("--keep", default="", help="print only these figures, with commas between them")
+    parser.add_argument("--against", type=pathlib.Path, help="second spec folder of the compare table")
     args = parser.parse_args()
     benches = args.benches.split(",")
     corners = args.corners.split(",")
-    if args.mode == "crossing":
+    if args.mode != "cost" and not args.corners:
+        parser.error(f"{args.mode} needs --corners")
+    if args.mode == "cost":
+        failed = cost_table(args.spec, benches)
+    elif args.mode == "compare":
+        if not args.against or not args.keep:
+            parser.error("compare needs --against and --keep")
+        failed = compare_table(args.spec, args.against, benches, corners, args.keep.split(","))
+    elif args.mode == "crossing":
         keep = set(args.keep.split(",")) if args.keep else None
         failed = crossing_table(args.spec, benches, corners, keep)
     else:
