@@ -10,7 +10,7 @@ set num_threads=1
 * whole search window at the deck's own tolerance, for the power reading
 set extra_saves = ( i(vsupply) )
 set tune_whole_window
-set keep_reltol
+unset search_reltol
 .endc
 .include $ROOT/benches/include/tuning.control
 .include $ROOT/benches/include/power.control

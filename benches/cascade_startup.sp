@@ -10,7 +10,7 @@ set num_threads=1
 * 5 us ramp of supply, bias and reference from 0 V, then a search
 set tune_stop = 10e-6
 set tune_whole_window
-set keep_reltol
+unset search_reltol
 .endc
 .include $ROOT/benches/include/tuning.control
 .include $ROOT/benches/include/cascade_startup.control

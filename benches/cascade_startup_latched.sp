@@ -27,7 +27,7 @@ set num_threads=1
 * release at 1 us, then a search
 set tune_stop = 4.6e-6
 set tune_whole_window
-set keep_reltol
+unset search_reltol
 .endc
 .include $ROOT/benches/include/tuning.control
 .control

@@ -123,10 +123,10 @@ def cost_table(spec, benches):
     return failed
 
 
-def compare_table(first, second, benches, corners, keep):
+def compare_table(first, second, benches, corners, keep, labels=("first", "second")):
     # print each run's figures from two spec folders side by side, and count the runs that differ
     failed = differing = 0
-    print("| Bench | Run | " + " | ".join(f"{name}, first | {name}, second" for name in keep) + " |")
+    print("| Bench | Run | " + " | ".join(f"{name}, {labels[0]} | {name}, {labels[1]}" for name in keep) + " |")
     print("|---|---|" + "---|---|" * len(keep))
     for bench in benches:
         runs = sorted({p.name for p in (first / bench).glob("*") if p.is_dir() and p.name.split("_sample_")[0] in corners},
@@ -157,6 +157,7 @@ def main():
     parser.add_argument("--corners", default="", help="corners of the crossing and statistics tables")
     parser.add_argument("--keep", default="", help="print only these figures, with commas between them")
     parser.add_argument("--against", type=pathlib.Path, help="second spec folder of the compare table")
+    parser.add_argument("--labels", default="first,second", help="names of the two folders in the compare table")
     args = parser.parse_args()
     benches = args.benches.split(",")
     corners = args.corners.split(",")
@@ -167,7 +168,10 @@ def main():
     elif args.mode == "compare":
         if not args.against or not args.keep:
             parser.error("compare needs --against and --keep")
-        failed = compare_table(args.spec, args.against, benches, corners, args.keep.split(","))
+        labels = args.labels.split(",")
+        if len(labels) != 2:
+            parser.error("--labels needs two names")
+        failed = compare_table(args.spec, args.against, benches, corners, args.keep.split(","), labels)
     elif args.mode == "crossing":
         keep = set(args.keep.split(",")) if args.keep else None
         failed = crossing_table(args.spec, benches, corners, keep)

@@ -4,9 +4,6 @@ Search transient bench
 .include $ROOT/benches/include/fixture.inc
 .control
 set num_threads=1
-
-* the search waveforms at the deck's own tolerance
-set keep_reltol
 * replica, threshold, latch and trial code of the tuner
 set extra_saves = ( v(xdut.xtuner.vc) v(xdut.xtuner.vth) v(xdut.xtuner.latch_gate) v(xdut.xtuner.decision) v(xdut.xtuner.trial0_a) v(xdut.xtuner.trial1_a) v(xdut.xtuner.trial2_a) v(xdut.xtuner.trial3_a) )
 .endc

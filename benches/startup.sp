@@ -8,7 +8,6 @@ set num_threads=1
 * 5 us ramp of supply, bias and reference from 0 V, then a search
 set tune_stop = 10e-6
 set tune_whole_window
-set keep_reltol
 set extra_saves = ( v(xdut.xlpf.out1p) v(xdut.xlpf.out1n) v(xdut.xlpf.out2p) v(xdut.xlpf.out2n) )
 .endc
 .include $ROOT/benches/include/tuning.control

@@ -13,10 +13,9 @@ vim3_level im3_level 0 dc {im3_amplitude}
 .control
 set num_threads=1
 
-* whole search window at the deck's own tolerance, for the power reading
+* whole search window, for the power reading
 set extra_saves = ( i(vsupply) )
 set tune_whole_window
-set keep_reltol
 .endc
 .include $ROOT/benches/include/tuning.control
 .include $ROOT/benches/include/power.control
