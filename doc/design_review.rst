@@ -21,7 +21,7 @@ The plan was reviewed by reading and arithmetic before any design work, and agai
      - A fixed C2 keeps the RC spread after tuning (cutoff -2% slow, +2.4% fast, stopband 27 dB at slow).
      - serious
      - The C2 coupling capacitors are banks driven by the same code.
-     - ``cells/bank_c2.spice``, the ``tune`` and ``ac`` benches at every corner, and ``make crossing`` at wcs rppd and cap_cmim at 70 C (code 1, cutoff +2.06%, commit 758f803, schematic).
+     - ``cells/bank_c2.spice``, the ``tune`` and ``tuned`` benches at every corner, and ``make crossing`` at wcs rppd and cap_cmim at 70 C (code 1, cutoff +2.06%, commit 758f803, schematic).
    * - R3
      - An anti-pole-split op-amp's gain at 4 MHz is past -90 degrees, so 1/A has a negative real part that raises the cutoff unseen by the loop.
      - serious
@@ -56,7 +56,7 @@ The plan was reviewed by reading and arithmetic before any design work, and agai
      - The op-amp cell held the common-mode probe sources and five wire estimates, so the drawn op-amp could not match it in LVS, and the stability bench could not reach the probe in an extracted netlist.
      - serious
      - The sensing node (cms) and the CMFB gate (cmg) are two pins of the op-amp, joined in ``lpf3`` through the probe pair beside the differential probes. The op-amp cell holds kit devices only, and the output wire estimates moved to ``lpf3`` until the op-amp was drawn.
-     - ``signoff run signoff/opamp.toml`` (DRC, LVS match, SIGNOFF PASS), and the stability bench with the extracted op-amp in ``signoff run signoff/lpf.toml``.
+     - ``signoff run signoff/opamp.toml`` (DRC, LVS match, SIGNOFF PASS), and the loop gains of the ``tuned`` bench with the extracted op-amp in ``signoff run signoff/lpf.toml``.
    * - F2
      - An ideal amplifier that reads the chip's own vcm drives the input, so the input common mode is exactly 0.40 vdd at every corner, seed and instant of the supply ramp, while the port allows vcm ±50 mV.
      - serious
@@ -95,8 +95,8 @@ The plan was reviewed by reading and arithmetic before any design work, and agai
    * - F9
      - The stability bench read the margin at the first and last 0 dB crossings only, and printed no gain margin.
      - moderate
-     - The stability and opamp benches write each loop gain as a table, and ``measure.loop_gain`` reads every 0 dB crossing and the gain at every -180 degree crossing, for both benches. A common-mode loop that is positive at DC (a positive inner loop through the input common mode) is read by the phase it has turned up from 180 degrees.
-     - ``tests/test_loop_gain.py`` (known two-pole and three-pole margins, three crossings, a loop with one right-half-plane pole, missing and garbled tables), and both benches in every sign-off run.
+     - The filter benches' loop-gain analyses (now in ``tuned`` and ``cascade_tuned``) and the opamp bench write each loop gain as a table, and ``measure.loop_gain`` reads every 0 dB crossing and the gain at every -180 degree crossing. A common-mode loop that is positive at DC (a positive inner loop through the input common mode) is read by the phase it has turned up from 180 degrees.
+     - ``tests/test_loop_gain.py`` (known two-pole and three-pole margins, three crossings, a loop with one right-half-plane pole, missing and garbled tables), and the tuned benches and the opamp bench in every sign-off run.
    * - F10
      - The cutoff drift after a tune at 25 C is not stated.
      - moderate
@@ -111,7 +111,7 @@ The plan was reviewed by reading and arithmetic before any design work, and agai
      - The signed-off differential loops kept 3.99 dB of gain margin at fast_slow_passives (op-amp 1), 4.9 dB at slow_cold and 5.75 to 6.38 dB at fast over 30 seeds, because Rz's zero near 170 MHz held the loop gain within 3 dB of unity from 230 to 565 MHz.
      - serious
      - Rz falls from 1.25 kohm to 470 ohm, so the stretch above its zero sits near -11 dB and the zero lies above the second pole, and CC1, CC2 (1.79 pF) and R1 (1.88 kohm) buy the phase margin back. The op-amp is drawn again (9,788 um2). Both configurations hold a gain-margin row of the project's own, at least 10 dB at every corner with 10 seeds: ``gain_margin`` in ``signoff/lpf.toml`` and ``cascade_gain_margin`` in ``signoff/cascade.toml``. The attempts are in the design notes.
-     - The stability bench prints gm_db for every op-amp, and ``gain_margin`` reads its least at tt, slow and fast with 10 seeds in every sign-off run. ``make crossing`` at commit 0abf259 reads at least 10.76 dB (fast_slow_passives) at every crossing, and ``make montecarlo`` at commit 562638c at least 13.37, 14.95 and 11.85 dB at tt, slow and fast over 30 seeds (datasheet, sections Crossings and Monte Carlo, extracted op-amp).
+     - The ``tuned`` bench prints gm_db, the least of every op-amp's, and ``gain_margin`` reads it at tt, slow and fast with 10 seeds in every sign-off run. ``make crossing`` at commit 0abf259 reads at least 10.76 dB (fast_slow_passives) at every crossing, and ``make montecarlo`` at commit 562638c at least 13.37, 14.95 and 11.85 dB at tt, slow and fast over 30 seeds (datasheet, sections Crossings and Monte Carlo, extracted op-amp).
    * - G2
      - The specification's fifth-order section in cascade was not built, and ``signoff/pending`` did not list it.
      - moderate
@@ -167,3 +167,13 @@ The plan was reviewed by reading and arithmetic before any design work, and agai
      - moderate
      - Each bank's configuration of kind analog runs LVS on its drawn array.
      - The planted fault ``bank_unit_off_plate_line`` in ``signoff/bank_c13.toml``, caught by LVS.
+   * - N3
+     - One merged cascade bench with noise, power, tones and the narrow loop gains in every one of its 33 runs would take about 320 s a run, about 13,300 core-seconds for the cascade's configuration against 7,739, and CI about 44 minutes on 8 cores.
+     - serious (budget)
+     - Each analysis runs only in the corners and samples that a row reads. In ``signoff/lpf.toml`` the ``tuned`` bench makes one search a sample over its whole window (the power row) and then reads the response, .noise at 1 MHz, the loop gains of the three op-amps and the two tones. In ``signoff/cascade.toml`` the ``cascade_tuned`` bench reads the response and the loop gains of the eight op-amps, and the noise, power and IM3 rows, which run once each, keep short benches. The function rows and the planted faults read the short ``tune`` and ``cascade_tune`` benches.
+     - The README's run-time table, with the runs and core-seconds of each bench in a clean-clone run, and the per-sample cost of each filter configuration before and after in the datasheet's Run time section.
+   * - N6
+     - At fast 3 of 30 seeds land on code 15 next to a code boundary, so a looser tolerance of the search transient can move a code where the run at tt showed none.
+     - moderate
+     - reltol = 1e-3 is taken only where every code, the done edge and every figure of the configuration's 33 runs stay as at 1e-4. The cascade's decks search at 1e-3. The third-order section's tune bench moved 4 codes of 33 at 1e-3 and keeps 1e-4, as do every power and start-up bench, whose figures come from the search transient itself.
+     - The two tolerances' codes and figures for the 33 runs of each configuration, in the datasheet's Run time section.

@@ -158,6 +158,8 @@ The banks have no layout, so the area stays an estimate. It meets the budget onl
 | The startup bench printed gate_errors = 10 at slow_cold and slow_cold_cm_low, every set bit low at the operating point after the search (make crossing, commit a9e7569). | Two faults. After the search the benches parked every logic output low, so dis was low, the replica node and its bit nodes floated, and gmin and source stepping failed at ss, -40 C, 1.08 V. ngspice then took its transient operating point, which evaluates each source at time 0, where the start-up bench's supply ramp starts from 0 V. | The parked logic holds dis and done high, as the search logic does once it has ended, and the supply ramp ends before the analyses that follow. The startup bench reads gate_errors = 0 at both crossings, and the tune bench at tt and the stability bench at slow_cold read the same figures as before. |
 | The tune bench read the replica node at 7,508.7 fF at codes 0, 7 and 15 (tt, commit f5f1e1c). | With dis parked high after the search, the discharge switch shorts the node and every bit is on. | A series source on dis, like the code overrides, which the replica reading takes to -vdd: -191, -208 and -226 fF against the bank at tt (commit 9b2c64d). |
 | The search plot labelled bit 3 kept and the held code 15, where the search held 7 (make plots, commit 64cad5d). | `measure/search.py` read the trial code one period after each latch edge. Since the decision register (design review F7) the decision reaches the trial code 1.5 periods after it. | Each bit is read at the next comparison's edge and the last half a period after done, and a test builds searches with both delays. |
+| At reltol = 1e-3 the search moved the code in 4 of the third-order section's 33 tune runs: 1 to 2 at slow seed 10, 14 to 15 at fast seeds 2 and 4, and 15 to 14 at fast seed 9 (`signoff sim signoff/lpf.toml tune --samples 10` at both tolerances, decks of commit 2f83e92, extracted blocks). At tt the tuned bench's power moved from 3.3734 to 3.3733 mW with the same code. | Those seeds sit at a code boundary, where the replica's charge meets the threshold within the error of a search transient at 1e-3. The power figure is the average supply current of the search transient itself, so it follows that transient's tolerance. | The third-order section's decks search at the deck's 1e-4. The cascade's decks search at 1e-3, which kept every code and figure of its 30 sampled cascade_tuned runs and of the nominal cascade_tune, cascade_im3 and cascade_noise runs (datasheet, Run time). The cascade's power and start-up benches, whose figures come from the search transient, keep 1e-4. |
+| With the analyses merged, a cascade_tuned run at tt still cost 59% of a cascade_ac and a cascade_stability run together, against the 55% aimed for (94 s against 73 and 87 s, `signoff sim` with up to eight runs at once, search at 1e-3). | Wherever XSPICE devices are present, ngspice solves the operating point afresh before every AC, noise and tone analysis, and from the held code's bias each solve first spends its iteration limit on a plain Newton attempt that fails, then steps gmin from a cleared state. Every analysis of the tt runs of tune, tuned, cascade_ac and cascade_stability went through gmin stepping. Ten single-point AC analyses after the search took as long as ten loop-gain sweeps of 90 points, 1.76 s each with eleven runs on the machine, so the 33 solves of a cascade_tuned run took about half of it after the search. | `option noopiter` after the reset that holds the code, so each solve goes straight to gmin stepping: ten solves took 61.0 s in place of 67.8 s, run side by side. Every row figure of cascade_tuned, cascade_tune, cascade_im3 and cascade_noise at tt stayed the same to its six printed digits, and the tune bench's replica readings moved by at most 0.02 fF of about 6,000 fF wherever the code stayed (the 33 tune runs above). |
 
 ## Fifth-order section
 
