@@ -95,11 +95,11 @@ def statistics_table(spec, benches, corners):
 
 
 def run_seconds(folder):
-    # take a run's wall time from its command file to its log, deck and command benches alike
-    for stem in ("run", "command"):
-        command, log = folder / f"{stem}.log.cmd", folder / f"{stem}.log"
-        if command.is_file() and log.is_file():
-            return log.stat().st_mtime - command.stat().st_mtime
+    # take a run's wall time from its deck to its log, or from a command bench's command file
+    for start, log in (("run.sp", "run.log"), ("command.log.cmd", "command.log")):
+        start, log = folder / start, folder / log
+        if start.is_file() and log.is_file():
+            return log.stat().st_mtime - start.stat().st_mtime
     return None
 
 

@@ -13,12 +13,13 @@ SPEC.loader.exec_module(figures)
 
 
 def make_run(folder, seconds, lines=("code = 7",), stem="run"):
-    # Write a run folder whose log is the given seconds younger than its command file
+    # Write a run folder whose log is the given seconds younger than its deck or command file
     folder.mkdir(parents=True)
-    command, log = folder / f"{stem}.log.cmd", folder / f"{stem}.log"
-    command.write_text("ngspice -b run.sp\n")
+    start = folder / ("run.sp" if stem == "run" else "command.log.cmd")
+    log = folder / f"{stem}.log"
+    start.write_text("Bench\n.end\n")
     log.write_text("\n".join(lines) + "\n")
-    os.utime(command, (1000.0, 1000.0))
+    os.utime(start, (1000.0, 1000.0))
     os.utime(log, (1000.0 + seconds, 1000.0 + seconds))
 
 
