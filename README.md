@@ -68,16 +68,16 @@ Other targets run records that are too long for CI, each written into the datash
 | `make layout` | draws the op-amp, the three banks, the replica and the comparator into `build/gds/` and their pictures |
 | `make plots` | the datasheet's plots of the tuned response of the third-order section and of the cascade, the code, the search and the noise |
 | `make merit` | the third-order section's energy per pole, dynamic range and figure of merit |
-| `make crossing` | every block bench (the three banks' bank_switch, replica_capacitance and comparator_offset among them), the third-order section's filter benches and the cascade's tune, ac and stability benches at each crossing of `benches/crossing.toml` |
-| `make montecarlo` | the third-order section's tune and stability benches with 30 seeds at tt, slow and fast |
+| `make crossing` | every block bench (the three banks' bank_switch, replica_capacitance and comparator_offset among them), the third-order section's tune, tuned and start-up benches and the cascade's cascade_tune and cascade_tuned benches at each crossing of `benches/crossing.toml` |
+| `make montecarlo` | the third-order section's tuned bench with 30 seeds at tt, slow and fast |
 | `make model`, `make model-records`, `make model-im3` | the Verilog-A model, its response at every code, its drift and IM3 against tone amplitude |
 | `make flow`, `make logic_power` | the SAR through the kit's stock OpenROAD flow, and its power from the routed netlist |
 
-Every filter bench first runs the tuning search with the SAR in co-simulation, waits for done (at most 60 reference periods), fails on a time-out or an unknown code bit, and checks that the switch gates of every bank carry the held code. It then applies the code through series sources in the tuner and runs its own analysis in the same ngspice run, so the mismatch sample is kept.
+Every filter bench first runs the tuning search with the SAR in co-simulation, waits for done (at most 60 reference periods), fails on a time-out or an unknown code bit, and checks that the switch gates of every bank carry the held code. It then applies the code through series sources in the tuner and runs its own analyses in the same ngspice run, so the mismatch sample is kept. Each configuration makes one search for each corner and sample that a row needs and reads every row of that corner and sample from the same run. The `tuned` bench of the third-order section reads the supply power through the search, then the response, .noise at 1 MHz, the loop gains of the three op-amps and the two tones. The `cascade_tuned` bench reads the cascade's response and the loop gains of its eight op-amps. The short `tune` and `cascade_tune` benches, a search and a response, serve the function rows, the gate levels, the planted faults and the plots.
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` at commit 98edf35, which took 1682 s (28.0 minutes) on this machine's 8 cores with nothing else running, the configurations one after another. A clean-clone run of commit 1031031, whose circuits and layouts are the same, gave every row figure the same in 1842 s (30.7 minutes), and one of commit e2c4765 in 1985 s (33.1 minutes), so the whole run is over the 30 minutes that the plan allows in two of three runs, and `signoff/pending` lists it. `signoff run` ended in SIGNOFF PASS for every configuration but `signoff/replica.toml`, which ended in SIGNOFF OPEN on its one row, listed in `signoff/pending`. Rows with mismatch ran 10 fixed seeds at each corner. The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, 125 C, rppd and cap_cmim wcs) and fast (ff, 1.32 V, -40 C, bcs).
+The figures below come from one clean-clone run of `.ci/run` at commit d3515b6, which took 1549 s (25.8 minutes) on this machine's 8 cores with nothing else running, the configurations one after another (the section Run time below). `signoff run` ended in SIGNOFF PASS for every configuration but `signoff/replica.toml`, which ended in SIGNOFF OPEN on its one row, listed in `signoff/pending`. Every row figure is the same, to the digits printed here, as in the clean-clone run at commit 98edf35, before the rows with samples moved to one search a sample. Rows with mismatch ran 10 fixed seeds at each corner. The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, 125 C, rppd and cap_cmim wcs) and fast (ff, 1.32 V, -40 C, bcs).
 
 The column Extracted says which blocks each row simulated from their drawn layouts (capacitance only, parallel fingers merged). "Drawn blocks" means every op-amp, the third-order section's three banks, the replica and the comparator. The blocks that are not drawn (the fifth-order section's banks, the bias, the vcm divider, the threshold divider and the standard cells) are on the schematic with estimated wire loads, which is why sign-off prints such rows as met on the schematic.
 
@@ -96,24 +96,24 @@ Each drawn block is signed off alone by its configuration of kind analog, with D
 
 ### Eighth-order filter
 
-Every row of `signoff/cascade.toml` is the project's own, with the limits of the plan. The cutoff, stopband and peaking rows read one AC response after each search, in the cascade_ac bench.
+Every row of `signoff/cascade.toml` is the project's own, with the limits of the plan. The cutoff, stopband, peaking and margin rows read one AC response and the eight op-amps' loop gains after each search, in the cascade_tuned bench.
 
 | Row | Limit | Bench | Extracted | tt | Worst, corner | Status |
 |---|---|---|---|---|---|---|
-| cascade_cutoff, with mismatch | within ±5% | cascade_ac | drawn blocks | -1.03 to -0.67% (code 7) | +4.28%, slow, seed 6 | met |
-| cascade_stopband, 8 to 20 MHz | at least 70 dB | cascade_ac | drawn blocks | 77.21 to 77.34 dB | 76.43 dB, slow | met |
-| cascade_peaking below 3.6 MHz | at most 0.6 dB | cascade_ac | drawn blocks | 0.031 to 0.055 dB | 0.475 dB, slow | met |
+| cascade_cutoff, with mismatch | within ±5% | cascade_tuned | drawn blocks | -1.03 to -0.67% (code 7) | +4.28%, slow, seed 6 | met |
+| cascade_stopband, 8 to 20 MHz | at least 70 dB | cascade_tuned | drawn blocks | 77.21 to 77.34 dB | 76.43 dB, slow | met |
+| cascade_peaking below 3.6 MHz | at most 0.6 dB | cascade_tuned | drawn blocks | 0.031 to 0.055 dB | 0.475 dB, slow | met |
 | cascade_im3, two 100 mV tones | at most -60 dBc | cascade_im3 | drawn blocks | -81.8 dBc | -70.2 dBc, fast | met |
 | cascade_noise at 1 MHz | at most 60 nV/rtHz | cascade_noise | drawn blocks | 55.7 nV/rtHz | | met |
-| cascade_phase_margin, eight op-amps | at least 50 deg | cascade_stability | drawn blocks | 59.7 deg | 57.5 deg, fast | met |
-| cascade_cm_phase_margin, eight op-amps | at least 50 deg | cascade_stability | drawn blocks | 56.8 deg | 54.1 deg, fast | met |
-| cascade_gain_margin, eight op-amps | at least 10 dB | cascade_stability | drawn blocks | 14.29 dB | 12.75 dB, fast | met |
+| cascade_phase_margin, eight op-amps | at least 50 deg | cascade_tuned | drawn blocks | 59.7 deg | 57.5 deg, fast | met |
+| cascade_cm_phase_margin, eight op-amps | at least 50 deg | cascade_tuned | drawn blocks | 56.8 deg | 54.1 deg, fast | met |
+| cascade_gain_margin, eight op-amps | at least 10 dB | cascade_tuned | drawn blocks | 14.29 dB | 12.75 dB, fast | met |
 | cascade_power, tuning loop running | at most 8.0 mW | cascade_power | drawn blocks | 7.60 mW | | met |
 | cascade_startup, output common-mode error | at most 50 mV | cascade_startup | drawn blocks | 3.5 mV | 7.3 mV, slow | met |
 | startup_latched, third-order section latched | at most 50 mV | cascade_startup_latched | drawn blocks | 3.5 mV | 7.3 mV, slow | met |
-| gate_levels | 0 | cascade_ac | drawn blocks | 0 | 0 at every corner | met |
-| cascade_function, nominal stopband | at least 70 dB | cascade_ac | drawn blocks | 77.26 dB | 76.49 dB, slow | met |
-| cascade_cutoff_stretch | within ±3% | cascade_ac | drawn blocks | -1.03 to -0.67% | +4.28%, slow; -4.18%, fast | missed (stretch, pending) |
+| gate_levels | 0 | cascade_tune | drawn blocks | 0 | 0 at every corner | met |
+| cascade_function, nominal stopband | at least 70 dB | cascade_tune | drawn blocks | 77.26 dB | 76.49 dB, slow | met |
+| cascade_cutoff_stretch | within ±3% | cascade_tuned | drawn blocks | -1.03 to -0.67% | +4.28%, slow; -4.18%, fast | missed (stretch, pending) |
 | cascade_im3_stretch | at most -70 dBc | cascade_im3 | drawn blocks | -81.8 dBc | | met (stretch) |
 
 The planted fault c4_coupling_straight, the C4 coupling bank wired straight into integrator 5, fails cascade_function. The fifth-order section's op-amps run at 8 uA, 0.80 of the third-order section's bias.
@@ -126,14 +126,14 @@ The rows marked as the project's own are the project's; every other row is the s
 |---|---|---|---|---|---|---|
 | function_typical, cutoff error | within ±5% | tune | drawn blocks | +0.12% (code 7) | | met |
 | function, cutoff error | within ±5% | tune | drawn blocks | +0.12% | +2.12%, slow (code 1) | met |
-| cutoff, with mismatch | within ±5% | tune | drawn blocks | +0.01 to +0.16% | +2.16%, slow | met |
-| stopband, 8 to 20 MHz | at least 24 dB | ac | drawn blocks | 28.63 to 28.68 dB | 28.30 dB, slow | met |
-| peaking below 3.6 MHz | at most 0.6 dB | ac | drawn blocks | 0.22 to 0.24 dB | 0.43 dB, slow | met |
-| im3, two 100 mV tones | at most -60 dBc | im3 | drawn blocks | -91.7 to -91.1 dBc | -82.5 dBc, fast | met |
-| noise at 1 MHz | at most 60 nV/rtHz | noise | drawn blocks | 34.7 to 34.8 nV/rtHz | | met |
-| phase_margin, differential | at least 50 deg | stability | drawn blocks | 58.8 deg | 56.4 deg, fast | met |
-| cm_phase_margin | at least 50 deg | stability | drawn blocks | 55.6 deg | 52.9 deg, fast | met |
-| power, tuning loop running | at most 4.5 mW | power | drawn blocks | 3.30 to 3.46 mW | | met |
+| cutoff, with mismatch | within ±5% | tuned | drawn blocks | +0.01 to +0.16% | +2.16%, slow | met |
+| stopband, 8 to 20 MHz | at least 24 dB | tuned | drawn blocks | 28.63 to 28.68 dB | 28.30 dB, slow | met |
+| peaking below 3.6 MHz | at most 0.6 dB | tuned | drawn blocks | 0.22 to 0.24 dB | 0.43 dB, slow | met |
+| im3, two 100 mV tones | at most -60 dBc | tuned | drawn blocks | -91.7 to -91.1 dBc | -82.5 dBc, fast | met |
+| noise at 1 MHz | at most 60 nV/rtHz | tuned | drawn blocks | 34.7 to 34.8 nV/rtHz | | met |
+| phase_margin, differential | at least 50 deg | tuned | drawn blocks | 58.8 deg | 56.4 deg, fast | met |
+| cm_phase_margin | at least 50 deg | tuned | drawn blocks | 55.6 deg | 52.9 deg, fast | met |
+| power, tuning loop running | at most 4.5 mW | tuned | drawn blocks | 3.30 to 3.46 mW | | met |
 | startup, output common-mode error | at most 50 mV | startup | drawn blocks | 3.5 mV | 7.3 mV, slow | met |
 | model_agreement, model against transistors | within 3% | model | model; its transistor filter has the drawn blocks | 0.63% | 0.79%, slow | met |
 | logic_bench, failed checks | 0 | sar_bench | none, RTL in Icarus | 0 of 102 cases | | met |
@@ -141,9 +141,9 @@ The rows marked as the project's own are the project's; every other row is the s
 | route_violations | 0 | sar_flow | routed SAR | 0 | | met |
 | setup_slack, slow and fast, 5% derate | at least 0 ns | sar_flow | routed SAR | 3.03 ns | | met |
 | hold_slack, slow and fast, 5% derate | at least 0 ns | sar_flow | routed SAR | 0.19 ns | | met |
-| cutoff_stretch | within ±3% | tune | drawn blocks | +0.01 to +0.16% | +2.16%, slow | met (stretch) |
-| im3_stretch | at most -70 dBc | im3 | drawn blocks | -91.3 dBc | | met (stretch) |
-| gain_margin, project's own | at least 10 dB | stability | drawn blocks | 14.33 dB | 12.79 dB, fast | met |
+| cutoff_stretch | within ±3% | tuned | drawn blocks | +0.01 to +0.16% | +2.16%, slow | met (stretch) |
+| im3_stretch | at most -70 dBc | tuned | drawn blocks | -91.3 dBc | | met (stretch) |
+| gain_margin, project's own | at least 10 dB | tuned | drawn blocks | 14.33 dB | 12.79 dB, fast | met |
 | gate_levels, project's own | 0 | tune | drawn blocks | 0 | 0 at every corner | met |
 | startup_latched, project's own | at most 50 mV | startup_latched | drawn blocks | 3.5 mV | 7.3 mV, slow | met |
 | opamp_headroom, project's own | at least 50 mV | opamp_headroom | none, op-amp schematic | 169 mV | 66.7 mV, slow | met |
@@ -151,7 +151,34 @@ The rows marked as the project's own are the project's; every other row is the s
 
 The same run caught every planted fault: sar_inverted_decision (logic_bench), bank_c13_fixed_units_lost (model_cutoff), code_reversed and comparator_stuck_low (function_typical), c2_bit_cut (gate_levels), c4_coupling_straight in the cascade's configuration (cascade_function), and in the drawn blocks' configurations miller_plates_reversed in the op-amp and bank_unit_off_plate_line in bank_c13 (both LVS). The faults in drawn cells rebuild the block's layout and extracted netlist from the patched cell.
 
-`signoff/pending` lists what is still open, all of it the project's own items and none a row of the specification: the replica's capacitance row, the cascade's stretch cutoff row, the drawn banks' area against the plan's passive budget, the op-amp's headroom at one crossing and its gain, bandwidth, noise and common-mode margin budgets. The datasheet in `doc/datasheet.md` has the drawn blocks, the fifth-order section, the corners, crossings, Monte Carlo spreads, the model and the logic, and `doc/design_review.rst` the design review with the test that covers each case.
+`signoff/pending` lists what is still open, all of it the project's own items and none a row of the specification: the replica's capacitance row, the cascade's stretch cutoff row, the drawn banks' area against the plan's passive budget, the op-amp's headroom at one crossing and its gain, bandwidth, noise and common-mode margin budgets, the third-order section's common-mode margin at one crossing, and the whole of CI against the plan's 20 minutes. The datasheet in `doc/datasheet.md` has the drawn blocks, the fifth-order section, the corners, crossings, Monte Carlo spreads, the model and the logic, and `doc/design_review.rst` the design review with the test that covers each case.
+
+## Run time
+
+The whole of CI, a clean clone of commit d3515b6 run with `.ci/run` and an empty HOME on this machine's 8 cores with nothing else running, took 1549 s (25.8 minutes): 722 s for `signoff/cascade.toml` (656 s of rows and 65 s of its planted fault), 578 s for `signoff/lpf.toml` (437 s of rows and 140 s of its faults), about 185 s for the six drawn blocks' configurations together, and about 65 s of tests and builds before them. The same work took 2536 s (42.3 minutes) at commit 5045bda, where every bench made a search of its own. The plan aims at 20 minutes, which is missed and listed in `signoff/pending`.
+
+The table gives each filter bench's runs and core-seconds in that run, from its run folders (each run's log time less its deck's, `python3 benches/figures.py cost build/signoff/NAME/spec --benches ...`).
+
+| Configuration | Bench | Runs | Core-seconds | Mean of a run |
+|---|---|---|---|---|
+| lpf | tuned | 31 | 2605 | 84 s |
+| lpf | tune | 3 | 129 | 43 s |
+| lpf | startup | 3 | 318 | 106 s |
+| lpf | startup_latched | 3 | 187 | 62 s |
+| lpf | model, opamp_headroom, sar_flow, sar_bench, sar_reset | 9 | 123 | |
+| lpf | all rows | 49 | 3363 | |
+| lpf | five planted faults | 9 | 286 | |
+| cascade | cascade_tuned | 30 | 2926 | 98 s |
+| cascade | cascade_tune | 3 | 184 | 61 s |
+| cascade | cascade_im3 | 3 | 293 | 98 s |
+| cascade | cascade_noise | 1 | 53 | 53 s |
+| cascade | cascade_power | 1 | 100 | 100 s |
+| cascade | cascade_startup | 3 | 727 | 242 s |
+| cascade | cascade_startup_latched | 3 | 427 | 142 s |
+| cascade | all rows | 44 | 4710 | |
+| cascade | planted fault | 3 | 166 | |
+
+The rows of both filter configurations took 8,073 core-seconds, against 15,860 at commit 5045bda (8,124 and 7,739). The datasheet's section Run time gives the cost of one corner and sample before and after, and the two search tolerances run by run.
 
 ## Files
 

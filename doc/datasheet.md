@@ -26,61 +26,61 @@ The comparator decides whether the replica's RC is below the target t/RC near 1 
 
 ![Tuning search at tt](plots/search.png)
 
-The plot shows one search at tt: the replica node against the comparator threshold, and the trial code below. Each label gives the bit under test, the trial code, the replica node less the threshold at the latch edge, and whether the bit was kept. Bit 3 is cleared at -5.7 mV, and bits 2, 1 and 0 are kept at +35.5, +14.6 and +4.6 mV, which holds code 7. The plot is made by `make plots` (search bench of `benches/datasheet.toml`, tt, no mismatch, commit 562638c, extracted op-amp).
+The plot shows one search at tt: the replica node against the comparator threshold, and the trial code below. Each label gives the bit under test, the trial code, the replica node less the threshold at the latch edge, and whether the bit was kept. Bit 3 is cleared at -5.6 mV, and bits 2, 1 and 0 are kept at +31.8, +13.3 and +5.3 mV, which holds code 7. The plot is made by `make plots` (search bench of `benches/datasheet.toml`, tt, no mismatch, commit 36ec23f, every drawn block extracted).
 
 ## Performance
 
 ### Eighth-order filter
 
-All rows below come from `signoff run signoff/cascade.toml` inside one clean-clone run of `.ci/run` at commit 98edf35, with every drawn block extracted: all eight op-amps, the third-order section's banks, the replica and the comparator. The clean-clone run at commit 6402d96, whose filter circuits are the same, gave the same figures. Rows with mismatch ran 10 fixed seeds at each of tt, slow (ss, 1.08 V, 125 C, passives wcs) and fast (ff, 1.32 V, -40 C, passives bcs). Every row is the project's own, with the limits of the plan's table of the cascade's rows. The verdict was SIGNOFF PASS.
+All rows below come from `signoff run signoff/cascade.toml` inside the clean-clone run of `.ci/run` at commit d3515b6, with every drawn block extracted: all eight op-amps, the third-order section's banks, the replica and the comparator. Every figure is the same, to the digits printed here, as in the clean-clone run at commit 98edf35, before the rows with samples moved to one search a sample (the section Run time compares them). Rows with mismatch ran 10 fixed seeds at each of tt, slow (ss, 1.08 V, 125 C, passives wcs) and fast (ff, 1.32 V, -40 C, passives bcs). Every row is the project's own, with the limits of the plan's table of the cascade's rows. The verdict was SIGNOFF PASS.
 
 | Quantity | Limit | tt | Worst | Bench |
 |---|---|---|---|---|
-| -3 dB cutoff error after tuning | within ±5% | -1.03 to -0.67% | +4.28% at slow, seed 6 | cascade_ac |
-| Stopband, least attenuation 8 to 20 MHz | at least 70 dB | 77.21 dB | 76.43 dB at slow | cascade_ac |
-| Passband peaking below 3.6 MHz | at most 0.6 dB | 0.055 dB | 0.475 dB at slow | cascade_ac |
+| -3 dB cutoff error after tuning | within ±5% | -1.03 to -0.67% | +4.28% at slow, seed 6 | cascade_tuned |
+| Stopband, least attenuation 8 to 20 MHz | at least 70 dB | 77.21 dB | 76.43 dB at slow | cascade_tuned |
+| Passband peaking below 3.6 MHz | at most 0.6 dB | 0.055 dB | 0.475 dB at slow | cascade_tuned |
 | IM3, tones of 100 mV peak at 1 and 1.2 MHz | at most -60 dBc | -81.8 dBc | -70.2 dBc at fast | cascade_im3 |
 | Input-referred noise at 1 MHz | at most 60 nV/rtHz | 55.7 nV/rtHz | | cascade_noise |
-| Differential loop phase margin, each of the eight op-amps | at least 50 deg | 59.7 deg | 57.5 deg at fast | cascade_stability |
-| Common-mode loop phase margin, each of the eight op-amps | at least 50 deg | 56.8 deg | 54.1 deg at fast | cascade_stability |
-| Differential loop gain margin, each of the eight op-amps | at least 10 dB | 14.29 dB | 12.75 dB at fast | cascade_stability |
+| Differential loop phase margin, each of the eight op-amps | at least 50 deg | 59.7 deg | 57.5 deg at fast | cascade_tuned |
+| Common-mode loop phase margin, each of the eight op-amps | at least 50 deg | 56.8 deg | 54.1 deg at fast | cascade_tuned |
+| Differential loop gain margin, each of the eight op-amps | at least 10 dB | 14.29 dB | 12.75 dB at fast | cascade_tuned |
 | Supply power, tuning loop running | at most 8.0 mW | 7.60 mW | | cascade_power |
 | Output common-mode error after a 5 us supply ramp | at most 50 mV | 3.5 mV | 7.3 mV at slow | cascade_startup |
 | The same, with the third-order section started latched near vdd | at most 50 mV | 3.5 mV | 7.3 mV at slow | cascade_startup_latched |
-| Bank gates that disagree with the held code | 0 | 0 | 0 at every corner | cascade_ac |
-| Cutoff error, stretch | within ±3% | -1.03 to -0.67% | missed at slow, up to +4.28%, and at fast, down to -4.18% | cascade_ac |
+| Bank gates that disagree with the held code | 0 | 0 | 0 at every corner | cascade_tune |
+| Cutoff error, stretch | within ±3% | -1.03 to -0.67% | missed at slow, up to +4.28%, and at fast, down to -4.18% | cascade_tuned |
 | IM3, stretch | at most -70 dBc | -81.8 dBc | | cascade_im3 |
 
-The tt column gives the worst of the ten seeds at tt where the row has mismatch. The cutoff, stopband and peaking rows read one AC response after each search, in the cascade_ac bench. At fast the cascade's gain falls from DC all the way to 3.6 MHz, so the peaking reads 0 dB there.
+The tt column gives the worst of the ten seeds at tt where the row has mismatch. The cutoff, stopband, peaking and margin rows read one AC response and the eight op-amps' loop gains after each search, in the cascade_tuned bench. At fast the cascade's gain falls from DC all the way to 3.6 MHz, so the peaking reads 0 dB there.
 
 Against the run with only the op-amps drawn (commit e13202f), the drawn blocks moved the worst cutoff from +4.17 to +4.28% at slow and from -4.37 to -4.18% at fast, the stopband from 77.02 to 76.43 dB, IM3 at fast from -68.7 to -70.2 dBc and the gain margin from 11.91 to 12.75 dB. The cutoff at slow sits near 4% high in every seed. The third-order section alone is +2.1% there, and the fifth-order section's main pole pair, of Q 4.03, lifts the band edge further with the op-amps' larger phase lag at slow, which the code cannot take out because it scales frequency only. The design notes keep the attempts at it. The stretch row stays unmet and is listed in `signoff/pending`.
 
 ### Third-order section
 
-All rows below come from `signoff run signoff/lpf.toml` inside one clean-clone run of `.ci/run` at commit 98edf35, with every drawn block extracted: the three op-amps, the banks, the replica and the comparator. The run at commit 6402d96 gave the same figures but for the model's two rows, whose bench could not yet find the keeper in an extracted bank. Rows with mismatch ran 10 fixed seeds at each of tt, slow (ss, 1.08 V, 125 C, passives wcs) and fast (ff, 1.32 V, -40 C, passives bcs). The verdict was SIGNOFF PASS.
+All rows below come from `signoff run signoff/lpf.toml` inside the clean-clone run of `.ci/run` at commit d3515b6, with every drawn block extracted: the three op-amps, the banks, the replica and the comparator. Every figure is the same, to the digits printed here, as in the clean-clone run at commit 98edf35. Rows with mismatch ran 10 fixed seeds at each of tt, slow (ss, 1.08 V, 125 C, passives wcs) and fast (ff, 1.32 V, -40 C, passives bcs). The verdict was SIGNOFF PASS.
 
 | Quantity | Limit | tt | Worst | Bench |
 |---|---|---|---|---|
-| -3 dB cutoff error after tuning | within ±5% | +0.01 to +0.16% | +2.16% at slow | tune |
-| Stopband, least attenuation 8 to 20 MHz | at least 24 dB | 28.63 dB | 28.30 dB at slow | ac |
-| Passband peaking below 3.6 MHz | at most 0.6 dB | 0.24 dB | 0.43 dB at slow | ac |
-| IM3, tones of 100 mV peak at 1 and 1.2 MHz | at most -60 dBc | -91.1 dBc | -82.5 dBc at fast | im3 |
-| Input-referred noise at 1 MHz | at most 60 nV/rtHz | 34.8 nV/rtHz | | noise |
-| Differential loop phase margin, each op-amp in the filter | at least 50 deg | 58.8 deg | 56.4 deg at fast | stability |
-| Common-mode loop phase margin, each op-amp in the filter | at least 50 deg | 55.6 deg | 52.9 deg at fast | stability |
-| Differential loop gain margin, each op-amp in the filter, the project's own row | at least 10 dB | 14.33 dB | 12.79 dB at fast | stability |
-| Supply power, tuning loop running | at most 4.5 mW | 3.46 mW | | power |
+| -3 dB cutoff error after tuning | within ±5% | +0.01 to +0.16% | +2.16% at slow | tuned |
+| Stopband, least attenuation 8 to 20 MHz | at least 24 dB | 28.63 dB | 28.30 dB at slow | tuned |
+| Passband peaking below 3.6 MHz | at most 0.6 dB | 0.24 dB | 0.43 dB at slow | tuned |
+| IM3, tones of 100 mV peak at 1 and 1.2 MHz | at most -60 dBc | -91.1 dBc | -82.5 dBc at fast | tuned |
+| Input-referred noise at 1 MHz | at most 60 nV/rtHz | 34.8 nV/rtHz | | tuned |
+| Differential loop phase margin, each op-amp in the filter | at least 50 deg | 58.8 deg | 56.4 deg at fast | tuned |
+| Common-mode loop phase margin, each op-amp in the filter | at least 50 deg | 55.6 deg | 52.9 deg at fast | tuned |
+| Differential loop gain margin, each op-amp in the filter, the project's own row | at least 10 dB | 14.33 dB | 12.79 dB at fast | tuned |
+| Supply power, tuning loop running | at most 4.5 mW | 3.46 mW | | tuned |
 | Output common-mode error after a 5 us supply ramp | at most 50 mV | 3.5 mV | 7.3 mV at slow | startup |
 | Model's cutoff against the transistors | within 3% | 0.63% | 0.79% at slow | model |
 | Search time, start to done | 60 periods | 50.6 periods (2.109 us) | | tune |
 
-The tt column gives the worst of the ten seeds at tt where the row has mismatch.
+The tt column gives the worst of the ten seeds at tt where the row has mismatch. Every row with mismatch reads the tuned bench, which makes one search a sample and then takes the power, the response, .noise, the loop gains and the two tones with the held code. The function rows read the short tune bench.
 
 The noise figure is an estimate from .noise, because the tuning loop is clocked and ngspice has no periodic noise analysis. The loop is idle after done, so its clock does not reach the filter in use.
 
 ![Input-referred noise after tuning at tt](plots/noise.png)
 
-The density comes from the noise_sweep bench of `benches/datasheet.toml`, a .noise run from 1 kHz to 10 MHz at 40 points a decade after a tuning search (tt, no mismatch, commit 562638c, extracted op-amp), and is drawn by `make plots`. It includes the two 100 ohm source resistors. It reads 50.5 nV/rtHz at 100 kHz and 34.7 nV/rtHz at 1 MHz. Over the passband it integrates to 85.5 uV rms from 1 kHz to 4 MHz, and to 80.6 uV rms from 100 kHz to 4 MHz. Above the passband the input-referred density rises, because the gain falls towards the transmission zero near 8.4 MHz.
+The density comes from the noise_sweep bench of `benches/datasheet.toml`, a .noise run from 1 kHz to 10 MHz at 40 points a decade after a tuning search (tt, no mismatch, commit 36ec23f, every drawn block extracted), and is drawn by `make plots`. It includes the two 100 ohm source resistors. It reads 50.5 nV/rtHz at 100 kHz and 34.7 nV/rtHz at 1 MHz. Over the passband it integrates to 85.7 uV rms from 1 kHz to 4 MHz, and to 80.9 uV rms from 100 kHz to 4 MHz. Above the passband the input-referred density rises, because the gain falls towards the transmission zero near 8.4 MHz.
 
 ## Fifth-order section
 
@@ -131,9 +131,9 @@ The bias block `cells/bias5.spice` mirrors the bias cell's reference diode into 
 
 | Part | Power at tt, tuning loop running | Run |
 |---|---|---|
-| Third-order section, tuning loop, bias and vcm divider | 3.37 mW | power bench of `signoff/lpf.toml`, tt, no mismatch, commit 562638c (`make merit`), extracted op-amp |
+| Third-order section, tuning loop, bias and vcm divider | 3.37 mW | tuned bench of `signoff/lpf.toml`, tt, no mismatch, commit 36ec23f (`make merit`), drawn blocks extracted |
 | Fifth-order section and its bias, the difference | 4.23 mW | |
-| Eighth-order filter | 7.60 mW | cascade_power bench, tt, clean-clone sign-off run at commit e13202f, extracted op-amps |
+| Eighth-order filter | 7.60 mW | cascade_power bench, tt, clean-clone sign-off run at commit d3515b6, drawn blocks extracted |
 
 The SAR logic's switching power of the section Logic adds 55.9 uW during a search.
 
@@ -153,7 +153,7 @@ The plan's budget was 35 and 45 nV/rtHz, 57 nV/rtHz in all.
 
 ![Tuned eighth-order filter at three corners](plots/cascade_response.png)
 
-The plot is made and written by `make plots` (cascade_tune bench at tt, slow and fast, no mismatch, commit 562638c, extracted op-amps). The tuned cutoffs are 3.966, 4.164 and 3.908 MHz, with 77.77, 77.07 and 78.40 dB of stopband. At every corner the least attenuation from 8 to 20 MHz lies between the upper zero and 20 MHz.
+The plot is made and written by `make plots` (cascade_tune bench at tt, slow and fast, no mismatch, commit 36ec23f, every drawn block extracted). The tuned cutoffs are 3.966, 4.163 and 3.919 MHz, with 77.26, 76.49 and 77.99 dB of stopband. At every corner the least attenuation from 8 to 20 MHz lies between the upper zero and 20 MHz.
 
 ### Start-up
 
@@ -174,7 +174,7 @@ The cascade's configuration applies `tests/faults/c4_coupling_straight.patch` to
 
 ## Tuning over corners and crossings
 
-Each run below is the tune bench without mismatch, with every drawn block extracted. The first three come from `signoff sim signoff/lpf.toml tune --corner tt,slow,fast --samples 0` at commit 98edf35, the crossings from `make crossing` (`benches/crossing.toml`) at the same commit.
+Each run below is the tune bench without mismatch, with every drawn block extracted. The first three come from `signoff sim signoff/lpf.toml tune --corner tt,slow,fast --samples 0` at commit 98edf35, the crossings from `make crossing` (`benches/crossing.toml`) at the same commit. `make crossing` at commit 36ec23f read the same codes and figures, to the digits given here.
 
 | Corner | Process, vdd, temperature, passives | Code | Cutoff error | Stopband | Peaking |
 |---|---|---|---|---|---|
@@ -209,15 +209,15 @@ The tune bench also reads the replica node's capacitance at codes 0, 7 and 15 be
 
 ![Tuned response at three corners](plots/response_corners.png)
 
-The plot is made and written by `make plots` (tune bench at tt, 25 C, slow, 125 C, and fast, -40 C, no mismatch, commit 562638c, extracted op-amp). The tuned cutoffs are 4.005, 4.085 and 4.022 MHz, with 29.21, 28.94 and 29.38 dB of stopband.
+The plot is made and written by `make plots` (tune bench at tt, 25 C, slow, 125 C, and fast, -40 C, no mismatch, commit 36ec23f, every drawn block extracted). The tuned cutoffs are 4.005, 4.085 and 4.035 MHz, with 28.65, 28.31 and 28.95 dB of stopband.
 
-`make plots` also runs the tune bench at each of tt, slow and fast with the temperature set to -40, 25 and 125 C (`--at temp=-40,25,125`). Process, supply and passives stay those of the corner. The table gives the held code and the cutoff error of each run (no mismatch, commit 562638c, extracted op-amp).
+`make plots` also runs the tune bench at each of tt, slow and fast with the temperature set to -40, 25 and 125 C (`--at temp=-40,25,125`). Process, supply and passives stay those of the corner. The table gives the held code and the cutoff error of each run (no mismatch, commit 36ec23f, every drawn block extracted).
 
 | Corner | -40 C | 25 C | 125 C |
 |---|---|---|---|
-| tt | 7, +0.79% | 7, +0.12% | 6, +1.60% |
-| slow | 2, +0.14% | 2, -0.43% | 1, +2.13% |
-| fast | 14, +0.55% | 14, -0.16% | 13, -0.07% |
+| tt | 7, +0.78% | 7, +0.12% | 6, +1.35% |
+| slow | 2, -0.16% | 2, -0.72% | 1, +2.12% |
+| fast | 14, +0.88% | 14, +0.17% | 13, +0.16% |
 
 ![Tuned code against corner and temperature](plots/codes.png)
 
@@ -244,23 +244,21 @@ You drive vref through the port's 100 ohm. Each further 100 ohm of reference imp
 
 ## Crossings
 
-`make crossing` runs every block bench, the headroom bench and the tune, stability, startup and startup_latched benches of the third-order section, and the cascade's tune, ac and stability benches, once at each crossing of `benches/crossing.toml`, and prints one table of every figure. The crossings slow_cold_cm_low and slow_cold_cm_high are slow_cold with the input common mode 50 mV below and above 0.30 vdd. Every run has the op-amp extracted (capacitance only, parallel fingers merged) and every other block on the schematic, without mismatch.
-
-The tables below are of commit 0abf259 and earlier, before the banks, replica and comparator were drawn. At commit 98edf35 `make crossing` reran the bank_switch, replica_capacitance, comparator_offset, tune and ac benches with every drawn block extracted; the section Tuning over corners and crossings holds those figures.
+`make crossing` runs every block bench, the headroom bench, the tune, tuned, startup and startup_latched benches of the third-order section, and the cascade's cascade_tune and cascade_tuned benches, once at each crossing of `benches/crossing.toml`, and prints one table of every figure. The crossings slow_cold_cm_low and slow_cold_cm_high are slow_cold with the input common mode 50 mV below and above 0.30 vdd. Every run has the op-amp extracted (capacitance only, parallel fingers merged) and every other block on the schematic, without mismatch.
 
 ### Third-order section
 
-The table below holds the main figures of `make crossing CROSSING_JOBS=2` at commit 0abf259, with the reworked op-amp (9,788 um2) and the 1.9% bank pre-distortion.
+The table below holds the main figures of `make crossing CROSSING_JOBS=3` at commit 36ec23f, with every drawn block extracted (the op-amps, the banks, the replica and the comparator), no mismatch. The tuned bench makes one search at each crossing and reads the power, noise, response, loop margins and IM3 from it.
 
 | Bench | Crossing | Figures |
 |---|---|---|
-| opamp | slow_cold | noise_nv 7.977, dc_gain_db 60.26, inv_a_real_pct 0.4764, gbw_mhz 226.2 |
-| opamp | fast_hot_low | noise_nv 11.2, dc_gain_db 41.9, inv_a_real_pct -0.2398, gbw_mhz 142.7 |
-| opamp | slow_fast_passives | noise_nv 11.65, dc_gain_db 51.69, inv_a_real_pct 0.3285, gbw_mhz 138.2 |
-| opamp | fast_slow_passives | noise_nv 7.634, dc_gain_db 59.87, inv_a_real_pct 0.4326, gbw_mhz 248.1 |
-| opamp | slow_passives_70c | noise_nv 10.23, dc_gain_db 54.49, inv_a_real_pct 0.5756, gbw_mhz 157.9 |
-| opamp | slow_cold_cm_low | noise_nv 7.977, dc_gain_db 60.26, inv_a_real_pct 0.4764, gbw_mhz 226.2 |
-| opamp | slow_cold_cm_high | noise_nv 7.977, dc_gain_db 60.26, inv_a_real_pct 0.4764, gbw_mhz 226.2 |
+| opamp | slow_cold | noise_nv 7.977, dc_gain_db 60.26, inv_a_real_pct 0.4763, gbw_mhz 226.5 |
+| opamp | fast_hot_low | noise_nv 11.2, dc_gain_db 41.9, inv_a_real_pct -0.24, gbw_mhz 142.8 |
+| opamp | slow_fast_passives | noise_nv 11.65, dc_gain_db 51.69, inv_a_real_pct 0.3284, gbw_mhz 138.3 |
+| opamp | fast_slow_passives | noise_nv 7.634, dc_gain_db 59.87, inv_a_real_pct 0.4325, gbw_mhz 248.4 |
+| opamp | slow_passives_70c | noise_nv 10.23, dc_gain_db 54.49, inv_a_real_pct 0.5754, gbw_mhz 158 |
+| opamp | slow_cold_cm_low | noise_nv 7.977, dc_gain_db 60.26, inv_a_real_pct 0.4763, gbw_mhz 226.5 |
+| opamp | slow_cold_cm_high | noise_nv 7.977, dc_gain_db 60.26, inv_a_real_pct 0.4763, gbw_mhz 226.5 |
 | opamp_headroom | slow_cold | headroom_mv 65.45 |
 | opamp_headroom | fast_hot_low | headroom_mv -8.649 |
 | opamp_headroom | slow_fast_passives | headroom_mv 66.67 |
@@ -268,129 +266,154 @@ The table below holds the main figures of `make crossing CROSSING_JOBS=2` at com
 | opamp_headroom | slow_passives_70c | headroom_mv 113.3 |
 | opamp_headroom | slow_cold_cm_low | headroom_mv 65.45 |
 | opamp_headroom | slow_cold_cm_high | headroom_mv 65.45 |
-| comparator_offset | slow_cold | offset_mv -0.0959 |
-| comparator_offset | fast_hot_low | offset_mv -0.2795 |
-| comparator_offset | slow_fast_passives | offset_mv -0.1807 |
-| comparator_offset | fast_slow_passives | offset_mv -0.2273 |
-| comparator_offset | slow_passives_70c | offset_mv -0.2038 |
-| comparator_offset | slow_cold_cm_low | offset_mv -0.0959 |
-| comparator_offset | slow_cold_cm_high | offset_mv -0.0959 |
-| bank_switch | slow_cold | overdrive_bit0_mv 350.2, ron_c_bit0_ns 0.08582 |
-| bank_switch | fast_hot_low | overdrive_bit0_mv 549.4, ron_c_bit0_ns 0.1016 |
-| bank_switch | slow_fast_passives | overdrive_bit0_mv 457.6, ron_c_bit0_ns 0.1291 |
-| bank_switch | fast_slow_passives | overdrive_bit0_mv 602.5, ron_c_bit0_ns 0.04611 |
-| bank_switch | slow_passives_70c | overdrive_bit0_mv 544.3, ron_c_bit0_ns 0.0949 |
-| bank_switch | slow_cold_cm_low | overdrive_bit0_mv 350.2, ron_c_bit0_ns 0.08582 |
-| bank_switch | slow_cold_cm_high | overdrive_bit0_mv 350.2, ron_c_bit0_ns 0.08582 |
-| replica_capacitance | slow_cold | difference_code7_ff -154.6 |
-| replica_capacitance | fast_hot_low | difference_code7_ff 116.8 |
-| replica_capacitance | slow_fast_passives | difference_code7_ff -148.2 |
-| replica_capacitance | fast_slow_passives | difference_code7_ff -141 |
-| replica_capacitance | slow_passives_70c | difference_code7_ff -55.59 |
-| replica_capacitance | slow_cold_cm_low | difference_code7_ff -154.6 |
-| replica_capacitance | slow_cold_cm_high | difference_code7_ff -154.6 |
-| ladder | slow_cold | fc_mhz 3.332, dc_gain_db -0.1888, peaking_db 0.1707, stopband_db 29.43 |
-| ladder | fast_hot_low | fc_mhz 4.826, dc_gain_db -0.3957, peaking_db 0.3216, stopband_db 23.48 |
-| ladder | slow_fast_passives | fc_mhz 4.884, dc_gain_db -0.2598, peaking_db 0.4121, stopband_db 23.17 |
-| ladder | fast_slow_passives | fc_mhz 3.317, dc_gain_db -0.1876, peaking_db 0.09596, stopband_db 29.53 |
-| ladder | slow_passives_70c | fc_mhz 3.279, dc_gain_db -0.2072, peaking_db 0.2072, stopband_db 29.29 |
-| ladder | slow_cold_cm_low | fc_mhz 3.332, dc_gain_db -0.1904, peaking_db 0.1707, stopband_db 29.43 |
-| ladder | slow_cold_cm_high | fc_mhz 3.332, dc_gain_db -0.1872, peaking_db 0.1707, stopband_db 29.43 |
-| tuner | slow_cold | code 2, margin_last_mv -4.386 |
-| tuner | fast_hot_low | code 13, margin_last_mv 4.886 |
-| tuner | slow_fast_passives | code 13, margin_last_mv 7.282 |
-| tuner | fast_slow_passives | code 2, margin_last_mv -9.519 |
-| tuner | slow_passives_70c | code 1, margin_last_mv 11.42 |
-| tuner | slow_cold_cm_low | code 2, margin_last_mv -4.386 |
-| tuner | slow_cold_cm_high | code 2, margin_last_mv -4.386 |
-| tune | slow_cold | code 2, gate_errors 0, difference_code7_ff -46.73, fc_mhz 4.006, fc_error_pct 0.1429, dc_gain_db -0.1895, peaking_db 0.2362, stopband_db 29.32 |
-| tune | fast_hot_low | code 13, gate_errors 0, difference_code7_ff 68.97, fc_mhz 4.007, fc_error_pct 0.179, dc_gain_db -0.4078, peaking_db 0.2383, stopband_db 28.92 |
-| tune | slow_fast_passives | code 13, gate_errors 0, difference_code7_ff -220.5, fc_mhz 4.051, fc_error_pct 1.263, dc_gain_db -0.2618, peaking_db 0.3021, stopband_db 28.84 |
-| tune | fast_slow_passives | code 2, gate_errors 0, difference_code7_ff -282.1, fc_mhz 3.973, fc_error_pct -0.6736, dc_gain_db -0.2516, peaking_db 0.1153, stopband_db 29.42 |
-| tune | slow_passives_70c | code 1, gate_errors 0, difference_code7_ff -55.94, fc_mhz 4.115, fc_error_pct 2.879, dc_gain_db -0.2293, peaking_db 0.3042, stopband_db 29.14 |
-| tune | slow_cold_cm_low | code 2, gate_errors 0, difference_code7_ff -46.65, fc_mhz 4.005, fc_error_pct 0.1352, dc_gain_db -0.1912, peaking_db 0.236, stopband_db 29.32 |
-| tune | slow_cold_cm_high | code 2, gate_errors 0, difference_code7_ff -46.65, fc_mhz 4.006, fc_error_pct 0.1497, dc_gain_db -0.188, peaking_db 0.2361, stopband_db 29.32 |
-| stability | slow_cold | code 2, gate_errors 0, pm_deg 64.49, gm_db 11.72, cm_pm_deg 60.47, cm_gm_db 25.53 |
-| stability | fast_hot_low | code 13, gate_errors 0, pm_deg 56.67, gm_db 15.29, cm_pm_deg 52.34, cm_gm_db 19.82 |
-| stability | slow_fast_passives | code 13, gate_errors 0, pm_deg 55.66, gm_db 15.56, cm_pm_deg 50.48, cm_gm_db 19.36 |
-| stability | fast_slow_passives | code 2, gate_errors 0, pm_deg 64.69, gm_db 10.76, cm_pm_deg 62.68, cm_gm_db 25.54 |
-| stability | slow_passives_70c | code 1, gate_errors 0, pm_deg 62.86, gm_db 13.77, cm_pm_deg 59.92, cm_gm_db 24.08 |
-| stability | slow_cold_cm_low | code 2, gate_errors 0, pm_deg 64.49, gm_db 11.74, cm_pm_deg 60.46, cm_gm_db 25.53 |
-| stability | slow_cold_cm_high | code 2, gate_errors 0, pm_deg 64.49, gm_db 11.71, cm_pm_deg 60.47, cm_gm_db 25.52 |
+| comparator_offset | slow_cold | offset_mv -0.06055 |
+| comparator_offset | fast_hot_low | offset_mv -0.235 |
+| comparator_offset | slow_fast_passives | offset_mv -0.05805 |
+| comparator_offset | fast_slow_passives | offset_mv -0.0982 |
+| comparator_offset | slow_passives_70c | offset_mv -0.08005 |
+| comparator_offset | slow_cold_cm_low | offset_mv -0.06055 |
+| comparator_offset | slow_cold_cm_high | offset_mv -0.06055 |
+| bank_switch | slow_cold | ron_c_bit0_ns 0.09385, ron_c_ns 0.08522 |
+| bank_switch | fast_hot_low | ron_c_bit0_ns 0.1146, ron_c_ns 0.1034 |
+| bank_switch | slow_fast_passives | ron_c_bit0_ns 0.1462, ron_c_ns 0.1298 |
+| bank_switch | fast_slow_passives | ron_c_bit0_ns 0.04947, ron_c_ns 0.04812 |
+| bank_switch | slow_passives_70c | ron_c_bit0_ns 0.1041, ron_c_ns 0.0948 |
+| bank_switch | slow_cold_cm_low | ron_c_bit0_ns 0.09385, ron_c_ns 0.08522 |
+| bank_switch | slow_cold_cm_high | ron_c_bit0_ns 0.09385, ron_c_ns 0.08522 |
+| bank_switch_l2 | slow_cold | ron_c_bit0_ns 0.08917, ron_c_ns 0.08075 |
+| bank_switch_l2 | fast_hot_low | ron_c_bit0_ns 0.109, ron_c_ns 0.098 |
+| bank_switch_l2 | slow_fast_passives | ron_c_bit0_ns 0.1392, ron_c_ns 0.123 |
+| bank_switch_l2 | fast_slow_passives | ron_c_bit0_ns 0.04668, ron_c_ns 0.04565 |
+| bank_switch_l2 | slow_passives_70c | ron_c_bit0_ns 0.09887, ron_c_ns 0.08984 |
+| bank_switch_l2 | slow_cold_cm_low | ron_c_bit0_ns 0.08917, ron_c_ns 0.08075 |
+| bank_switch_l2 | slow_cold_cm_high | ron_c_bit0_ns 0.08917, ron_c_ns 0.08075 |
+| bank_switch_c2 | slow_cold | ron_c_bit0_ns 0.1714, ron_c_ns 0.1091 |
+| bank_switch_c2 | fast_hot_low | ron_c_bit0_ns 0.1786, ron_c_ns 0.129 |
+| bank_switch_c2 | slow_fast_passives | ron_c_bit0_ns 0.2512, ron_c_ns 0.1662 |
+| bank_switch_c2 | fast_slow_passives | ron_c_bit0_ns 0.06786, ron_c_ns 0.05666 |
+| bank_switch_c2 | slow_passives_70c | ron_c_bit0_ns 0.1614, ron_c_ns 0.1161 |
+| bank_switch_c2 | slow_cold_cm_low | ron_c_bit0_ns 0.1714, ron_c_ns 0.1091 |
+| bank_switch_c2 | slow_cold_cm_high | ron_c_bit0_ns 0.1714, ron_c_ns 0.1091 |
+| replica_capacitance | slow_cold | worst_error_pct -1.065 |
+| replica_capacitance | fast_hot_low | worst_error_pct 1.14 |
+| replica_capacitance | slow_fast_passives | worst_error_pct 0.7464 |
+| replica_capacitance | fast_slow_passives | worst_error_pct -0.9556 |
+| replica_capacitance | slow_passives_70c | worst_error_pct -0.9498 |
+| replica_capacitance | slow_cold_cm_low | worst_error_pct -1.065 |
+| replica_capacitance | slow_cold_cm_high | worst_error_pct -1.065 |
+| ladder | slow_cold | fc_mhz 3.336, dc_gain_db -0.1888, peaking_db 0.1741, stopband_db 28.93 |
+| ladder | fast_hot_low | fc_mhz 4.821, dc_gain_db -0.3957, peaking_db 0.3331, stopband_db 24.06 |
+| ladder | slow_fast_passives | fc_mhz 4.879, dc_gain_db -0.2598, peaking_db 0.4225, stopband_db 23.72 |
+| ladder | fast_slow_passives | fc_mhz 3.321, dc_gain_db -0.1876, peaking_db 0.1011, stopband_db 29.03 |
+| ladder | slow_passives_70c | fc_mhz 3.284, dc_gain_db -0.2072, peaking_db 0.2128, stopband_db 28.78 |
+| ladder | slow_cold_cm_low | fc_mhz 3.335, dc_gain_db -0.1904, peaking_db 0.1741, stopband_db 28.93 |
+| ladder | slow_cold_cm_high | fc_mhz 3.336, dc_gain_db -0.1872, peaking_db 0.1742, stopband_db 28.93 |
+| tuner | slow_cold | code 2, margin_last_mv -3.057 |
+| tuner | fast_hot_low | code 13, margin_last_mv 4.893 |
+| tuner | slow_fast_passives | code 13, margin_last_mv 3.999 |
+| tuner | fast_slow_passives | code 2, margin_last_mv -2.482 |
+| tuner | slow_passives_70c | code 2, margin_last_mv -8.015 |
+| tuner | slow_cold_cm_low | code 2, margin_last_mv -3.057 |
+| tuner | slow_cold_cm_high | code 2, margin_last_mv -3.057 |
+| tune | slow_cold | code 2, gate_errors 0, fc_mhz 3.994, fc_error_pct -0.1621, dc_gain_db -0.1896, peaking_db 0.2389, stopband_db 28.67 |
+| tune | fast_hot_low | code 13, gate_errors 0, fc_mhz 4.016, fc_error_pct 0.3906, dc_gain_db -0.4064, peaking_db 0.2486, stopband_db 28.43 |
+| tune | slow_fast_passives | code 13, gate_errors 0, fc_mhz 4.059, fc_error_pct 1.466, dc_gain_db -0.2617, peaking_db 0.3107, stopband_db 28.34 |
+| tune | fast_slow_passives | code 2, gate_errors 0, fc_mhz 3.966, fc_error_pct -0.8511, dc_gain_db -0.2483, peaking_db 0.126, stopband_db 28.78 |
+| tune | slow_passives_70c | code 2, gate_errors 0, fc_mhz 3.936, fc_error_pct -1.594, dc_gain_db -0.2269, peaking_db 0.2876, stopband_db 28.51 |
+| tune | slow_cold_cm_low | code 2, gate_errors 0, fc_mhz 3.993, fc_error_pct -0.1694, dc_gain_db -0.1912, peaking_db 0.2388, stopband_db 28.67 |
+| tune | slow_cold_cm_high | code 2, gate_errors 0, fc_mhz 3.994, fc_error_pct -0.1549, dc_gain_db -0.188, peaking_db 0.2389, stopband_db 28.67 |
+| tuned | slow_cold | code 2, gate_errors 0, total_mw 2.833, input_nv 31.16, fc_mhz 3.994, fc_error_pct -0.1621, dc_gain_db -0.1896, peaking_db 0.2389, stopband_db 28.67, pm_deg 63.57, gm_db 12.8, cm_pm_deg 59.68, im3_dbc -96.28 |
+| tuned | fast_hot_low | code 13, gate_errors 0, total_mw 3.045, input_nv 40.35, fc_mhz 4.016, fc_error_pct 0.3906, dc_gain_db -0.4064, peaking_db 0.2486, stopband_db 28.43, pm_deg 55.96, gm_db 15.85, cm_pm_deg 51.76, im3_dbc -80.47 |
+| tuned | slow_fast_passives | code 13, gate_errors 0, total_mw 2.893, input_nv 41.04, fc_mhz 4.059, fc_error_pct 1.466, dc_gain_db -0.2617, peaking_db 0.3107, stopband_db 28.34, pm_deg 54.91, gm_db 16.09, cm_pm_deg 49.87, im3_dbc -92.2 |
+| tuned | fast_slow_passives | code 2, gate_errors 0, total_mw 3.973, input_nv 30.62, fc_mhz 3.966, fc_error_pct -0.8511, dc_gain_db -0.2483, peaking_db 0.126, stopband_db 28.78, pm_deg 63.77, gm_db 11.84, cm_pm_deg 61.78, im3_dbc -76.43 |
+| tuned | slow_passives_70c | code 2, gate_errors 0, total_mw 3.371, input_nv 38.84, fc_mhz 3.936, fc_error_pct -1.594, dc_gain_db -0.2269, peaking_db 0.2876, stopband_db 28.51, pm_deg 61.86, gm_db 14.82, cm_pm_deg 58.96, im3_dbc -82.34 |
+| tuned | slow_cold_cm_low | code 2, gate_errors 0, total_mw 2.834, input_nv 31.15, fc_mhz 3.993, fc_error_pct -0.1694, dc_gain_db -0.1912, peaking_db 0.2388, stopband_db 28.67, pm_deg 63.56, gm_db 12.82, cm_pm_deg 59.68, im3_dbc -98.27 |
+| tuned | slow_cold_cm_high | code 2, gate_errors 0, total_mw 2.831, input_nv 31.16, fc_mhz 3.994, fc_error_pct -0.1549, dc_gain_db -0.188, peaking_db 0.2389, stopband_db 28.67, pm_deg 63.57, gm_db 12.79, cm_pm_deg 59.69, im3_dbc -93.42 |
 | startup | slow_cold | code 2, gate_errors 0, cm_error_mv 2.873 |
 | startup | fast_hot_low | code 13, gate_errors 0, cm_error_mv 9.949 |
 | startup | slow_fast_passives | code 13, gate_errors 0, cm_error_mv 7.274 |
 | startup | fast_slow_passives | code 2, gate_errors 0, cm_error_mv 1.947 |
-| startup | slow_passives_70c | code 1, gate_errors 0, cm_error_mv 4.957 |
+| startup | slow_passives_70c | code 2, gate_errors 0, cm_error_mv 4.957 |
 | startup | slow_cold_cm_low | code 2, gate_errors 0, cm_error_mv 4.221 |
 | startup | slow_cold_cm_high | code 2, gate_errors 0, cm_error_mv 2.868 |
 | startup_latched | slow_cold | code 2, gate_errors 0, held_cm_mv 491.1, cm_error_mv 2.873 |
 | startup_latched | fast_hot_low | code 13, gate_errors 0, held_cm_mv 362.5, cm_error_mv 9.951 |
-| startup_latched | slow_fast_passives | code 13, gate_errors 0, held_cm_mv 451.7, cm_error_mv 7.275 |
+| startup_latched | slow_fast_passives | code 13, gate_errors 0, held_cm_mv 451.7, cm_error_mv 7.274 |
 | startup_latched | fast_slow_passives | code 2, gate_errors 0, held_cm_mv 420.9, cm_error_mv 1.951 |
-| startup_latched | slow_passives_70c | code 1, gate_errors 0, held_cm_mv 420.7, cm_error_mv 4.96 |
-| startup_latched | slow_cold_cm_low | code 2, gate_errors 0, held_cm_mv 475.2, cm_error_mv 4.218 |
-| startup_latched | slow_cold_cm_high | code 2, gate_errors 0, held_cm_mv 499.9, cm_error_mv 2.869 |
+| startup_latched | slow_passives_70c | code 2, gate_errors 0, held_cm_mv 420.8, cm_error_mv 4.959 |
+| startup_latched | slow_cold_cm_low | code 2, gate_errors 0, held_cm_mv 474.4, cm_error_mv 4.22 |
+| startup_latched | slow_cold_cm_high | code 2, gate_errors 0, held_cm_mv 499.5, cm_error_mv 2.869 |
 
-The opamp, opamp_headroom, comparator_offset, bank_switch, replica_capacitance and tuner benches take no input common mode, so their slow_cold_cm_low and slow_cold_cm_high figures equal slow_cold's. The ladder bench holds code 7 without tuning. Every filter bench reaches done, and the tuned cutoff, stopband, peaking, both loop margins and the gain margin meet their rows at every crossing. The least gain margin is 10.76 dB, at fast_slow_passives on op-amp 1, where the signed-off op-amp kept 3.99 dB.
+The opamp, opamp_headroom, comparator_offset, bank_switch, replica_capacitance and tuner benches take no input common mode, so their slow_cold_cm_low and slow_cold_cm_high figures equal slow_cold's. The ladder bench holds its code, so it shows the RC spread that the loop takes out.
 
 The figures below miss a limit or a budget of the plan at a crossing. Each stands in `signoff/pending`.
 
 | Bench | Crossing | Figure | Limit |
 |---|---|---|---|
+| tuned | slow_fast_passives | cm_pm_deg 49.87 deg, the least common-mode margin of the three op-amps | the cm_phase_margin row's 50 deg, held at tt, slow and fast |
 | opamp_headroom | fast_hot_low | headroom_mv -8.6 mV, first-stage NMOS loads | the plan's 50 mV |
 | opamp | every crossing | gbw_mhz 138 to 248, dc_gain_db 41.9 at fast_hot_low, inv_a_real_pct up to 0.58% (slow_passives_70c) | the plan's 300 MHz, 55 dB and 0.33% |
-| stability | slow_fast_passives | cm_pm_deg 50.5 deg | cm_phase_margin's 50 deg is met, the plan's 55 deg is not |
+
+The common-mode margin at slow_fast_passives read 50.48 deg at commit 0abf259 with only the op-amps extracted (stability bench), and reads 0.6 deg less now that the banks, replica and comparator are drawn and extracted and the banks' pre-distortion is refitted for them. The rows of the specification hold at tt, slow and fast, and the crossings are outside sign-off, so the crossing stands as a listed miss and was not mended here.
 
 ### Eighth-order filter
 
-The table below holds the cascade's figures of `make crossing CROSSING_BENCHES=cascade_tune,cascade_ac,cascade_stability CROSSING_JOBS=8` at commit 562638c, with all eight op-amps extracted. The cascade_ac bench reads the same response as cascade_tune and printed the same figures at every crossing, so its rows are left out.
+The table below holds the cascade's figures from the same `make crossing` run (commit 36ec23f, every drawn block extracted, no mismatch). The cascade_tuned bench reads the response and the loop gains of the eight op-amps after one search.
 
 | Bench | Crossing | Figures |
 |---|---|---|
-| cascade_tune | slow_cold | code 2, t_done_ns 2109, gate_errors 0, fc_mhz 3.97, fc_error_pct -0.7392, dc_gain_db -0.2361, peaking_db 0.04745, stopband_db 78.37 |
-| cascade_tune | fast_hot_low | code 13, t_done_ns 2109, gate_errors 0, fc_mhz 3.994, fc_error_pct -0.1433, dc_gain_db -0.7481, peaking_db 0.0859, stopband_db 76.63 |
-| cascade_tune | slow_fast_passives | code 13, t_done_ns 2109, gate_errors 0, fc_mhz 4.067, fc_error_pct 1.669, dc_gain_db -0.3806, peaking_db 0.1924, stopband_db 76.26 |
-| cascade_tune | fast_slow_passives | code 2, t_done_ns 2109, gate_errors 0, fc_mhz 3.868, fc_error_pct -3.296, dc_gain_db -0.3953, peaking_db 0, stopband_db 78.84 |
-| cascade_tune | slow_passives_70c | code 1, t_done_ns 2109, gate_errors 0, fc_mhz 4.132, fc_error_pct 3.294, dc_gain_db -0.3476, peaking_db 0.2233, stopband_db 77.8 |
-| cascade_tune | slow_cold_cm_low | code 2, t_done_ns 2109, gate_errors 0, fc_mhz 3.97, fc_error_pct -0.7451, dc_gain_db -0.2377, peaking_db 0.04749, stopband_db 78.38 |
-| cascade_tune | slow_cold_cm_high | code 2, t_done_ns 2109, gate_errors 0, fc_mhz 3.971, fc_error_pct -0.7332, dc_gain_db -0.2345, peaking_db 0.04746, stopband_db 78.37 |
-| cascade_stability | slow_cold | code 2, t_done_ns 2109, gate_errors 0, pm_deg 64.16, gm_db 11.66, cm_pm_deg 61.05, cm_gm_db 25.09 |
-| cascade_stability | fast_hot_low | code 13, t_done_ns 2109, gate_errors 0, pm_deg 56.84, gm_db 15.44, cm_pm_deg 53.34, cm_gm_db 19.5 |
-| cascade_stability | slow_fast_passives | code 13, t_done_ns 2109, gate_errors 0, pm_deg 55.78, gm_db 15.71, cm_pm_deg 51.95, cm_gm_db 19.14 |
-| cascade_stability | fast_slow_passives | code 2, t_done_ns 2109, gate_errors 0, pm_deg 64.61, gm_db 10.7, cm_pm_deg 62.72, cm_gm_db 25.17 |
-| cascade_stability | slow_passives_70c | code 1, t_done_ns 2109, gate_errors 0, pm_deg 62.92, gm_db 13.79, cm_pm_deg 60.31, cm_gm_db 23.7 |
-| cascade_stability | slow_cold_cm_low | code 2, t_done_ns 2109, gate_errors 0, pm_deg 64.16, gm_db 11.68, cm_pm_deg 61.05, cm_gm_db 25.09 |
-| cascade_stability | slow_cold_cm_high | code 2, t_done_ns 2109, gate_errors 0, pm_deg 64.16, gm_db 11.65, cm_pm_deg 61.05, cm_gm_db 25.09 |
+| cascade_tune | slow_cold | code 2, gate_errors 0, fc_error_pct -0.9775, peaking_db 0.0518, stopband_db 77.81 |
+| cascade_tune | fast_hot_low | code 13, gate_errors 0, fc_error_pct 0.00891, peaking_db 0.09204, stopband_db 76.16 |
+| cascade_tune | slow_fast_passives | code 13, gate_errors 0, fc_error_pct 1.809, peaking_db 0.1988, stopband_db 75.77 |
+| cascade_tune | fast_slow_passives | code 2, gate_errors 0, fc_error_pct -3.407, peaking_db 0, stopband_db 78.29 |
+| cascade_tune | slow_passives_70c | code 2, gate_errors 0, fc_error_pct -1.505, peaking_db 0.1758, stopband_db 77.22 |
+| cascade_tune | slow_cold_cm_low | code 2, gate_errors 0, fc_error_pct -0.983, peaking_db 0.05193, stopband_db 77.81 |
+| cascade_tune | slow_cold_cm_high | code 2, gate_errors 0, fc_error_pct -0.9717, peaking_db 0.05169, stopband_db 77.81 |
+| cascade_tuned | slow_cold | code 2, gate_errors 0, fc_error_pct -0.9775, peaking_db 0.0518, stopband_db 77.81, pm_deg 64.18, gm_db 12.76, cm_pm_deg 61.07, cm_gm_db 25.04 |
+| cascade_tuned | fast_hot_low | code 13, gate_errors 0, fc_error_pct 0.00891, peaking_db 0.09204, stopband_db 76.16, pm_deg 56.86, gm_db 15.96, cm_pm_deg 53.41, cm_gm_db 19.45 |
+| cascade_tuned | slow_fast_passives | code 13, gate_errors 0, fc_error_pct 1.809, peaking_db 0.1988, stopband_db 75.77, pm_deg 55.79, gm_db 16.2, cm_pm_deg 52.02, cm_gm_db 19.09 |
+| cascade_tuned | fast_slow_passives | code 2, gate_errors 0, fc_error_pct -3.407, peaking_db 0, stopband_db 78.29, pm_deg 64.63, gm_db 11.8, cm_pm_deg 62.71, cm_gm_db 25.12 |
+| cascade_tuned | slow_passives_70c | code 2, gate_errors 0, fc_error_pct -1.505, peaking_db 0.1758, stopband_db 77.22, pm_deg 62.66, gm_db 14.83, cm_pm_deg 60.27, cm_gm_db 23.57 |
+| cascade_tuned | slow_cold_cm_low | code 2, gate_errors 0, fc_error_pct -0.983, peaking_db 0.05193, stopband_db 77.81, pm_deg 64.18, gm_db 12.78, cm_pm_deg 61.07, cm_gm_db 25.04 |
+| cascade_tuned | slow_cold_cm_high | code 2, gate_errors 0, fc_error_pct -0.9717, peaking_db 0.05169, stopband_db 77.81, pm_deg 64.18, gm_db 12.75, cm_pm_deg 61.07, cm_gm_db 25.04 |
 
-Every run reaches done, and the cutoff, stopband, peaking and the three loop margins meet the cascade's rows at every crossing. The cutoff spans -3.30% at fast_slow_passives to +3.29% at slow_passives_70c, and the least gain margin is 10.70 dB at fast_slow_passives. The least common-mode margin, 51.95 deg at slow_fast_passives, meets the 50 deg row but not the plan's 55 deg, as in the third-order section.
+Every run reaches done, and the cutoff, stopband, peaking and the three loop margins meet the cascade's rows at every crossing. The cutoff spans -3.41% at fast_slow_passives to +1.81% at slow_fast_passives, the least stopband is 75.77 dB (slow_fast_passives), the least common-mode margin 52.02 deg (slow_fast_passives) and the least gain margin 11.80 dB (fast_slow_passives).
 
 ## Monte Carlo
 
-`make montecarlo MONTECARLO_JOBS=8` runs the third-order section's tune and stability benches with 30 fixed mismatch seeds at each of tt, slow and fast, outside CI, and prints each figure's spread. The run below is at commit 562638c, with the reworked op-amp (9,788 um2) extracted. It took 8 min 35 s with nothing else running. Every figure of every seed meets its row, and gate_errors is 0 in all 180 runs.
+`make montecarlo MONTECARLO_JOBS=4` runs the third-order section's tuned bench with 30 fixed mismatch seeds at each of tt, slow and fast, outside CI, and prints each figure's spread. Each run makes one search and reads every figure of the table from it. The run below is at commit 36ec23f, with every drawn block extracted (the op-amps, the banks, the replica and the comparator). It took 24.5 minutes with four runs at a time, beside `make crossing` and `make model-records`.
 
 | Figure | Corner | Mean | Sigma | Least | Most |
 |---|---|---|---|---|---|
-| Cutoff error | tt | +0.055% | 0.082% | -0.139% | +0.192% |
-| Cutoff error | slow | +2.060% | 0.087% | +1.852% | +2.209% |
-| Cutoff error | fast | +0.245% | 0.746% | -2.051% | +0.622% |
-| Stopband | tt | 29.21 dB | 0.02 dB | 29.16 dB | 29.26 dB |
-| Stopband | slow | 28.94 dB | 0.02 dB | 28.89 dB | 28.99 dB |
-| Stopband | fast | 29.38 dB | 0.02 dB | 29.33 dB | 29.43 dB |
-| Peaking | tt | 0.227 dB | 0.005 dB | 0.213 dB | 0.235 dB |
-| Peaking | slow | 0.410 dB | 0.006 dB | 0.392 dB | 0.421 dB |
-| Peaking | fast | 0.117 dB | 0.010 dB | 0.103 dB | 0.150 dB |
-| Differential phase margin | tt | 59.95 deg | 0.19 deg | 59.58 deg | 60.34 deg |
-| Differential phase margin | slow | 62.35 deg | 0.16 deg | 62.02 deg | 62.65 deg |
-| Differential phase margin | fast | 57.66 deg | 0.21 deg | 57.23 deg | 58.13 deg |
-| Common-mode phase margin | tt | 57.31 deg | 0.46 deg | 56.36 deg | 58.39 deg |
-| Common-mode phase margin | slow | 57.95 deg | 0.37 deg | 57.22 deg | 58.78 deg |
-| Common-mode phase margin | fast | 54.90 deg | 0.57 deg | 53.73 deg | 56.23 deg |
-| Differential gain margin | tt | 13.58 dB | 0.11 dB | 13.37 dB | 13.86 dB |
-| Differential gain margin | slow | 15.11 dB | 0.09 dB | 14.95 dB | 15.35 dB |
-| Differential gain margin | fast | 12.09 dB | 0.14 dB | 11.85 dB | 12.52 dB |
+| Cutoff error | tt | +0.052% | 0.067% | -0.102% | +0.175% |
+| Cutoff error | slow | +2.044% | 0.070% | +1.888% | +2.169% |
+| Cutoff error | fast | -0.182% | 1.148% | -1.567% | +0.924% |
+| Stopband | tt | 28.65 dB | 0.02 dB | 28.60 dB | 28.68 dB |
+| Stopband | slow | 28.31 dB | 0.02 dB | 28.27 dB | 28.36 dB |
+| Stopband | fast | 28.97 dB | 0.04 dB | 28.90 dB | 29.04 dB |
+| Peaking | tt | 0.233 dB | 0.004 dB | 0.221 dB | 0.241 dB |
+| Peaking | slow | 0.420 dB | 0.006 dB | 0.404 dB | 0.431 dB |
+| Peaking | fast | 0.135 dB | 0.012 dB | 0.117 dB | 0.153 dB |
+| Differential phase margin | tt | 59.21 deg | 0.16 deg | 58.82 deg | 59.57 deg |
+| Differential phase margin | slow | 61.47 deg | 0.14 deg | 61.12 deg | 61.81 deg |
+| Differential phase margin | fast | 56.85 deg | 0.19 deg | 56.38 deg | 57.23 deg |
+| Common-mode phase margin | tt | 56.54 deg | 0.52 deg | 55.62 deg | 57.45 deg |
+| Common-mode phase margin | slow | 57.23 deg | 0.42 deg | 56.52 deg | 57.97 deg |
+| Common-mode phase margin | fast | 54.07 deg | 0.63 deg | 52.87 deg | 55.23 deg |
+| Differential gain margin | tt | 14.45 dB | 0.12 dB | 14.23 dB | 14.65 dB |
+| Differential gain margin | slow | 15.95 dB | 0.10 dB | 15.79 dB | 16.12 dB |
+| Differential gain margin | fast | 12.98 dB | 0.14 dB | 12.69 dB | 13.25 dB |
+| IM3, 100 mV tones | tt | -91.4 dBc | 0.2 dBc | -92.1 dBc | -91.0 dBc |
+| IM3, 100 mV tones | slow | -84.3 dBc | 0.2 dBc | -84.9 dBc | -83.9 dBc |
+| IM3, 100 mV tones | fast | -91.1 dBc | 10.0 dBc | -102.8 dBc | -82.3 dBc |
+| Input noise at 1 MHz | tt | 34.73 nV/rtHz | 0.04 nV/rtHz | 34.65 nV/rtHz | 34.85 nV/rtHz |
+| Input noise at 1 MHz | slow | 43.09 nV/rtHz | 0.05 nV/rtHz | 42.99 nV/rtHz | 43.22 nV/rtHz |
+| Input noise at 1 MHz | fast | 28.82 nV/rtHz | 0.04 nV/rtHz | 28.76 nV/rtHz | 28.92 nV/rtHz |
+| Supply power, tuning loop running | tt | 3.365 mW | 0.038 mW | 3.299 mW | 3.459 mW |
+| Supply power, tuning loop running | slow | 2.882 mW | 0.027 mW | 2.837 mW | 2.949 mW |
+| Supply power, tuning loop running | fast | 3.968 mW | 0.051 mW | 3.876 mW | 4.094 mW |
 
-The code is 7 in every seed at tt and 1 at slow. At fast it is 14 in 27 seeds and 15 in three (mean 14.1), and the seeds at code 15 sit one code step below the others, down to -2.05%. Before the op-amp's rework the same run gave a gain margin of 5.75 to 6.38 dB at fast (commit 64cad5d).
+The code is 7 in every seed at tt and 1 at slow. At fast it is 14 in 17 seeds and 15 in 13 (with only the op-amps drawn, at commit 562638c, 14 in 27 and 15 in three), and the seeds at code 15 sit one code step below the others: -1.57 to -1.36% against +0.65 to +0.92%. Code 15 leaves no bit off, so no off-bit keeper carries charge across the swing, and IM3 there reads -101.9 dBc at worst against -82.3 dBc at code 14; the sigma of IM3 at fast is that split. Every seed meets the limits of every row of `signoff/lpf.toml` that these figures bear on. Before the op-amp's rework the gain margin was 5.75 to 6.38 dB at fast (commit 64cad5d).
 
 The cascade has no Monte Carlo run of its own beyond its sign-off's 10 seeds at each corner, in the section Performance.
 
@@ -400,9 +423,9 @@ The cascade has no Monte Carlo run of its own beyond its sign-off's 10 seeds at 
 |---|---|---|
 | Each op-amp of the third-order section, 10 uA of bias | 0.85 mA | opamp bench, tt, commit 562638c, extracted op-amp |
 | Tuning loop, analog part, during the search | 31.6 uA | tuner bench, tt, commit 758f803 |
-| Third-order section with the tuning loop running | 2.86 mA (3.44 mW), the worst of 10 seeds | power bench, tt, clean-clone sign-off run at commit e13202f, extracted op-amp |
-| The same, without mismatch | 2.81 mA (3.37 mW) | power bench, tt, commit 562638c (`make merit`), extracted op-amp |
-| Eighth-order filter with the tuning loop running | 6.33 mA (7.60 mW) | cascade_power bench, tt, commit e13202f, extracted op-amps |
+| Third-order section with the tuning loop running | 2.88 mA (3.46 mW), the worst of 10 seeds | tuned bench, tt, clean-clone sign-off run at commit d3515b6, drawn blocks extracted |
+| The same, without mismatch | 2.81 mA (3.37 mW) | tuned bench, tt, commit 36ec23f (`make merit`), drawn blocks extracted |
+| Eighth-order filter with the tuning loop running | 6.33 mA (7.60 mW) | cascade_power bench, tt, clean-clone sign-off run at commit d3515b6, drawn blocks extracted |
 
 The fifth-order section with its bias takes the difference of the two runs without mismatch, 3.52 mA, about 0.70 mA for each of its op-amps at 8 uA. The SAR logic's switching power is not seen in co-simulation and is not included here. The section Logic gives it from the routed netlist, 55.9 uW during a search.
 
@@ -436,29 +459,29 @@ The DRC count uses the kit's minimal deck without its density rules, which a chi
 | Search, start to done, 50 periods | 55.9 uW |
 | Idle after done, clock running | 48.5 uW |
 
-The power row under Performance and the whole-filter row of the current budget come from the power bench, which simulates the analog part and the tuner's kit-cell drivers at transistor level while the search logic runs in co-simulation and draws no supply current. They do not hold the figures above. Added to the power row's 3.44 mW (power bench, tt, worst of 10 seeds, commit 446b8ee), the search's 55.9 uW gives 3.50 mW against the 4.5 mW limit. Most of the idle power is the clock at the flops, which keeps running after done.
+The power row under Performance and the whole-filter row of the current budget come from the tuned bench's search, which simulates the analog part and the tuner's kit-cell drivers at transistor level while the search logic runs in co-simulation and draws no supply current. They do not hold the figures above. Added to the power row's 3.46 mW (tuned bench, tt, worst of 10 seeds, clean-clone sign-off run at commit d3515b6), the search's 55.9 uW gives 3.51 mW against the 4.5 mW limit. Most of the idle power is the clock at the flops, which keeps running after done.
 
 ## Figures of merit
 
-The figures below are the third-order section's, at tt, with the extracted op-amp and every other block on the schematic. The eighth-order filter's were not run, because its IM3 at large tones has no record. N = 3 is the section's order, fc the tuned -3 dB cutoff and P the supply power after done, with the tuning loop idle but biased. The dynamic range DR is the rms of one tone at the level that gives -60 dBc IM3, against the integrated input noise from 1 kHz to 4 MHz, as a power ratio. You can rerun every figure with `make merit`.
+The figures below are the third-order section's, at tt, with every drawn block extracted (the op-amps, the banks, the replica and the comparator) and every other block on the schematic. The eighth-order filter's were not run, because its IM3 at large tones has no record. N = 3 is the section's order, fc the tuned -3 dB cutoff and P the supply power after done, with the tuning loop idle but biased. The dynamic range DR is the rms of one tone at the level that gives -60 dBc IM3, against the integrated input noise from 1 kHz to 4 MHz, as a power ratio. You can rerun every figure with `make merit`.
 
 | Figure | Value | Run |
 |---|---|---|
-| P, supply power after done | 3.377 mW | power bench (idle_mw), tt, commit 562638c, extracted op-amp |
-| fc, tuned cutoff | 4.005 MHz, code 7 | tune bench, tt, commit 562638c, extracted op-amp |
-| Input noise, 1 kHz to 4 MHz | 85.5 uV rms | noise_sweep bench, tt, commit 562638c, extracted op-amp |
-| Tone level for -60 dBc IM3, each tone | 330 mV peak | im3 bench, tt, commit 562638c, extracted op-amp |
+| P, supply power after done | 3.378 mW | tuned bench (idle_mw), tt, commit 36ec23f |
+| fc, tuned cutoff | 4.005 MHz, code 7 | tuned bench, tt, commit 36ec23f |
+| Input noise, 1 kHz to 4 MHz | 85.7 uV rms | noise_sweep bench, tt, commit 36ec23f |
+| Tone level for -60 dBc IM3, each tone | 330 mV peak | tuned bench, tt, commit 36ec23f |
 | Energy per pole, P/(N fc) | 281 pJ | from the rows above |
 | Dynamic range, DR | 68.7 dB | from the rows above |
-| Figure of merit, P/(N fc DR) | 37.6 aJ | from the rows above |
+| Figure of merit, P/(N fc DR) | 37.9 aJ | from the rows above |
 
-The rows above come from `make merit` at commit 562638c, with the reworked op-amp, which runs the im3 bench at tt with tones of 300, 330 and 360 mV peak each. The 200 and 400 mV points come from `make model-records` at the same commit.
+The rows above come from `make merit` at commit 36ec23f, which runs the tuned bench at tt with tones of 300, 330 and 360 mV peak each, one search a run, and takes power and cutoff from the first run. The 200 and 400 mV points come from `make model-records` at the same commit.
 
 | Tone, peak each | 200 mV | 300 mV | 330 mV | 360 mV | 400 mV |
 |---|---|---|---|---|---|
-| IM3 | -83.6 dBc | -71.1 dBc | -60.2 dBc | -43.8 dBc | -31.2 dBc |
+| IM3 | -83.0 dBc | -71.0 dBc | -60.0 dBc | -43.4 dBc | -31.1 dBc |
 
-IM3 rises about 2 dB for each dB of tone up to 300 mV, then steeply, as the filter begins to clip. At 400 mV the output held third-order products of 10 to 22 mV near 3 MHz in the 8 kohm design (commit f286699). The level of -60 dBc is interpolated in dB between 330 and 360 mV, so it lies at the onset of clipping and not on the third-order slope. Against the 8 kohm design (34.2 aJ, commit aadea8c) the 9.6 kohm unit resistor raised the integrated noise from 81.8 to 85.2 uV rms. The reworked op-amp took the figure of merit from 37.0 aJ (commit 64cad5d) to 37.6 aJ. The SAR's switching power is not included.
+IM3 rises about 2 dB for each dB of tone up to 300 mV, then steeply, as the filter begins to clip. At 400 mV the output held third-order products of 10 to 22 mV near 3 MHz in the 8 kohm design (commit f286699). The level of -60 dBc is interpolated in dB between 330 and 360 mV, so it lies at the onset of clipping and not on the third-order slope. Against the 8 kohm design (34.2 aJ, commit aadea8c) the 9.6 kohm unit resistor raised the integrated noise from 81.8 to 85.2 uV rms. The reworked op-amp took the figure of merit from 37.0 aJ (commit 64cad5d) to 37.6 aJ (commit 562638c, only the op-amps extracted), and with the drawn banks, replica and comparator extracted it reads 37.9 aJ, with 85.7 against 85.5 uV rms of noise. The SAR's switching power is not included.
 
 ## Area
 
@@ -525,9 +548,159 @@ At commit 446b8ee the tone transient takes a 2 ns step with the idle clock held.
 
 The second transient's runs in this table are without xtrtol. With it, the im3 bench reads -93.09 dBc at tt, -85.06 dBc at slow and -79.41 dBc at fast (commit b325f0c, whose benches are those of 842f7ed). The stability and noise runs after the change are of the same commit.
 
+### One search a sample
+
+Each filter configuration makes one tuning search for each corner and sample that a row needs, and reads every row of that corner and sample in the same run (design review N3). In `signoff/lpf.toml` the `tuned` bench runs the search over its whole window, which gives the supply power during and after it, and then, with the held code on the same mismatch sample, the AC response, .noise at 1 MHz, the loop gains of the three op-amps and the two-tone transient, each with the settings of the bench that it replaces. In `signoff/cascade.toml` the `cascade_tuned` bench holds the response and the loop gains of the eight op-amps, the rows with samples. The cascade's noise, power and IM3 rows run once each and keep short benches of their own. The function rows, the gate levels and the planted faults read the short `tune` and `cascade_tune` benches. The benches ac, im3, noise, stability, power, cascade_ac and cascade_stability are gone, and every make target that ran them runs the tuned benches.
+
+Two changes to the solver go with the merge:
+- After the search every deck holds the code, resets and sets `option noopiter`. Wherever XSPICE devices are present ngspice solves the operating point afresh before each AC, noise and tone analysis, and the plain Newton attempt that it makes first failed in every analysis of the runs read at tt, before gmin stepping started from a cleared state. Skipping the attempt halves each solve. The design notes give the runs.
+- The cascade's decks search at reltol = 1e-3, the third-order section's at the deck's 1e-4 (design review N6). The tables below give both tolerances' codes and figures for the 33 runs of each configuration. The cascade's power and start-up benches keep 1e-4 too, because their figures come from the search transient itself.
+
+The cost of one corner and sample is the sum of one run of each bench that a row with samples reads there, at tt without mismatch. Both sets ran at once on this machine with nothing else running, as four `signoff sim` commands of two runs at a time, the before set in a work tree at commit 5045bda and the after set at commit 4994876.
+
+| Configuration | Before, commit 5045bda | After, commit 4994876 | After against before |
+|---|---|---|---|
+| Third-order section, the benches that rows with samples read | tune 46 s, ac 41 s, im3 83 s, noise 39 s, stability 41 s, power 39 s: 289 s | tuned 95 s | 33% |
+| Cascade, the benches that rows with samples read | cascade_ac 77 s, cascade_stability 127 s: 204 s | cascade_tuned 74 s | 36% |
+| Third-order section, every filter bench | the six above, startup 127 s, startup_latched 76 s: 493 s | tune 47 s, tuned 95 s, startup 113 s, startup_latched 76 s: 331 s | 67% |
+| Cascade, every filter bench | the two above, cascade_tune 81 s, cascade_im3 136 s, cascade_noise 93 s, cascade_power 101 s, cascade_startup 202 s, cascade_startup_latched 125 s: 942 s | cascade_tuned 74 s, cascade_tune 56 s, cascade_im3 94 s, cascade_noise 56 s, cascade_power 101 s, cascade_startup 222 s, cascade_startup_latched 130 s: 733 s | 78% |
+
+Each figure is a run's wall time, its log's time less its deck's, from `python3 benches/figures.py cost` on the run folders. The two sets shared the machine's 8 cores, eight runs at a time until the shorter after set ended, so a run took longer than with the machine less loaded (a tuned run took 67 s with five runs at once), and the start-up benches, which did not change, read 127 and 113 s and 202 and 222 s in the two sets, which shows the spread of such a measurement. A row with samples costs 33% of before in the third-order section and 36% in the cascade for each corner and sample, against the 55% aimed for. The start-up benches, which run once at each corner, are the largest part of what is left.
+
+Third-order section, tune bench, 10 seeds at each corner and the three runs without mismatch, at reltol = 1e-4 (decks of commit 36ec23f, but with the plain Newton attempt) and 1e-3 (decks of commit 2f83e92, which skip it as 36ec23f does), `signoff sim signoff/lpf.toml tune --samples 10`, drawn blocks extracted:
+
+| Bench | Run | code, 1e-4 | code, 1e-3 | t_done_ns, 1e-4 | t_done_ns, 1e-3 | fc_error_pct, 1e-4 | fc_error_pct, 1e-3 | stopband_db, 1e-4 | stopband_db, 1e-3 | peaking_db, 1e-4 | peaking_db, 1e-3 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tune | tt | 7 | 7 | 2109 | 2109 | 0.1231 | 0.1231 | 28.65 | 28.65 | 0.2321 | 0.2321 |
+| tune | tt_sample_1 | 7 | 7 | 2109 | 2109 | 0.03317 | 0.03317 | 28.63 | 28.63 | 0.2213 | 0.2213 |
+| tune | tt_sample_2 | 7 | 7 | 2109 | 2109 | 0.02333 | 0.02333 | 28.66 | 28.66 | 0.2337 | 0.2337 |
+| tune | tt_sample_3 | 7 | 7 | 2109 | 2109 | 0.1493 | 0.1493 | 28.68 | 28.68 | 0.2345 | 0.2345 |
+| tune | tt_sample_4 | 7 | 7 | 2109 | 2109 | 0.04059 | 0.04059 | 28.67 | 28.67 | 0.2337 | 0.2337 |
+| tune | tt_sample_5 | 7 | 7 | 2109 | 2109 | 0.08314 | 0.08314 | 28.64 | 28.64 | 0.2338 | 0.2338 |
+| tune | tt_sample_6 | 7 | 7 | 2109 | 2109 | 0.1558 | 0.1558 | 28.65 | 28.65 | 0.2407 | 0.2407 |
+| tune | tt_sample_7 | 7 | 7 | 2109 | 2109 | 0.08988 | 0.08988 | 28.66 | 28.66 | 0.2378 | 0.2378 |
+| tune | tt_sample_8 | 7 | 7 | 2109 | 2109 | 0.01494 | 0.01494 | 28.63 | 28.63 | 0.2331 | 0.2331 |
+| tune | tt_sample_9 | 7 | 7 | 2109 | 2109 | 0.03856 | 0.03856 | 28.65 | 28.65 | 0.2387 | 0.2387 |
+| tune | tt_sample_10 | 7 | 7 | 2109 | 2109 | 0.05639 | 0.05639 | 28.64 | 28.64 | 0.2347 | 0.2347 |
+| tune | slow | 1 | 1 | 2109 | 2109 | 2.117 | 2.117 | 28.31 | 28.31 | 0.4194 | 0.4194 |
+| tune | slow_sample_1 | 1 | 1 | 2109 | 2109 | 2.004 | 2.004 | 28.3 | 28.3 | 0.4038 | 0.4038 |
+| tune | slow_sample_2 | 1 | 1 | 2109 | 2109 | 2.015 | 2.015 | 28.33 | 28.33 | 0.421 | 0.421 |
+| tune | slow_sample_3 | 1 | 1 | 2109 | 2109 | 2.144 | 2.144 | 28.36 | 28.36 | 0.4215 | 0.4215 |
+| tune | slow_sample_4 | 1 | 1 | 2109 | 2109 | 2.032 | 2.032 | 28.33 | 28.33 | 0.4214 | 0.4214 |
+| tune | slow_sample_5 | 1 | 1 | 2109 | 2109 | 2.094 | 2.094 | 28.3 | 28.3 | 0.4235 | 0.4235 |
+| tune | slow_sample_6 | 1 | 1 | 2109 | 2109 | 2.162 | 2.162 | 28.31 | 28.31 | 0.4313 | 0.4313 |
+| tune | slow_sample_7 | 1 | 1 | 2109 | 2109 | 2.089 | 2.089 | 28.32 | 28.32 | 0.4285 | 0.4285 |
+| tune | slow_sample_8 | 1 | 1 | 2109 | 2109 | 2.01 | 2.01 | 28.3 | 28.3 | 0.4211 | 0.4211 |
+| tune | slow_sample_9 | 1 | 1 | 2109 | 2109 | 2.041 | 2.041 | 28.32 | 28.32 | 0.4281 | 0.4281 |
+| tune | slow_sample_10 | 1 | 2 | 2109 | 2109 | 2.063 | -2.398 | 28.3 | 28.29 | 0.4238 | 0.3906 |
+| tune | fast | 14 | 14 | 2109 | 2109 | 0.8803 | 0.8803 | 28.95 | 28.95 | 0.1257 | 0.1257 |
+| tune | fast_sample_1 | 14 | 14 | 2109 | 2109 | 0.7959 | 0.7959 | 28.92 | 28.92 | 0.117 | 0.117 |
+| tune | fast_sample_2 | 14 | 15 | 2109 | 2109 | 0.788 | -1.504 | 28.95 | 29.02 | 0.1284 | 0.1479 |
+| tune | fast_sample_3 | 14 | 14 | 2109 | 2109 | 0.9002 | 0.9002 | 28.97 | 28.97 | 0.1274 | 0.1274 |
+| tune | fast_sample_4 | 14 | 15 | 2109 | 2109 | 0.806 | -1.48 | 28.96 | 29.03 | 0.1276 | 0.148 |
+| tune | fast_sample_5 | 15 | 15 | 2109 | 2109 | -1.451 | -1.451 | 29 | 29 | 0.1473 | 0.1473 |
+| tune | fast_sample_6 | 15 | 15 | 2109 | 2109 | -1.389 | -1.389 | 29.02 | 29.02 | 0.1532 | 0.1532 |
+| tune | fast_sample_7 | 15 | 15 | 2109 | 2109 | -1.447 | -1.447 | 29.02 | 29.02 | 0.1503 | 0.1503 |
+| tune | fast_sample_8 | 15 | 15 | 2109 | 2109 | -1.515 | -1.515 | 28.99 | 28.99 | 0.1477 | 0.1477 |
+| tune | fast_sample_9 | 15 | 14 | 2109 | 2109 | -1.497 | 0.7933 | 29.01 | 28.95 | 0.1517 | 0.1325 |
+| tune | fast_sample_10 | 15 | 15 | 2109 | 2109 | -1.49 | -1.49 | 28.99 | 28.99 | 0.1477 | 0.1477 |
+
+At 1e-3 four codes moved: slow seed 10 and fast seeds 2, 4 and 9 sit at a code boundary. The third-order section therefore searches at 1e-4. In the other 29 runs the code and the done edge stayed, the cutoff moved by at most 1e-7 percentage points, the stopband and peaking not at all, and the replica readings of the tune bench by at most 0.02 fF.
+
+Cascade, cascade_tuned bench, 10 seeds at each corner, at reltol = 1e-4 (decks of commit 36ec23f, but at 1e-4 and with the plain Newton attempt) and 1e-3 (`signoff run signoff/cascade.toml` at commit 2f83e92, whose cascade decks are those of 36ec23f), drawn blocks extracted:
+
+| Bench | Run | code, 1e-4 | code, 1e-3 | t_done_ns, 1e-4 | t_done_ns, 1e-3 | fc_error_pct, 1e-4 | fc_error_pct, 1e-3 | stopband_db, 1e-4 | stopband_db, 1e-3 | pm_deg, 1e-4 | pm_deg, 1e-3 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| cascade_tuned | tt_sample_1 | 7 | 7 | 2109 | 2109 | -0.8741 | -0.8741 | 77.34 | 77.34 | 59.89 | 59.89 |
+| cascade_tuned | tt_sample_2 | 7 | 7 | 2109 | 2109 | -0.9865 | -0.9865 | 77.33 | 77.33 | 59.84 | 59.84 |
+| cascade_tuned | tt_sample_3 | 7 | 7 | 2109 | 2109 | -1.028 | -1.028 | 77.27 | 77.27 | 59.95 | 59.95 |
+| cascade_tuned | tt_sample_4 | 7 | 7 | 2109 | 2109 | -0.9057 | -0.9057 | 77.23 | 77.23 | 60.11 | 60.11 |
+| cascade_tuned | tt_sample_5 | 7 | 7 | 2109 | 2109 | -0.7943 | -0.7943 | 77.21 | 77.21 | 59.87 | 59.87 |
+| cascade_tuned | tt_sample_6 | 7 | 7 | 2109 | 2109 | -0.6721 | -0.6721 | 77.21 | 77.21 | 59.76 | 59.76 |
+| cascade_tuned | tt_sample_7 | 7 | 7 | 2109 | 2109 | -0.9803 | -0.9803 | 77.27 | 77.27 | 60.11 | 60.11 |
+| cascade_tuned | tt_sample_8 | 7 | 7 | 2109 | 2109 | -1.024 | -1.024 | 77.27 | 77.27 | 60.05 | 60.05 |
+| cascade_tuned | tt_sample_9 | 7 | 7 | 2109 | 2109 | -0.9311 | -0.9311 | 77.25 | 77.25 | 59.98 | 59.98 |
+| cascade_tuned | tt_sample_10 | 7 | 7 | 2109 | 2109 | -0.8797 | -0.8797 | 77.22 | 77.22 | 59.72 | 59.72 |
+| cascade_tuned | slow_sample_1 | 1 | 1 | 2109 | 2109 | 3.989 | 3.989 | 76.57 | 76.57 | 62.3 | 62.3 |
+| cascade_tuned | slow_sample_2 | 1 | 1 | 2109 | 2109 | 3.933 | 3.933 | 76.58 | 76.58 | 62.23 | 62.23 |
+| cascade_tuned | slow_sample_3 | 1 | 1 | 2109 | 2109 | 3.865 | 3.865 | 76.53 | 76.53 | 62.31 | 62.31 |
+| cascade_tuned | slow_sample_4 | 1 | 1 | 2109 | 2109 | 3.992 | 3.992 | 76.49 | 76.49 | 62.5 | 62.5 |
+| cascade_tuned | slow_sample_5 | 1 | 1 | 2109 | 2109 | 4.121 | 4.121 | 76.43 | 76.43 | 62.33 | 62.33 |
+| cascade_tuned | slow_sample_6 | 1 | 1 | 2109 | 2109 | 4.284 | 4.284 | 76.44 | 76.44 | 62.26 | 62.26 |
+| cascade_tuned | slow_sample_7 | 1 | 1 | 2109 | 2109 | 3.97 | 3.97 | 76.5 | 76.5 | 62.53 | 62.53 |
+| cascade_tuned | slow_sample_8 | 1 | 1 | 2109 | 2109 | 3.894 | 3.894 | 76.51 | 76.51 | 62.47 | 62.47 |
+| cascade_tuned | slow_sample_9 | 1 | 1 | 2109 | 2109 | 3.983 | 3.983 | 76.48 | 76.48 | 62.4 | 62.4 |
+| cascade_tuned | slow_sample_10 | 1 | 1 | 2109 | 2109 | 4.083 | 4.083 | 76.47 | 76.47 | 62.15 | 62.15 |
+| cascade_tuned | fast_sample_1 | 14 | 14 | 2109 | 2109 | -2.029 | -2.029 | 78.06 | 78.06 | 57.81 | 57.81 |
+| cascade_tuned | fast_sample_2 | 15 | 15 | 2109 | 2109 | -4.179 | -4.179 | 78.05 | 78.05 | 57.55 | 57.55 |
+| cascade_tuned | fast_sample_3 | 14 | 14 | 2109 | 2109 | -2.197 | -2.197 | 77.99 | 77.99 | 57.89 | 57.89 |
+| cascade_tuned | fast_sample_4 | 14 | 14 | 2109 | 2109 | -2.059 | -2.059 | 77.96 | 77.96 | 58.01 | 58.01 |
+| cascade_tuned | fast_sample_5 | 15 | 15 | 2109 | 2109 | -4.03 | -4.03 | 77.96 | 77.96 | 57.53 | 57.53 |
+| cascade_tuned | fast_sample_6 | 14 | 14 | 2109 | 2109 | -1.861 | -1.861 | 77.94 | 77.94 | 57.61 | 57.61 |
+| cascade_tuned | fast_sample_7 | 14 | 14 | 2109 | 2109 | -2.165 | -2.165 | 78.01 | 78.01 | 58 | 58 |
+| cascade_tuned | fast_sample_8 | 14 | 14 | 2109 | 2109 | -2.169 | -2.169 | 78 | 78 | 57.93 | 57.93 |
+| cascade_tuned | fast_sample_9 | 15 | 15 | 2109 | 2109 | -4.128 | -4.128 | 77.99 | 77.99 | 57.62 | 57.62 |
+| cascade_tuned | fast_sample_10 | 14 | 14 | 2109 | 2109 | -2.063 | -2.063 | 77.95 | 77.95 | 57.61 | 57.61 |
+
+The cascade_tune bench without mismatch, from the same runs:
+
+| Bench | Run | code, 1e-4 | code, 1e-3 | t_done_ns, 1e-4 | t_done_ns, 1e-3 | fc_error_pct, 1e-4 | fc_error_pct, 1e-3 | stopband_db, 1e-4 | stopband_db, 1e-3 | peaking_db, 1e-4 | peaking_db, 1e-3 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| cascade_tune | tt | 7 | 7 | 2109 | 2109 | -0.8538 | -0.8538 | 77.26 | 77.26 | 0.04166 | 0.04166 |
+| cascade_tune | slow | 1 | 1 | 2109 | 2109 | 4.07 | 4.07 | 76.49 | 76.49 | 0.4516 | 0.4516 |
+| cascade_tune | fast | 14 | 14 | 2109 | 2109 | -2.025 | -2.025 | 77.99 | 77.99 | 0 | 0 |
+
+Every code and every figure of the cascade's 33 runs stayed to the six digits that the benches print. The peaking, common-mode margin and gain margin of cascade_tuned, left out above, are the same in every run. The nominal cascade_im3 runs read -81.7893, -76.2382 and -70.2474 dBc at tt, slow and fast at 1e-4, and the same at 1e-3 but -76.2381 dBc at slow, and cascade_noise reads 55.7142 nV/rtHz at tt at both. done rose on the same clock edge in every run of both configurations, and the time of its crossing, interpolated between time points, moved by at most 0.47 ns.
+
+Every row's worst figure before the change (the clean-clone run at commit 98edf35, as the README printed it) and after (the clean-clone run at commit d3515b6), with the same seeds and every drawn block extracted:
+
+| Configuration | Row | Worst before, 98edf35 | Worst after, d3515b6 |
+|---|---|---|---|
+| cascade | cascade_cutoff | +4.28%, slow, seed 6 | 4.284%, slow, seed 6 |
+| cascade | cascade_stopband | 76.43 dB, slow | 76.43 dB, slow, seed 5 |
+| cascade | cascade_peaking | 0.475 dB, slow | 0.4753 dB, slow, seed 6 |
+| cascade | cascade_im3 | -70.2 dBc, fast | -70.25 dBc, fast |
+| cascade | cascade_noise | 55.7 nV/rtHz | 55.71 nV/rtHz, tt |
+| cascade | cascade_phase_margin | 57.5 deg, fast | 57.52 deg, fast, seed 5 |
+| cascade | cascade_cm_phase_margin | 54.1 deg, fast | 54.14 deg, fast, seed 3 |
+| cascade | cascade_gain_margin | 12.75 dB, fast | 12.75 dB, fast, seed 1 |
+| cascade | cascade_power | 7.60 mW | 7.599 mW, tt |
+| cascade | cascade_startup | 7.3 mV, slow | 7.271 mV, slow |
+| cascade | gate_levels | 0 at every corner | 0, tt |
+| cascade | startup_latched | 7.3 mV, slow | 7.274 mV, slow |
+| cascade | cascade_function | 76.49 dB, slow | 76.49 dB, slow |
+| cascade | cascade_cutoff_stretch | +4.28%, slow; -4.18%, fast | 4.284%, slow, seed 6 |
+| cascade | cascade_im3_stretch | -81.8 dBc | -81.79 dBc, tt |
+| lpf | function_typical | +0.12% (code 7) | 0.1231%, tt |
+| lpf | function | +2.12%, slow (code 1) | 2.117%, slow |
+| lpf | cutoff | +2.16%, slow | 2.162%, slow, seed 6 |
+| lpf | stopband | 28.30 dB, slow | 28.3 dB, slow, seed 5 |
+| lpf | peaking | 0.43 dB, slow | 0.4313 dB, slow, seed 6 |
+| lpf | im3 | -82.5 dBc, fast | -82.45 dBc, fast, seed 4 |
+| lpf | noise | 34.7 to 34.8 nV/rtHz | 34.78 nV/rtHz, tt, seed 10 |
+| lpf | phase_margin | 56.4 deg, fast | 56.38 deg, fast, seed 6 |
+| lpf | power | 3.30 to 3.46 mW | 3.458 mW, tt, seed 1 |
+| lpf | cm_phase_margin | 52.9 deg, fast | 52.87 deg, fast, seed 8 |
+| lpf | startup | 7.3 mV, slow | 7.275 mV, slow |
+| lpf | model_agreement | 0.79%, slow | 0.7875%, slow |
+| lpf | logic_bench | 0 of 102 cases | 0, tt |
+| lpf | logic_reset | 0 of 1968 checks | 0, tt |
+| lpf | route_violations | 0 | 0, tt |
+| lpf | setup_slack | 3.03 ns | 3.028 ns, tt |
+| lpf | hold_slack | 0.19 ns | 0.1924 ns, tt |
+| lpf | cutoff_stretch | +2.16%, slow | 2.162%, slow, seed 6 |
+| lpf | im3_stretch | -91.3 dBc | -91.35 dBc, tt |
+| lpf | gate_levels | 0 at every corner | 0, tt |
+| lpf | gain_margin | 12.79 dB, fast | 12.79 dB, fast, seed 1 |
+| lpf | startup_latched | 7.3 mV, slow | 7.279 mV, slow |
+| lpf | opamp_headroom | 66.7 mV, slow | 66.68 mV, slow |
+| lpf | model_cutoff | +1.40%, slow | 1.397%, slow |
+
+No figure moved beyond the digit printed before. The cascade's cutoff row also reads -4.18% at fast, seed 2, after, where the README gave -4.18% at fast before. The im3_stretch figure at tt moved in its sixth digit, from -91.3476 dBc (`signoff sim` of the im3 bench at commit 5045bda, whose circuits are those of 98edf35) to -91.3475 dBc. The tuned bench holds the tones at 0 V through the search and sets their level by an alter afterwards, from one more source in the netlist, where the im3 bench ran its search with the tones on.
+
 ### Sign-off time in CI
 
-`signoff run` uses every core it may run on, and one ngspice run takes one core, so CI runs 8 at once. The third-order section's configuration makes 150 filter runs (tune 33, ac 30, im3 31, noise 10, stability 30, power 10, startup 3, startup_latched 3), three runs each of the model and headroom benches, the logic benches and the flow, and its planted faults rerun their rows. The cascade's configuration makes 74 cascade runs (cascade_ac 33, cascade_stability 30, cascade_im3 3, cascade_startup 3, cascade_startup_latched 3, cascade_noise 1, cascade_power 1), and its planted fault reruns cascade_ac at three corners.
+`signoff run` uses every core it may run on, and one ngspice run takes one core, so CI runs 8 at once. The third-order section's configuration makes 40 filter runs (tuned 31, tune 3, startup 3, startup_latched 3), three runs each of the model and headroom benches, the logic benches and the flow, and its planted faults rerun their rows. The cascade's configuration makes 44 cascade runs (cascade_tuned 30, cascade_tune 3, cascade_im3 3, cascade_startup 3, cascade_startup_latched 3, cascade_noise 1, cascade_power 1), and its planted fault reruns cascade_tune at three corners. Up to commit 5045bda the third-order section made 150 filter runs and the cascade 74, each with a search of its own.
 
 | Clean-clone run of `.ci/run` | Commit | Rows of lpf | Faults of lpf | Rows of cascade | Fault of cascade | Whole run |
 |---|---|---|---|---|---|---|
@@ -543,8 +716,10 @@ The second transient's runs in this table are without xtrtol. With it, the im3 b
 | One configuration after another again, the comparator's ramp in 4 us | 98edf35 | 611 s | 82 s | 765 s | 61 s | 1682 s (28.0 min) |
 | Documents and the shared stub drawing, the same circuits and layouts | 1031031 | 714 s | 88 s | 800 s | 68 s | 1842 s (30.7 min) |
 | The op-amp's fault rebuilds its GDS alone | e2c4765 | | | | 74 s | 1985 s (33.1 min) |
+| Documents and the pending list, the same circuits | 5045bda | 1053 s | | 1019 s | | 2536 s (42.3 min) |
+| One search a sample, the cascade's searches at reltol = 1e-3, no plain Newton attempt after the search | d3515b6 | 437 s | 140 s | 656 s | 65 s | 1549 s (25.8 min) |
 
-The clean-clone runs were on this machine with nothing else running, HOME empty, and ended in SIGNOFF PASS for every configuration. The run at 8f9c873 took less than half the time of 446b8ee's, and most of that gain lies in the machine, not in the design: run alone the same day, the im3 bench at tt took 33 s of wall time at commit 6c4c042 and 35 s at 360b9b9, against 89 s recorded earlier for 446b8ee's deck with two runs at once. The 4000 s is the time that CI reported for the landing before these changes. The im3 runs took 44% of the CPU time at 678eb9c. At e13202f the cascade's configuration took 10 min 27 s of the whole run, within the plan's 12 minutes, and the whole run 21.5 minutes, within 30. The run at f05d608, with the same circuits and the same figures, took 11 min 39 s for the cascade and 24.6 minutes in all, so the same work varies by about 15% from run to run on this machine, and the cascade's configuration has little room left under 12 minutes. With the drawn banks, replica and comparator extracted, the cascade's configuration takes 13 min 46 s (98edf35), over the plan's 12 minutes, and the whole run 28.0 minutes, within 30, but 30.7 minutes at 1031031 with the same work, so the whole run sits at the limit. The five configurations of the drawn blocks take about 2 minutes together, the comparator's 55 s of it. Run all at once, the configurations oversubscribed the cores, and each filter run took about a quarter longer than one after another. The filter decks use Sparse since the replica and comparator are extracted, because KLU stopped their search; a cascade_stability run at tt took 84 s with KLU and 88 s with Sparse (two runs at once, commit 327b4f7's files), so the solver costs little. The drawn blocks' netlists cost about 12% of that run: 74 s with none of them extracted.
+The clean-clone runs were on this machine with nothing else running, HOME empty, and ended in SIGNOFF PASS for every configuration (from 6402d96 on, SIGNOFF OPEN for the replica's configuration on its listed row). At d3515b6 the rows of both filter configurations took 8,073 core-seconds against 15,860 at 5045bda, and the whole run 25.8 minutes against 42.3, over the plan's 20 minutes (the README's section Run time gives each bench). The run at 8f9c873 took less than half the time of 446b8ee's, and most of that gain lies in the machine, not in the design: run alone the same day, the im3 bench at tt took 33 s of wall time at commit 6c4c042 and 35 s at 360b9b9, against 89 s recorded earlier for 446b8ee's deck with two runs at once. The 4000 s is the time that CI reported for the landing before these changes. The im3 runs took 44% of the CPU time at 678eb9c. At e13202f the cascade's configuration took 10 min 27 s of the whole run, within the plan's 12 minutes, and the whole run 21.5 minutes, within 30. The run at f05d608, with the same circuits and the same figures, took 11 min 39 s for the cascade and 24.6 minutes in all, so the same work varies by about 15% from run to run on this machine, and the cascade's configuration has little room left under 12 minutes. With the drawn banks, replica and comparator extracted, the cascade's configuration takes 13 min 46 s (98edf35), over the plan's 12 minutes, and the whole run 28.0 minutes, within 30, but 30.7 minutes at 1031031 with the same work, so the whole run sits at the limit. The five configurations of the drawn blocks take about 2 minutes together, the comparator's 55 s of it. Run all at once, the configurations oversubscribed the cores, and each filter run took about a quarter longer than one after another. The filter decks use Sparse since the replica and comparator are extracted, because KLU stopped their search; a cascade_stability run at tt took 84 s with KLU and 88 s with Sparse (two runs at once, commit 327b4f7's files), so the solver costs little. The drawn blocks' netlists cost about 12% of that run: 74 s with none of them extracted.
 
 ## Op-amp layout
 
@@ -705,87 +880,87 @@ An instance is a line such as `nfilter inp inn outp outn vcm code0 code1 code2 c
 
 The model bench (`benches/model.sh`, run by `signoff sim signoff/lpf.toml model`) simulates the blocks at the corner through the configured netlist, with the op-amp extracted, fits the parameters, and runs the model and the transistor filter at every code with the same port load. It prints fc_error_pct, the largest cutoff difference over the 16 codes, so that the code which the loop chooses is among them without a tuning search. It also prints the model's own cutoff, peaking and stopband at its code nearest 4 MHz, which the row model_cutoff of the project's own holds within the specification's ±5%. One corner takes about 16 s of CPU time on this machine.
 
-The runs below are `make model-records` (the corners part, `--out build/model-records/corners`) at commit 562638c, with the reworked op-amp. The model column comes from the model fitted at that corner, and the transistor column from the same bench's filter deck, with the extracted op-amp and the banks, resistors and bias from the schematic, at the same code. The transistors' peaking and stopband come from the tune bench of `make plots` at the same commit (no mismatch), which chose the same codes.
+The runs below are `make model-records` (the corners part, `--out build/model-records/corners`) at commit 36ec23f, with every drawn block extracted (the op-amps and the banks). The model column comes from the model fitted at that corner, and the transistor column from the same bench's filter deck, with the extracted op-amp and the banks, resistors and bias from the schematic, at the same code. The transistors' peaking and stopband come from the tune bench of `make plots` at the same commit (no mismatch), which chose the same codes.
 
 | Corner | fc_error_pct, worst code | Model's code nearest 4 MHz | Model cutoff | Transistor cutoff, same code | Model peaking, transistors | Model stopband, transistors |
 |---|---|---|---|---|---|---|
-| tt | 0.29% (code 12) | 7 | 3.995 MHz | 4.004 MHz | 0.26, 0.23 dB | 28.9, 29.2 dB |
-| slow | 0.40% (code 12) | 1 | 4.071 MHz | 4.084 MHz | 0.47, 0.41 dB | 27.3, 28.9 dB |
-| fast | 0.33% (code 12) | 14 | 4.010 MHz | 4.022 MHz | 0.13, 0.11 dB | 29.3, 29.4 dB |
+| tt | 0.63% (code 0) | 7 | 3.992 MHz | 4.004 MHz | 0.26, 0.23 dB | 28.4, 28.7 dB |
+| slow | 0.79% (code 0) | 1 | 4.056 MHz | 4.084 MHz | 0.47, 0.42 dB | 26.8, 28.3 dB |
+| fast | 0.72% (code 0) | 14 | 4.016 MHz | 4.035 MHz | 0.13, 0.13 dB | 28.9, 28.9 dB |
 
 The limit of model_agreement is 3%. The model's code nearest 4 MHz is the code that the loop chose in the tune bench at each of the three corners (7, 1 and 14).
 
 | Fitted parameter | tt | slow | fast |
 |---|---|---|---|
 | r_unit | 9.599 kohm | 10.771 kohm | 8.565 kohm |
-| c13_fixed, c13_unit | 4.647 pF, 196.0 fF | 5.111 pF, 215.5 fF | 4.184 pF, 176.7 fF |
-| l2_fixed, l2_unit | 4.398 pF, 185.6 fF | 4.836 pF, 203.9 fF | 3.959 pF, 167.2 fF |
-| c2_fixed, c2_unit | 544.3 fF, 23.14 fF | 598.5 fF, 25.34 fF | 493.5 fF, 20.83 fF |
+| c13_fixed, c13_unit | 4.661 pF, 193.0 fF | 5.118 pF, 212.1 fF | 4.204 pF, 173.9 fF |
+| l2_fixed, l2_unit | 4.397 pF, 182.4 fF | 4.830 pF, 200.6 fF | 3.965 pF, 164.4 fF |
+| c2_fixed, c2_unit | 575.5 fF, 22.53 fF | 629.5 fF, 24.67 fF | 522.6 fF, 20.33 fF |
 | c_cross2 | 1.671 pF | 1.838 pF | 1.504 pF |
 | gain_dc | 695 | 411 | 917 |
 | pole1_hz, pole2_hz | 0.564, 7.75 MHz | 0.597, 7.38 MHz | 0.624, 8.54 MHz |
 | op-amp fit, worst magnitude error from 2 to 8 MHz | 7.3% | 7.6% | 6.4% |
 
-No bank strays more than 1.6 fF from its straight line at any code. The reworked op-amp's second pole lies lower than the first op-amp's (10.5 MHz at tt, commit 64cad5d), and its two-pole fit is a little worse.
+The drawn banks stray up to 15.3 fF (bank_c13), 14.2 fF (bank_l2) and 6.7 fF (bank_c2) from their straight lines, where the schematic banks strayed at most 1.6 fF (commit 562638c), and the model's bank is the straight line. The model's worst cutoff disagreement sits at code 0 at every corner, 0.63, 0.79 and 0.72%, where it was 0.29 to 0.40% at code 12 with the schematic banks. The reworked op-amp's second pole lies lower than the first op-amp's (10.5 MHz at tt, commit 64cad5d), and its two-pole fit is a little worse.
 
 ### Response at every code
 
-Cutoff of the model and of the transistors at each code, from the same run (commit 562638c).
+Cutoff of the model and of the transistors at each code, from the same run (commit 36ec23f).
 
 | Code | tt model | tt transistors | slow model | slow transistors | fast model | fast transistors |
 |---|---|---|---|---|---|---|
-| 0 | 5.244 MHz | 5.251 MHz | 4.255 MHz | 4.268 MHz | 6.485 MHz | 6.493 MHz |
-| 1 | 5.019 MHz | 5.026 MHz | 4.071 MHz | 4.084 MHz | 6.219 MHz | 6.227 MHz |
-| 2 | 4.812 MHz | 4.820 MHz | 3.902 MHz | 3.916 MHz | 5.962 MHz | 5.970 MHz |
-| 3 | 4.624 MHz | 4.632 MHz | 3.749 MHz | 3.761 MHz | 5.736 MHz | 5.745 MHz |
-| 4 | 4.445 MHz | 4.455 MHz | 3.604 MHz | 3.618 MHz | 5.505 MHz | 5.515 MHz |
-| 5 | 4.284 MHz | 4.294 MHz | 3.473 MHz | 3.486 MHz | 5.317 MHz | 5.326 MHz |
-| 6 | 4.134 MHz | 4.143 MHz | 3.351 MHz | 3.363 MHz | 5.128 MHz | 5.137 MHz |
-| 7 | 3.995 MHz | 4.004 MHz | 3.237 MHz | 3.249 MHz | 4.964 MHz | 4.974 MHz |
-| 8 | 3.861 MHz | 3.872 MHz | 3.130 MHz | 3.142 MHz | 4.776 MHz | 4.792 MHz |
-| 9 | 3.740 MHz | 3.751 MHz | 3.031 MHz | 3.043 MHz | 4.638 MHz | 4.651 MHz |
-| 10 | 3.625 MHz | 3.635 MHz | 2.937 MHz | 2.949 MHz | 4.494 MHz | 4.507 MHz |
-| 11 | 3.519 MHz | 3.528 MHz | 2.851 MHz | 2.861 MHz | 4.371 MHz | 4.382 MHz |
-| 12 | 3.416 MHz | 3.426 MHz | 2.768 MHz | 2.779 MHz | 4.231 MHz | 4.245 MHz |
-| 13 | 3.321 MHz | 3.331 MHz | 2.690 MHz | 2.700 MHz | 4.124 MHz | 4.135 MHz |
-| 14 | 3.230 MHz | 3.240 MHz | 2.617 MHz | 2.627 MHz | 4.010 MHz | 4.022 MHz |
-| 15 | 3.146 MHz | 3.155 MHz | 2.548 MHz | 2.557 MHz | 3.915 MHz | 3.924 MHz |
+| 0 | 5.211 MHz | 5.244 MHz | 4.235 MHz | 4.269 MHz | 6.432 MHz | 6.479 MHz |
+| 1 | 4.992 MHz | 5.018 MHz | 4.056 MHz | 4.084 MHz | 6.174 MHz | 6.208 MHz |
+| 2 | 4.790 MHz | 4.799 MHz | 3.891 MHz | 3.905 MHz | 5.924 MHz | 5.937 MHz |
+| 3 | 4.606 MHz | 4.624 MHz | 3.741 MHz | 3.761 MHz | 5.707 MHz | 5.727 MHz |
+| 4 | 4.433 MHz | 4.438 MHz | 3.600 MHz | 3.610 MHz | 5.481 MHz | 5.488 MHz |
+| 5 | 4.275 MHz | 4.280 MHz | 3.471 MHz | 3.480 MHz | 5.298 MHz | 5.302 MHz |
+| 6 | 4.128 MHz | 4.132 MHz | 3.351 MHz | 3.359 MHz | 5.114 MHz | 5.117 MHz |
+| 7 | 3.992 MHz | 4.004 MHz | 3.239 MHz | 3.254 MHz | 4.954 MHz | 4.967 MHz |
+| 8 | 3.860 MHz | 3.874 MHz | 3.133 MHz | 3.148 MHz | 4.769 MHz | 4.793 MHz |
+| 9 | 3.742 MHz | 3.753 MHz | 3.035 MHz | 3.049 MHz | 4.633 MHz | 4.649 MHz |
+| 10 | 3.628 MHz | 3.633 MHz | 2.943 MHz | 2.951 MHz | 4.492 MHz | 4.501 MHz |
+| 11 | 3.523 MHz | 3.533 MHz | 2.858 MHz | 2.869 MHz | 4.372 MHz | 4.383 MHz |
+| 12 | 3.423 MHz | 3.434 MHz | 2.776 MHz | 2.788 MHz | 4.233 MHz | 4.254 MHz |
+| 13 | 3.329 MHz | 3.341 MHz | 2.699 MHz | 2.712 MHz | 4.129 MHz | 4.144 MHz |
+| 14 | 3.239 MHz | 3.252 MHz | 2.626 MHz | 2.639 MHz | 4.016 MHz | 4.035 MHz |
+| 15 | 3.156 MHz | 3.174 MHz | 2.558 MHz | 2.575 MHz | 3.923 MHz | 3.943 MHz |
 
 ### Cutoff drift after a tune at 25 C
 
-The search runs once, and rppd moves with temperature while cap_cmim does not (design review F10). The runs below hold code 7, the code nearest 4 MHz at 25 C, from -40 to 125 C at tt and 1.2 V: `make model-records` (the drift part, `--at temp=...`, `--out build/model-records/drift`) at commit 562638c. Both columns of drift come from the same bench, the model refitted to its blocks at each temperature and the transistor filter at code 7.
+The search runs once, and rppd moves with temperature while cap_cmim does not (design review F10). The runs below hold code 7, the code nearest 4 MHz at 25 C, from -40 to 125 C at tt and 1.2 V: `make model-records` (the drift part, `--at temp=...`, `--out build/model-records/drift`) at commit 36ec23f, with every drawn block extracted. Both columns of drift come from the same bench, the model refitted to its blocks at each temperature and the transistor filter at code 7.
 
 | Temperature | Model cutoff | Error from 4 MHz | Drift from 25 C, model | Drift from 25 C, transistors | Model code nearest 4 MHz there |
 |---|---|---|---|---|---|
-| -40 C | 4.0240 MHz | +0.60% | +0.73% | +0.68% | 7 |
-| -15 C | 4.0147 MHz | +0.37% | +0.50% | +0.47% | 7 |
-| 0 C | 4.0078 MHz | +0.20% | +0.33% | +0.31% | 7 |
-| 25 C | 3.9948 MHz | -0.13% | +0.00% | +0.00% | 7 |
-| 50 C | 3.9794 MHz | -0.52% | -0.39% | -0.37% | 7 |
-| 75 C | 3.9615 MHz | -0.96% | -0.83% | -0.79% | 7 |
-| 100 C | 3.9403 MHz | -1.49% | -1.36% | -1.28% | 7 |
-| 125 C | 3.9112 MHz | -2.22% | -2.09% | -1.92% | 6 |
+| -40 C | 4.0206 MHz | +0.52% | +0.73% | +0.67% | 7 |
+| -15 C | 4.0113 MHz | +0.28% | +0.50% | +0.46% | 7 |
+| 0 C | 4.0045 MHz | +0.11% | +0.32% | +0.31% | 7 |
+| 25 C | 3.9916 MHz | -0.21% | +0.00% | +0.00% | 7 |
+| 50 C | 3.9762 MHz | -0.59% | -0.38% | -0.36% | 7 |
+| 75 C | 3.9585 MHz | -1.04% | -0.83% | -0.78% | 7 |
+| 100 C | 3.9374 MHz | -1.57% | -1.36% | -1.27% | 7 |
+| 125 C | 3.9082 MHz | -2.30% | -2.09% | -1.89% | 6 |
 
-From a tune at 25 C the cutoff moves +0.73% at -40 C and -2.09% at 125 C on the model (+0.68% and -1.92% on the transistors). The slope grows with temperature: the 50 C from 75 to 125 C move the model's cutoff 1.26%. So run a search after each power-up, and again whenever the die temperature has moved more than 50 C since the last search. Between searches the drift then stays within 1.3%, and with the worst tuned error of the third-order section recorded on this page (+2.88% at slow_passives_70c) the cutoff stays within 4.2% of 4 MHz. The eighth-order filter's drift was not run. Its worst tuned error, -4.37% at fast and -40 C, leaves 0.63% to the -5% limit, which this tt drift of the third-order section would use up on warming by about 55 C. So search the eighth-order filter again after each move of 25 C, until its own drift is run. These runs cover tt alone; the drift at the slow and fast corners was not run.
+From a tune at 25 C the cutoff moves +0.73% at -40 C and -2.09% at 125 C on the model (+0.67% and -1.89% on the transistors). The slope grows with temperature: the 50 C from 75 to 125 C move the model's cutoff 1.26%. So run a search after each power-up, and again whenever the die temperature has moved more than 50 C since the last search. Between searches the drift then stays within 1.3%, and with the worst tuned error of the third-order section recorded on this page (+2.88% at slow_passives_70c) the cutoff stays within 4.2% of 4 MHz. The eighth-order filter's drift was not run. Its worst tuned error, -4.37% at fast and -40 C, leaves 0.63% to the -5% limit, which this tt drift of the third-order section would use up on warming by about 55 C. So search the eighth-order filter again after each move of 25 C, until its own drift is run. These runs cover tt alone; the drift at the slow and fast corners was not run.
 
 ### IM3 against tone amplitude
 
-`make model-im3` (also the last step of `make model-records`) fits the op-amps' cubic term from the transistor filter at tt with two 100 mV tones at the model's code nearest 4 MHz (7), runs the model with tones of 1 and 1.2 MHz at that code, and runs the im3 bench on the transistors at the tone amplitudes listed. Both take the worse third-order product over the last 5 us of a 7 us transient (a second transient with the held code after the search, on the transistors), and the model runs again with its distortion terms off, which gives the numerical floor of its transient. The target fails when the model lies more than 3 dB from the transistors at 50, 100 or 200 mV. The figures come from `make model-im3` at commit 562638c (the same as at commit a69c3ed), with the reworked op-amp extracted.
+`make model-im3` (also the last step of `make model-records`) fits the op-amps' cubic term from the transistor filter at tt with two 100 mV tones at the model's code nearest 4 MHz (7), runs the model with tones of 1 and 1.2 MHz at that code, and runs the tuned bench on the transistors at the tone amplitudes listed (`--at im3_amplitude=...`). Both take the worse third-order product over the last 5 us of a 7 us transient (a second transient with the held code after the search, on the transistors), and the model runs again with its distortion terms off, which gives the numerical floor of its transient. The target fails when the model lies more than 3 dB from the transistors at 50, 100 or 200 mV. The figures come from `make model-im3` at commit 36ec23f, with every drawn block extracted. At commit 562638c, with only the op-amps extracted, the transistors read -115.5, -101.8, -91.1, -83.6 and -31.2 dBc at the same amplitudes.
 
 | Tone amplitude, each | Model | Model's floor | Transistors | Model less transistors |
 |---|---|---|---|---|
-| 25 mV | -114.5 dBc | -177.4 dBc | -115.5 dBc | +1.0 dB |
-| 50 mV | -100.8 dBc | -177.4 dBc | -101.8 dBc | +1.0 dB |
-| 100 mV | -90.2 dBc | -177.4 dBc | -91.1 dBc | +1.0 dB |
-| 200 mV | -81.6 dBc | -177.4 dBc | -83.6 dBc | +2.0 dB |
-| 400 mV | -76.0 dBc | -177.4 dBc | -31.2 dBc | the outputs clip |
+| 25 mV | -114.4 dBc | -176.7 dBc | -114.3 dBc | -0.1 dB |
+| 50 mV | -100.8 dBc | -176.7 dBc | -102.6 dBc | +1.8 dB |
+| 100 mV | -90.1 dBc | -176.7 dBc | -91.3 dBc | +1.2 dB |
+| 200 mV | -81.5 dBc | -176.7 dBc | -83.0 dBc | +1.4 dB |
+| 400 mV | -76.0 dBc | -176.7 dBc | -31.1 dBc | the outputs clip |
 
 | Step | Model slope | Transistor slope |
 |---|---|---|
-| 25 to 50 mV | 2.27 dB per dB | 2.28 dB per dB |
-| 50 to 100 mV | 1.77 dB per dB | 1.77 dB per dB |
-| 100 to 200 mV | 1.43 dB per dB | 1.26 dB per dB |
-| 200 to 400 mV | 0.92 dB per dB | 8.69 dB per dB |
+| 25 to 50 mV | 2.26 dB per dB | 1.95 dB per dB |
+| 50 to 100 mV | 1.77 dB per dB | 1.86 dB per dB |
+| 100 to 200 mV | 1.43 dB per dB | 1.39 dB per dB |
+| 200 to 400 mV | 0.92 dB per dB | 8.61 dB per dB |
 
 ![IM3 against tone amplitude, model line and transistor points](plots/model_im3.png)
 
@@ -797,10 +972,10 @@ At slow (code 1) and fast (code 14) the model with its cubic term from tt reads 
 
 | Miss | Size | Cause, as far as these runs show |
 |---|---|---|
-| Cutoff below the transistors' at every code | up to 0.40% (slow), within the 3% of model_agreement | the capacitance at the virtual grounds and the op-amp's 4 to 6% fit error from 2 to 8 MHz, both left out or approximate |
-| Stopband shallower and peaking higher than the transistors' | 0.1 to 1.6 dB of stopband and up to 0.06 dB of peaking at the nearest code, most at slow (make model-records, commit 562638c) | not traced; before the rework of the op-amp the model's stopband was 0.3 to 0.6 dB deeper |
-| IM3 above the transistors' at 200 mV | 2.0 dB at tt, within the 3 dB of make model-im3 | the cubic term is fitted at 100 mV and the keeper law at DC, and the transistors' slope flattens from 100 to 200 mV sooner than the model's |
-| No hard output swing | 69 dB at 400 mV | the outputs clip on the transistors |
+| Cutoff below the transistors' at every code | up to 0.79% (slow, code 0), within the 3% of model_agreement | the capacitance at the virtual grounds, the op-amp's 6 to 8% fit error from 2 to 8 MHz and the drawn banks' 15 fF away from their straight lines, each left out or approximate |
+| Stopband shallower and peaking higher than the transistors' | 0.02 to 1.5 dB of stopband and up to 0.05 dB of peaking at the nearest code, most at slow (make model-records, commit 36ec23f) | not traced; before the rework of the op-amp the model's stopband was 0.3 to 0.6 dB deeper |
+| IM3 above the transistors' from 50 to 200 mV | up to 1.8 dB at tt (50 mV), within the 3 dB of make model-im3 | the cubic term is fitted at 100 mV and the keeper law at DC |
+| No hard output swing | 45 dB at 400 mV (model -76.0 dBc, transistors -31.1 dBc) | the outputs clip on the transistors |
 | Drift at slow and fast | not run | the drift runs cover tt |
 
 The planted fault bank_c13_fixed_units_lost drops fixed units of the bank of integrators 1 and 3 in a patched copy. In the clean-clone run at commit e13202f the faults check of `signoff run signoff/lpf.toml` caught it by model_cutoff, which read +5.48% at fast, outside the ±5% row; the three corners' figures ran from -1.05 to +5.48%.
