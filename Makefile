@@ -81,13 +81,30 @@ build/extracted/%_merged.spice: build/gds/%.gds layout/merge_fingers.py
 	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # Sign-off of every configuration
-# One at a time: two at once oversubscribe the cores, and a clean-clone run took 34.6 min
-# that way against 31.2 min one after another (commits 327b4f7 and 6402d96).
+# The filter configurations run one after another: two at once oversubscribe the cores, and
+# a clean-clone run took 34.6 min that way against 31.2 min one after another (commits
+# 327b4f7 and 6402d96). The drawn blocks' configurations, which make few runs, go one after
+# another beside them, and their logs follow once they end.
+DRAWN_CONFIGS := $(foreach config,$(CONFIGS),$(if $(shell grep -qs '^kind = "analog"' $(config) \
+	$$(sed -n 's/^include = "\(.*\)"/\1/p' $(config)) && echo analog),$(config)))
+FILTER_CONFIGS := $(filter-out $(DRAWN_CONFIGS),$(CONFIGS))
 signoff: sar $(EXTRACTED)
-	@status=0; \
-	for config in $(CONFIGS); do \
+	@echo "signing off $(DRAWN_CONFIGS) in the background"
+	@for config in $(DRAWN_CONFIGS); do \
+		$(SIGNOFF) run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; \
+	done & drawn=$$!; \
+	status=0; \
+	for config in $(FILTER_CONFIGS); do \
 		echo "signing off $$config"; \
 		$(SIGNOFF) run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	done; \
+	echo "waiting for $(DRAWN_CONFIGS)"; \
+	wait $$drawn; \
+	for config in $(DRAWN_CONFIGS); do \
+		echo "signing off $$config, its log"; \
+		cat build/signoff-$$(basename $$config .toml).log; \
+	done; \
+	for config in $(CONFIGS); do \
 		verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
 		case "$$verdict" in \
 			"SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \

@@ -59,7 +59,7 @@ To run the tests and the whole sign-off, which is the test command of CI, run:
 make check
 ```
 
-`make check` installs the Python packages it needs, builds the SAR for co-simulation, the filter's model and the drawn blocks' layouts and extracted netlists, runs the measurement tests and the SAR tests in Icarus, runs `signoff run` on every configuration in `signoff/`, one after another, printing each log as it runs, and prints `signoff/pending`. It fails on SIGNOFF FAIL or SIGNOFF ERROR. While you work on one bench, run it at one corner without mismatch, for example `signoff sim signoff/lpf.toml tune --corner tt --samples 0`.
+`make check` installs the Python packages it needs, builds the SAR for co-simulation, the filter's model and the drawn blocks' layouts and extracted netlists, runs the measurement tests and the SAR tests in Icarus, runs `signoff run` on the two filter configurations one after another, printing each log as it runs, and on the drawn blocks' configurations one after another beside them, printing their logs once they end, and prints `signoff/pending`. It fails on SIGNOFF FAIL or SIGNOFF ERROR. While you work on one bench, run it at one corner without mismatch, for example `signoff sim signoff/lpf.toml tune --corner tt --samples 0`.
 
 Other targets run records that are too long for CI, each written into the datasheet with its run.
 
