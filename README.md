@@ -77,7 +77,7 @@ Every filter bench first runs the tuning search with the SAR in co-simulation, w
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` at commit d3515b6, which took 1549 s (25.8 minutes) on this machine's 8 cores with nothing else running, the configurations one after another (the section Run time below). `signoff run` ended in SIGNOFF PASS for every configuration but `signoff/replica.toml`, which ended in SIGNOFF OPEN on its one row, listed in `signoff/pending`. Every row figure is the same, to the digits printed here, as in the clean-clone run at commit 98edf35, before the rows with samples moved to one search a sample. Rows with mismatch ran 10 fixed seeds at each corner. The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, 125 C, rppd and cap_cmim wcs) and fast (ff, 1.32 V, -40 C, bcs).
+The figures below come from one clean-clone run of `.ci/run` at commit d3515b6, which took 1549 s (25.8 minutes) on this machine's 8 cores with nothing else running, the configurations one after another. A clean-clone run of commit f4682e5, which signs off the drawn blocks beside the filter configurations and starts the cascade's start-up runs first, gave every row figure the same in 1342 s (22.4 minutes) (the section Run time below). `signoff run` ended in SIGNOFF PASS for every configuration but `signoff/replica.toml`, which ended in SIGNOFF OPEN on its one row, listed in `signoff/pending`. Every row figure is the same, to the digits printed here, as in the clean-clone run at commit 98edf35, before the rows with samples moved to one search a sample. Rows with mismatch ran 10 fixed seeds at each corner. The corners are tt (1.2 V, 25 C), slow (ss, 1.08 V, 125 C, rppd and cap_cmim wcs) and fast (ff, 1.32 V, -40 C, bcs).
 
 The column Extracted says which blocks each row simulated from their drawn layouts (capacitance only, parallel fingers merged). "Drawn blocks" means every op-amp, the third-order section's three banks, the replica and the comparator. The blocks that are not drawn (the fifth-order section's banks, the bias, the vcm divider, the threshold divider and the standard cells) are on the schematic with estimated wire loads, which is why sign-off prints such rows as met on the schematic.
 
@@ -155,30 +155,30 @@ The same run caught every planted fault: sar_inverted_decision (logic_bench), ba
 
 ## Run time
 
-The whole of CI, a clean clone of commit d3515b6 run with `.ci/run` and an empty HOME on this machine's 8 cores with nothing else running, took 1549 s (25.8 minutes): 722 s for `signoff/cascade.toml` (656 s of rows and 65 s of its planted fault), 578 s for `signoff/lpf.toml` (437 s of rows and 140 s of its faults), about 185 s for the six drawn blocks' configurations together, and about 65 s of tests and builds before them. The same work took 2536 s (42.3 minutes) at commit 5045bda, where every bench made a search of its own. The plan aims at 20 minutes, which is missed and listed in `signoff/pending`.
+The whole of CI, a clean clone run with `.ci/run` and an empty HOME on this machine's 8 cores with nothing else running, took 1342 s (22.4 minutes) at commit f4682e5. There the drawn blocks' configurations ran one after another beside the cascade's and ended after about 5 minutes, the cascade's configuration took about 800 s (750 s of rows and 50 s of its planted fault) and the third-order section's 478 s (361 s of rows and 117 s of its faults), after about 60 s of tests and builds. At commit d3515b6, with every configuration one after another, the run took 1549 s (25.8 minutes): 722 s for `signoff/cascade.toml` (656 s of rows and 65 s of its planted fault), 578 s for `signoff/lpf.toml` (437 s of rows and 140 s of its faults), about 185 s for the six drawn blocks' configurations together, and about 65 s of tests and builds before them. The same work took 2536 s (42.3 minutes) at commit 5045bda, where every bench made a search of its own. The plan aims at 20 minutes, which is missed and listed in `signoff/pending`.
 
-The table gives each filter bench's runs and core-seconds in that run, from its run folders (each run's log time less its deck's, `python3 benches/figures.py cost build/signoff/NAME/spec --benches ...`).
+The table gives each filter bench's runs and core-seconds in both runs, from its run folders (each run's log time less its deck's, `python3 benches/figures.py cost build/signoff/NAME/spec --benches ...`). At f4682e5 the cascade's runs shared the cores with the drawn blocks' configurations for their first 5 minutes, so its runs read longer, and the third-order section's, alone on the machine, shorter.
 
-| Configuration | Bench | Runs | Core-seconds | Mean of a run |
+| Configuration | Bench | Runs | Core-seconds, d3515b6 | Core-seconds, f4682e5 |
 |---|---|---|---|---|
-| lpf | tuned | 31 | 2605 | 84 s |
-| lpf | tune | 3 | 129 | 43 s |
-| lpf | startup | 3 | 318 | 106 s |
-| lpf | startup_latched | 3 | 187 | 62 s |
-| lpf | model, opamp_headroom, sar_flow, sar_bench, sar_reset | 9 | 123 | |
-| lpf | all rows | 49 | 3363 | |
-| lpf | five planted faults | 9 | 286 | |
-| cascade | cascade_tuned | 30 | 2926 | 98 s |
-| cascade | cascade_tune | 3 | 184 | 61 s |
-| cascade | cascade_im3 | 3 | 293 | 98 s |
-| cascade | cascade_noise | 1 | 53 | 53 s |
-| cascade | cascade_power | 1 | 100 | 100 s |
-| cascade | cascade_startup | 3 | 727 | 242 s |
-| cascade | cascade_startup_latched | 3 | 427 | 142 s |
-| cascade | all rows | 44 | 4710 | |
-| cascade | planted fault | 3 | 166 | |
+| lpf | tuned | 31 | 2605 | 2082 |
+| lpf | tune | 3 | 129 | 101 |
+| lpf | startup | 3 | 318 | 266 |
+| lpf | startup_latched | 3 | 187 | 164 |
+| lpf | model, opamp_headroom, sar_flow, sar_bench, sar_reset | 9 | 123 | 118 |
+| lpf | all rows | 49 | 3363 | 2730 |
+| lpf | five planted faults | 9 | 286 | 261 |
+| cascade | cascade_tuned | 30 | 2926 | 3448 |
+| cascade | cascade_tune | 3 | 184 | 135 |
+| cascade | cascade_im3 | 3 | 293 | 258 |
+| cascade | cascade_noise | 1 | 53 | 48 |
+| cascade | cascade_power | 1 | 100 | 76 |
+| cascade | cascade_startup | 3 | 727 | 1078 |
+| cascade | cascade_startup_latched | 3 | 427 | 742 |
+| cascade | all rows | 44 | 4710 | 5785 |
+| cascade | planted fault | 3 | 166 | 128 |
 
-The rows of both filter configurations took 8,073 core-seconds, against 15,860 at commit 5045bda (8,124 and 7,739). The datasheet's section Run time gives the cost of one corner and sample before and after, and the two search tolerances run by run.
+The rows of both filter configurations took 8,073 core-seconds at d3515b6 and 8,515 at f4682e5, against 15,860 at commit 5045bda (8,124 and 7,739). The datasheet's section Run time gives the cost of one corner and sample before and after, and the two search tolerances run by run.
 
 ## Files
 

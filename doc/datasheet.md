@@ -718,8 +718,9 @@ No figure moved beyond the digit printed before. The cascade's cutoff row also r
 | The op-amp's fault rebuilds its GDS alone | e2c4765 | | | | 74 s | 1985 s (33.1 min) |
 | Documents and the pending list, the same circuits | 5045bda | 1053 s | | 1019 s | | 2536 s (42.3 min) |
 | One search a sample, the cascade's searches at reltol = 1e-3, no plain Newton attempt after the search | d3515b6 | 437 s | 140 s | 656 s | 65 s | 1549 s (25.8 min) |
+| The drawn blocks beside the filter configurations, the cascade's start-up runs first | f4682e5 | 361 s | 117 s | 750 s | 50 s | 1342 s (22.4 min) |
 
-The clean-clone runs were on this machine with nothing else running, HOME empty, and ended in SIGNOFF PASS for every configuration (from 6402d96 on, SIGNOFF OPEN for the replica's configuration on its listed row). At d3515b6 the rows of both filter configurations took 8,073 core-seconds against 15,860 at 5045bda, and the whole run 25.8 minutes against 42.3, over the plan's 20 minutes (the README's section Run time gives each bench). The run at 8f9c873 took less than half the time of 446b8ee's, and most of that gain lies in the machine, not in the design: run alone the same day, the im3 bench at tt took 33 s of wall time at commit 6c4c042 and 35 s at 360b9b9, against 89 s recorded earlier for 446b8ee's deck with two runs at once. The 4000 s is the time that CI reported for the landing before these changes. The im3 runs took 44% of the CPU time at 678eb9c. At e13202f the cascade's configuration took 10 min 27 s of the whole run, within the plan's 12 minutes, and the whole run 21.5 minutes, within 30. The run at f05d608, with the same circuits and the same figures, took 11 min 39 s for the cascade and 24.6 minutes in all, so the same work varies by about 15% from run to run on this machine, and the cascade's configuration has little room left under 12 minutes. With the drawn banks, replica and comparator extracted, the cascade's configuration takes 13 min 46 s (98edf35), over the plan's 12 minutes, and the whole run 28.0 minutes, within 30, but 30.7 minutes at 1031031 with the same work, so the whole run sits at the limit. The five configurations of the drawn blocks take about 2 minutes together, the comparator's 55 s of it. Run all at once, the configurations oversubscribed the cores, and each filter run took about a quarter longer than one after another. The filter decks use Sparse since the replica and comparator are extracted, because KLU stopped their search; a cascade_stability run at tt took 84 s with KLU and 88 s with Sparse (two runs at once, commit 327b4f7's files), so the solver costs little. The drawn blocks' netlists cost about 12% of that run: 74 s with none of them extracted.
+The clean-clone runs were on this machine with nothing else running, HOME empty, and ended in SIGNOFF PASS for every configuration (from 6402d96 on, SIGNOFF OPEN for the replica's configuration on its listed row). At d3515b6 the rows of both filter configurations took 8,073 core-seconds against 15,860 at 5045bda, and the whole run 25.8 minutes against 42.3. At f4682e5 the drawn blocks' configurations ran beside the filter configurations and the whole run took 22.4 minutes with the same figures, still over the plan's 20 minutes (the README's section Run time gives each bench). The run at 8f9c873 took less than half the time of 446b8ee's, and most of that gain lies in the machine, not in the design: run alone the same day, the im3 bench at tt took 33 s of wall time at commit 6c4c042 and 35 s at 360b9b9, against 89 s recorded earlier for 446b8ee's deck with two runs at once. The 4000 s is the time that CI reported for the landing before these changes. The im3 runs took 44% of the CPU time at 678eb9c. At e13202f the cascade's configuration took 10 min 27 s of the whole run, within the plan's 12 minutes, and the whole run 21.5 minutes, within 30. The run at f05d608, with the same circuits and the same figures, took 11 min 39 s for the cascade and 24.6 minutes in all, so the same work varies by about 15% from run to run on this machine, and the cascade's configuration has little room left under 12 minutes. With the drawn banks, replica and comparator extracted, the cascade's configuration takes 13 min 46 s (98edf35), over the plan's 12 minutes, and the whole run 28.0 minutes, within 30, but 30.7 minutes at 1031031 with the same work, so the whole run sits at the limit. The five configurations of the drawn blocks take about 2 minutes together, the comparator's 55 s of it. Run all at once, the configurations oversubscribed the cores, and each filter run took about a quarter longer than one after another. The filter decks use Sparse since the replica and comparator are extracted, because KLU stopped their search; a cascade_stability run at tt took 84 s with KLU and 88 s with Sparse (two runs at once, commit 327b4f7's files), so the solver costs little. The drawn blocks' netlists cost about 12% of that run: 74 s with none of them extracted.
 
 ## Op-amp layout
 

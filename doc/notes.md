@@ -201,8 +201,9 @@ The plan's Sign-off cost section aims the whole of CI at 20 minutes on 8 cores. 
 | 1. One search a sample (design review N3) | The tuned and cascade_tuned benches read every row with samples after one search; the short tune benches keep the function rows and faults | one corner and sample costs 33% of before in the third-order section and 36% in the cascade (datasheet, Run time, commit 4994876) |
 | 2. The search at reltol = 1e-3 (design review N6) | taken in the cascade's decks, whose 33 runs kept every code and figure; the third-order section's tune bench moved 4 codes of 33 and keeps 1e-4 | with attempt 3, the cascade's tune bench at tt took 56 s against 81 s before, its im3 bench 94 against 136 s and its noise bench 56 against 93 s, in the same measurement as attempt 1 |
 | 3. No plain Newton attempt before each later operating point | `option noopiter` after the reset that holds the code | ten operating points from 67.8 to 61.0 s, side by side |
+| 4. The drawn blocks beside the filter configurations, the cascade's start-up runs first | `make signoff` runs the six drawn blocks' configurations one after another in the background, and the cascade's start-up rows come first in its configuration | the whole of CI from 1549 s to 1342 s (22.4 minutes, commit f4682e5); the cascade's configuration took about 800 s against 722 s, since its runs shared the cores for 5 minutes |
 
-With all three the whole of CI took 1549 s (25.8 minutes) at commit d3515b6, with 8,073 core-seconds of filter rows, so the 20 minutes stay missed and `signoff/pending` lists them. The rows now cost little beyond their searches and the start-up benches: in that run the three cascade_startup runs took 242 s each and began late among the rows, so the configuration ended with few cores busy. The next lever is the search itself, a replica string of half the length that integrates to the same threshold in 4 periods, which the plan names. It changes the drawn replica and the SAR's sequence, so it needs a review row of its own, and it was not made.
+With the first three the whole of CI took 1549 s (25.8 minutes) at commit d3515b6, with 8,073 core-seconds of filter rows, and with the fourth 1342 s (22.4 minutes), so the 20 minutes stay missed and `signoff/pending` lists them. The rows now cost little beyond their searches and the start-up benches: at d3515b6 the three cascade_startup runs took 242 s each and began late among the rows, so the configuration ended with few cores busy, which attempt 4 moves to its start. The next lever is the search itself, a replica string of half the length that integrates to the same threshold in 4 periods, which the plan names. It changes the drawn replica and the SAR's sequence, so it needs a review row of its own, and it was not made.
 
 ## Layout
 
