@@ -6,15 +6,8 @@ Cascade noise bench
 .options xtrtol=7
 .include $ROOT/benches/include/cascade_search.control
 .include $ROOT/benches/include/tuning.control
+.include $ROOT/benches/include/noise.control
 .control
-* input-referred density at 1 MHz, at the cascade's output
-noise v(outp, outn) vsignal dec 10 1meg 2meg
-setplot noise1
-let input_nv = inoise_spectrum[0] * 1e9
-let output_nv = onoise_spectrum[0] * 1e9
-echo "input_nv = $&input_nv"
-echo "output_nv = $&output_nv"
-
 * the third-order section's share, input-referred at its own output
 * The fifth-order section adds the rest; its own input noise is that rest over the
 * third-order section's gain, which is 0 dB at 1 MHz.
