@@ -167,6 +167,26 @@ The plan was reviewed by reading and arithmetic before any design work, and agai
      - moderate
      - Each bank's configuration of kind analog runs LVS on its drawn array.
      - The planted fault ``bank_unit_off_plate_line`` in ``signoff/bank_c13.toml``, caught by LVS.
+   * - N1
+     - At a quarter of the bias in the narrow mode, R1, Rz and the common-mode sensing zero do not scale, and both loop margins of the op-amps would fall 20 to 25 deg from the 57.5 deg signed off at fast.
+     - serious
+     - The narrow mode keeps the op-amps' wide bias; a low-power narrow mode is a later step with its own review.
+     - Not built yet: the narrow mode, its rows narrow_phase_margin, narrow_cm_phase_margin and narrow_gain_margin and its narrow bench stand in ``signoff/pending`` (narrow_mode).
+   * - N2
+     - The banks' pre-distortion, fitted for the wide band, over-corrects the narrow response: in the linear model the narrow cutoff would move -2.5% at fast to -5.2% at slow, about -6.9% at fast with the rest of the budget.
+     - serious
+     - The narrow branches are four unit resistors and a trim segment, fitted with the op-amp's A(s) in the narrow band at tt in ``sizing/ladder_banks.py``.
+     - Not built yet: narrow_cutoff and narrow_peaking, and the sizing's narrow fit, stand in ``signoff/pending`` (narrow_mode).
+   * - N4
+     - At a quarter of the bias the last op-amp's output stage would drive the unscaled port load, raising the narrow IM3 by about 21 dB to about -68 dBc at tt.
+     - moderate
+     - The op-amps keep their wide bias (N1).
+     - Not built yet: narrow_im3 stands in ``signoff/pending`` (narrow_mode).
+   * - N5
+     - The narrow mode's switches load every virtual ground in the wide mode too, about 0.6 pF each, which moves the wide cascade +0.4% at tt and +0.56% at slow in the linear model.
+     - moderate
+     - R_on and the switches' capacitance enter the fit of both modes, and both wide configurations are run again.
+     - Not built yet: the narrow mode stands in ``signoff/pending`` (narrow_mode); the wide rows of ``signoff/lpf.toml`` and ``signoff/cascade.toml`` hold today without its switches.
    * - N3
      - One merged cascade bench with noise, power, tones and the narrow loop gains in every one of its 33 runs would take about 320 s a run, about 13,300 core-seconds for the cascade's configuration against 7,739, and CI about 44 minutes on 8 cores.
      - serious (budget)
